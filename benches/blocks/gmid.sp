@@ -1,0 +1,36 @@
+gm/ID sweep of sg13_hv_nmos and sg13_hv_pmos (design table, not a row)
+* One device of each kind, W = 10 um, at five lengths, |VDS| = 0.8 V (and 0.9 V
+* for the output conductance), source on bulk. tools/gmid.py reads
+* gmid_<kind>_<L>.txt (vgs, id, gm, gds) and writes the tables that size the cells.
+.param lch=1u
+XMN dn gn 0 0 sg13_hv_nmos w=10u l={lch} ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMP dp gp 0 0 sg13_hv_pmos w=10u l={lch} ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+VDN dn 0 0.8
+VGN gn 0 0
+VDP dp 0 -0.8
+VGP gp 0 0
+.control
+set num_threads=1
+foreach lc 0.5u 1u 2u 4u 8u
+  alterparam lch=$lc
+  reset
+  alter VDN dc=0.8
+  dc VGN 0 2.0 0.005
+  alter VDN dc=0.9
+  dc VGN 0 2.0 0.005
+  let idn = -dc1.i(VDN)
+  let gmn = deriv(idn)
+  let gdsn = (-dc2.i(VDN) - idn)/0.1
+  wrdata gmid_n_{$lc}.txt idn gmn gdsn
+  alter VDP dc=-0.8
+  dc VGP 0 -2.0 -0.005
+  alter VDP dc=-0.9
+  dc VGP 0 -2.0 -0.005
+  let idp = dc3.i(VDP)
+  let gmp = -deriv(idp)
+  let gdsp = (dc4.i(VDP) - idp)/0.1
+  wrdata gmid_p_{$lc}.txt idp gmp gdsp
+  destroy all
+end
+.endc
+.end

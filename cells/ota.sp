@@ -1,0 +1,72 @@
+* ota: translinear-loop linearized transconductor (the ladder's only active cell)
+*
+* Lo and Hung, "A Wide Tuning Range Gm-C Continuous-Time Analog Filter",
+* IEEE TCAS-I 2007, Section II. A weak-inversion NMOS pair M1/M2 with an rppd R1
+* between its sources turns v_in into a current swing i = v_in/R_eq on top of
+* I_C1 per side (R_eq = R1 + the pair's 2/gm). PMOS diodes M5/M6 carry
+* I_C1 +- i; the PMOS output pair M3/M4 shares their gates and a tail I_C2, so
+* the weak-inversion loop V_SG5 - V_SG3 + V_SG4 - V_SG6 = 0 gives
+* I3/I4 = I5/I6 and
+*     I_D3 - I_D4 = I_C2 * i / I_C1,   Gm = I_C2 / (I_C1 * R_eq).
+* I_C2 comes from the dac (pc2), so the code moves Gm and the edge.
+* Gm is counted on the differential output current: each side carries Gm*v/2.
+*
+* First numbers (tt, 3.3 V, code 16): I_C1 = 6 uA per side, I_C2 = 9.09 uA,
+* R_eq = 45 k + 2/gm1 (about 15 k) = 60 k, Gm = 25 uS, V_L = I_C1 R_eq = 0.36 V.
+* Current from vdd: 2 I_C1 + I_C2 = 21 uA.
+*
+* Ports: inp inn  - input (gates of M1/M2), common mode vcm
+*        outp outn - output currents (cascoded; +Gm from inp to outp)
+*        cmc       - gate of the controlled output sinks, from the node's cmfb
+*        nb        - NMOS sink line from bias (L=4u, 0.30 A/m: I_C1 sinks)
+*        pc2       - PMOS tail line from the dac (L=2u, 20u carries I_m)
+*        nc2       - NMOS line from the dac that follows the code (L=4u, 7.5u carries I_m/2)
+*        ncas pcas - cascode gate lines from bias
+*        vdd vss
+* Sizes cite the gm/ID tables of benches/blocks/gmid.sp (tools/gmid.py), tt.
+.subckt ota inp inn outp outn cmc nb pc2 nc2 ncas pcas vdd vss
+* --- input side: weak-inversion pair with its degeneration resistor
+* M1/M2: 6 uA in 48 um (0.125 A/m at L=1u): gm/ID about 21, weak inversion, so the
+* loop is exact; L=1u for matching and flicker noise at modest area.
+XM1 x1 inp s1 vss sg13_hv_nmos w=48u l=1u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+XM2 x2 inn s2 vss sg13_hv_nmos w=48u l=1u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+* R1: 45 kOhm of rppd (260 Ohm/sq: 172 squares at w=1u), one straight body; with
+* the pair's 2/gm (15 k) R_eq = 60 k, V_L = 0.36 V.
+XR1 s1 s2 vss rppd w=1u l=142u b=0
+* I_C1 sinks: 6 uA each at 0.30 A/m, L=4u (gm/ID 10: V_DS,sat about 0.15 V, which
+* is what is left under the pair's sources at slow and cold).
+XMS1 s1 nb vss vss sg13_hv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMS2 s2 nb vss vss sg13_hv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* --- translinear loop
+* MLS: the common level-shift diode under vdd (2 I_C1 = 12 uA, 0.5 A/m at L=1u, gm/ID
+* about 9.5): it sets vls, and so the tail node, 0.8 V under vdd, which leaves
+* the I_C2 tail its room (R6, architecture section 4).
+XMLS vls vls vdd vdd sg13_hv_pmos w=24u l=1u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+* M5/M6: diode loads, I_C1 in 120 um (0.05 A/m at L=1u: gm/ID about 19.5, weak
+* inversion for the loop).
+XM5 x1 x1 vls vdd sg13_hv_pmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u
+XM6 x2 x2 vls vdd sg13_hv_pmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u
+* M3/M4: output pair at the same density as M5/M6 (I_C2/2 = 4.5 uA in 90 um), so the
+* tail sits at vls.
+XM3 y1 x1 t vdd sg13_hv_pmos w=90u l=1u ng=9 as=18.6p ad=18.6p ps=103.7u pd=103.7u
+XM4 y2 x2 t vdd sg13_hv_pmos w=90u l=1u ng=9 as=18.6p ad=18.6p ps=103.7u pd=103.7u
+* MT: the I_C2 tail, two copies of the dac's master diode (20u/2u each): I_C2 = 2 I_m.
+XMT t pc2 vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* --- output cascodes (loss budget d <= 0.004, R7)
+* MC3/MC4: PMOS cascodes, 4.5 uA in 20u/1u; gate line pcas holds M3/M4 drains
+* about 0.2 V under the tail.
+XMC3 outp pcas y1 vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMC4 outn pcas y2 vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* MN3/MN4: NMOS cascodes over the sinks, 4.5 uA in 10u/1u.
+XMN3 outp ncas z1 vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMN4 outn ncas z2 vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* --- output sinks, I_C2/2 = I_m per side
+* MF: the fixed part from the dac's nc2 line, so it follows the code (R5): 3.75u/4u
+* copies half of the 7.5u diode, I_m/4, at most a third of I_C2/2 (R6).
+XMF1 z1 nc2 vss vss sg13_hv_nmos w=3.75u l=4u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+XMF2 z2 nc2 vss vss sg13_hv_nmos w=3.75u l=4u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+* MK: the part the cmfb controls: 11.25u/4u is 1.5 x the cmfb's 7.5u output diode,
+* which carries I_m/2 at balance: 0.75 I_m.
+XMK1 z1 cmc vss vss sg13_hv_nmos w=11.25u l=4u ng=1 as=3.825p ad=3.825p ps=23.18u pd=23.18u
+XMK2 z2 cmc vss vss sg13_hv_nmos w=11.25u l=4u ng=1 as=3.825p ad=3.825p ps=23.18u pd=23.18u
+.ends ota
