@@ -1,0 +1,64 @@
+func: the whole macro filters at code 16 (transient, transistors)
+* A 100 kHz tone and then a 3 MHz tone, each 50 mV differential peak, from a
+* source whose common mode is the macro's vcm, through 1 kOhm per side; code 16
+* on the pins through 10 kOhm; iref 10 uA from vdd; 2 pF cap_cmim per output.
+* Each tone's output amplitude is its Fourier component over whole periods
+* after the filter has settled.
+*   pass_gain_db       = 20 log10(out/in) of the 100 kHz tone (DC gain -6 dB)
+*   stop_rejection_db  = pass gain less the 3 MHz tone's gain
+.param fa=100k fb=3meg va=0.05 vb=0
+VDD vdd 0 {vdd}
+IREF vdd iref 10u
+VB4 c4 0 {vdd}
+VB3 c3 0 0
+VB2 c2 0 0
+VB1 c1 0 0
+VB0 c0 0 0
+RD4 c4 d4 10k
+RD3 c3 d3 10k
+RD2 c2 d2 10k
+RD1 c1 d1 10k
+RD0 c0 d0 10k
+EMP mp 0 vcm 0 1
+BSP sp mp v = 0.5*(va*sin(2*pi*fa*time) + vb*sin(2*pi*fb*time))
+BSN sn mp v = -0.5*(va*sin(2*pi*fa*time) + vb*sin(2*pi*fb*time))
+RSP sp inp 1k
+RSN sn inn 1k
+XDUT inp inn outp outn vcm iref d4 d3 d2 d1 d0 vdd 0 lectrimladder
+XLP outp 0 cap_cmim w=36.46u l=36.46u
+XLN outn 0 cap_cmim w=36.46u l=36.46u
+.include top/lectrimladder.sp
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save outp outn
+* 100 kHz: settle 20 us, then two periods
+tran 10n 40u 0 10n
+linearize outp outn
+let vo = v(outp) - v(outn)
+let win = time ge 20u
+let ca = mean(vo*cos(2*pi*100e3*time)*win)
+let sa = mean(vo*sin(2*pi*100e3*time)*win)
+let na = mean(win)
+let ampa = 2*sqrt(ca^2 + sa^2)/na
+let pass_gain_db = 20*log10(ampa/0.05)
+print pass_gain_db
+echo "pass_gain_db = $&pass_gain_db"
+set pg = $&pass_gain_db
+destroy all
+alterparam va=0
+alterparam vb=0.05
+reset
+tran 2n 12u 0 2n
+linearize outp outn
+let vo = v(outp) - v(outn)
+let win = time ge 8u
+let cb = mean(vo*cos(2*pi*3e6*time)*win)
+let sb = mean(vo*sin(2*pi*3e6*time)*win)
+let nb = mean(win)
+let ampb = 2*sqrt(cb^2 + sb^2)/nb
+let stop_db = 20*log10(ampb/0.05)
+let stop_rejection_db = $pg - stop_db
+echo "stop_rejection_db = $&stop_rejection_db"
+.endc
+.end
