@@ -42,7 +42,6 @@ let sa = mean(vo*sin(2*pi*100e3*time)*win)
 let na = mean(win)
 let ampa = 2*sqrt(ca^2 + sa^2)/na
 let pass_gain_db = 20*log10(ampa/0.05)
-print pass_gain_db
 echo "pass_gain_db = $&pass_gain_db"
 set pg = $&pass_gain_db
 destroy all

@@ -1,0 +1,57 @@
+opcheck: every ota carries its I_C1 and I_C2 at codes 0, 16 and 31 (R4, R5)
+* The macro as in the benches, settled by a 30 us transient from its operating
+* point (an operating point alone is not trusted). For each of the eleven otas
+* it prints I_C1 (M1's drain current) and I_C2 (its tail MT), and the common
+* mode of each node against vcm.
+.param b4=0 b3=0 b2=0 b1=0 b0=0
+VDD vdd 0 {vdd}
+IREF vdd iref 10u
+VB4 c4 0 {b4*vdd}
+VB3 c3 0 {b3*vdd}
+VB2 c2 0 {b2*vdd}
+VB1 c1 0 {b1*vdd}
+VB0 c0 0 {b0*vdd}
+RD4 c4 d4 10k
+RD3 c3 d3 10k
+RD2 c2 d2 10k
+RD1 c1 d1 10k
+RD0 c0 d0 10k
+EMP mp 0 vcm 0 1
+RSP mp inp 1k
+RSN mp inn 1k
+XDUT inp inn outp outn vcm iref d4 d3 d2 d1 d0 vdd 0 lectrimladder
+XLP outp 0 cap_cmim w=36.46u l=36.46u
+XLN outn 0 cap_cmim w=36.46u l=36.46u
+.include top/lectrimladder.sp
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+foreach code 0 16 31
+  if $code = 16
+    alterparam b4=1
+  end
+  if $code = 31
+    alterparam b3=1
+    alterparam b2=1
+    alterparam b1=1
+    alterparam b0=1
+  end
+  reset
+  save all
+  foreach g g_in g_s g_21 g_12 g_32 g_23 g_43 g_34 g_54 g_45 g_l
+    save @n.xdut.xcore.xladder.x{$g}.xm1.nsg13_hv_nmos[ids] @n.xdut.xcore.xladder.x{$g}.xmt.nsg13_hv_pmos[ids]
+  end
+  tran 100n 30u
+  echo "code $code"
+  foreach g g_in g_s g_21 g_12 g_32 g_23 g_43 g_34 g_54 g_45 g_l
+    let ic1 = @n.xdut.xcore.xladder.x{$g}.xm1.nsg13_hv_nmos[ids]
+    let ic2 = @n.xdut.xcore.xladder.x{$g}.xmt.nsg13_hv_pmos[ids]
+    let n = length(ic1)
+    let a = ic1[n-1]*1e6
+    let b = ic2[n-1]*1e6
+    echo "  ota $g: I_C1 $&a uA, I_C2 $&b uA"
+  end
+  destroy all
+end
+.endc
+.end

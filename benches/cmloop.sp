@@ -1,0 +1,60 @@
+cmloop: common-mode loop gain of the five integrating nodes (AC, code 16)
+* The core with each cmc line open: cf_k (cmfb k's output) drives co_k (the
+* gates of the sinks of the otas that drive node k) through a voltage source
+* that is zero in DC, so the operating point is the macro's. One loop at a time
+* gets an AC injection there; with the source between a low-impedance output
+* (cmfb's diode) and gates, T = -v(cf_k)/v(co_k) is the loop gain, and the
+* phase margin is 180 + phase(T) where |T| falls through 1.
+*   pm1..pm5, pm_min_deg
+VDD vdd 0 {vdd}
+IREF vdd iref 10u
+VB4 c4 0 {vdd}
+VB3 c3 0 0
+VB2 c2 0 0
+VB1 c1 0 0
+VB0 c0 0 0
+RD4 c4 d4 10k
+RD3 c3 d3 10k
+RD2 c2 d2 10k
+RD1 c1 d1 10k
+RD0 c0 d0 10k
+EMP mp 0 vcm 0 1
+RSP mp inp 1k
+RSN mp inn 1k
+XDUT inp inn outp outn vcm iref d4 d3 d2 d1 d0 cf1 co1 cf2 co2 cf3 co3 cf4 co4 cf5 co5 vdd 0 core
+VI1 co1 cf1 dc 0 ac 0
+VI2 co2 cf2 dc 0 ac 0
+VI3 co3 cf3 dc 0 ac 0
+VI4 co4 cf4 dc 0 ac 0
+VI5 co5 cf5 dc 0 ac 0
+XLP outp 0 cap_cmim w=36.46u l=36.46u
+XLN outn 0 cap_cmim w=36.46u l=36.46u
+.include top/core.sp
+.control
+set num_threads=1
+let pms = vector(5)
+let k = 1
+while k le 5
+  alter VI1 ac=0
+  alter VI2 ac=0
+  alter VI3 ac=0
+  alter VI4 ac=0
+  alter VI5 ac=0
+  alter VI$&k ac=1
+  ac dec 40 1e3 1e9
+  let t = -v(cf$&k)/v(co$&k)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac fu when tdb=0 fall=1
+  meas ac phu find tph at=fu
+  meas ac t0 find tdb at=1e3
+  let pm = 180 + phu
+  echo "pm$&k = $&pm"
+  echo "cm loop $&k: dc gain $&t0 dB, unity at $&fu Hz"
+  let pms[k-1] = pm
+  let k = k + 1
+end
+let pm_min_deg = minimum(pms)
+echo "pm_min_deg = $&pm_min_deg"
+.endc
+.end

@@ -1,0 +1,80 @@
+startup: the macro from 0 V, at codes 0, 16 and 31 (transient)
+* vdd ramps from 0 V to its corner value in 10 us, and the bench's iref source
+* with it; the source sits at the macro's vcm through 1 kOhm per side. For each
+* integrating node, e_k = |(v(nkp)+v(nkn))/2 - v(vcm)|; the macro has started
+* when every e_k stays within 20 mV. settle time = the last time (from t = 0)
+* that max_k e_k crosses 20 mV, or the whole record (150 us) if it is still
+* outside at the end. Prints the worst of the three codes.
+*   settle_us
+.param b4=1 b3=0 b2=0 b1=0 b0=0
+VDD vdd 0 pwl(0 0 10u {vdd})
+IREF vdd iref pwl(0 0 10u 10u)
+BC4 c4 0 v = {b4}*v(vdd)
+BC3 c3 0 v = {b3}*v(vdd)
+BC2 c2 0 v = {b2}*v(vdd)
+BC1 c1 0 v = {b1}*v(vdd)
+BC0 c0 0 v = {b0}*v(vdd)
+RD4 c4 d4 10k
+RD3 c3 d3 10k
+RD2 c2 d2 10k
+RD1 c1 d1 10k
+RD0 c0 d0 10k
+EMP mp 0 vcm 0 1
+RSP mp inp 1k
+RSN mp inn 1k
+XDUT inp inn outp outn vcm iref d4 d3 d2 d1 d0 vdd 0 lectrimladder
+XLP outp 0 cap_cmim w=36.46u l=36.46u
+XLN outn 0 cap_cmim w=36.46u l=36.46u
+.include top/lectrimladder.sp
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set worst = 0
+foreach code 0 16 31
+  if $code = 0
+    alterparam b4=0
+  else
+    alterparam b4=1
+  end
+  if $code = 31
+    alterparam b3=1
+    alterparam b2=1
+    alterparam b1=1
+    alterparam b0=1
+  end
+  reset
+  save vcm xdut.xcore.xladder.n1p xdut.xcore.xladder.n1n xdut.xcore.xladder.n2p xdut.xcore.xladder.n2n
+  save xdut.xcore.xladder.n3p xdut.xcore.xladder.n3n xdut.xcore.xladder.n4p xdut.xcore.xladder.n4n
+  save xdut.xcore.n5p xdut.xcore.n5n
+  tran 20n 150u 0 100n
+  let e1 = abs((v(xdut.xcore.xladder.n1p)+v(xdut.xcore.xladder.n1n))/2 - v(vcm))
+  let e2 = abs((v(xdut.xcore.xladder.n2p)+v(xdut.xcore.xladder.n2n))/2 - v(vcm))
+  let e3 = abs((v(xdut.xcore.xladder.n3p)+v(xdut.xcore.xladder.n3n))/2 - v(vcm))
+  let e4 = abs((v(xdut.xcore.xladder.n4p)+v(xdut.xcore.xladder.n4n))/2 - v(vcm))
+  let e5 = abs((v(xdut.xcore.n5p)+v(xdut.xcore.n5n))/2 - v(vcm))
+  let ea = e1 gt e2
+  let em = ea*e1 + (1-ea)*e2
+  let ea = em gt e3
+  let em = ea*em + (1-ea)*e3
+  let ea = em gt e4
+  let em = ea*em + (1-ea)*e4
+  let ea = em gt e5
+  let em = ea*em + (1-ea)*e5
+  let n = length(em)
+  let eend = em[n-1]
+  let out = em gt 0.02
+  let tout = out*time
+  let tlast = maximum(tout)
+  if eend ge 0.02
+    let tlast = 150e-6
+  end
+  let ts = tlast*1e6
+  echo "code $code: worst node common-mode error at 150 us $&eend V, settled at $&ts us"
+  if $&ts gt $worst
+    set worst = $&ts
+  end
+  destroy all
+end
+echo "settle_us = $worst"
+.endc
+.end

@@ -1,0 +1,174 @@
+#!/usr/bin/env python3
+"""trim: the production trim of lectrimladder, run on the transistor macro.
+
+A command bench of signoff (and the production procedure): at 3.3 V and 27 C,
+whatever the run's own supply and temperature, it searches the code with
+lectrimladder.trim.trim_search (design review R2: each probe is one AC sweep;
+bisection on that sweep's passband edge against 1.00 MHz, after checking that
+codes 0 and 31 bracket it; the nearer neighbour wins). Then, with that code held,
+it sweeps the macro at the run's own supply and temperature and prints
+
+    code, edge_mhz, ripple_db, atten_db, gain_1mhz_db, last_peak_db,
+    edge_untrimmed_mhz (code 16 at 3.3 V, 27 C)
+
+Each sweep is a plain ngspice deck that includes $SIGNOFF_HEADER (the corner's
+models, seed, .temp, .param vdd) and $SIGNOFF_NETLIST, then top/lectrimladder.sp;
+trim sweeps add `.temp 27` and drive vdd at 3.3 V. signoff gives a command bench
+the netlist of its one cell (the ota, schematic or extracted); the other leaf
+cells, which signoff does not give it, come from cells/ as they stand.
+Outside signoff, tools/spicerun.py's header stands in (--standalone CORNER).
+Exits non-zero when a simulation or a measurement fails.
+"""
+import argparse
+import os
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from lectrimladder import measure  # noqa: E402
+from lectrimladder.trim import TrimError, trim_search  # noqa: E402
+
+TRIM_VDD, TRIM_TEMP = 3.3, 27.0
+
+DECK = """trim probe: macro AC response at code {code} ({what})
+.include {header}
+{cells}
+{temp}
+.param vsup={vsup}
+VDD vdd 0 {{vsup}}
+IREF vdd iref 10u
+{codes}
+EMP mp 0 vcm 0 1
+VSP sp mp dc 0 ac 0.5
+VSN sn mp dc 0 ac -0.5
+RSP sp inp 1k
+RSN sn inn 1k
+XDUT inp inn outp outn vcm iref d4 d3 d2 d1 d0 vdd 0 lectrimladder
+XLP outp 0 cap_cmim w=36.46u l=36.46u
+XLN outn 0 cap_cmim w=36.46u l=36.46u
+.include {root}/top/lectrimladder.sp
+.control
+set num_threads=1
+ac dec 200 1e4 6e6
+let h = v(outp) - v(outn)
+wrdata {out} h
+.endc
+.end
+"""
+
+
+def code_lines(code):
+    lines = []
+    for bit in range(5):
+        level = "{vsup}" if (code >> bit) & 1 else "0"
+        lines.append(f"VB{bit} c{bit} 0 {level}")
+        lines.append(f"RD{bit} c{bit} d{bit} 10k")
+    return "\n".join(lines)
+
+
+class Runner:
+    def __init__(self, workdir, header, cells):
+        self.workdir, self.header, self.cells = workdir, header, cells
+        self.count = 0
+
+    def sweep(self, code, trim):
+        """One AC sweep of the macro at code; trim=True: at 3.3 V and 27 C."""
+        self.count += 1
+        tag = f"{'trim' if trim else 'meas'}_{code:02d}_{self.count}"
+        deck = DECK.format(
+            code=code, what="trim point 3.3 V, 27 C" if trim else "run's own supply and temperature",
+            header=self.header, cells=self.cells, root=ROOT,
+            temp=f".temp {TRIM_TEMP:g}" if trim else "",
+            vsup=TRIM_VDD if trim else "{vdd}", codes=code_lines(code), out=f"{tag}.txt")
+        path = os.path.join(self.workdir, f"{tag}.sp")
+        with open(path, "w") as f:
+            f.write(deck)
+        p = subprocess.run(["ngspice", "-b", f"{tag}.sp"], cwd=self.workdir,
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        with open(os.path.join(self.workdir, f"{tag}.log"), "w") as f:
+            f.write(p.stdout)
+        errors = [l for l in p.stdout.splitlines() if l.lower().startswith("error")]
+        if p.returncode != 0 or errors:
+            raise RuntimeError(f"ngspice failed on {tag}.sp: {errors[:2] or p.returncode}")
+        return measure.read_ac(os.path.join(self.workdir, f"{tag}.txt"))
+
+
+def other_cells(netlist):
+    """.include lines for the leaf cells that the given netlist does not define."""
+    with open(netlist) as f:
+        given = {l.split()[1].lower() for l in f if l.lower().startswith(".subckt")}
+    if not given:
+        raise SystemExit(f"trim: no .subckt in {netlist}")
+    lines = [f".include {netlist}"]
+    for name in sorted(os.listdir(os.path.join(ROOT, "cells"))):
+        if name.endswith(".sp") and name[:-3].lower() not in given:
+            lines.append(f".include {os.path.join(ROOT, 'cells', name)}")
+    return "\n".join(lines)
+
+
+def standalone(corner, workdir):
+    """Header and cells as tools/spicerun.py writes them, for use outside signoff."""
+    sys.path.insert(0, os.path.join(ROOT, "tools"))
+    import spicerun  # noqa: E402
+    c = spicerun.CORNERS[corner]
+    os.makedirs(workdir, exist_ok=True)
+    text = spicerun.header(corner, c["vdd"], c["temp"], 1, False)
+    with open(os.path.join(workdir, "header.sp"), "w") as f:
+        f.write(text)
+    with open(os.path.join(workdir, ".spiceinit"), "w") as f:
+        f.write("set ng_nomodcheck\nset num_threads=1\n")
+        for o in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+            f.write(f"osdi {spicerun.OSDI}/{o}\n")
+        f.write(f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    return os.path.join(workdir, "header.sp"), ""
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--standalone", metavar="CORNER", help="run outside signoff at tt, slow or fast")
+    a = ap.parse_args()
+    if a.standalone:
+        workdir = os.path.join(ROOT, "build", "blocks", f"trim.{a.standalone}")
+        header, cells = standalone(a.standalone, workdir)
+        vdd = temp = None
+    else:
+        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+            if not os.environ.get(key):
+                sys.exit(f"trim: {key} is not set (run under signoff, or with --standalone CORNER)")
+        workdir = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        cells = other_cells(os.environ["SIGNOFF_NETLIST"])
+        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    run = Runner(workdir, header, cells)
+    cache = {}
+
+    def probe(code):
+        if code not in cache:
+            cache[code] = run.sweep(code, trim=True)
+        return cache[code]
+
+    try:
+        res = trim_search(probe)
+        f16, h16 = probe(16)
+        edge_untrimmed = measure.edge_hz(f16, h16)
+        at_trim_point = vdd is None or (abs(vdd - TRIM_VDD) < 1e-6 and abs(temp - TRIM_TEMP) < 1e-6)
+        f, h = probe(res["code"]) if at_trim_point else run.sweep(res["code"], trim=False)
+        figures = {
+            "code": res["code"],
+            "edge_mhz": measure.edge_hz(f, h) / 1e6,
+            "ripple_db": measure.ripple_db(f, h),
+            "atten_db": measure.atten_db(f, h),
+            "gain_1mhz_db": measure.gain_at_db(f, h, 1e6),
+            "last_peak_db": measure.last_peak_db(f, h),
+            "edge_untrimmed_mhz": edge_untrimmed / 1e6,
+        }
+    except (TrimError, RuntimeError, ValueError, OSError) as e:
+        sys.exit(f"trim: {e}")
+    print("trim probes (code, edge MHz): " + ", ".join(f"({c}, {e/1e6:.4f})" for c, e in res["probes"]))
+    for k, v in figures.items():
+        print(f"{k} = {v}" if k == "code" else f"{k} = {v:.4f}")
+
+
+if __name__ == "__main__":
+    main()
