@@ -121,7 +121,7 @@ def standalone(corner, workdir):
         for o in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
             f.write(f"osdi {spicerun.OSDI}/{o}\n")
         f.write(f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-    return os.path.join(workdir, "header.sp"), ""
+    return os.path.join(workdir, "header.sp"), "", c["vdd"], c["temp"]
 
 
 def main():
@@ -130,8 +130,7 @@ def main():
     a = ap.parse_args()
     if a.standalone:
         workdir = os.path.join(ROOT, "build", "blocks", f"trim.{a.standalone}")
-        header, cells = standalone(a.standalone, workdir)
-        vdd = temp = None
+        header, cells, vdd, temp = standalone(a.standalone, workdir)
     else:
         for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
             if not os.environ.get(key):
@@ -152,7 +151,7 @@ def main():
         res = trim_search(probe)
         f16, h16 = probe(16)
         edge_untrimmed = measure.edge_hz(f16, h16)
-        at_trim_point = vdd is None or (abs(vdd - TRIM_VDD) < 1e-6 and abs(temp - TRIM_TEMP) < 1e-6)
+        at_trim_point = abs(vdd - TRIM_VDD) < 1e-6 and abs(temp - TRIM_TEMP) < 1e-6
         f, h = probe(res["code"]) if at_trim_point else run.sweep(res["code"], trim=False)
         figures = {
             "code": res["code"],

@@ -26,12 +26,15 @@
 * Sizes cite the gm/ID tables of benches/blocks/gmid.sp (tools/gmid.py), tt.
 .subckt ota inp inn outp outn cmc nb pc2 nc2 ncas pcas vdd vss
 * --- input side: weak-inversion pair with its degeneration resistor
-* M1/M2: 6 uA in 48 um (0.125 A/m at L=1u): gm/ID about 21, weak inversion, so the
-* loop is exact; L=1u for matching and flicker noise at modest area.
-XM1 x1 inp s1 vss sg13_hv_nmos w=48u l=1u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
-XM2 x2 inn s2 vss sg13_hv_nmos w=48u l=1u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
-* R1: 45 kOhm of rppd (260 Ohm/sq: 172 squares at w=1u), one straight body; with
-* the pair's 2/gm (15 k) R_eq = 60 k, V_L = 0.36 V.
+* M1/M2: 6 uA in 24u/0.5u (W/L 48: gm/ID about 21, weak inversion, so the loop
+* is exact). L=0.5u keeps their drain capacitance on x1 small: at L=1u the ota
+* lagged 0.82 degrees at 1 MHz, at 0.5u 0.62 (docs/notes/excess-phase.md); the
+* flicker noise this adds keeps the total at 208 uVrms (benches/noise.sp, tt).
+XM1 x1 inp s1 vss sg13_hv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XM2 x2 inn s2 vss sg13_hv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+* R1: 36.9 kOhm of rppd (142 squares at w=1u), one straight body. The pair's bulk
+* is the substrate, so its sources see gm + gmb = n gm and R_eq = 2/gm + n R1
+* (n about 1.23): 15 k + 45 k = 60 k, V_L = 0.36 V (docs/notes/body-effect-req.md).
 XR1 s1 s2 vss rppd w=1u l=142u b=0
 * I_C1 sinks: 6 uA each at 0.30 A/m, L=4u (gm/ID 10: V_DS,sat about 0.15 V, which
 * is what is left under the pair's sources at slow and cold).
@@ -42,21 +45,24 @@ XMS2 s2 nb vss vss sg13_hv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.
 * about 9.5): it sets vls, and so the tail node, 0.8 V under vdd, which leaves
 * the I_C2 tail its room (R6, architecture section 4).
 XMLS vls vls vdd vdd sg13_hv_pmos w=24u l=1u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
-* M5/M6: diode loads, I_C1 in 120 um (0.05 A/m at L=1u: gm/ID about 19.5, weak
-* inversion for the loop).
-XM5 x1 x1 vls vdd sg13_hv_pmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u
-XM6 x2 x2 vls vdd sg13_hv_pmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u
-* M3/M4: output pair at the same density as M5/M6 (I_C2/2 = 4.5 uA in 90 um), so the
-* tail sits at vls.
-XM3 y1 x1 t vdd sg13_hv_pmos w=90u l=1u ng=9 as=18.6p ad=18.6p ps=103.7u pd=103.7u
-XM4 y2 x2 t vdd sg13_hv_pmos w=90u l=1u ng=9 as=18.6p ad=18.6p ps=103.7u pd=103.7u
+* M5/M6: diode loads, I_C1 in 60u/0.5u (W/L 120, gm/ID about 20: weak inversion
+* for the loop). L=0.5u: the gates of M5 and M3 are most of x1's capacitance,
+* whose pole is the ota's excess phase.
+XM5 x1 x1 vls vdd sg13_hv_pmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
+XM6 x2 x2 vls vdd sg13_hv_pmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
+* M3/M4: output pair at the same density as M5/M6 (I_C2/2 = 4.5 uA in 45u/0.5u),
+* so the tail sits at vls.
+XM3 y1 x1 t vdd sg13_hv_pmos w=45u l=0.5u ng=5 as=9.9p ad=9.9p ps=56.2u pd=56.2u
+XM4 y2 x2 t vdd sg13_hv_pmos w=45u l=0.5u ng=5 as=9.9p ad=9.9p ps=56.2u pd=56.2u
 * MT: the I_C2 tail, two copies of the dac's master diode (20u/2u each): I_C2 = 2 I_m.
 XMT t pc2 vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 * --- output cascodes (loss budget d <= 0.004, R7)
-* MC3/MC4: PMOS cascodes, 4.5 uA in 20u/1u; gate line pcas holds M3/M4 drains
-* about 0.2 V under the tail.
-XMC3 outp pcas y1 vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMC4 outn pcas y2 vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* MC3/MC4: PMOS cascodes, 4.5 uA in 10u/0.5u (small source capacitance on y1);
+* gate line pcas holds M3/M4 drains about 0.35 V under the tail. Output
+* conductance 6 nS per side at tt (benches/blocks/node_caps.sp): loss d under
+* 0.001 at every node against the 0.004 budget (R7).
+XMC3 outp pcas y1 vdd sg13_hv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMC4 outn pcas y2 vdd sg13_hv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 * MN3/MN4: NMOS cascodes over the sinks, 4.5 uA in 10u/1u.
 XMN3 outp ncas z1 vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMN4 outn ncas z2 vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u

@@ -34,6 +34,19 @@ sys.path.insert(0, ROOT)
 from lectrimladder.prototype import elliptic_prototype, node_caps  # noqa: E402
 
 F_EDGE = 1.0e6
+# Untrimmed design edge at tt, code 16 (before the lead's share of peaking).
+# The code moves the edge from 0.75 (code 0) to 1.21 (code 31) of code 16's
+# (benches/blocks/ota_gm.sp, tt), and the process moves it from about 0.83
+# (slow) to 1.22 (fast) of typical: the design edge puts code 31 at slow and
+# code 0 at fast about equally far (3 to 5 %) beyond 1.00 MHz, as the trim runs
+# at slow and fast read them (benches/trim.py --standalone, schematic).
+F_DESIGN = 1.02e6
+# Share of the measured excess phase that the series rppd cancels. The lead
+# follows rppd x cap_cmim (+-20 % over the corners) while the lag follows the
+# MOS corner; too much lead droops the last passband peak and the edge reading
+# jumps down (design review R7), too little only raises ripple, so the lead is
+# set under the typical lag (docs/notes/excess-phase.md).
+LEAD_SHARE = 0.85
 # Wire estimate: about 100 um of Metal2/Metal3 per pin on a node at 0.1 fF/um.
 WIRE_F_PER_PIN = 10e-15
 # cap_cmim (typical): 1.5 fF/um^2 of area and 40 aF/um of perimeter.
@@ -91,8 +104,8 @@ def main():
     fig = read_figures(log)
     gm = fig["gmr"]
     proto = elliptic_prototype()
-    caps = node_caps(gm, F_EDGE)
-    tau = -math.radians(fig["gmph"]) / (2 * math.pi * F_EDGE)
+    caps = node_caps(gm, F_DESIGN)
+    tau = -LEAD_SHARE * math.radians(fig["gmph"]) / (2 * math.pi * F_EDGE)
 
     lines = [
         "* ladder: eleven otas, five cmfbs and the cap_cmim pairs of the elliptic ladder",
@@ -102,8 +115,9 @@ def main():
         f"* Gm = {gm*1e6:.2f} uS (phase {fig['gmph']:.2f} deg at 1 MHz), ota Cin {fig['cin']*1e15:.1f} fF,",
         f"* Cout {fig['cout']*1e15:.1f} fF, Gout {fig['gout']*1e9:.2f} nS, cmfb Cin {fig['ccm']*1e15:.1f} fF,",
         f"* buffer Cin {fig['cbuf']*1e15:.1f} fF per side: benches/blocks/node_caps.sp, tt, schematic.",
-        f"* Phase lead: tau = {tau*1e9:.3f} ns in series with every cap_cmim (rppd, w=1u).",
-        "* Node k per side: g_k Gm/omega_p less its cells' and wires' capacitance.",
+        f"* Phase lead: tau = {tau*1e9:.3f} ns ({LEAD_SHARE:.2f} of the lag) in series with every cap_cmim (rppd, w=1u).",
+        f"* Node k per side: g_k Gm/omega_p (edge designed at {F_DESIGN/1e6:.3f} MHz untrimmed, code 16)",
+        "* less its cells' and wires' capacitance.",
         ".subckt ladder inp inn n5p n5n vcm vsu cf1 co1 cf2 co2 cf3 co3 cf4 co4 cf5 co5",
         "+ nb pc2 nc2 ncas pcas vdd vss",
     ]

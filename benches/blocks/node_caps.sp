@@ -14,21 +14,23 @@ XDPC pc2 pc2 vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=3.4p ad=3.8p ps=22.72u pd=2
 IPC pc2 0 {im}
 XPNC nc2 pc2 vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XDNC nc2 nc2 0 0 sg13_hv_nmos w=7.5u l=4u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
-* --- ota: inputs driven (ai), outputs held at vcm and driven (ao)
-VIP ip vcm dc 0 ac 0
-VIN in vcm dc 0 ac 0
-VOP op vcm dc 0 ac 0
-VON on vcm dc 0 ac 0
+* --- ota: inputs driven (ai), outputs held at vcm and driven (ao); the bench
+* holds them from vh, a copy of vcm, so no DC current reaches the vcm divider
+EVH vh 0 vcm 0 1
+VIP ip vh dc 0 ac 0
+VIN in vh dc 0 ac 0
+VOP op vh dc 0 ac 0
+VON on vh dc 0 ac 0
 XOTA ip in op on cmc nb pc2 nc2 ncas pcas vdd 0 ota
 * cmc for the ota: a cmfb whose node is a held pair at vcm
 XCMF vcm vcm vcm cmc pc2 vsu vdd 0 cmfb
 * --- cmfb input: its np/nn driven
-VCP cp vcm dc 0 ac 0
-VCN cn vcm dc 0 ac 0
+VCP cp vh dc 0 ac 0
+VCN cn vh dc 0 ac 0
 XCM2 cp cn vcm cmc2 pc2 vsu vdd 0 cmfb
 * --- buffer input, loaded with 2 pF per side
-VBP bp vcm dc 0 ac 0
-VBN bn vcm dc 0 ac 0
+VBP bp vh dc 0 ac 0
+VBN bn vh dc 0 ac 0
 XBUF bp bn bop bon pb vdd 0 buffer
 XCLP bop 0 cap_cmim w=36.46u l=36.46u
 XCLN bon 0 cap_cmim w=36.46u l=36.46u

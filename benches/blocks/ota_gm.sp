@@ -18,13 +18,15 @@ XPNC nc2 pc2 vdd vdd sg13_hv_pmos w=10u l=2u ng=1
 XDNC nc2 nc2 0 0 sg13_hv_nmos w=7.5u l=4u ng=1
 XPCM cmc pc2 vdd vdd sg13_hv_pmos w=10u l=2u ng=1
 XDCM cmc cmc 0 0 sg13_hv_nmos w=7.5u l=4u ng=1
-* input about vcm
-EIP inp vcm vd 0 0.5
-EIN inn vcm vd 0 -0.5
+* inputs and outputs about vh, a copy of vcm, so no DC current reaches the
+* vcm divider
+EVH vh 0 vcm 0 1
+EIP inp vh vd 0 0.5
+EIN inn vh vd 0 -0.5
 VD vd 0 0
 * outputs held at vcm
-VOP outp vcm 0
-VON outn vcm 0
+VOP outp vh 0
+VON outn vh 0
 XOTA inp inn outp outn cmc nb pc2 nc2 ncas pcas vdd 0 ota
 .control
 set num_threads=1
