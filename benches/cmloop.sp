@@ -30,6 +30,13 @@ VI5 co5 cf5 dc 0 ac 0
 XLP outp 0 cap_cmim w=36.46u l=36.46u
 XLN outn 0 cap_cmim w=36.46u l=36.46u
 .include top/core.sp
+* starting guess for the operating point, as benches/nodeset.sp for the macro
+.nodeset v(vcm)={5*vdd/12}
++ v(xdut.xladder.n1p)={5*vdd/12} v(xdut.xladder.n1n)={5*vdd/12}
++ v(xdut.xladder.n2p)={5*vdd/12} v(xdut.xladder.n2n)={5*vdd/12}
++ v(xdut.xladder.n3p)={5*vdd/12} v(xdut.xladder.n3n)={5*vdd/12}
++ v(xdut.xladder.n4p)={5*vdd/12} v(xdut.xladder.n4n)={5*vdd/12}
++ v(xdut.n5p)={5*vdd/12} v(xdut.n5n)={5*vdd/12}
 .control
 set num_threads=1
 let pms = vector(5)

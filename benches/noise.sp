@@ -26,6 +26,7 @@ XDUT inp inn outp outn vcm iref d4 d3 d2 d1 d0 vdd 0 lectrimladder
 XLP outp 0 cap_cmim w=36.46u l=36.46u
 XLN outn 0 cap_cmim w=36.46u l=36.46u
 .include top/lectrimladder.sp
+.include benches/nodeset.sp
 .control
 set num_threads=1
 set sqrnoise

@@ -21,6 +21,7 @@ Exits non-zero when a simulation or a measurement fails.
 """
 import argparse
 import os
+import re
 import subprocess
 import sys
 
@@ -30,6 +31,9 @@ from lectrimladder import measure  # noqa: E402
 from lectrimladder.trim import TrimError, trim_search  # noqa: E402
 
 TRIM_VDD, TRIM_TEMP = 3.3, 27.0
+# Sum over the five nodes of |common mode - vcm| that an operating point may
+# show (the cmfbs hold each within a few mV; a dead or railed node is volts).
+OP_CM_LIMIT_V = 0.1
 
 DECK = """trim probe: macro AC response at code {code} ({what})
 .include {header}
@@ -48,8 +52,17 @@ XDUT inp inn outp outn vcm iref d4 d3 d2 d1 d0 vdd 0 lectrimladder
 XLP outp 0 cap_cmim w=36.46u l=36.46u
 XLN outn 0 cap_cmim w=36.46u l=36.46u
 .include {root}/top/lectrimladder.sp
+.include {root}/benches/nodeset.sp
 .control
 set num_threads=1
+op
+let e1 = abs((v(xdut.xcore.xladder.n1p)+v(xdut.xcore.xladder.n1n))/2 - v(vcm))
+let e2 = abs((v(xdut.xcore.xladder.n2p)+v(xdut.xcore.xladder.n2n))/2 - v(vcm))
+let e3 = abs((v(xdut.xcore.xladder.n3p)+v(xdut.xcore.xladder.n3n))/2 - v(vcm))
+let e4 = abs((v(xdut.xcore.xladder.n4p)+v(xdut.xcore.xladder.n4n))/2 - v(vcm))
+let e5 = abs((v(xdut.xcore.n5p)+v(xdut.xcore.n5n))/2 - v(vcm))
+let ecm = maximum(e1) + maximum(e2) + maximum(e3) + maximum(e4) + maximum(e5)
+echo "op_cm_error_sum_v = $&ecm"
 ac dec 200 1e4 6e6
 let h = v(outp) - v(outn)
 wrdata {out} h
@@ -91,6 +104,13 @@ class Runner:
         errors = [l for l in p.stdout.splitlines() if l.lower().startswith("error")]
         if p.returncode != 0 or errors:
             raise RuntimeError(f"ngspice failed on {tag}.sp: {errors[:2] or p.returncode}")
+        # The operating point is checked, not trusted: every integrating node's
+        # common mode must sit at vcm (the cmfbs hold it within millivolts).
+        m = re.search(r"^op_cm_error_sum_v = (\S+)$", p.stdout, re.M)
+        if not m:
+            raise RuntimeError(f"{tag}.sp printed no operating-point check")
+        if not float(m.group(1)) < OP_CM_LIMIT_V:
+            raise RuntimeError(f"{tag}.sp: the nodes' common modes are {m.group(1)} V (sum) off vcm")
         return measure.read_ac(os.path.join(self.workdir, f"{tag}.txt"))
 
 

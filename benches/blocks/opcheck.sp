@@ -23,6 +23,7 @@ XDUT inp inn outp outn vcm iref d4 d3 d2 d1 d0 vdd 0 lectrimladder
 XLP outp 0 cap_cmim w=36.46u l=36.46u
 XLN outn 0 cap_cmim w=36.46u l=36.46u
 .include top/lectrimladder.sp
+.include benches/nodeset.sp
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
