@@ -67,12 +67,13 @@ XMC4 outn pcas y2 vdd sg13_hv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u p
 XMN3 outp ncas z1 vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMN4 outn ncas z2 vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 * --- output sinks, I_C2/2 = I_m per side
-* MF: the fixed part from the dac's nc2 line, so it follows the code (R5): 3.75u/4u
-* copies half of the 7.5u diode, I_m/4, at most a third of I_C2/2 (R6).
-XMF1 z1 nc2 vss vss sg13_hv_nmos w=3.75u l=4u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
-XMF2 z2 nc2 vss vss sg13_hv_nmos w=3.75u l=4u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
-* MK: the part the cmfb controls: 11.25u/4u is 1.5 x the cmfb's 7.5u output diode,
-* which carries I_m/2 at balance: 0.75 I_m.
-XMK1 z1 cmc vss vss sg13_hv_nmos w=11.25u l=4u ng=1 as=3.825p ad=3.825p ps=23.18u pd=23.18u
-XMK2 z2 cmc vss vss sg13_hv_nmos w=11.25u l=4u ng=1 as=3.825p ad=3.825p ps=23.18u pd=23.18u
+* MF: the fixed part from the dac's nc2 line, so it follows the code (R5):
+* 1.875u/4u copies a quarter of the 7.5u diode, I_m/8, an eighth of I_C2/2
+* (R6: at most a third); small, so the cmfb's start-up leg out-pulls it.
+XMF1 z1 nc2 vss vss sg13_hv_nmos w=1.875u l=4u ng=1 as=0.6375p ad=0.6375p ps=4.43u pd=4.43u
+XMF2 z2 nc2 vss vss sg13_hv_nmos w=1.875u l=4u ng=1 as=0.6375p ad=0.6375p ps=4.43u pd=4.43u
+* MK: the part the cmfb controls: 13.125u/4u is 1.75 x the cmfb's 7.5u output
+* diode, which carries I_m/2 at balance: 0.875 I_m.
+XMK1 z1 cmc vss vss sg13_hv_nmos w=13.125u l=4u ng=1 as=4.463p ad=4.463p ps=26.93u pd=26.93u
+XMK2 z2 cmc vss vss sg13_hv_nmos w=13.125u l=4u ng=1 as=4.463p ad=4.463p ps=26.93u pd=26.93u
 .ends ota

@@ -41,7 +41,7 @@ def header(corner, vdd, temp, seed, mismatch):
         f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}{mm}",
         f".lib {MODELS}/cornerHBT.lib hbt_{c['hbt']}{mm}",
         f".lib {MODELS}/cornerDIO.lib dio_tt",
-        f".option seed={seed} reltol=1e-4",  # as [spice] options in signoff/lectrimladder.toml
+        f".option seed={seed} reltol=1e-4 rshunt=1e13",  # as [spice] options in signoff/lectrimladder.toml
         f".temp {temp}",
         f".param vdd={vdd}",
     ]

@@ -15,3 +15,14 @@ benches/nodeset.sp (every integrating node and vcm at 5/12 vdd, where the
 cmfbs hold them). The same deck then converged by plain gmin stepping. The
 guess is not a constraint; benches/blocks/opcheck.sp prints what each ota
 carries after a transient.
+
+## Again, after the start-up leg grew
+Seen: benches/trim.py --standalone slow: the measurement sweep at code 26
+(2.7 V, -40 C) failed its operating point in the same way, with the guess.
+
+Fix: every deck carries `.option rshunt=1e13` ([spice] options in
+signoff/lectrimladder.toml, and tools/spicerun.py's header): 0.1 pS from each
+node to ground, under a ten-thousandth of the smallest conductance on any node
+(the otas' outputs, 6 nS), which gives Newton a path; the deck then converged
+by gmin stepping, and tt figures moved by under 0.6 % (noise 206.0 to
+207.1 uVrms, benches/noise.sp).
