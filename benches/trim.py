@@ -136,11 +136,7 @@ def standalone(corner, workdir):
     text = spicerun.header(corner, c["vdd"], c["temp"], 1, False)
     with open(os.path.join(workdir, "header.sp"), "w") as f:
         f.write(text)
-    with open(os.path.join(workdir, ".spiceinit"), "w") as f:
-        f.write("set ng_nomodcheck\nset num_threads=1\n")
-        for o in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
-            f.write(f"osdi {spicerun.OSDI}/{o}\n")
-        f.write(f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    spicerun.write_spiceinit(workdir)
     return os.path.join(workdir, "header.sp"), "", c["vdd"], c["temp"]
 
 

@@ -50,6 +50,15 @@ def header(corner, vdd, temp, seed, mismatch):
     return "\n".join(lines) + "\n"
 
 
+def write_spiceinit(folder):
+    """The kit's OSDI models and the project's root on ngspice's source path."""
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write("set ng_nomodcheck\nset num_threads=1\n")
+        for o in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+            f.write(f"osdi {OSDI}/{o}\n")
+        f.write(f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("deck")
@@ -72,11 +81,7 @@ def main():
     text = deck[0] + "\n" + header(a.corner, vdd, temp, a.seed, a.mismatch) + "\n".join(deck[1:]) + "\n"
     with open(os.path.join(out, "run.sp"), "w") as f:
         f.write(text)
-    with open(os.path.join(out, ".spiceinit"), "w") as f:
-        f.write("set ng_nomodcheck\nset num_threads=1\n")
-        for o in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
-            f.write(f"osdi {OSDI}/{o}\n")
-        f.write(f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    write_spiceinit(out)
     env = dict(os.environ, SPICERUN_DIR=out)
     p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, env=env,
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)

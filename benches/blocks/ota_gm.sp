@@ -1,9 +1,12 @@
 ota block bench: Gm = I_C2/(I_C1 R_eq) against I_C2 at codes 0, 16 and 31
 * The ota alone, fed by the bias block (nb, ncas, pcas, vcm), with the dac's
 * pc2/nc2 lines and the cmfb's cmc diode stood in for by the same diodes fed by
-* a bench current; outputs held at vcm by the bench. A DC sweep of the differential
-* input gives Gm (slope at 0) and the linear range; the operating point gives
-* gm of M1 for R_eq = R1 + 2/gm1, with R1 read from the rppd's own current.
+* a bench current; outputs held at vcm by the bench. For each code a DC sweep of
+* the differential input gives the simulated Gm (slope of I_D3 - I_D4 at 0) and
+* R_eq from the pair itself (I1 - I2 = 2 v/R_eq, which includes 2/gm and the
+* body effect); it prints I_C2, I_C1, R_eq, I_C2/(I_C1 R_eq), Gm and their ratio.
+* tt, schematic: 0.6935/1/1.2865 x I_m give sim/eq 1.057, 0.978, 0.920
+* (docs/notes/tuning-range.md).
 .param im=4.545u icode=1
 VDD vdd 0 {vdd}
 IREF vdd nb 10u
@@ -30,22 +33,39 @@ VON outn vh 0
 XOTA inp inn outp outn cmc nb pc2 nc2 ncas pcas vdd 0 ota
 .control
 set num_threads=1
-foreach code 0.6935 1.0 1.2865
-  alterparam icode=$code
+echo "code   I_C2 uA   I_C1 uA   R_eq kOhm   I_C2/(I_C1 R_eq) uS   Gm sim uS   sim/eq"
+foreach code 0 16 31
+  if $code = 0
+    alterparam icode=0.6935
+  end
+  if $code = 16
+    alterparam icode=1.0
+  end
+  if $code = 31
+    alterparam icode=1.2865
+  end
   reset
-  op
-  let gm1 = @n.xota.xm1.nsg13_hv_nmos[gm]
-  let i1 = -@n.xota.xm1.nsg13_hv_nmos[ids]
-  let r1 = (v(xota.s1) - v(xota.s2)) / 1e-12
-  print v(vcm) v(vsu) v(ncas) v(pcas) v(iu) v(xota.s1) v(xota.x1) v(xota.vls) v(xota.t) v(xota.y1) v(xota.z1) v(cmc) v(nc2) v(pc2)
-  print @n.xota.xm1.nsg13_hv_nmos[ids] @n.xota.xm3.nsg13_hv_pmos[ids] gm1
-  print i(VOP) i(VON) -i(VDD)
-  dc VD -0.6 0.6 0.005
+  save all @n.xota.xm1.nsg13_hv_nmos[ids] @n.xota.xm2.nsg13_hv_nmos[ids] @n.xota.xmt.nsg13_hv_pmos[ids]
+  dc VD -0.02 0.02 0.002
   let iod = i(VOP) - i(VON)
-  let gmv = deriv(iod)
-  meas dc gm0 find gmv at=0
-  meas dc io_p3 find iod at=0.108
-  print gm0 io_p3
+  let d12 = @n.xota.xm1.nsg13_hv_nmos[ids] - @n.xota.xm2.nsg13_hv_nmos[ids]
+  let gsim = deriv(iod)
+  let g12 = deriv(d12)
+  let mid = 10
+  let ic2 = @n.xota.xmt.nsg13_hv_pmos[ids][mid]
+  let ic1 = (@n.xota.xm1.nsg13_hv_nmos[ids][mid] + @n.xota.xm2.nsg13_hv_nmos[ids][mid])/2
+  * the pair's current swing per side is i = v/R_eq, and I1 - I2 = 2i
+  let req = 2/g12[mid]
+  let geq = ic2/(ic1*req)
+  let gs = gsim[mid]
+  let ratio = gs/geq
+  let a = ic2*1e6
+  let b = ic1*1e6
+  let c = req/1e3
+  let d = geq*1e6
+  let e = gs*1e6
+  echo "$code   $&a   $&b   $&c   $&d   $&e   $&ratio"
+  destroy all
 end
 .endc
 .end

@@ -58,11 +58,11 @@ outp, outn (each drives 2 pF); vcm (output, 5/12 vdd, high impedance); iref
 All figures below are from the schematic: transistors with junction areas
 and estimated wire loads. None is from an extracted layout or from a model.
 They come from `signoff run signoff/lectrimladder.toml`, run whole on the tree
-of commit 5e74e27 (2026-12-23) in 5 min 15 s on 8 cores. The test
-tests/test_benches.py was added after that run, and nothing it touches feeds a
-figure. The verdict was SIGNOFF OPEN: every binding row is met at every
-corner, except model_edge, which has no model yet and is listed in
-signoff/pending. The corners are:
+of commit 5e74e27 (2026-12-23) in 5 min 15 s on 8 cores. `.ci/run` later ran
+in a clean clone of commit 9f1b778 with an empty HOME and gave the same table.
+The verdict was SIGNOFF OPEN: every binding row is met at every corner, except
+model_edge, which has no model yet and is listed in signoff/pending. The
+corners are:
 
 - tt: tt, 3.3 V, 27 C.
 - slow: ss, 2.7 V, -40 C, with rppd and cap_cmim at wcs.
@@ -150,7 +150,7 @@ Other targets:
 |---|---|
 | `make ladder` | reruns benches/blocks/node_caps.sp at tt and regenerates top/ladder.sp |
 | `make gmid` | builds the gm/ID tables that size the cells (benches/blocks/gmid.sp, tools/gmid.py) |
-| `make blocks` | runs the ota and dac block benches at tt, slow and fast |
+| `make blocks` | runs the ota and dac block benches at tt, slow and fast; benches/blocks/ota_gm.sp prints Gm against I_C2/(I_C1 R_eq) at codes 0, 16 and 31 |
 
 `python3 tools/spicerun.py DECK --corner C` runs any deck outside signoff
 with the same kind of header. `python3 benches/trim.py --standalone C` runs
