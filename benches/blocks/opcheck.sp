@@ -4,27 +4,10 @@ opcheck: every ota carries its I_C1 and I_C2 at codes 0, 16 and 31 (R4, R5)
 * it prints I_C1 (M1's drain current) and I_C2 (its tail MT), and the common
 * mode of each node against vcm.
 .param b4=0 b3=0 b2=0 b1=0 b0=0
-VDD vdd 0 {vdd}
-IREF vdd iref 10u
-VB4 c4 0 {b4*vdd}
-VB3 c3 0 {b3*vdd}
-VB2 c2 0 {b2*vdd}
-VB1 c1 0 {b1*vdd}
-VB0 c0 0 {b0*vdd}
-RD4 c4 d4 10k
-RD3 c3 d3 10k
-RD2 c2 d2 10k
-RD1 c1 d1 10k
-RD0 c0 d0 10k
-EMP mp 0 vcm 0 1
-RSP mp inp 1k
-RSN mp inn 1k
-XDUT inp inn outp outn vcm iref d4 d3 d2 d1 d0 vdd 0 lectrimladder
-XLP outp 0 cap_cmim w=36.46u l=36.46u
-XLN outn 0 cap_cmim w=36.46u l=36.46u
-.include top/lectrimladder.sp
-.include benches/nodeset.sp
 .options method=gear reltol=1e-4
+VSP sp mp 0
+VSN sn mp 0
+.include benches/fixture.sp
 .control
 set num_threads=1
 foreach code 0 16 31
