@@ -59,7 +59,8 @@ All figures below are from the schematic: transistors with junction areas
 and estimated wire loads. None is from an extracted layout or from a model.
 They come from `signoff run signoff/lectrimladder.toml`, run whole on the tree
 of commit 5e74e27 (2026-12-23) in 5 min 15 s on 8 cores. `.ci/run` later ran
-in a clean clone of commit 9f1b778 with an empty HOME and gave the same table.
+in clean clones of commits 9f1b778 and 929354b (the benches' shared fixture)
+with an empty HOME, and gave the same table each time.
 The verdict was SIGNOFF OPEN: every binding row is met at every corner, except
 model_edge, which has no model yet and is listed in signoff/pending. The
 corners are:
@@ -135,7 +136,8 @@ on every configuration in signoff/, then prints signoff/pending:
 
 `.ci/run` installs what these use: Debian's make and python3-venv if missing,
 and numpy, scipy, matplotlib and pytest from PyPI into build/venv. It then
-runs `make test`, and it passes with an empty HOME.
+runs `make test`, and it passes with an empty HOME. On 8 cores the whole of
+CI took 357 s, in a clean clone of commit 929354b (design review R8).
 
 **signoff** is a tool that the project needs and does not contain: it is on
 the machine (`signoff help`). It simulates the benches at the corners of the
