@@ -15,7 +15,7 @@ extracted layout or from the model, neither of which exists yet.
 | R5 | sinks that don't follow the code | the otas' fixed sinks copy the dac's nc2, their controlled sinks the cmfb, whose tails copy the dac's pc2; benches/startup.sp settles at codes 0, 16 and 31 at every corner; benches/cmloop.sp at every corner; opcheck at codes 0 and 31 | shown (schematic) |
 | R6 | the ladder can start dead | each cmfb has its start-up leg (MSP/MSN, cells/cmfb.sp), the fixed sink share is I_m/4 (a quarter of I_C2/2); benches/startup.sp from 0 V at codes 0, 16, 31 at every corner; the planted cmfb polarity fault (tests/faults/cmfb_sense_swapped.patch) leaves every node off and fails the row | shown (schematic); the fault is caught |
 | R7 | loss moves the edge reading by 20 % | output conductance 6 nS per side at tt (node_caps): d under 0.001 at every node against the 0.004 budget; benches/trim.py prints last_peak_db at every corner and supply-temperature point | shown: after trim the last peak lies between -0.32 dB (slow, -40 C, 3.6 V) and +0.42 dB (fast, 105 C) at every corner and supply-temperature point of the last whole run (schematic), above the -0.5 dB where the edge reading jumps, though not above the -0.3 dB that R7 asks at slow and cold; the phase lead of the caps can droop it too (docs/notes/excess-phase.md), and so did the first start-up leg (docs/notes/startup-leg-loss.md) |
-| R8 | run-time count | the whole of CI timed in a clean clone (README) | 357 s on 8 cores: `signoff run` spec 290 s (trim: 41 runs of 7 to 9 AC sweeps each), faults 21 s, the rest install and pytest |
+| R8 | run-time count | the whole of CI timed in a clean clone (README) | 357 s on 8 cores: `signoff run` spec 290 s (trim: 44 runs of 8 or 9 AC sweeps each), faults 21 s, the rest install and pytest |
 
 Risks noted by the review, as they stand:
 - the I_C1 sink's room at slow and cold: 0.34 V (benches/blocks/ota_gm.sp at
