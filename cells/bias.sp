@@ -9,8 +9,8 @@
 *   ncas: NMOS cascode line; a long NMOS diode at high density sits about
 *         0.5 V above a sink's V_GS, so cascoded sinks keep 0.35-0.45 V.
 *   pcas: PMOS cascode line of the otas; a replica of the ota's level-shift
-*         diode (same density) then a long PMOS diode, so pcas tracks vls and
-*         holds M3/M4 drains about 0.2 V under their tail.
+*         diode (same density) then a narrow PMOS diode, so pcas tracks vls and
+*         holds M3/M4 drains about 0.35 V under their tail (0.29 V at slow).
 *   vcm, vsu: a string of twelve equal rhigh units across the supply:
 *         vcm = 5/12 vdd, vsu = 4/12 vdd (the cmfb start-up threshold, 0.27 V
 *         under vcm at 3.3 V).
@@ -28,7 +28,8 @@ XMP1 iu pb vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.
 XMP2 ncas pb vdd vdd sg13_hv_pmos w=8.89u l=2u ng=1 as=3.023p ad=3.023p ps=18.46u pd=18.46u
 XMNA ncas ncas vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * pcas: 2 uA through the level-shift replica (4u/1u: the ota's 24u/1u at 12 uA)
-* and a long PMOS diode, into a plain 6.67u/4u sink: at slow and cold pcas sits
+* and a 1u/2u PMOS diode (its first size, 1u/6u, put pcas too low: docs/notes/
+* pcas-level.md), into a plain 6.67u/4u sink: at slow and cold pcas sits
 * near 0.2 V, under what a cascoded sink needs, and a weak-inversion sink keeps
 * its current down to about 0.15 V.
 XMPL a a vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -4,7 +4,7 @@
 * with vcm (MB1/MB2); no resistor senses the node, so the floating and grounded
 * caps see only gates. The vcm-gated halves sum into the output diode MD, whose
 * gate is cmc: when the node's common mode rises, MA2/MB2 take more of their
-* tails, cmc rises and the otas' controlled sinks (MK, 1.5 x MD) pull the node
+* tails, cmc rises and the otas' controlled sinks (MK, 1.75 x MD) pull the node
 * back: negative feedback through one high-impedance node, the integrating node
 * itself, which is the loop's dominant pole.
 *   cmc current = I_m/2 at balance (I_m from the dac's pc2 line, so the cmfb

@@ -10,7 +10,7 @@
 * pc2   gate line of the I_C2 tails: PMOS master diode MP, carries I_m
 *       (ota tails copy 2 x MP: W=20u L=2u ng=2, I_C2 = 2 I_m; cmfb tails 1 x)
 * nc2   gate line of the otas' fixed sinks: NMOS diode MN2 at I_m/2
-*       (ota sinks W=3.75u L=4u ng=1 copy I_m/4)
+*       (the otas' fixed sinks, W=1.875u L=4u ng=1, copy I_m/8)
 *
 * Sinks: every sink is an L=4u NMOS finger of the unit width (1.0 um) at the
 * diode's density, 0.087 A/m (gm/ID 15.5, VGS 0.63 V, tt), so all ratios are
@@ -76,8 +76,8 @@ XMD0  vdd  pc2  y0  vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XMP   pc2  pc2  vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * nc2 line: one 10 um finger of the master (I_m/2) into an NMOS diode of two
-* 3.75 um fingers at L=4u (0.30 A/m, gm/ID about 10): each ota sink, one
-* 3.75 um finger, copies I_m/4
+* 3.75 um fingers at L=4u (0.30 A/m, gm/ID about 10): each ota's fixed sink,
+* 1.875u/4u, copies I_m/8
 XMPN  nc2  pc2  vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMN2  nc2  nc2  vss vss sg13_hv_nmos w=7.5u l=4u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u
 

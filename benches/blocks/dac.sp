@@ -13,7 +13,8 @@ dac block bench: all 32 codes, master current I_m, its copies and the supply
 *  d4-d0 static levels (vdd or vss by the bits of .param code) through 10 kOhm
 *  pc2   two ota tails (W=20u L=2u ng=2, source vdd), each through 10 kOhm
 *        into a vdd/2 drain (the ota's common mode)
-*  nc2   one ota sink (W=3.75u L=4u ng=1) through 10 kOhm from a vdd/2 drain
+*  nc2   one 3.75u/4u sink copy (I_m/4; the otas' fixed sinks are half of it)
+*        through 10 kOhm from a vdd/2 drain
 *
 * Prints, per code: I_m, I_m/I_u, both tail copies, the sink copy and the
 * dac's own supply current; then a summary: I_m at codes 0, 16 and 31, the
