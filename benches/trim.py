@@ -12,8 +12,10 @@ it sweeps the macro at the run's own supply and temperature and prints
     edge_untrimmed_mhz (code 16 at 3.3 V, 27 C)
 
 Each sweep is a plain ngspice deck that includes $SIGNOFF_HEADER (the corner's
-models, seed, .temp, .param vdd) and $SIGNOFF_NETLIST, then top/lectrimladder.sp;
-trim sweeps add `.temp 27` and drive vdd at 3.3 V. signoff gives a command bench
+models, seed, .temp, .param vdd) and $SIGNOFF_NETLIST, then the rows' common
+fixture, benches/fixture.sp (the macro, its supply, reference, code pins,
+source and loads); trim sweeps add `.temp 27` and `.param vdd=3.3` after the
+header, and ngspice takes the last of each. signoff gives a command bench
 the netlist of its one cell (the ota, schematic or extracted); the other leaf
 cells, which signoff does not give it, come from cells/ as they stand.
 Outside signoff, tools/spicerun.py's header stands in (--standalone CORNER).
@@ -38,21 +40,11 @@ OP_CM_LIMIT_V = 0.1
 DECK = """trim probe: macro AC response at code {code} ({what})
 .include {header}
 {cells}
-{temp}
-.param vsup={vsup}
-VDD vdd 0 {{vsup}}
-IREF vdd iref 10u
-{codes}
-EMP mp 0 vcm 0 1
+{trim_point}
+{code_params}
 VSP sp mp dc 0 ac 0.5
 VSN sn mp dc 0 ac -0.5
-RSP sp inp 1k
-RSN sn inn 1k
-XDUT inp inn outp outn vcm iref d4 d3 d2 d1 d0 vdd 0 lectrimladder
-XLP outp 0 cap_cmim w=36.46u l=36.46u
-XLN outn 0 cap_cmim w=36.46u l=36.46u
-.include {root}/top/lectrimladder.sp
-.include {root}/benches/nodeset.sp
+.include {root}/benches/fixture.sp
 .control
 set num_threads=1
 op
@@ -71,13 +63,9 @@ wrdata {out} h
 """
 
 
-def code_lines(code):
-    lines = []
-    for bit in range(5):
-        level = "{vsup}" if (code >> bit) & 1 else "0"
-        lines.append(f"VB{bit} c{bit} 0 {level}")
-        lines.append(f"RD{bit} c{bit} d{bit} 10k")
-    return "\n".join(lines)
+def code_params(code):
+    """The code as benches/fixture.sp takes it: b4..b0, each 0 or 1."""
+    return ".param " + " ".join(f"b{bit}={(code >> bit) & 1}" for bit in range(4, -1, -1))
 
 
 class Runner:
@@ -92,8 +80,8 @@ class Runner:
         deck = DECK.format(
             code=code, what="trim point 3.3 V, 27 C" if trim else "run's own supply and temperature",
             header=self.header, cells=self.cells, root=ROOT,
-            temp=f".temp {TRIM_TEMP:g}" if trim else "",
-            vsup=TRIM_VDD if trim else "{vdd}", codes=code_lines(code), out=f"{tag}.txt")
+            trim_point=f".temp {TRIM_TEMP:g}\n.param vdd={TRIM_VDD:g}" if trim else "",
+            code_params=code_params(code), out=f"{tag}.txt")
         path = os.path.join(self.workdir, f"{tag}.sp")
         with open(path, "w") as f:
             f.write(deck)

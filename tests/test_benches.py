@@ -40,9 +40,10 @@ def test_trim_refuses_a_netlist_with_no_subcircuit(tmp_path):
 
 
 def test_trim_code_pins_follow_the_binary_code():
-    lines = trim.code_lines(0b10110).splitlines()
-    levels = {l.split()[0]: l.split()[3] for l in lines if l.startswith("VB")}
-    assert levels == {"VB0": "0", "VB1": "{vsup}", "VB2": "{vsup}", "VB3": "0", "VB4": "{vsup}"}
+    words = trim.code_params(0b10110).split()
+    assert words[0] == ".param"
+    levels = dict(w.split("=") for w in words[1:])
+    assert levels == {"b0": "0", "b1": "1", "b2": "1", "b3": "0", "b4": "1"}
 
 
 def run_post(folder):
