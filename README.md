@@ -59,7 +59,8 @@ All figures below are from the schematic: transistors with junction areas
 and estimated wire loads. None is from an extracted layout or from a model.
 They come from `signoff run signoff/lectrimladder.toml`, run whole on the tree
 of commit 5e74e27 (2026-12-23) in 5 min 15 s on 8 cores. `.ci/run` later ran
-in clean clones of commits 9f1b778 and 929354b (the benches' shared fixture)
+in clean clones of commits 9f1b778, 929354b (the benches' shared fixture)
+and ea6e579 (the trim bench on that fixture)
 with an empty HOME, and gave the same table each time.
 The verdict was SIGNOFF OPEN: every binding row is met at every corner, except
 model_edge, which has no model yet and is listed in signoff/pending. The
