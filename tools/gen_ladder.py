@@ -17,7 +17,7 @@ prototype values: the parasitics above all go to ground.
 
 Phase lead: the ota's Gm lags by phi at 1 MHz (excess phase: the poles at its
 diode and cascode nodes), which raises each integrator's Q and the peaks near
-the edge (docs/notes/excess-phase.md). Each cap_cmim gets an rppd in series, so
+the edge (doc/notes/excess-phase.md). Each cap_cmim gets an rppd in series, so
 that the node admittance becomes s C_t (1 - s tau) with tau = phi/omega_p:
 R = tau C_t / C_mim^2 for a grounded cap (its node's parasitics get no lead),
 R = tau / C for a floating one.
@@ -40,13 +40,18 @@ F_EDGE = 1.0e6
 # (slow) to 1.22 (fast) of typical: the design edge puts code 31 at slow and
 # code 0 at fast about equally far (3 to 5 %) beyond 1.00 MHz, as the trim runs
 # at slow and fast read them (benches/trim.py --standalone, schematic).
-F_DESIGN = 1.02e6
+F_DESIGN = 1.047e6
 # Share of the measured excess phase that the series rppd cancels. The lead
 # follows rppd x cap_cmim (+-20 % over the corners) while the lag follows the
 # MOS corner; too much lead droops the last passband peak and the edge reading
 # jumps down (design review R7), too little only raises ripple, so the lead is
-# set under the typical lag (docs/notes/excess-phase.md).
-LEAD_SHARE = 0.85
+# set under the typical lag (doc/notes/excess-phase.md).
+LEAD_SHARE = 0.80
+# The lag grows with temperature (about 1900 ppm/K, benches/blocks/node_caps.sp
+# at -40, 27 and 105 C) while rppd's tc1 is 170 ppm/K: each lead resistor is
+# rsil (3100 ppm/K) and rppd in series, with rsil this share of it at 27 C, so
+# the lead follows the lag over temperature (doc/notes/lead-tracking.md).
+RSIL_SHARE = 0.58
 # Wire estimate: about 100 um of Metal2/Metal3 per pin on a node at 0.1 fF/um.
 WIRE_F_PER_PIN = 10e-15
 # cap_cmim (typical): 1.5 fF/um^2 of area and 40 aF/um of perimeter.
@@ -55,6 +60,9 @@ CMIM_PERIM = 40e-18
 # rppd (typical): 260 Ohm/sq and about 40 Ohm of heads, at w = 1 um.
 RPPD_SQ = 260.0
 RPPD_HEADS = 40.0
+# rsil (typical): 7 Ohm/sq and about 9 Ohm of heads, at w = 1 um.
+RSIL_SQ = 7.0
+RSIL_HEADS = 9.0
 
 # Signal-flow graph of architecture.md section 1: (name, input pair, output pair).
 # A crossed input pair (n, p) is a -Gm branch.
@@ -94,9 +102,12 @@ def cmim_side(c):
     return (-b + math.sqrt(b * b + 4 * a * c)) / (2 * a)
 
 
-def rppd_len(r):
-    """Length (um) of a w = 1 um rppd of resistance r."""
-    return max((r - RPPD_HEADS) / RPPD_SQ, 0.5)
+def lead(name, node, cap_plate, r):
+    """The lead resistor from node to cap_plate: rsil then rppd, both w = 1 um."""
+    sil = max((RSIL_SHARE * r - RSIL_HEADS) / RSIL_SQ, 0.5)
+    ppd = max(((1 - RSIL_SHARE) * r - RPPD_HEADS) / RPPD_SQ, 0.5)
+    return [f"XS{name} {node} l{name} vss rsil w=1u l={sil:.3f}u b=0",
+            f"XR{name} l{name} {cap_plate} vss rppd w=1u l={ppd:.3f}u b=0"]
 
 
 def main():
@@ -115,7 +126,7 @@ def main():
         f"* Gm = {gm*1e6:.2f} uS (phase {fig['gmph']:.2f} deg at 1 MHz), ota Cin {fig['cin']*1e15:.1f} fF,",
         f"* Cout {fig['cout']*1e15:.1f} fF, Gout {fig['gout']*1e9:.2f} nS, cmfb Cin {fig['ccm']*1e15:.1f} fF,",
         f"* buffer Cin {fig['cbuf']*1e15:.1f} fF per side: benches/blocks/node_caps.sp, tt, schematic.",
-        f"* Phase lead: tau = {tau*1e9:.3f} ns ({LEAD_SHARE:.2f} of the lag) in series with every cap_cmim (rppd, w=1u).",
+        f"* Phase lead: tau = {tau*1e9:.3f} ns ({LEAD_SHARE:.2f} of the lag) in series with every cap_cmim (rsil {RSIL_SHARE:.2f}, rppd, w=1u).",
         f"* Node k per side: g_k Gm/omega_p (edge designed at {F_DESIGN/1e6:.3f} MHz untrimmed, code 16)",
         "* less its cells' and wires' capacitance.",
         ".subckt ladder inp inn n5p n5n vcm vsu cf1 co1 cf2 co2 cf3 co3 cf4 co4 cf5 co5",
@@ -141,9 +152,9 @@ def main():
                      f"{readers} ota inputs, cmfb{' and buffer' if k == 5 else ''}, wires: "
                      f"{par*1e15:.1f} fF ({100*par/target:.1f} %); cap_cmim {mim*1e12:.4f} pF")
         r = tau * target / mim ** 2
-        lines.append(f"*   lead rppd {r:.0f} Ohm")
+        lines.append(f"*   lead {r:.0f} Ohm")
         for s in "pn":
-            lines.append(f"XR{k}{s} n{k}{s} m{k}{s} vss rppd w=1u l={rppd_len(r):.3f}u b=0")
+            lines += lead(f"{k}{s}", f"n{k}{s}", f"m{k}{s}", r)
             lines.append(f"XC{k}{s} m{k}{s} vss cap_cmim w={a:.3f}u l={a:.3f}u")
             lines.append(f"CW{k}{s} n{k}{s} vss {pins * WIRE_F_PER_PIN:.4g}  $ estimated wire load, {pins} pins")
     for name, i, j in FLOATING:
@@ -152,9 +163,9 @@ def main():
         total_mim += 2 * c
         lines.append(f"* {name.upper()}: floating n{i}-n{j}, {c*1e12:.4f} pF per side")
         r = tau / c
-        lines.append(f"*   lead rppd {r:.0f} Ohm")
+        lines.append(f"*   lead {r:.0f} Ohm")
         for s in "pn":
-            lines.append(f"XR{name}{s} n{i}{s} m{name}{s} vss rppd w=1u l={rppd_len(r):.3f}u b=0")
+            lines += lead(f"{name}{s}", f"n{i}{s}", f"m{name}{s}", r)
             lines.append(f"XC{name}{s} m{name}{s} n{j}{s} cap_cmim w={a:.3f}u l={a:.3f}u")
     lines.append(f"* total cap_cmim: {total_mim*1e12:.1f} pF ({total_mim/CMIM_AREA*1e-12*1e12:.0f} um^2)")
     lines.append(".ends ladder")

@@ -7,10 +7,10 @@
 .subckt core inp inn outp outn vcm iref d4 d3 d2 d1 d0
 + cf1 co1 cf2 co2 cf3 co3 cf4 co4 cf5 co5 vdd vss
 * bias: the one reference; its iref net is the NMOS sink line nb
-Xbias iref iu ncas pcas pb vcm vsu vdd vss bias
+Xbias iref nb iu ncas pcas pb vcm vsu vdd vss bias
 * dac: I_m = I_u (0.7 + code 0.6/31) on pc2 (I_C2 = 2 I_m in each ota), nc2
 Xdac d4 d3 d2 d1 d0 iu ncas pc2 nc2 vdd vss dac
 Xladder inp inn n5p n5n vcm vsu cf1 co1 cf2 co2 cf3 co3 cf4 co4 cf5 co5
-+ iref pc2 nc2 ncas pcas vdd vss ladder
++ nb pc2 nc2 ncas pcas vdd vss ladder
 Xbuffer n5p n5n outp outn pb vdd vss buffer
 .ends core

@@ -6,8 +6,8 @@ node_caps: per-side capacitance that the cells put on an integrating node (tt)
 * side = Re(I)/V. Also Gm and its phase at 1 MHz (excess phase of the cell).
 .param im=4.545u
 VDD vdd 0 {vdd}
-IREF vdd nb 10u
-XBIAS nb iu ncas pcas pb vcm vsu vdd 0 bias
+IREF vdd iref 10u
+XBIAS iref nb iu ncas pcas pb vcm vsu vdd 0 bias
 XDIU iu iu 0 0 sg13_hv_nmos w=51.67u l=4u ng=6 as=7.423p ad=5.875p ps=43.68u pd=31.09u
 * the dac's lines stood in for by its own master diodes fed by a bench current
 XDPC pc2 pc2 vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=3.4p ad=3.8p ps=22.72u pd=20.76u

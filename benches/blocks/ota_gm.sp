@@ -6,11 +6,11 @@ ota block bench: Gm = I_C2/(I_C1 R_eq) against I_C2 at codes 0, 16 and 31
 * R_eq from the pair itself (I1 - I2 = 2 v/R_eq, which includes 2/gm and the
 * body effect); it prints I_C2, I_C1, R_eq, I_C2/(I_C1 R_eq), Gm and their ratio.
 * tt, schematic: 0.6935/1/1.2865 x I_m give sim/eq 1.057, 0.978, 0.920
-* (docs/notes/tuning-range.md).
+* (doc/notes/tuning-range.md).
 .param im=4.545u icode=1
 VDD vdd 0 {vdd}
-IREF vdd nb 10u
-XBIAS nb iu ncas pcas pb vcm vsu vdd 0 bias
+IREF vdd iref 10u
+XBIAS iref nb iu ncas pcas pb vcm vsu vdd 0 bias
 * the dac's unit diode takes iu
 XDIU iu iu 0 0 sg13_hv_nmos w=51.67u l=4u ng=6
 * pc2: the dac's master diode carrying I_m x code factor
