@@ -49,5 +49,39 @@ blocks: venv
 	@set -e; for d in ota_gm dac; do for c in tt slow fast; do \
 	  echo "== $$d $$c"; $(PY) tools/spicerun.py benches/blocks/$$d.sp --corner $$c > build/$$d.$$c.log; done; done
 
+# Each block's shortest bench at the crossings of the ranges; im3, cmloop and
+# startup over the 20 mismatch seeds at tt. EXTRACTED=1: the extracted ota and cmfb.
+.PHONY: mismatch
+EXTRACTED ?= 0
+crossings: venv
+	$(PY) tools/crossings.py $(if $(filter 1,$(EXTRACTED)),--extracted)
+
+mismatch: venv
+	$(PY) tools/mismatch.py $(if $(filter 1,$(EXTRACTED)),--extracted)
+
+# Layouts: each layout/CELL.py draws build/layout/CELL.gds from cells/CELL.sp
+# with the kit's PCells (klayout module of PYTHON_EXE, plus gdstk).
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
+LAYOUT_VENV := build/venv-layout
+LAYOUT_PY := $(LAYOUT_VENV)/bin/python
+LAYOUT_CELLS := $(filter-out png,$(basename $(notdir $(wildcard layout/*.py))))
+.PHONY: layout layout-venv layout-png
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+layout-venv: $(LAYOUT_PY)
+$(LAYOUT_PY):
+	$(PYTHON_EXE) -m venv --system-site-packages $(LAYOUT_VENV)
+	$(LAYOUT_PY) -m pip install -q --disable-pip-version-check gdstk
+
+build/layout/%.gds: layout/%.py cells/%.sp | $(LAYOUT_PY)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(LAYOUT_PY) $<
+
+# The ota's layout picture for the datasheet.
+layout-png: doc/ota_layout.png
+doc/ota_layout.png: build/layout/ota.gds layout/png.py | $(LAYOUT_PY)
+	$(LAYOUT_PY) layout/png.py ota
+
 clean:
 	rm -rf build/blocks build/signoff build/gmid

@@ -15,7 +15,7 @@
 * sensed, and PMOS copies (MPP/MPN) push equal halves into np and nn. In
 * operation MSR takes nearly all of it; what leaks (a few nA at 105 C and
 * 2.7 V) is a common-mode current that the loop absorbs, and the summing keeps
-* it from loading the differential signal (a diode-connected leg did: docs/notes/
+* it from loading the differential signal (a diode-connected leg did: doc/notes/
 * startup-leg-loss.md).
 *
 * Ports: np nn (the node), vcm, cmc (to the otas' sink gates), pc2 (dac's PMOS
@@ -36,7 +36,7 @@ XMD cmc cmc vss vss sg13_hv_nmos w=7.5u l=4u ng=1 as=2.55p ad=2.55p ps=15.68u pd
 XMDD dd dd vss vss sg13_hv_nmos w=7.5u l=4u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
 * start-up leg: I_m from a 20u/2u copy of pc2. It must out-pull the otas'
 * fixed sinks (I_m/8 per side each, 0.375 I_m on n1's three) with the node near
-* vss, where those sinks hold a dead node down (docs/notes/startup-leg-loss.md).
+* vss, where those sinks hold a dead node down (doc/notes/startup-leg-loss.md).
 XMSU su pc2 vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XMSR vss vsu su vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * common-mode sense: both sides' currents summed at k (differential parts cancel)

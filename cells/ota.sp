@@ -28,13 +28,13 @@
 * --- input side: weak-inversion pair with its degeneration resistor
 * M1/M2: 6 uA in 24u/0.5u (W/L 48: gm/ID about 21, weak inversion, so the loop
 * is exact). L=0.5u keeps their drain capacitance on x1 small: at L=1u the ota
-* lagged 0.82 degrees at 1 MHz, at 0.5u 0.62 (docs/notes/excess-phase.md); the
+* lagged 0.82 degrees at 1 MHz, at 0.5u 0.62 (doc/notes/excess-phase.md); the
 * flicker noise this adds keeps the total at 208 uVrms (benches/noise.sp, tt).
 XM1 x1 inp s1 vss sg13_hv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 XM2 x2 inn s2 vss sg13_hv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 * R1: 36.9 kOhm of rppd (142 squares at w=1u), one straight body. The pair's bulk
 * is the substrate, so its sources see gm + gmb = n gm and R_eq = 2/gm + n R1
-* (n about 1.23): 15 k + 45 k = 60 k, V_L = 0.36 V (docs/notes/body-effect-req.md).
+* (n about 1.23): 15 k + 45 k = 60 k, V_L = 0.36 V (doc/notes/body-effect-req.md).
 XR1 s1 s2 vss rppd w=1u l=142u b=0
 * I_C1 sinks: 6 uA each at 0.30 A/m, L=4u (gm/ID 10: V_DS,sat about 0.15 V, which
 * is what is left under the pair's sources at slow and cold).

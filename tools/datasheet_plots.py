@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Datasheet plots from the typical runs of `make plots`.
 
-docs/ac_tt.png: benches/blocks/ac.sp at tt, code 16 (schematic), against the
+doc/ac_tt.png: benches/blocks/ac.sp at tt, code 16 (schematic), against the
 ideal ladder (0.5 x scipy's elliptic response, 1.00 MHz edge).
-docs/noise_tt.png: benches/noise.sp at tt, code 16 (schematic, .noise).
+doc/noise_tt.png: benches/noise.sp at tt, code 16 (schematic, .noise).
 Generated files: this script writes them; they are committed with it.
 """
 import os
@@ -21,11 +21,11 @@ from lectrimladder.prototype import ideal_response  # noqa: E402
 def main():
     f, h = measure.read_ac(os.path.join(ROOT, "build/blocks/ac.tt/ac.txt"))
     fi = np.logspace(4, 7, 600)
-    plot_ac(os.path.join(ROOT, "docs/ac_tt.png"), f, h, fi, ideal_response(fi),
+    plot_ac(os.path.join(ROOT, "doc/ac_tt.png"), f, h, fi, ideal_response(fi),
             title=f"tt, 3.3 V, 27 C, code 16, schematic: edge {measure.edge_hz(f, h)/1e6:.3f} MHz")
     d = measure.read_columns(os.path.join(ROOT, "build/blocks/noise.tt/noise.txt"), 2)
-    plot_noise(os.path.join(ROOT, "docs/noise_tt.png"), d[:, 0], d[:, 1])
-    print("datasheet_plots: wrote docs/ac_tt.png, docs/noise_tt.png")
+    plot_noise(os.path.join(ROOT, "doc/noise_tt.png"), d[:, 0], d[:, 1])
+    print("datasheet_plots: wrote doc/ac_tt.png, doc/noise_tt.png")
 
 
 if __name__ == "__main__":

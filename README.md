@@ -106,16 +106,16 @@ mismatch seeds at tt, the code was 12 to 14.
 **Noise:** 207.1 uVrms from 1 kHz to 1 MHz, differential, at tt, code 16, from
 `.noise` on the schematic (benches/noise.sp). The figure counts the noise of
 the bench's 1 kOhm source resistors. The white floor is about 170 nV/rtHz at
-300 kHz, and the flicker corner is near 55 kHz (docs/noise_tt.png, same
+300 kHz, and the flicker corner is near 55 kHz (doc/noise_tt.png, same
 bench). That corner is above the architecture's aim of 20 kHz: it is the
-price of the shorter loop and input devices in docs/notes/excess-phase.md.
+price of the shorter loop and input devices in doc/notes/excess-phase.md.
 
 **Supply current:** 353.7 uA at 3.3 V, tt, code 16, from a transient
 (benches/supply.sp). It includes the 10 uA of iref. The largest parts are
 eleven otas at 21.5 uA each; the five cmfbs at about 9 uA each, of which the
 start-up legs' 4.5 uA goes to vss; and the buffer at 30 uA.
 
-![AC response at tt against the ideal ladder](docs/ac_tt.png)
+![AC response at tt against the ideal ladder](doc/ac_tt.png)
 
 The AC plot above is benches/blocks/ac.sp at tt, code 16 (untrimmed),
 schematic, drawn by tools/datasheet_plots.py (`make plots`) against 0.5 times
@@ -125,7 +125,7 @@ scipy's elliptic response with a 1.00 MHz edge.
 
 The main job simulates the filter at typical on transistors, runs every bench
 through signoff at tt, prints each bench's figures and rows, and draws the AC
-plot against the ideal ladder and the noise plot (docs/*.png):
+plot against the ideal ladder and the noise plot (doc/*.png):
 
     make typical
 
@@ -175,7 +175,7 @@ opcheck bench (benches/blocks/opcheck.sp) was run at tt only.
 The margins are thin. Ripple at fast is 0.89 dB, and edge_held at fast, hot
 and 2.7 V is 2 % from its limit. The code range covers 1.00 MHz with about
 3 % to spare at fast (code 0 reads 0.968 MHz) and 5 % at slow (code 31 reads
-1.057 MHz); docs/notes/trim-range.md explains why.
+1.057 MHz); doc/notes/trim-range.md explains why.
 
-docs/review.md is the project's table for the design review (R1 to R8).
-docs/notes/ holds a note for each design failure, with its cause and fix.
+doc/review.md is the project's table for the design review (R1 to R8).
+doc/notes/ holds a note for each design failure, with its cause and fix.

@@ -14,7 +14,7 @@ the trim range at the process corners: see the corner runs in the README. A
 wider range needs M3-M6 deeper in weak inversion (wider, more gate
 capacitance and excess phase) or a wider dac.
 
-Later run, after the devices of docs/notes/excess-phase.md: benches/blocks/ota_gm.sp
+Later run, after the devices of doc/notes/excess-phase.md: benches/blocks/ota_gm.sp
 at tt (schematic) prints Gm against I_C2/(I_C1 R_eq) at codes 0, 16, 31:
 19.1/18.1, 25.5/26.1, 30.9/33.6 uS (ratios 1.057, 0.978, 0.920), with R_eq
 58.4 kOhm read from the pair itself.

@@ -5,8 +5,8 @@ cap_cmim) the production trim stopped with "codes 0..31 do not bracket
 1.0000 MHz: edges span 0.6273 .. 0.7824 MHz"; at fast it ended on code 2.
 
 Cause: two. Code 31's last peak sagged under -0.5 dB, so its edge read low
-(docs/notes/excess-phase.md, part 2). And the code moves the edge only from
-0.75 to 1.21 of code 16's (docs/notes/tuning-range.md), while the process moves
+(doc/notes/excess-phase.md, part 2). And the code moves the edge only from
+0.75 to 1.21 of code 16's (doc/notes/tuning-range.md), while the process moves
 the untrimmed edge from 0.83 (slow) to 1.22 (fast) of typical: with the ladder
 designed for 1.00 MHz at code 16 the range barely covered slow.
 
