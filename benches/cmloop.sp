@@ -1,11 +1,6 @@
-cmloop: common-mode loop gain of the five integrating nodes (AC, code 16)
-* The core with each cmc line open: cf_k (cmfb k's output) drives co_k (the
-* gates of the sinks of the otas that drive node k) through a voltage source
-* that is zero in DC, so the operating point is the macro's. One loop at a time
-* gets an AC injection there; with the source between a low-impedance output
-* (cmfb's diode) and gates, T = -v(cf_k)/v(co_k) is the loop gain, and the
-* phase margin is 180 + phase(T) where |T| falls through 1.
-*   pm1..pm5, pm_min_deg
+cmloop: common-mode loop gain at code 16
+
+* supply, reference and code 16
 VDD vdd 0 {vdd}
 IREF vdd iref 10u
 VB4 c4 0 {vdd}
@@ -18,19 +13,28 @@ RD3 c3 d3 10k
 RD2 c2 d2 10k
 RD1 c1 d1 10k
 RD0 c0 d0 10k
+
+* source at the macro's vcm
 EMP mp 0 vcm 0 1
 RSP mp inp 1k
 RSN mp inn 1k
+
+* core with its cmc lines open
+* A zero-volt source in each opened line keeps the macro's operating point and
+* takes the AC injection between the cmfb's low-impedance diode and the sink gates.
 XDUT inp inn outp outn vcm iref d4 d3 d2 d1 d0 cf1 co1 cf2 co2 cf3 co3 cf4 co4 cf5 co5 vdd 0 core
 VI1 co1 cf1 dc 0 ac 0
 VI2 co2 cf2 dc 0 ac 0
 VI3 co3 cf3 dc 0 ac 0
 VI4 co4 cf4 dc 0 ac 0
 VI5 co5 cf5 dc 0 ac 0
+
+* next stage, 2 pF per side
 XLP outp 0 cap_cmim w=36.46u l=36.46u
 XLN outn 0 cap_cmim w=36.46u l=36.46u
 .include top/core.sp
-* starting guess for the operating point, as benches/nodeset.sp for the macro
+
+* operating-point guess, as in benches/nodeset.sp
 .nodeset v(vcm)={5*vdd/12}
 + v(xdut.xladder.n1p)={5*vdd/12} v(xdut.xladder.n1n)={5*vdd/12}
 + v(xdut.xladder.n2p)={5*vdd/12} v(xdut.xladder.n2n)={5*vdd/12}
@@ -49,6 +53,7 @@ while k le 5
   alter VI5 ac=0
   alter VI$&k ac=1
   ac dec 40 1e3 1e9
+  * loop gain and phase margin at unity
   let t = -v(cf$&k)/v(co$&k)
   let tdb = db(t)
   let tph = 180/pi*cph(t)

@@ -1,17 +1,13 @@
-func: the whole macro filters at code 16 (transient, transistors)
-* A 100 kHz tone and then a 3 MHz tone, each 50 mV differential peak, from a
-* source whose common mode is the macro's vcm, through 1 kOhm per side; code 16
-* on the pins through 10 kOhm; iref 10 uA from vdd; 2 pF cap_cmim per output.
-* Each tone's output amplitude is its Fourier component over whole periods
-* after the filter has settled.
-*   pass_gain_db       = 20 log10(out/in) of the 100 kHz tone (DC gain -6 dB)
-*   stop_rejection_db  = pass gain less the 3 MHz tone's gain
+func: the macro filtering two tones at code 16
 .param fa=100k fb=3meg va=0.05 vb=0
+
+* tones, 50 mV differential peak
 BSP sp mp v = 0.5*(va*sin(2*pi*fa*time) + vb*sin(2*pi*fb*time))
 BSN sn mp v = -0.5*(va*sin(2*pi*fa*time) + vb*sin(2*pi*fb*time))
 .options method=gear reltol=1e-4
 .param b4=1 b3=0 b2=0 b1=0 b0=0
 .include benches/fixture.sp
+
 .control
 set num_threads=1
 save outp outn
@@ -28,6 +24,8 @@ let pass_gain_db = 20*log10(ampa/0.05)
 echo "pass_gain_db = $&pass_gain_db"
 set pg = $&pass_gain_db
 destroy all
+
+* 3 MHz: settle 8 us, then 12 periods
 alterparam va=0
 alterparam vb=0.05
 reset

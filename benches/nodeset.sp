@@ -1,9 +1,7 @@
-* nodeset.sp: a starting guess for the DC operating point of the macro XDUT
-* (lectrimladder): every integrating node and vcm at 5/12 vdd, where the cmfbs
-* hold them. A guess only: Newton starts here, and the operating point found is
-* the circuit's own. Without it the operating point at slow and -40 C failed
-* now and then (doc/notes/op-convergence.md). The macro's start-up from 0 V is
-* shown by benches/startup.sp, which uses no guess.
+* nodeset: operating-point guess for the macro
+* Without this guess the operating point at slow and -40 C failed now and then
+* (doc/notes/op-convergence.md). Newton starts here and finds the circuit's own
+* operating point; benches/startup.sp starts the macro from 0 V without it.
 .nodeset v(vcm)={5*vdd/12}
 + v(xdut.xcore.xladder.n1p)={5*vdd/12} v(xdut.xcore.xladder.n1n)={5*vdd/12}
 + v(xdut.xcore.xladder.n2p)={5*vdd/12} v(xdut.xcore.xladder.n2n)={5*vdd/12}

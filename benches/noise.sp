@@ -1,14 +1,13 @@
-noise: differential output noise of the macro from 1 kHz to 1 MHz (.noise, code 16)
-* Same source, code, reference and loads as func; the 1 kOhm source resistors
-* make their own noise too (about 3 uVrms of the total). rppd and the MOS
-* models make noise in .noise (checked: a lone rppd of 10 kOhm gives 12.8 uVrms
-* over this band, its thermal noise). ngspice has no periodic noise analysis:
-* the circuit is time-invariant, so .noise is the whole answer.
-*   vn_uvrms = sqrt(onoise_total) over 1 kHz to 1 MHz (sqrnoise: V^2)
+noise: output noise at code 16
+
+* source, 1 V differential
+* The 1 kOhm source resistors add about 3 uVrms of the total. rppd and the MOS
+* models are noisy in .noise (a lone 10 kOhm rppd gives 12.8 uVrms over this band).
 VSP sp mp dc 0 ac 0.5
 VSN sn mp dc 0 ac -0.5
 .param b4=1 b3=0 b2=0 b1=0 b0=0
 .include benches/fixture.sp
+
 .control
 set num_threads=1
 set sqrnoise

@@ -1,26 +1,25 @@
 ota cell bench: Gm against its formula at code 16
-* gm_ratio is the simulated Gm over I_C2/(I_C1 R_eq), R_eq = n R_ref + 2 n U_T/I_C1,
-* with R_ref a bench rppd of R1's size: the sheet, the currents and the
-* temperature drop out, and R1's drawn length stays (doc/notes/ota-layout-row.md).
 .param im=4.545u
+
+* supply and bias
 VDD vdd 0 {vdd}
 IREF vdd iref 10u
 XBIAS iref nb iu ncas pcas pb vcm vsu vdd 0 bias
 
-* the dac's unit diode takes iu
+* dac unit diode
 XDIU iu iu 0 0 sg13_hv_nmos w=51.67u l=4u ng=6 as=8.783p ad=8.783p ps=60.33u pd=60.33u
 
-* pc2: the dac's master diode at code 16, I_m
+* pc2, the dac's master at code 16
 XDPC pc2 pc2 vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 IPC pc2 0 {im}
 
-* nc2 and cmc: I_m/2 each into 7.5u/4u diodes
+* nc2 and cmc, I_m/2 each into 7.5u/4u diodes
 XPNC nc2 pc2 vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XDNC nc2 nc2 0 0 sg13_hv_nmos w=7.5u l=4u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
 XPCM cmc pc2 vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XDCM cmc cmc 0 0 sg13_hv_nmos w=7.5u l=4u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
 
-* inputs and outputs about vh, a copy of vcm
+* inputs and outputs about a copy of vcm
 EVH vh 0 vcm 0 1
 EIP inp vh vd 0 0.5
 EIN inn vh vd 0 -0.5
@@ -28,16 +27,19 @@ VD vd 0 0
 VOP outp vh 0
 VON outn vh 0
 
-* the ota, its supply through an ammeter: I_vdd = 2 I_C1 + I_C2
+* ota, supplied through an ammeter
 VDDO vdd vdda 0
 XOTA inp inn outp outn cmc nb pc2 nc2 ncas pcas vdda 0 ota
 
-* I_C2 from a copy of the tail MT, its drain where the tail sits
+* I_C2 from a copy of the tail MT
 XRT rt pc2 vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 VRT rt vt 0
-VT vdd vt 0.8
+VT vdd vt 0.8 $ drain 0.8 V under vdd, where the tail sits
 
-* R_ref: R1's size in cells/ota.sp (change both together), 0.1 V across it
+* R_ref, an rppd of R1's size
+* R_ref must keep R1's size in cells/ota.sp. The sheet, the currents and the
+* temperature then drop out of gm_ratio, and R1's drawn length stays in it
+* (doc/notes/ota-layout-row.md).
 XRREF ra 0 0 rppd w=1u l=142u b=0
 VRA ra 0 0.1
 
@@ -56,6 +58,7 @@ let ic1 = (ivdd - ic2)/2
 let rref = 0.1/(-i(VRA))
 * the pair's slope factor (doc/notes/body-effect-req.md)
 let nbody = 1.23
+* gm_ratio = Gm over I_C2/(I_C1 R_eq), R_eq = n R_ref + 2 n U_T/I_C1
 let norm = dc1.gm*rref*ic1/ic2
 let req = nbody*rref + 2*nbody*v(ut)/ic1
 let ratio = dc1.gm*ic1*req/ic2

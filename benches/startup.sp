@@ -1,14 +1,11 @@
-startup: the macro from 0 V, at codes 0, 16 and 31 (transient)
-* vdd ramps from 0 V to its corner value in 10 us, and the bench's iref source
-* with it; the source sits at the macro's vcm through 1 kOhm per side. For each
-* integrating node, e_k = |(v(nkp)+v(nkn))/2 - v(vcm)|; the macro has started
-* when every e_k stays within 20 mV. settle time = the last time (from t = 0)
-* that max_k e_k crosses 20 mV, or the whole record (150 us) if it is still
-* outside at the end. Prints the worst of the three codes.
-*   settle_us
+startup: the macro from 0 V at codes 0, 16 and 31
 .param b4=1 b3=0 b2=0 b1=0 b0=0
+
+* supply and reference, ramped from 0 V in 10 us
 VDD vdd 0 pwl(0 0 10u {vdd})
 IREF vdd iref pwl(0 0 10u 10u)
+
+* code pins, following the ramp
 BC4 c4 0 v = {b4}*v(vdd)
 BC3 c3 0 v = {b3}*v(vdd)
 BC2 c2 0 v = {b2}*v(vdd)
@@ -19,9 +16,13 @@ RD3 c3 d3 10k
 RD2 c2 d2 10k
 RD1 c1 d1 10k
 RD0 c0 d0 10k
+
+* source at the macro's vcm
 EMP mp 0 vcm 0 1
 RSP mp inp 1k
 RSN mp inn 1k
+
+* macro and next stage
 XDUT inp inn outp outn vcm iref d4 d3 d2 d1 d0 vdd 0 lectrimladder
 XLP outp 0 cap_cmim w=36.46u l=36.46u
 XLN outn 0 cap_cmim w=36.46u l=36.46u
@@ -47,6 +48,7 @@ foreach code 0 16 31
   save xdut.xcore.xladder.n3p xdut.xcore.xladder.n3n xdut.xcore.xladder.n4p xdut.xcore.xladder.n4n
   save xdut.xcore.n5p xdut.xcore.n5n
   tran 20n 150u 0 100n
+  * worst node's common-mode error against vcm
   let e1 = abs((v(xdut.xcore.xladder.n1p)+v(xdut.xcore.xladder.n1n))/2 - v(vcm))
   let e2 = abs((v(xdut.xcore.xladder.n2p)+v(xdut.xcore.xladder.n2n))/2 - v(vcm))
   let e3 = abs((v(xdut.xcore.xladder.n3p)+v(xdut.xcore.xladder.n3n))/2 - v(vcm))
@@ -60,6 +62,7 @@ foreach code 0 16 31
   let em = ea*em + (1-ea)*e4
   let ea = em gt e5
   let em = ea*em + (1-ea)*e5
+  * last exit from 20 mV, or the whole record if still outside
   let n = length(em)
   let eend = em[n-1]
   let out = em gt 0.02
@@ -75,6 +78,7 @@ foreach code 0 16 31
   end
   destroy all
 end
+* worst of the three codes
 echo "settle_us = $worst"
 .endc
 .end

@@ -1,12 +1,14 @@
-supply: current from vdd at code 16, from a transient (no trusted op point)
-* The macro as in func, with a 100 kHz tone of 50 mV differential peak; the
-* bench's iref source hangs from the same vdd, so its 10 uA is counted.
-*   idd_ua = mean current out of VDD from 20 to 40 us
+supply: current from vdd at code 16
+
+* tone, 100 kHz and 50 mV differential peak
+* The current is averaged over a transient because the operating point alone
+* is not trusted. The bench's iref hangs from the same vdd, so its 10 uA counts.
 BSP sp mp v = 0.025*sin(2*pi*100k*time)
 BSN sn mp v = -0.025*sin(2*pi*100k*time)
 .options method=gear reltol=1e-4
 .param b4=1 b3=0 b2=0 b1=0 b0=0
 .include benches/fixture.sp
+
 .control
 set num_threads=1
 save vdd#branch

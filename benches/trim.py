@@ -1,26 +1,5 @@
 #!/usr/bin/env python3
-"""trim: the production trim of lectrimladder, run on the transistor macro.
-
-A command bench of signoff (and the production procedure): at 3.3 V and 27 C,
-whatever the run's own supply and temperature, it searches the code with
-lectrimladder.trim.trim_search (design review R2: each probe is one AC sweep;
-bisection on that sweep's passband edge against 1.00 MHz, after checking that
-codes 0 and 31 bracket it; the nearer neighbour wins). Then, with that code held,
-it sweeps the macro at the run's own supply and temperature and prints
-
-    code, edge_mhz, ripple_db, atten_db, gain_1mhz_db, last_peak_db,
-    edge_untrimmed_mhz (code 16 at 3.3 V, 27 C)
-
-Each sweep is a plain ngspice deck that includes $SIGNOFF_HEADER (the corner's
-models, seed, .temp, .param vdd) and $SIGNOFF_NETLIST, then the rows' common
-fixture, benches/fixture.sp (the macro, its supply, reference, code pins,
-source and loads); trim sweeps add `.temp 27` and `.param vdd=3.3` after the
-header, and ngspice takes the last of each. signoff gives a command bench
-the netlist of its one cell (the ota, schematic or extracted); the other leaf
-cells, which signoff does not give it, come from cells/ as they stand.
-Outside signoff, tools/spicerun.py's header stands in (--standalone CORNER).
-Exits non-zero when a simulation or a measurement fails.
-"""
+"""Production trim bench of lectrimladder."""
 import argparse
 import os
 import re
@@ -32,11 +11,12 @@ sys.path.insert(0, ROOT)
 from lectrimladder import measure  # noqa: E402
 from lectrimladder.trim import TrimError, trim_search  # noqa: E402
 
+# trim point, whatever the run's own supply and temperature
 TRIM_VDD, TRIM_TEMP = 3.3, 27.0
-# Sum over the five nodes of |common mode - vcm| that an operating point may
-# show (the cmfbs hold each within a few mV; a dead or railed node is volts).
+# limit on the sum of the five nodes' |cm - vcm|: the cmfbs hold millivolts, a dead node is volts
 OP_CM_LIMIT_V = 0.1
 
+# one AC sweep of the macro in the rows' fixture, after an operating-point check
 DECK = """trim probe: macro AC response at code {code} ({what})
 .include {header}
 {cells}
@@ -63,8 +43,8 @@ wrdata {out} h
 """
 
 
+# code pins b4..b0 of benches/fixture.sp
 def code_params(code):
-    """The code as benches/fixture.sp takes it: b4..b0, each 0 or 1."""
     return ".param " + " ".join(f"b{bit}={(code >> bit) & 1}" for bit in range(4, -1, -1))
 
 
@@ -73,10 +53,13 @@ class Runner:
         self.workdir, self.header, self.cells = workdir, header, cells
         self.count = 0
 
+    # one AC sweep at code; trim: at 3.3 V and 27 C
     def sweep(self, code, trim):
-        """One AC sweep of the macro at code; trim=True: at 3.3 V and 27 C."""
         self.count += 1
         tag = f"{'trim' if trim else 'meas'}_{code:02d}_{self.count}"
+
+        # The trim point's .temp and .param vdd follow the header's, and ngspice
+        # takes the last of each.
         deck = DECK.format(
             code=code, what="trim point 3.3 V, 27 C" if trim else "run's own supply and temperature",
             header=self.header, cells=self.cells, root=ROOT,
@@ -85,6 +68,8 @@ class Runner:
         path = os.path.join(self.workdir, f"{tag}.sp")
         with open(path, "w") as f:
             f.write(deck)
+
+        # run ngspice
         p = subprocess.run(["ngspice", "-b", f"{tag}.sp"], cwd=self.workdir,
                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         with open(os.path.join(self.workdir, f"{tag}.log"), "w") as f:
@@ -92,8 +77,8 @@ class Runner:
         errors = [l for l in p.stdout.splitlines() if l.lower().startswith("error")]
         if p.returncode != 0 or errors:
             raise RuntimeError(f"ngspice failed on {tag}.sp: {errors[:2] or p.returncode}")
-        # The operating point is checked, not trusted: every integrating node's
-        # common mode must sit at vcm (the cmfbs hold it within millivolts).
+
+        # check every node's common mode at vcm
         m = re.search(r"^op_cm_error_sum_v = (\S+)$", p.stdout, re.M)
         if not m:
             raise RuntimeError(f"{tag}.sp printed no operating-point check")
@@ -102,21 +87,8 @@ class Runner:
         return measure.read_ac(os.path.join(self.workdir, f"{tag}.txt"))
 
 
-def other_cells(netlist):
-    """.include lines for the leaf cells that the given netlist does not define."""
-    with open(netlist) as f:
-        given = {l.split()[1].lower() for l in f if l.lower().startswith(".subckt")}
-    if not given:
-        raise SystemExit(f"trim: no .subckt in {netlist}")
-    lines = [f".include {netlist}"]
-    for name in sorted(os.listdir(os.path.join(ROOT, "cells"))):
-        if name.endswith(".sp") and name[:-3].lower() not in given:
-            lines.append(f".include {os.path.join(ROOT, 'cells', name)}")
-    return "\n".join(lines)
-
-
+# outside signoff: tools/spicerun.py's header, which includes the cells
 def standalone(corner, workdir):
-    """Header and cells as tools/spicerun.py writes them, for use outside signoff."""
     sys.path.insert(0, os.path.join(ROOT, "tools"))
     import spicerun  # noqa: E402
     c = spicerun.CORNERS[corner]
@@ -132,6 +104,8 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--standalone", metavar="CORNER", help="run outside signoff at tt, slow or fast")
     a = ap.parse_args()
+
+    # take the header, cells, run folder, supply and temperature
     if a.standalone:
         workdir = os.path.join(ROOT, "build", "blocks", f"trim.{a.standalone}")
         header, cells, vdd, temp = standalone(a.standalone, workdir)
@@ -141,21 +115,30 @@ def main():
                 sys.exit(f"trim: {key} is not set (run under signoff, or with --standalone CORNER)")
         workdir = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]
-        cells = other_cells(os.environ["SIGNOFF_NETLIST"])
+        cells = ".include " + os.environ["SIGNOFF_NETLIST"]
         vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+
+    # probe at the trim point, each code once
     run = Runner(workdir, header, cells)
     cache = {}
 
     def probe(code):
         if code not in cache:
             cache[code] = run.sweep(code, trim=True)
+            print(f"trim probe {len(cache)}: code {code}, edge {measure.edge_hz(*cache[code])/1e6:.4f} MHz",
+                  flush=True)
         return cache[code]
 
     try:
+        # search, then code 16 for the untrimmed edge
         res = trim_search(probe)
         f16, h16 = probe(16)
         edge_untrimmed = measure.edge_hz(f16, h16)
+
+        # measure at the run's own supply and temperature, with the code held
         at_trim_point = abs(vdd - TRIM_VDD) < 1e-6 and abs(temp - TRIM_TEMP) < 1e-6
+        if not at_trim_point:
+            print(f"trim: sweep at code {res['code']}, {vdd:g} V, {temp:g} C", flush=True)
         f, h = probe(res["code"]) if at_trim_point else run.sweep(res["code"], trim=False)
         figures = {
             "code": res["code"],

@@ -1,4 +1,4 @@
-# cmfb layout
+"""cmfb layout."""
 
 import os
 import sys
@@ -73,7 +73,8 @@ def read_schematic(path):
     return ports, devices
 
 
-# one PCell at a time, copied into gdstk
+# One PCell a size, copied into gdstk. The default dict is the cache, kept
+# across calls on purpose.
 
 def make_pcell(lib, kind, w, l, ng, cache={}):
     key = (kind, w, l, ng)

@@ -1,7 +1,4 @@
-# ota layout
-#
-# Sizes come from cells/ota.sp, so a resize there flows into the layout; the
-# topology and the arrangement of the arrays are fixed here.
+"""ota layout."""
 
 import math
 import os
@@ -11,6 +8,8 @@ import sys
 import gdstk
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# Sizes are read from cells/ota.sp, so a resize there flows into the layout. The
+# topology and the arrangement of the arrays are fixed here.
 SCHEMATIC = os.path.join(ROOT, "cells", "ota.sp")
 OUTPUT = os.path.join(ROOT, "build", "layout", "ota.gds")
 
@@ -79,7 +78,7 @@ def text_um(value):
     return ("%.4f" % value).rstrip("0").rstrip(".") + "u"
 
 
-# ---- PCells through the klayout module
+# PCells through the klayout module
 
 class Kit:
     def __init__(self):
@@ -131,7 +130,7 @@ def rects(cell, spec):
     return found
 
 
-# ---- finger sequences and islands
+# finger sequences and islands
 
 def pair_alternating(count):
     """A BB AA BB ... : equal counts, each device's drains shared in pairs."""
@@ -153,10 +152,7 @@ def common_centroid(units):
 
 
 def islands_from(fingers):
-    """Share diffusion between neighbouring fingers where a terminal allows it.
-
-    fingers: list of (device, d, g, s). Returns islands of
-    {'cols': nets, 'gates': nets, 'devices': names}."""
+    """Islands {cols, gates, devices} of (device, d, g, s) fingers, diffusion shared where it can be."""
     islands = []
     current = None
     for i, (name, d, g, s) in enumerate(fingers):
@@ -184,13 +180,13 @@ def islands_from(fingers):
     return islands
 
 
-# ---- drawing
+# drawing
 
 class Drawing:
     def __init__(self, kit):
         self.top = gdstk.Cell("ota")
         kit.library.add(self.top)
-        self.wires = []  # (layer, net, x0, y0, x1, y1) for the own overlap check
+        self.wires = []  # (layer, net, x0, y0, x1, y1) for the spacing check
 
     def rect(self, spec, x0, y0, x1, y1, net=None):
         self.top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
@@ -247,8 +243,7 @@ def place_block(drawing, kit, block, x_start):
 
 
 def draw_block(drawing, block, buses, bars):
-    """Via pads, gate contacts and bars, dummies and the tap. Fills buses
-    (net -> list of (y, x)) and bars (net -> list of (y, xa, xb))."""
+    """Via pads, gate bars, dummies and tap; fills buses {net: [(y, x)]} and bars {net: [(y, xa, xb)]}."""
     bulk = block.bulk
     # the tap strip itself is drawn for each run of blocks of one kind
     tx0, tx1 = block.x0 - 0.3, block.x1 + 0.3

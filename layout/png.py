@@ -1,7 +1,4 @@
-# layout picture
-#
-# build/layout/CELL.gds to doc/CELL_layout.png in the kit's layer colours
-# (klayout.lay). A long cell is cut into strips stacked one under the other.
+"""Layout picture."""
 
 import os
 import sys
@@ -19,6 +16,8 @@ WIDTH = 1100
 GAP = 3.0
 
 
+# build/layout/CELL.gds to doc/CELL_layout.png in the kit's layer colours, a
+# long cell cut into strips stacked one under the other
 def main(cell, strips):
     gds = os.path.join(ROOT, "build", "layout", cell + ".gds")
     png = os.path.join(ROOT, "doc", cell + "_layout.png")

@@ -1,15 +1,4 @@
-"""Measurements of the filter from ngspice results (architecture section 5).
-
-    edge        highest f where |H|/|H(10 kHz)| falls through -0.5 dB
-    ripple      max - min of |H| in dB over 10 kHz .. 0.9 MHz
-    attenuation |H(10 kHz)| in dB minus the largest |H| in dB over 2 .. 5 MHz
-    IM3         larger of |V(2 f1 - f2)|, |V(2 f2 - f1)| over the smaller tone
-    noise       sqrt( integral of vn^2 df ) over 1 kHz .. 1 MHz
-
-Magnitudes are interpolated linearly in dB against log f. Every function
-raises ValueError, with the reason, on an input it cannot measure: it never
-returns a figure that it did not measure.
-"""
+"""Filter measurements from ngspice results."""
 
 import os
 
@@ -20,9 +9,12 @@ MIN_POINTS = 3
 # an .ac sweep's end points are written with 7 significant digits
 _BAND_TOL = 1e-6
 
+# Every measurement raises ValueError, with the reason, on an input that it
+# cannot measure, so that no figure is reported that was not measured.
+
 
 def _sweep(f, h, name="h"):
-    """Check a frequency sweep: 1-D, finite, positive, strictly increasing, h matching."""
+    """Check a sweep: 1-D, finite, positive, strictly increasing f."""
     try:
         f = np.asarray(f, dtype=float)
         h = np.asarray(h, dtype=complex)
@@ -44,7 +36,7 @@ def _sweep(f, h, name="h"):
 
 
 def _covered(f, x, what):
-    """Clamp x onto the sweep if within rounding of its ends; raise if outside."""
+    """Clamp x onto the sweep within rounding of its ends."""
     if not np.isfinite(x) or x <= 0:
         raise ValueError(f"{what} must be a positive frequency, got {x}")
     if x < f[0] * (1 - _BAND_TOL) or x > f[-1] * (1 + _BAND_TOL):
@@ -59,12 +51,13 @@ def _db(h):
     return 20.0 * np.log10(mag)
 
 
+# dB interpolated linearly in log f
 def _interp_db(f, g, x):
     return float(np.interp(np.log(x), np.log(f), g))
 
 
 def _band_db(f, g, f_lo, f_hi):
-    """dB values over [f_lo, f_hi]: the sweep points inside and the interpolated ends."""
+    """dB over [f_lo, f_hi]: the points inside and interpolated ends."""
     if not f_lo < f_hi:
         raise ValueError(f"band must have f_lo < f_hi, got {f_lo:g} .. {f_hi:g} Hz")
     lo = _covered(f, f_lo, "band start")
@@ -82,7 +75,7 @@ def rel_db(f, h, ref_hz=10e3):
 
 
 def edge_hz(f, h, ref_hz=10e3, drop_db=0.5):
-    """Highest frequency at which |H|/|H(ref)| falls through -drop_db (log-f interpolated)."""
+    """Highest frequency at which |H|/|H(ref)| falls through -drop_db."""
     if not (np.isfinite(drop_db) and drop_db > 0):
         raise ValueError(f"drop_db must be positive, got {drop_db}")
     f, h = _sweep(f, h)
@@ -93,6 +86,8 @@ def edge_hz(f, h, ref_hz=10e3, drop_db=0.5):
         raise ValueError(
             f"sweep ends at {g[-1]:.3f} dB, above {level:g} dB at {f[-1]:g} Hz: "
             "the edge may lie beyond the sweep")
+
+    # take the last crossing, interpolated in log f
     falls = np.nonzero(~below[:-1] & below[1:])[0]
     if falls.size == 0:
         raise ValueError(f"|H| never falls through {level:g} dB within the sweep")
@@ -110,7 +105,7 @@ def ripple_db(f, h, f_lo=10e3, f_hi=0.9e6):
 
 
 def atten_db(f, h, f_lo=2e6, f_hi=5e6, ref_hz=10e3):
-    """Least attenuation over [f_lo, f_hi]: |H(ref)| in dB minus the largest |H| in dB there."""
+    """Least attenuation over [f_lo, f_hi]: |H(ref)| / max |H| in dB."""
     f, h = _sweep(f, h)
     g = rel_db(f, h, ref_hz)
     return float(-_band_db(f, g, f_lo, f_hi).max())
@@ -124,21 +119,20 @@ def gain_at_db(f, h, f0, ref_hz=10e3):
 
 
 def last_peak_db(f, h, ref_hz=10e3):
-    """Relative dB of the highest-frequency passband peak (the one that R7 watches).
-
-    Peaks are searched below the highest -3 dB crossing, not only below the
-    -0.5 dB edge: while the last peak stands above -0.5 dB the two bounds find
-    the same peak, and once loss sags it under -0.5 dB (when the edge reading
-    jumps down) it is still this peak that is reported. The peak is refined by
-    a parabola in log f through the sample and its two neighbours.
-    """
+    """Relative dB of the highest passband peak (design review R7)."""
     f, h = _sweep(f, h)
     g = rel_db(f, h, ref_hz)
+
+    # Search below the -3 dB point, not the -0.5 dB edge: once loss sags the
+    # last peak under -0.5 dB the edge reading jumps down, and this peak must
+    # still be the one reported.
     bound = edge_hz(f, h, ref_hz, drop_db=3.0)
     i = np.arange(1, f.size - 1)
     peaks = i[(g[i] > g[i - 1]) & (g[i] >= g[i + 1]) & (f[i] < bound)]
     if peaks.size == 0:
         raise ValueError("no passband peak (local maximum of |H|) below the -3 dB point")
+
+    # refine by a parabola in log f through three samples
     k = peaks[-1]
     x = np.log(f[k - 1:k + 2])
     a, b, c = np.polyfit(x - x[1], g[k - 1:k + 2], 2)
@@ -148,12 +142,7 @@ def last_peak_db(f, h, ref_hz=10e3):
 
 
 def im3_dbc(t, v, f1=300e3, f2=330e3, grid_hz=30e3, periods=2):
-    """IM3 in dBc of a coherent two-tone transient record of the differential output.
-
-    The record (t may be non-uniform) is resampled by a cubic spline onto a
-    uniform grid over its last `periods` periods of grid_hz; an FFT there
-    puts f1, f2, 2 f1 - f2 and 2 f2 - f1 on bins.
-    """
+    """IM3 in dBc of a coherent two-tone record of the differential output."""
     try:
         t = np.asarray(t, dtype=float)
         v = np.asarray(v, dtype=float)
@@ -174,8 +163,12 @@ def im3_dbc(t, v, f1=300e3, f2=330e3, grid_hz=30e3, periods=2):
     f_im_lo, f_im_hi = 2 * lo_tone - hi_tone, 2 * hi_tone - lo_tone
     if f_im_lo <= 0:
         raise ValueError(f"2 f1 - f2 = {f_im_lo:g} Hz is not a positive frequency")
-    keep = np.append(dt > 0, True)                 # a repeated time point: keep the last value
+
+    # drop repeated time points, keeping the last value
+    keep = np.append(dt > 0, True)
     t, v = t[keep], v[keep]
+
+    # window the last `periods` periods of grid_hz
     window = periods / grid_hz
     t_end = t[-1]
     t_start = t_end - window
@@ -183,6 +176,8 @@ def im3_dbc(t, v, f1=300e3, f2=330e3, grid_hz=30e3, periods=2):
         raise ValueError(
             f"record spans {t_end - t[0]:.4g} s, shorter than the {window:.4g} s window "
             f"({periods} periods of {grid_hz:g} Hz)")
+
+    # place the tones on FFT bins
     bins = []
     for name, ftone in (("f1", f1), ("f2", f2)):
         k = ftone * window
@@ -190,12 +185,16 @@ def im3_dbc(t, v, f1=300e3, f2=330e3, grid_hz=30e3, periods=2):
             raise ValueError(f"{name} = {ftone:g} Hz is not on an FFT bin of the {window:.4g} s window")
         bins.append(int(round(k)))
     k1, k2 = bins
+
+    # resample the non-uniform record by a cubic spline
     first = max(np.searchsorted(t, t_start, side="right") - 1, 0)
     n = max(1024, 2 * ((t.size - first + 1) // 2))
     if f_im_hi * window >= n // 2:
         raise ValueError("IM3 product lies above the resampled grid's Nyquist frequency")
     tu = t_start + window * np.arange(n) / n
     vu = CubicSpline(t[first:], v[first:])(tu)
+
+    # IM3 = max |V(2 f1 - f2)|, |V(2 f2 - f1)| over min |V(f1)|, |V(f2)|
     spec = np.abs(np.fft.rfft(vu)) * 2.0 / n
     tones = min(spec[k1], spec[k2])
     products = max(spec[2 * k1 - k2], spec[2 * k2 - k1])
@@ -207,12 +206,13 @@ def im3_dbc(t, v, f1=300e3, f2=330e3, grid_hz=30e3, periods=2):
 
 
 def _power_law_integral(fa, fb, sa, sb):
-    """Integral of a density interpolated as a power law between two points (trapezoid at zeros)."""
+    """Integral of a power-law density between points (trapezoid at zeros)."""
     fa, fb, sa, sb = map(np.asarray, (fa, fb, sa, sb))
     out = 0.5 * (sa + sb) * (fb - fa)
     pos = (sa > 0) & (sb > 0)
     r = fb[pos] / fa[pos]
-    k1 = np.log(sb[pos] / sa[pos]) / np.log(r) + 1.0     # exponent + 1
+    # S(f) = sa (f/fa)^(k1 - 1): integral sa fa (r^k1 - 1)/k1, or sa fa ln r at k1 = 0
+    k1 = np.log(sb[pos] / sa[pos]) / np.log(r) + 1.0
     flat = np.abs(k1) < 1e-9
     pl = np.where(flat, sa[pos] * fa[pos] * np.log(r),
                   sa[pos] * fa[pos] * (r ** k1 - 1.0) / np.where(flat, 1.0, k1))
@@ -221,7 +221,7 @@ def _power_law_integral(fa, fb, sa, sb):
 
 
 def _density_at(f, s, x):
-    """Power density at x, interpolated as a power law (linearly where it touches zero)."""
+    """Power density at x: power law, or linear where it touches zero."""
     i = min(max(np.searchsorted(f, x) - 1, 0), f.size - 2)
     fa, fb, sa, sb = f[i], f[i + 1], s[i], s[i + 1]
     if sa > 0 and sb > 0:
@@ -230,12 +230,7 @@ def _density_at(f, s, x):
 
 
 def integrated_noise_vrms(f, vn, f_lo=1e3, f_hi=1e6):
-    """RMS noise over [f_lo, f_hi] from a density vn in V/sqrt(Hz).
-
-    vn^2 is taken as a power law between the given points (log-log
-    interpolation), which integrates exactly: flat and 1/f stretches give
-    their closed forms.
-    """
+    """RMS noise over [f_lo, f_hi] from a density vn in V/sqrt(Hz)."""
     f, vn_c = _sweep(f, vn, "vn")
     if np.any(np.abs(vn_c.imag) > 0):
         raise ValueError("noise density must be real")
@@ -246,6 +241,9 @@ def integrated_noise_vrms(f, vn, f_lo=1e3, f_hi=1e6):
         raise ValueError(f"band must have f_lo < f_hi, got {f_lo:g} .. {f_hi:g} Hz")
     lo = _covered(f, f_lo, "band start")
     hi = _covered(f, f_hi, "band end")
+
+    # vn_rms = sqrt(integral of vn^2 df), vn^2 a power law between points
+    # (exact for flat and 1/f stretches)
     s = vn * vn
     inside = (f > lo) & (f < hi)
     fb = np.concatenate(([lo], f[inside], [hi]))
@@ -255,7 +253,7 @@ def integrated_noise_vrms(f, vn, f_lo=1e3, f_hi=1e6):
 
 
 def read_columns(path, ncols):
-    """Numeric array (rows x ncols) from an ngspice wrdata file (no header line)."""
+    """Numeric array (rows x ncols) from an ngspice wrdata file."""
     if not isinstance(ncols, (int, np.integer)) or ncols < 1:
         raise ValueError(f"ncols must be a positive integer, got {ncols!r}")
     if not os.path.isfile(path):
@@ -292,7 +290,7 @@ def _is_float(tok):
 
 
 def read_ac(path):
-    """(f, H) from `wrdata FILE v(outp)-v(outn)` after an .ac analysis (columns f, re, im)."""
+    """(f, H) from an .ac wrdata file (columns f, re, im)."""
     a = read_columns(path, 3)
     f, h = a[:, 0], a[:, 1] + 1j * a[:, 2]
     try:

@@ -1,36 +1,13 @@
-"""Elliptic LC prototype of the ladder and its gm-C signal-flow graph.
-
-The prototype is the equal-terminated (Rs = RL = 1 ohm) fifth-order elliptic
-LC ladder with its passband edge at 1 rad/s:
-
-    Vs --Rs--+--( L2 || C2 )--+--( L4 || C4 )--+-- V5
-             |                |                |
-             C1               C3               C5   RL
-
-Its element values are computed here by Darlington synthesis from scipy's
-elliptic response, never typed from a table:
-
-    H_e(s) = N(s)/D(s)                 scipy.signal.ellip, odd order, H_e(0) = 1
-    |S21|^2 = |2 H|^2 = |H_e|^2        equal terminations: the ladder's H = H_e/2
-    F(s) F(-s) = D(s) D(-s) - N(s) N(-s)
-    Z_in = (D + F)/(D - F),  Y_in = (D - F)/(D + F)
-
-F is odd with all its zeros on the j axis (the passband maxima), so it is the
-polynomial square root of -F(s)F(-s). Its sign is chosen so that Y_in grows
-as s C1 at infinity (shunt C first). Each transmission zero w_z is then taken
-out by zero shifting: a partial removal of the shunt C that leaves the rest
-of the admittance with a zero at j w_z, then the series tank L || C that
-resonates there.
-
-The gm-C ladder is the signal-flow graph of section 1 of the architecture:
-five integrating nodes, eleven equal transconductors Gm (counted on the
-differential output current), per-side capacitance g_k Gm / omega_p.
-"""
+"""Elliptic LC prototype and its gm-C signal-flow graph."""
 
 import numpy as np
 from numpy.polynomial import Polynomial
 from scipy import signal
 
+# equal-terminated ladder, Rs = RL = 1 ohm, edge at 1 rad/s:
+#   Vs --Rs--+--( L2 || C2 )--+--( L4 || C4 )--+-- V5
+#            |                |                |
+#            C1               C3               C5   RL
 ORDER = 5
 RP_DB = 0.5
 RS_DB = 50.0
@@ -74,7 +51,7 @@ def _exact_div(num, den, what):
 
 
 def _realize(D, F, wz_pair):
-    """Extract C1, L2||C2, C3, L4||C4, C5 from Y_in = (D-F)/(D+F)."""
+    """Extract C1, L2||C2, C3, L4||C4, C5 from Y_in = (D-F)/(D+F) by zero shifting."""
     s = Polynomial([0.0, 1.0])
     num, den = D - F, D + F            # Y_in = num/den, deg num = deg den + 1
     el = {}
@@ -100,19 +77,20 @@ def _realize(D, F, wz_pair):
     return el
 
 
+# derivation in doc/notes/ladder-synthesis.md
 def elliptic_prototype(order=ORDER, rp_db=RP_DB, rs_db=RS_DB):
-    """Normalized element values (ohm, F, H at 1 rad/s) of the equal-terminated ladder.
-
-    Returns a dict with keys C1, C2, L2, C3, C4, L4, C5.
-    """
+    """Normalized element values (F, H at 1 rad/s) by Darlington synthesis."""
     if order != 5:
         raise ValueError(f"the ladder topology holds a fifth-order filter only, got order={order}")
     if not (rp_db > 0 and rs_db > rp_db):
         raise ValueError(f"need 0 < rp_db < rs_db, got rp_db={rp_db}, rs_db={rs_db}")
+
+    # H_e = N/D; equal terminations: |S21|^2 = |2 H|^2 = |H_e|^2
     z, p, k = signal.ellip(order, rp_db, rs_db, 1.0, analog=True, output="zpk")
     D = Polynomial(np.real(np.poly(p))[::-1])
     N = Polynomial(np.real(np.poly(z))[::-1]) * k
-    # -F(s)F(-s) = F(s)^2 for odd F; as a polynomial in s it is s^2 G(s^2)^2
+
+    # F(s) F(-s) = D(s) D(-s) - N(s) N(-s); F odd: -F(s) F(-s) = F(s)^2 = s^2 G(s^2)^2
     f2 = -(D * _mirror(D) - N * _mirror(N)).coef
     if np.max(np.abs(f2[1::2])) > _EXACT * np.max(np.abs(f2)) or abs(f2[0]) > _EXACT:
         raise ValueError("reflection polynomial is not odd: expected an odd-order response with H(0) = 1")
@@ -121,9 +99,10 @@ def elliptic_prototype(order=ORDER, rp_db=RP_DB, rs_db=RS_DB):
     fc[1::2] = g                     # F = s G(s^2)
     F = Polynomial(fc)
     F = F * (-np.sign(F.coef[-1]) * np.sign(D.coef[-1]))   # lead of F = -lead of D: shunt C first
+
+    # Remove the transmission zeros. For equal terminations both orders give positive
+    # values, each the mirror image of the other; the higher zero goes in L2 || C2.
     wz = np.sort(np.abs(np.imag(z[np.imag(z) > 0])))
-    # For equal terminations both orders of the two zeros give positive values, each the
-    # mirror image of the other; the higher zero goes in the first tank (L2 || C2).
     for pair in (wz[::-1], wz):
         try:
             el = _realize(D, F, pair)
@@ -147,6 +126,8 @@ def ladder_response(el, w):
     out = np.empty(w.size, dtype=complex)
     dc = w == 0
     out[dc] = 0.5                               # RL / (Rs + RL)
+
+    # solve the nodes n1, n3, n5
     s = 1j * w[~dc]
     ya = 1.0 / (s * el["L2"]) + s * el["C2"]    # series tank n1-n3
     yb = 1.0 / (s * el["L4"]) + s * el["C4"]    # series tank n3-n5
@@ -178,24 +159,14 @@ def node_caps(gm_s, f_edge_hz=1e6):
     """Per-side capacitances (F) of the gm-C ladder: g_k Gm / (2 pi f_edge)."""
     if not (np.isfinite(gm_s) and gm_s > 0 and np.isfinite(f_edge_hz) and f_edge_hz > 0):
         raise ValueError(f"gm_s and f_edge_hz must be positive, got {gm_s}, {f_edge_hz}")
+    # Gm counted on the differential output current (design review R1)
     unit = gm_s / (2.0 * np.pi * f_edge_hz)      # 3.98 pF at 25 uS, 1 MHz
     el = elliptic_prototype()
     return {key.lower(): el[key] * unit for key in ELEMENTS}
 
 
 def sfg_response(caps, gm_s, f_hz, go_s=0.0):
-    """V5/Vin of the gm-C signal-flow graph (architecture section 1).
-
-    Node equations, single-ended equivalent of the differential nodes (each
-    integrator Gm / (s C_side)); go_s is a parasitic differential output
-    conductance added at every node:
-
-      n1: s c1 V1 + s c2 (V1 - V3)              = Gm (Vin - V1 - V2) - go V1
-      n2: s l2 V2                               = Gm (V1 - V3)       - go V2
-      n3: s c3 V3 + s c2 (V3 - V1) + s c4 (V3 - V5) = Gm (V2 - V4)   - go V3
-      n4: s l4 V4                               = Gm (V3 - V5)       - go V4
-      n5: s c5 V5 + s c4 (V5 - V3)              = Gm (V4 - V5)       - go V5
-    """
+    """V5/Vin of the gm-C signal-flow graph, go_s a loss at every node."""
     missing = [k for k in NODE_CAPS if k not in caps]
     if missing:
         raise ValueError(f"node capacitances missing: {missing}")
@@ -209,6 +180,13 @@ def sfg_response(caps, gm_s, f_hz, go_s=0.0):
     shape = f.shape
     s = 2j * np.pi * f.ravel()
     g, c = gm_s, caps
+
+    # node equations, single-ended equivalent per side:
+    #   n1: s c1 V1 + s c2 (V1 - V3)                  = Gm (Vin - V1 - V2) - go V1
+    #   n2: s l2 V2                                   = Gm (V1 - V3)       - go V2
+    #   n3: s c3 V3 + s c2 (V3 - V1) + s c4 (V3 - V5) = Gm (V2 - V4)       - go V3
+    #   n4: s l4 V4                                   = Gm (V3 - V5)       - go V4
+    #   n5: s c5 V5 + s c4 (V5 - V3)                  = Gm (V4 - V5)       - go V5
     A = np.zeros((s.size, 5, 5), dtype=complex)
     A[:, 0, 0] = s * (c["c1"] + c["c2"]) + g + go_s
     A[:, 0, 1] = g

@@ -1,15 +1,4 @@
-"""Production trim of the passband edge (architecture section 5, design review R2).
-
-The gain at 1 MHz against 10 kHz is no trim target: with 1 MHz anywhere from
-0.65 to 1.0 of the edge it ripples about -0.5 dB by itself. Each probe is
-therefore one AC sweep at one code, and the search bisects on that sweep's
-edge (highest -0.5 dB crossing), which rises with the code:
-
-    1. probe lo and hi; their edges must rise with code and bracket the target
-    2. bisect: edge(m) < target -> the answer lies above m, else at or below m
-    3. end on whichever of the two neighbouring codes has its edge nearer the
-       target (one LSB is about 2 % of the edge: round, don't truncate)
-"""
+"""Production trim of the passband edge."""
 
 import operator
 
@@ -20,12 +9,11 @@ class TrimError(RuntimeError):
     """The trim cannot reach its target (no bracket, wrong slope, or a failed probe)."""
 
 
+# The gain at 1 MHz is no trim target: with 1 MHz anywhere from 0.65 to 1.0 of
+# the edge it ripples about -0.5 dB by itself. Each probe is therefore one AC
+# sweep, and the search bisects on its edge (design review R2).
 def trim_search(probe, target_hz=1e6, lo=0, hi=31):
-    """Trim code whose AC edge lies nearest target_hz.
-
-    probe(code) -> (f, h): one AC sweep of the filter at that code.
-    Returns {code, edge_hz, gain_1mhz_db, probes: [(code, edge_hz), ...], n_probes}.
-    """
+    """Code whose edge lies nearest target_hz; probe(code) -> (f, h) of one AC sweep."""
     try:
         lo, hi = operator.index(lo), operator.index(hi)
     except TypeError:
@@ -35,6 +23,7 @@ def trim_search(probe, target_hz=1e6, lo=0, hi=31):
     if not target_hz > 0:
         raise ValueError(f"target_hz must be positive, got {target_hz}")
 
+    # probe each code once
     sweeps = {}
     probes = []
 
@@ -49,6 +38,7 @@ def trim_search(probe, target_hz=1e6, lo=0, hi=31):
             probes.append((code, edge))
         return sweeps[code][2]
 
+    # probe the ends: edges rise with code and bracket the target
     e_lo, e_hi = edge_at(lo), edge_at(hi)
     if e_lo > e_hi:
         raise TrimError(
@@ -59,7 +49,8 @@ def trim_search(probe, target_hz=1e6, lo=0, hi=31):
             f"codes {lo}..{hi} do not bracket {target_hz / 1e6:.4f} MHz: edges span "
             f"{e_lo / 1e6:.4f} .. {e_hi / 1e6:.4f} MHz")
 
-    a, b = lo, hi                    # edge(a) <= target <= edge(b)
+    # bisect, keeping edge(a) <= target <= edge(b)
+    a, b = lo, hi
     while b - a > 1:
         m = (a + b) // 2
         if edge_at(m) < target_hz:
@@ -67,7 +58,10 @@ def trim_search(probe, target_hz=1e6, lo=0, hi=31):
         else:
             b = m
 
+    # Round to the nearer neighbour, not down: one LSB is about 2 % of the edge.
     code = a if abs(edge_at(a) - target_hz) <= abs(edge_at(b) - target_hz) else b
+
+    # read the gain at the target from the chosen sweep
     f, h, edge = sweeps[code]
     try:
         gain = gain_at_db(f, h, target_hz)

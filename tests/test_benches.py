@@ -1,5 +1,4 @@
-"""Tests of the benches' own Python: what the trim bench includes, and the im3
-post's handling of a missing or garbled record."""
+"""Benches' own Python: trim code pins, im3 post."""
 
 import importlib.util
 import os
@@ -22,23 +21,6 @@ def load(name, path):
 trim = load("trim_bench", "benches/trim.py")
 
 
-def test_trim_includes_the_other_cells_but_not_the_given_one(tmp_path):
-    net = tmp_path / "ota.spice"
-    net.write_text("* extracted ota\n.subckt ota a b\nR1 a b 1k\n.ends ota\n")
-    lines = trim.other_cells(str(net)).splitlines()
-    assert lines[0] == f".include {net}"
-    included = sorted(os.path.basename(l.split()[1]) for l in lines[1:])
-    assert "ota.sp" not in included
-    assert included == ["bias.sp", "buffer.sp", "cmfb.sp", "dac.sp"]
-
-
-def test_trim_refuses_a_netlist_with_no_subcircuit(tmp_path):
-    net = tmp_path / "empty.spice"
-    net.write_text("* nothing here\n")
-    with pytest.raises(SystemExit):
-        trim.other_cells(str(net))
-
-
 def test_trim_code_pins_follow_the_binary_code():
     words = trim.code_params(0b10110).split()
     assert words[0] == ".param"
@@ -57,18 +39,36 @@ def test_im3_post_fails_on_a_missing_record(tmp_path):
     assert p.returncode != 0 and "im3_post" in p.stderr
 
 
-def test_im3_post_fails_on_a_garbled_record(tmp_path):
-    (tmp_path / "im3.txt").write_text("0 1e-3\n1e-6 zz\n")
-    p = run_post(tmp_path)
-    assert p.returncode != 0 and "im3_dbc" not in p.stdout
+def tones(t, im3):
+    return (0.1 * np.sin(2 * np.pi * 300e3 * t) + 0.1 * np.sin(2 * np.pi * 330e3 * t)
+            + im3 * np.sin(2 * np.pi * 270e3 * t))
 
 
-def test_im3_post_reads_a_known_record(tmp_path):
+def write_records(folder, levels):
     t = np.linspace(0, 100e-6, 20001)
-    v = (0.1 * np.sin(2 * np.pi * 300e3 * t) + 0.1 * np.sin(2 * np.pi * 330e3 * t)
-         + 1e-3 * np.sin(2 * np.pi * 270e3 * t))
-    np.savetxt(tmp_path / "im3.txt", np.column_stack([t, v]))
+    for code, im3 in levels.items():
+        np.savetxt(folder / f"im3_c{code}.txt", np.column_stack([t, tones(t, im3)]))
+
+
+def test_im3_post_fails_on_a_garbled_record(tmp_path):
+    write_records(tmp_path, {16: 1e-4, 31: 1e-4})
+    (tmp_path / "im3_c0.txt").write_text("0 1e-3\n1e-6 zz\n")
+    p = run_post(tmp_path)
+    assert p.returncode != 0 and "im3_dbc =" not in p.stdout
+
+
+def test_im3_post_fails_when_one_code_is_missing(tmp_path):
+    write_records(tmp_path, {0: 1e-4, 16: 1e-4})
+    p = run_post(tmp_path)
+    assert p.returncode != 0 and "im3_dbc =" not in p.stdout
+
+
+def test_im3_post_prints_each_code_and_the_worst(tmp_path):
+    write_records(tmp_path, {0: 1e-3, 16: 1e-4, 31: 1e-5})
     p = run_post(tmp_path)
     assert p.returncode == 0, p.stderr
-    value = float(p.stdout.split("=")[1])
-    assert abs(value - (-40.0)) < 0.2
+    got = {l.split("=")[0].strip(): float(l.split("=")[1]) for l in p.stdout.splitlines()}
+    assert abs(got["im3_c0_dbc"] - (-40.0)) < 0.2
+    assert abs(got["im3_c16_dbc"] - (-60.0)) < 0.2
+    assert abs(got["im3_c31_dbc"] - (-80.0)) < 0.5
+    assert got["im3_dbc"] == got["im3_c0_dbc"]

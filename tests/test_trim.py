@@ -1,4 +1,4 @@
-"""Known-answer tests of the trim search (architecture section 5, design review R2)."""
+"""Known-answer tests of the trim search (design review R2)."""
 
 import numpy as np
 import pytest

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the typical runs of `make plots`.
-
-doc/ac_tt.png: benches/blocks/ac.sp at tt, code 16 (schematic), against the
-ideal ladder (0.5 x scipy's elliptic response, 1.00 MHz edge).
-doc/noise_tt.png: benches/noise.sp at tt, code 16 (schematic, .noise).
-Generated files: this script writes them; they are committed with it.
-"""
+"""Datasheet plots."""
 import os
 import sys
 
@@ -18,11 +12,17 @@ from lectrimladder.plot import plot_ac, plot_noise  # noqa: E402
 from lectrimladder.prototype import ideal_response  # noqa: E402
 
 
+# inputs from the tt runs of `make plots`
 def main():
+    # plot the AC response at tt, code 16, against the ideal ladder
+    print("datasheet_plots: AC response from build/blocks/ac.tt", flush=True)
     f, h = measure.read_ac(os.path.join(ROOT, "build/blocks/ac.tt/ac.txt"))
     fi = np.logspace(4, 7, 600)
     plot_ac(os.path.join(ROOT, "doc/ac_tt.png"), f, h, fi, ideal_response(fi),
             title=f"tt, 3.3 V, 27 C, code 16, schematic: edge {measure.edge_hz(f, h)/1e6:.3f} MHz")
+
+    # plot the output noise density at tt, code 16
+    print("datasheet_plots: output noise from build/blocks/noise.tt", flush=True)
     d = measure.read_columns(os.path.join(ROOT, "build/blocks/noise.tt/noise.txt"), 2)
     plot_noise(os.path.join(ROOT, "doc/noise_tt.png"), d[:, 0], d[:, 1])
     print("datasheet_plots: wrote doc/ac_tt.png, doc/noise_tt.png")

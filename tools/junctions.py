@@ -1,19 +1,9 @@
 #!/usr/bin/env python3
-"""Write explicit junction areas and perimeters on every sg13_hv MOS of the cells.
-
-ngspice's default junction area is zero; the kit's subcircuit computes them only
-when as=0. The project states them on each device, by the same formula as the
-kit's model subcircuit (sg13g2_moshv_mod.lib: z1 = 0.34 um source/drain length
-at an outer finger, z2 = 0.38 um between fingers), from w, l and ng:
-
-  ng odd : as = ad = wf (z1 + (ng-1)/2 z2),  ps = pd = 2 (wf ((ng-1)/2 + 1) + z1 + (ng-1)/2 z2)
-  ng even: as = wf (2 z1 + (ng-2)/2 z2),   ad = wf z2/2 ng,
-           ps = 2 (wf (2 + (ng-2)/2) + 2 z1 + (ng-2)/2 z2),  pd = (wf + z2) ng
-with wf = w/ng. Usage: python3 tools/junctions.py cells/*.sp   (rewrites in place)
-"""
+"""Junction areas of the sg13_hv devices."""
+import argparse
 import re
-import sys
 
+# source/drain lengths (um) of sg13g2_moshv_mod.lib: z1 at an outer finger, z2 between fingers
 Z1, Z2 = 0.34, 0.38
 UNIT = {"u": 1.0, "n": 1e-3}
 
@@ -25,6 +15,7 @@ def um(text):
     return float(m.group(1)) * UNIT.get(m.group(2) or "u", 1.0)
 
 
+# as, ad, ps, pd by the formula of the kit's model subcircuit
 def areas(w, ng):
     wf = w / ng
     if ng % 2:
@@ -49,6 +40,7 @@ def fix(line):
 
 
 def main(paths):
+    """Rewrite each netlist in place."""
     for path in paths:
         with open(path) as f:
             lines = f.readlines()
@@ -57,4 +49,9 @@ def main(paths):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    ap = argparse.ArgumentParser(
+        description="Write as, ad, ps and pd on every sg13_hv MOS of the given netlists, in place. "
+                    "ngspice's default junction area is zero, and the kit's subcircuit computes "
+                    "them only when as=0, so every device states them.")
+    ap.add_argument("netlists", nargs="*", help="cells/*.sp")
+    main(ap.parse_args().netlists)

@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""Run a block bench in plain ngspice, outside signoff, at one corner.
-
-Used for the design benches of single blocks (benches/blocks/) that hold no row
-of the specification. It writes the same kind of header that signoff writes for
-its own runs (every corner library of the kit, .temp, .param vdd, the seed), the
-project's leaf cells, and the deck, into a run folder, and runs ngspice there.
-
-    python3 tools/spicerun.py DECK [--corner tt|slow|fast] [--vdd V] [--temp T]
-                              [--seed N] [--mismatch] [--out DIR]
-
-Exits non-zero when ngspice fails or prints an error.
-"""
+"""Block bench runner."""
 import argparse
 import glob
 import os
@@ -22,19 +11,54 @@ KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 MODELS = os.path.join(KIT, "libs.tech", "ngspice", "models")
 OSDI = os.path.join(KIT, "libs.tech", "ngspice", "osdi")
 
-# The corners of the locked limits file (signoff/lectrimladder.limits.toml).
+# corners of signoff/lectrimladder.limits.toml
 CORNERS = {
     "tt": dict(mos="tt", res="typ", cap="typ", hbt="typ", vdd=3.3, temp=27),
     "slow": dict(mos="ss", res="wcs", cap="wcs", hbt="wcs", vdd=2.7, temp=-40),
     "fast": dict(mos="ff", res="bcs", cap="bcs", hbt="bcs", vdd=3.6, temp=105),
+    # crossings of the supply and temperature ranges (make crossings)
+    "x_ss_cold_lowv": dict(mos="ss", res="wcs", cap="wcs", hbt="wcs", vdd=2.7, temp=-40),
+    "x_ff_hot_lowv": dict(mos="ff", res="bcs", cap="bcs", hbt="bcs", vdd=2.7, temp=105),
+    "x_ss_cold_highv": dict(mos="ss", res="wcs", cap="wcs", hbt="wcs", vdd=3.6, temp=-40),
+    "x_ss_bcs": dict(mos="ss", res="bcs", cap="bcs", hbt="bcs", vdd=3.3, temp=27),
+    "x_ff_wcs": dict(mos="ff", res="wcs", cap="wcs", hbt="wcs", vdd=3.3, temp=27),
+}
+
+# drawn cells and their extracted netlists
+EXTRACTED = {
+    "ota": os.path.join(ROOT, "build", "extracted", "ota.spice"),
+    "cmfb": os.path.join(ROOT, "build", "extracted", "cmfb.spice"),
 }
 
 
-def header(corner, vdd, temp, seed, mismatch):
+def extracted_default():
+    return os.environ.get("SPICERUN_EXTRACTED", "") not in ("", "0")
+
+
+def cell_files(extracted):
+    """Leaf cells to include: cells/*.sp, or the extracted ota and cmfb in their place."""
+    files = sorted(glob.glob(os.path.join(ROOT, "cells", "*.sp")))
+    if not extracted:
+        return files
+    missing = [p for p in EXTRACTED.values() if not os.path.isfile(p)]
+    if missing:
+        raise SystemExit(f"spicerun: --extracted, but no extracted netlist {', '.join(missing)}")
+    out = []
+    for f in files:
+        name = os.path.splitext(os.path.basename(f))[0]
+        out.append(EXTRACTED.get(name, f))
+    return out
+
+
+# the kind of header that signoff writes: corner libraries, seed, .temp, .param vdd, cells
+def header(corner, vdd, temp, seed, mismatch, extracted=None):
     c = CORNERS[corner]
     mm = "_mismatch" if mismatch else ""
+    if extracted is None:
+        extracted = extracted_default()
+    view = "extracted" if extracted else "schematic"
     lines = [
-        f"* spicerun: {corner}, {vdd} V, {temp} C, seed {seed}",
+        f"* spicerun: {corner}, {vdd} V, {temp} C, seed {seed}, {view}",
         f".lib {MODELS}/cornerMOSlv.lib mos_{c['mos']}{mm}",
         f".lib {MODELS}/cornerMOShv.lib mos_{c['mos']}{mm}",
         f".lib {MODELS}/cornerRES.lib res_{c['res']}{mm}",
@@ -45,13 +69,13 @@ def header(corner, vdd, temp, seed, mismatch):
         f".temp {temp}",
         f".param vdd={vdd}",
     ]
-    for cell in sorted(glob.glob(os.path.join(ROOT, "cells", "*.sp"))):
+    for cell in cell_files(extracted):
         lines.append(f".include {cell}")
     return "\n".join(lines) + "\n"
 
 
 def write_spiceinit(folder):
-    """The kit's OSDI models and the project's root on ngspice's source path."""
+    """.spiceinit: the kit's OSDI models, the project's root on the source path."""
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write("set ng_nomodcheck\nset num_threads=1\n")
         for o in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
@@ -60,14 +84,20 @@ def write_spiceinit(folder):
 
 
 def main():
-    ap = argparse.ArgumentParser()
+    ap = argparse.ArgumentParser(
+        description="Run a block bench (benches/blocks/) in plain ngspice at one corner, outside "
+                    "signoff, with the header that signoff writes. Exits non-zero when ngspice "
+                    "fails or prints an error.")
     ap.add_argument("deck")
     ap.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     ap.add_argument("--vdd", type=float)
     ap.add_argument("--temp", type=float)
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--mismatch", action="store_true")
-    ap.add_argument("--out")
+    ap.add_argument("--extracted", action="store_true",
+                    help="extracted ota and cmfb (build/extracted/) in place of cells/ota.sp and "
+                         "cells/cmfb.sp; SPICERUN_EXTRACTED=1 does the same")
+    ap.add_argument("--out", help="run folder (default build/blocks/DECK.CORNER)")
     a = ap.parse_args()
     c = CORNERS[a.corner]
     vdd = c["vdd"] if a.vdd is None else a.vdd
@@ -75,19 +105,26 @@ def main():
     name = os.path.splitext(os.path.basename(a.deck))[0]
     out = a.out or os.path.join(ROOT, "build", "blocks", f"{name}.{a.corner}")
     os.makedirs(out, exist_ok=True)
+
+    # put the header after the deck's title line
     with open(a.deck) as f:
         deck = f.read().splitlines()
-    # The deck's title line stays first; the header follows it.
-    text = deck[0] + "\n" + header(a.corner, vdd, temp, a.seed, a.mismatch) + "\n".join(deck[1:]) + "\n"
+    text = deck[0] + "\n" + header(a.corner, vdd, temp, a.seed, a.mismatch,
+                                  a.extracted or extracted_default()) + "\n".join(deck[1:]) + "\n"
     with open(os.path.join(out, "run.sp"), "w") as f:
         f.write(text)
     write_spiceinit(out)
+
+    # run ngspice, reporting on stderr because stdout carries its output
+    print(f"spicerun: {a.deck} at {a.corner}, {vdd} V, {temp} C, in {out}", file=sys.stderr, flush=True)
     env = dict(os.environ, SPICERUN_DIR=out)
     p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, env=env,
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     with open(os.path.join(out, "run.log"), "w") as f:
         f.write(p.stdout)
     sys.stdout.write(p.stdout)
+
+    # fail on ngspice's errors
     bad = [l for l in p.stdout.splitlines() if l.lower().startswith("error") or "fatal" in l.lower()]
     if p.returncode != 0 or bad:
         sys.stderr.write(f"spicerun: ngspice failed in {out}: {bad[:3]}\n")

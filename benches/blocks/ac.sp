@@ -1,14 +1,19 @@
-ac: the macro's small-signal response at one code (design bench)
-* Source: common mode from the macro's vcm pin, 1 kOhm per side; code pins
-* through 10 kOhm; iref 10 uA from vdd; 2 pF cap_cmim per output side.
+ac: the macro's small-signal response
 .param b4=1 b3=0 b2=0 b1=0 b0=0
+
+* source, 1 V differential
 VSP sp mp dc 0 ac 0.5
 VSN sn mp dc 0 ac -0.5
 .include benches/fixture.sp
+
 .control
 set num_threads=1
+
+* operating point
 op
-print v(vcm) v(outp) v(outn) v(xdut.xcore.xladder.n1p) v(xdut.xcore.xladder.n1n) v(xdut.xcore.xladder.n2p) v(xdut.xcore.xladder.n3p) v(xdut.xcore.xladder.n4p) v(xdut.xcore.xladder.n5p) v(xdut.xcore.xladder.n5n) v(xdut.xcore.pc2) v(xdut.cmc1) -i(VDD)
+print v(vcm) v(outp) v(outn) v(xdut.xcore.xladder.n1p) v(xdut.xcore.xladder.n1n) v(xdut.xcore.xladder.n2p) v(xdut.xcore.xladder.n3p) v(xdut.xcore.xladder.n4p) v(xdut.xcore.n5p) v(xdut.xcore.n5n) v(xdut.xcore.pc2) -i(VDD)
+
+* response
 ac dec 200 1e4 1e7
 let h = v(outp) - v(outn)
 wrdata ac.txt h

@@ -1,14 +1,6 @@
-buffer block bench: gain, bandwidth, level shift and tail current
-* Design bench of cells/buffer.sp (holds no row of the specification).
-*   python3 tools/spicerun.py benches/blocks/buffer.sp --corner tt
-* The buffer alone, its pb line from the bias block, its inputs about vcm as
-* the ladder's n5 sits, 2 pF of cap_cmim per output.
-*   gain_db     differential gain at 100 kHz
-*   f3db_mhz    where the differential gain falls 3 dB under its 100 kHz value
-*   shift_v     output common mode above the input's
-*   itail_ua    current of one side's tail
-*   gain_dc_db  large-signal gain over a 50 mV differential step (DC sweep)
+buffer block bench: gain, bandwidth and level shift
 
+* supply and bias
 VDD vdd 0 {vdd}
 IREF vdd iref 10u
 XBIAS iref nb iu ncas pcas pb vcm vsu vdd 0 bias
@@ -16,7 +8,7 @@ XBIAS iref nb iu ncas pcas pb vcm vsu vdd 0 bias
 * dac unit diode
 XDIU iu iu 0 0 sg13_hv_nmos w=51.67u l=4u ng=6
 
-* inputs about a copy of vcm
+* inputs about a copy of vcm, as the ladder's n5 sits
 EVH vh 0 vcm 0 1
 EIP inp vh vd 0 0.5
 EIN inn vh vd 0 -0.5
@@ -24,18 +16,21 @@ VD vd 0 dc 0 ac 1
 
 XBUF inp inn outp outn pb vdd 0 buffer
 
-* next stage
+* next stage, 2 pF per side
 XLP outp 0 cap_cmim w=36.46u l=36.46u
 XLN outn 0 cap_cmim w=36.46u l=36.46u
 
 .control
 set num_threads=1
+
+* level shift and tail current
 op
 let shift_v = (v(outp) + v(outn))/2 - v(vcm)
 let itail_ua = abs(@n.xbuf.xmt1.nsg13_hv_pmos[ids])*1e6
 echo "shift_v = $&shift_v"
 echo "itail_ua = $&itail_ua"
 
+* gain at 100 kHz and its -3 dB frequency
 ac dec 50 1e4 1e9
 let hd = db(v(outp) - v(outn))
 meas ac g100k find hd at=1e5
@@ -46,6 +41,7 @@ let f3db_mhz = f3/1e6
 echo "gain_db = $&gain_db"
 echo "f3db_mhz = $&f3db_mhz"
 
+* large-signal gain over a 50 mV step
 dc VD -0.025 0.025 0.025
 let vo = v(outp) - v(outn)
 let gain_dc_db = 20*log10((vo[2] - vo[0])/0.05)

@@ -1,50 +1,30 @@
-dac block bench: all 32 codes, master current I_m, its copies and the supply
-* Design bench of cells/dac.sp (holds no row of the specification).
-*   python3 tools/spicerun.py benches/blocks/dac.sp --corner tt|slow|fast
-* tools/spicerun.py puts the kit header (corner libraries, .temp, .param vdd)
-* and every cells/*.sp after this title line.
-*
-* Surroundings as in the macro:
-*  iu    the bias block's unit current, here a bench source from vdd (I_u)
-*  ncas  a bias branch as the bias block makes it: a bench current from vdd
-*        into an NMOS diode (the cascode's twin, L=1u, 0.087 A/m) standing on
-*        an NMOS in triode whose gate is ncas (about 1.2 V at tt); no source
-*        sits on the gate itself
-*  d4-d0 static levels (vdd or vss by the bits of .param code) through 10 kOhm
-*  pc2   two ota tails (W=20u L=2u ng=2, source vdd), each through 10 kOhm
-*        into a vdd/2 drain (the ota's common mode)
-*  nc2   one 3.75u/4u sink copy (I_m/4; the otas' fixed sinks are half of it)
-*        through 10 kOhm from a vdd/2 drain
-*
-* Prints, per code: I_m, I_m/I_u, both tail copies, the sink copy and the
-* dac's own supply current; then a summary: I_m at codes 0, 16 and 31, the
-* ratios to code 16, DNL and INL (end-point LSB), monotonicity, copy ratios,
-* supply currents, and the ncas window over which I_m(16) holds within 2 %.
+dac block bench: all 32 codes
 
+* code and its bits
 .param code=16
 .param iu_nom=4.5u
-* bit k of the code, as a level: vdd * (floor(code/2^k) mod 2)
+* bit k = floor(code/2^k) mod 2
 .param b4='floor(code/16)-2*floor(code/32)'
 .param b3='floor(code/8)-2*floor(code/16)'
 .param b2='floor(code/4)-2*floor(code/8)'
 .param b1='floor(code/2)-2*floor(code/4)'
 .param b0='code-2*floor(code/2)'
 
+* supply, the dac's own pin through an ammeter
 VDD vdd 0 {vdd}
-* the dac's own supply pin through an ammeter
 VSUP vdd vddd 0
 
-* unit current from the bias block
+* unit current, as from the bias block
 IIU vdd iu {iu_nom}
 
-* cascode gate line: 4.5 uA into a diode twin of the cascodes (52 fingers of
-* 1 um, L=1u: the cascodes' 0.087 A/m) over an NMOS in triode (gate ncas)
-* that sets the twin's source near 0.5 V
+* ncas line as the bias block makes it
+* No source sits on ncas itself. A diode twin of the cascodes stands on an NMOS
+* in triode, so the twin's source sits near 0.5 V as the cascodes' do.
 INC vdd ncas 4.5u
-XB1 ncas ncas nb  0 sg13_hv_nmos w=51.67u l=1u ng=52 as=10.12p ad=9.817p ps=74.02u pd=71.43u
+XB1 ncas ncas nb  0 sg13_hv_nmos w=51.67u l=1u ng=52 as=10.12p ad=9.817p ps=74.02u pd=71.43u $ the cascodes' 0.087 A/m
 XB2 nb   ncas 0   0 sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* code pins: level source, 10 kOhm
+* code pins through 10 kOhm
 VC4 c4 0 {vdd*b4}
 VC3 c3 0 {vdd*b3}
 VC2 c2 0 {vdd*b2}
@@ -58,20 +38,22 @@ RC0 c0 d0 10k
 
 XDUT d4 d3 d2 d1 d0 iu ncas pc2 nc2 vddd 0 dac
 
-* loads: two ota tails on pc2, one ota fixed sink on nc2
+* loads, two ota tails on pc2 and a sink copy on nc2
 XT1 t1 pc2 vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XT2 t2 pc2 vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 RT1 t1 m1 10k
 RT2 t2 m2 10k
 VT1 m1 0 {vdd/2}
 VT2 m2 0 {vdd/2}
-XS1 s1 nc2 0 0 sg13_hv_nmos w=3.75u l=4u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+XS1 s1 nc2 0 0 sg13_hv_nmos w=3.75u l=4u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u $ I_m/4, twice an ota's fixed sink
 RS1 m3 s1 10k
 VS1 m3 0 {vdd/2}
 
 .control
 set num_threads=1
 set noaskquit
+
+* one operating point per code
 setplot new
 set keep = $curplot
 let im = vector(32)*0
@@ -116,8 +98,8 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   echo "$c  $&p1  $&p2  $&p3  $&p4  $&p5  $&p6  $&p7"
 end
 
-* summary (end-point LSB: (I_m(31) - I_m(0))/31); the ideal ratios to code 16
-* are 0.7/1.0097 = 0.6933 (code 0) and 1.3/1.0097 = 1.2875 (code 31)
+* summary, end-point LSB
+* The ideal ratios to code 16 are 0.6933 (code 0) and 1.2875 (code 31).
 let lsb = (im[31] - im[0])/31
 let step = im[1,31] - im[0,30]
 let dnl = step/lsb - 1
@@ -163,9 +145,10 @@ echo "i_u_ua $&i_u_ua"
 echo "i_total_code16_ua $&i_total_code16_ua"
 echo "ncas_v $&ncas_v"
 
-* ncas window at code 16: sweep the cascode branch's feed current (4.5 uA
-* at point 224 of the sweep) and keep the span of ncas over which I_m stays
-* within 2 % of its value above; the slope there is a common gain error only
+* ncas window at code 16
+* The sweep of the ncas branch's feed passes 4.5 uA at point 224. The window is
+* the span of ncas over which I_m stays within 2 % of its value above; its slope
+* is a common gain error only.
 alterparam code=16
 reset
 save v(ncas) @n.xdut.xmp.nsg13_hv_pmos[ids]

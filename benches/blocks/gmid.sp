@@ -1,7 +1,6 @@
-gm/ID sweep of sg13_hv_nmos and sg13_hv_pmos (design table, not a row)
-* One device of each kind, W = 10 um, at five lengths, |VDS| = 0.8 V (and 0.9 V
-* for the output conductance), source on bulk. tools/gmid.py reads
-* gmid_<kind>_<L>.txt (vgs, id, gm, gds) and writes the tables that size the cells.
+gm/ID sweep of sg13_hv_nmos and sg13_hv_pmos
+
+* one device of each kind, source on bulk
 .param lch=1u
 XMN dn gn 0 0 sg13_hv_nmos w=10u l={lch} ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMP dp gp 0 0 sg13_hv_pmos w=10u l={lch} ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -11,9 +10,11 @@ VDP dp 0 -0.8
 VGP gp 0 0
 .control
 set num_threads=1
+* tools/gmid.py reads the gmid_<kind>_<L>.txt files written here.
 foreach lc 0.5u 1u 2u 4u 8u
   alterparam lch=$lc
   reset
+  * NMOS at |VDS| 0.8 V, and 0.9 V for gds
   alter VDN dc=0.8
   dc VGN 0 2.0 0.005
   alter VDN dc=0.9
@@ -22,6 +23,7 @@ foreach lc 0.5u 1u 2u 4u 8u
   let gmn = deriv(idn)
   let gdsn = (-dc2.i(VDN) - idn)/0.1
   wrdata gmid_n_{$lc}.txt idn gmn gdsn
+  * PMOS, the same
   alter VDP dc=-0.8
   dc VGP 0 -2.0 -0.005
   alter VDP dc=-0.9

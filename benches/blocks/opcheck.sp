@@ -1,13 +1,12 @@
-opcheck: every ota carries its I_C1 and I_C2 at codes 0, 16 and 31 (R4, R5)
-* The macro as in the benches, settled by a 30 us transient from its operating
-* point (an operating point alone is not trusted). For each of the eleven otas
-* it prints I_C1 (M1's drain current) and I_C2 (its tail MT), and the common
-* mode of each node against vcm.
+opcheck: every ota's I_C1 and I_C2
 .param b4=0 b3=0 b2=0 b1=0 b0=0
 .options method=gear reltol=1e-4
+
+* source held at the macro's vcm
 VSP sp mp 0
 VSN sn mp 0
 .include benches/fixture.sp
+
 .control
 set num_threads=1
 foreach code 0 16 31
@@ -25,7 +24,10 @@ foreach code 0 16 31
   foreach g g_in g_s g_21 g_12 g_32 g_23 g_43 g_34 g_54 g_45 g_l
     save @n.xdut.xcore.xladder.x{$g}.xm1.nsg13_hv_nmos[ids] @n.xdut.xcore.xladder.x{$g}.xmt.nsg13_hv_pmos[ids]
   end
+  * A 30 us transient settles the macro, because an operating point alone is
+  * not trusted here.
   tran 100n 30u
+  * every ota's I_C1 (M1) and I_C2 (MT) at the end
   echo "code $code"
   foreach g g_in g_s g_21 g_12 g_32 g_23 g_43 g_34 g_54 g_45 g_l
     let ic1 = @n.xdut.xcore.xladder.x{$g}.xm1.nsg13_hv_nmos[ids]

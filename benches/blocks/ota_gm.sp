@@ -1,40 +1,40 @@
-ota block bench: Gm = I_C2/(I_C1 R_eq) against I_C2 at codes 0, 16 and 31
-* The ota alone, fed by the bias block (nb, ncas, pcas, vcm), with the dac's
-* pc2/nc2 lines and the cmfb's cmc diode stood in for by the same diodes fed by
-* a bench current; outputs held at vcm by the bench. For each code a DC sweep of
-* the differential input gives the simulated Gm (slope of I_D3 - I_D4 at 0) and
-* R_eq from the pair itself (I1 - I2 = 2 v/R_eq, which includes 2/gm and the
-* body effect); it prints I_C2, I_C1, R_eq, I_C2/(I_C1 R_eq), Gm and their ratio.
-* tt, schematic: 0.6935/1/1.2865 x I_m give sim/eq 1.057, 0.978, 0.920
-* (doc/notes/tuning-range.md).
+ota block bench: Gm against I_C2 at codes 0, 16 and 31
 .param im=4.545u icode=1
+
+* supply and bias
 VDD vdd 0 {vdd}
 IREF vdd iref 10u
 XBIAS iref nb iu ncas pcas pb vcm vsu vdd 0 bias
-* the dac's unit diode takes iu
+
+* dac unit diode
 XDIU iu iu 0 0 sg13_hv_nmos w=51.67u l=4u ng=6
-* pc2: the dac's master diode carrying I_m x code factor
+
+* pc2, the dac's master at I_m times the code's factor
 XDPC pc2 pc2 vdd vdd sg13_hv_pmos w=20u l=2u ng=2
 IPC pc2 0 {im*icode}
-* nc2 and cmc: I_m/2 each into 7.5u/4u diodes
+
+* nc2 and cmc, I_m/2 each into 7.5u/4u diodes
 XPNC nc2 pc2 vdd vdd sg13_hv_pmos w=10u l=2u ng=1
 XDNC nc2 nc2 0 0 sg13_hv_nmos w=7.5u l=4u ng=1
 XPCM cmc pc2 vdd vdd sg13_hv_pmos w=10u l=2u ng=1
 XDCM cmc cmc 0 0 sg13_hv_nmos w=7.5u l=4u ng=1
-* inputs and outputs about vh, a copy of vcm, so no DC current reaches the
-* vcm divider
+
+* inputs about a copy of vcm
 EVH vh 0 vcm 0 1
 EIP inp vh vd 0 0.5
 EIN inn vh vd 0 -0.5
 VD vd 0 0
+
 * outputs held at vcm
 VOP outp vh 0
 VON outn vh 0
 XOTA inp inn outp outn cmc nb pc2 nc2 ncas pcas vdd 0 ota
+
 .control
 set num_threads=1
 echo "code   I_C2 uA   I_C1 uA   R_eq kOhm   I_C2/(I_C1 R_eq) uS   Gm sim uS   sim/eq"
 foreach code 0 16 31
+  * I_m factor of the code
   if $code = 0
     alterparam icode=0.6935
   end
@@ -46,6 +46,7 @@ foreach code 0 16 31
   end
   reset
   save all @n.xota.xm1.nsg13_hv_nmos[ids] @n.xota.xm2.nsg13_hv_nmos[ids] @n.xota.xmt.nsg13_hv_pmos[ids]
+  * Gm from the output, R_eq from the pair itself (2/gm and body effect included)
   dc VD -0.02 0.02 0.002
   let iod = i(VOP) - i(VON)
   let d12 = @n.xota.xm1.nsg13_hv_nmos[ids] - @n.xota.xm2.nsg13_hv_nmos[ids]
