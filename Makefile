@@ -6,7 +6,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/lectrimladder.toml
 BENCHES := func trim im3 noise supply cmloop startup
 
-.PHONY: venv test pytest signoff typical plots ladder gmid blocks crossings clean
+.PHONY: venv test pytest signoff typical plots ladder gmid blocks crossings mismatch clean
 
 venv: $(PY)
 $(PY):
@@ -15,7 +15,7 @@ $(PY):
 
 # The whole check: the project's tests, then signoff on every configuration,
 # then the list of what is not met yet.
-test: venv pytest signoff
+test: venv layout pytest signoff
 	@echo "== signoff/pending"; cat signoff/pending
 
 pytest: venv
@@ -27,7 +27,7 @@ signoff: venv
 
 # The main job: the filter on transistors at typical, every bench, its results
 # table (build/signoff/lectrimladder.sim.*/spec/table.md) and the datasheet plots.
-typical: venv plots
+typical: venv layout plots
 	@set -e; for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt; done
 
 plots: venv
@@ -35,9 +35,10 @@ plots: venv
 	$(PY) tools/spicerun.py benches/noise.sp --corner tt > /dev/null
 	$(PY) tools/datasheet_plots.py
 
-# Regenerate top/ladder.sp from the cells' loading at tt.
-ladder: venv
-	$(PY) tools/spicerun.py benches/blocks/node_caps.sp --corner tt > /dev/null
+# Regenerate top/ladder.sp from the extracted ota's and cmfb's loading at tt.
+ladder: venv layout
+	signoff extract $(CONFIG) ota cmfb
+	$(PY) tools/spicerun.py benches/blocks/node_caps.sp --corner tt --extracted > /dev/null
 	$(PY) tools/gen_ladder.py
 
 gmid: venv
@@ -49,15 +50,31 @@ blocks: venv
 	@set -e; for d in ota_gm dac; do for c in tt slow fast; do \
 	  echo "== $$d $$c"; $(PY) tools/spicerun.py benches/blocks/$$d.sp --corner $$c > build/$$d.$$c.log; done; done
 
-# Each block's shortest bench at the crossings of the ranges; im3, cmloop and
-# startup over the 20 mismatch seeds at tt. EXTRACTED=1: the extracted ota and cmfb.
-.PHONY: mismatch
-EXTRACTED ?= 0
-crossings: venv
-	$(PY) tools/crossings.py $(if $(filter 1,$(EXTRACTED)),--extracted)
+# Crossings of the ranges, outside CI: each block's shortest bench and the
+# macro's, at five more corners (signoff/crossings/crossings.toml). opcheck
+# probes the ota's devices by name, so it runs on the schematic.
+CROSSINGS := x_ss_cold_lowv x_ff_hot_lowv x_ss_cold_highv x_ss_bcs x_ff_wcs
+CROSSING_BENCHES := ota_cell cmfb_cell dac buffer func cmloop startup trim
+crossings: venv layout
+	@rm -rf build/crossings; mkdir -p build/crossings
+	@for c in $(CROSSINGS); do \
+	  for b in $(CROSSING_BENCHES) opcheck; do \
+	    view=; [ $$b = opcheck ] && view=--schematic; echo "== $$c $$b $$view"; \
+	    signoff sim signoff/crossings/crossings.toml $$b --corner $$c --samples 0 $$view \
+	      > build/crossings/$$c.$$b.log 2>&1 || echo "$$c $$b: exit $$?" >> build/crossings/failed; \
+	    cat build/crossings/$$c.$$b.log; done; done; \
+	if [ -s build/crossings/failed ]; then echo "== failed runs"; cat build/crossings/failed; exit 1; fi
 
-mismatch: venv
-	$(PY) tools/mismatch.py $(if $(filter 1,$(EXTRACTED)),--extracted)
+# im3, cmloop and startup over the 20 mismatch seeds at tt, outside CI; each
+# seed's figure in build/mismatch/BENCH.seeds.
+MISMATCH_BENCHES := im3 cmloop startup
+mismatch: venv layout
+	@rm -rf build/mismatch; mkdir -p build/mismatch
+	@set -e; for b in $(MISMATCH_BENCHES); do echo "== $$b"; \
+	  signoff sim $(CONFIG) $$b --corner tt --samples 20 > build/mismatch/$$b.log 2>&1 \
+	    || { cat build/mismatch/$$b.log; exit 1; }; cat build/mismatch/$$b.log; \
+	  $(PY) tools/seeds.py build/signoff/lectrimladder.sim.$$b/spec/$$b > build/mismatch/$$b.seeds; \
+	  cat build/mismatch/$$b.seeds; done
 
 # Layouts: each layout/CELL.py draws build/layout/CELL.gds from cells/CELL.sp
 # with the kit's PCells (klayout module of PYTHON_EXE, plus gdstk).

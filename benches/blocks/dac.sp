@@ -126,24 +126,24 @@ let i_total_code16_ua = i_dac_code16_ua + i_u_ua
 let ncas_v = vncas
 echo
 echo "summary"
-echo "i_m_code0_ua $&i_m_code0_ua"
-echo "i_m_code16_ua $&i_m_code16_ua"
-echo "i_m_code31_ua $&i_m_code31_ua"
-echo "ratio_code0 $&ratio_code0"
-echo "ratio_code31 $&ratio_code31"
-echo "i_m16_over_i_u $&i_m16_over_i_u"
-echo "lsb_na $&lsb_na"
-echo "dnl_max_lsb $&dnl_max_lsb"
-echo "inl_max_lsb $&inl_max_lsb"
-echo "step_min_lsb $&step_min_lsb"
-echo "monotonic $&monotonic"
-echo "tail_copy_ratio $&tail_copy_ratio"
-echo "sink_copy_ratio $&sink_copy_ratio"
-echo "i_dac_code16_ua $&i_dac_code16_ua"
-echo "i_dac_max_ua $&i_dac_max_ua"
-echo "i_u_ua $&i_u_ua"
-echo "i_total_code16_ua $&i_total_code16_ua"
-echo "ncas_v $&ncas_v"
+echo "i_m_code0_ua = $&i_m_code0_ua"
+echo "i_m_code16_ua = $&i_m_code16_ua"
+echo "i_m_code31_ua = $&i_m_code31_ua"
+echo "ratio_code0 = $&ratio_code0"
+echo "ratio_code31 = $&ratio_code31"
+echo "i_m16_over_i_u = $&i_m16_over_i_u"
+echo "lsb_na = $&lsb_na"
+echo "dnl_max_lsb = $&dnl_max_lsb"
+echo "inl_max_lsb = $&inl_max_lsb"
+echo "step_min_lsb = $&step_min_lsb"
+echo "monotonic = $&monotonic"
+echo "tail_copy_ratio = $&tail_copy_ratio"
+echo "sink_copy_ratio = $&sink_copy_ratio"
+echo "i_dac_code16_ua = $&i_dac_code16_ua"
+echo "i_dac_max_ua = $&i_dac_max_ua"
+echo "i_u_ua = $&i_u_ua"
+echo "i_total_code16_ua = $&i_total_code16_ua"
+echo "ncas_v = $&ncas_v"
 
 * ncas window at code 16
 * The sweep of the ncas branch's feed passes 4.5 uA at point 224. The window is
@@ -162,8 +162,8 @@ let ncas_sweep_lo_v = vecmin(vn)
 let ncas_sweep_hi_v = vecmax(vn)
 let i_m_slope_pct_per_v = 100*(imw[225] - imw[223])/(vn[225] - vn[223])/imw[224]
 echo "ncas_sweep_v $&ncas_sweep_lo_v .. $&ncas_sweep_hi_v"
-echo "ncas_lo_v $&ncas_lo_v"
-echo "ncas_hi_v $&ncas_hi_v"
-echo "i_m_slope_pct_per_v $&i_m_slope_pct_per_v"
+echo "ncas_lo_v = $&ncas_lo_v"
+echo "ncas_hi_v = $&ncas_hi_v"
+echo "i_m_slope_pct_per_v = $&i_m_slope_pct_per_v"
 .endc
 .end

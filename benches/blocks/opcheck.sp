@@ -29,6 +29,10 @@ foreach code 0 16 31
   tran 100n 30u
   * every ota's I_C1 (M1) and I_C2 (MT) at the end
   echo "code $code"
+  let lo1 = 1e9
+  let hi1 = 0
+  let lo2 = 1e9
+  let hi2 = 0
   foreach g g_in g_s g_21 g_12 g_32 g_23 g_43 g_34 g_54 g_45 g_l
     let ic1 = @n.xdut.xcore.xladder.x{$g}.xm1.nsg13_hv_nmos[ids]
     let ic2 = @n.xdut.xcore.xladder.x{$g}.xmt.nsg13_hv_pmos[ids]
@@ -36,7 +40,17 @@ foreach code 0 16 31
     let a = ic1[n-1]*1e6
     let b = ic2[n-1]*1e6
     echo "  ota $g: I_C1 $&a uA, I_C2 $&b uA"
+    let lo1 = min(lo1, a)
+    let hi1 = max(hi1, a)
+    let lo2 = min(lo2, b)
+    let hi2 = max(hi2, b)
   end
+
+  * least and most of the eleven
+  echo "ic1_min_ua_c$code = $&lo1"
+  echo "ic1_max_ua_c$code = $&hi1"
+  echo "ic2_min_ua_c$code = $&lo2"
+  echo "ic2_max_ua_c$code = $&hi2"
   destroy all
 end
 .endc
