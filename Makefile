@@ -51,19 +51,23 @@ blocks: venv
 	  echo "== $$d $$c"; $(PY) tools/spicerun.py benches/blocks/$$d.sp --corner $$c > build/$$d.$$c.log; done; done
 
 # Crossings of the ranges, outside CI: each block's shortest bench and the
-# macro's, at five more corners (signoff/crossings/crossings.toml). opcheck
-# probes the ota's devices by name, so it runs on the schematic.
+# macro's, at five more corners (signoff/crossings/crossings.toml). Each bench
+# has its own run folder, so the benches run side by side and the corners one
+# after another; the trim bench, which fills the cores itself, runs last.
+# opcheck probes the ota's devices by name, so it runs on the schematic.
 CROSSINGS := x_ss_cold_lowv x_ff_hot_lowv x_ss_cold_highv x_ss_bcs x_ff_wcs
-CROSSING_BENCHES := ota_cell cmfb_cell dac buffer func cmloop startup trim
+CROSSING_BENCHES := ota_cell cmfb_cell dac buffer opcheck func cmloop startup
+CROSSING_RUN = for c in $(CROSSINGS); do \
+	  view=; [ $$b = opcheck ] && view=--schematic; \
+	  signoff sim signoff/crossings/crossings.toml $$b --corner $$c --samples 0 $$view \
+	    > build/crossings/$$c.$$b.log 2>&1 || echo "$$c $$b: exit $$?" >> build/crossings/failed.$$b; \
+	  echo "   done $$c $$b"; done
 crossings: venv layout
 	@rm -rf build/crossings; mkdir -p build/crossings
-	@for c in $(CROSSINGS); do \
-	  for b in $(CROSSING_BENCHES) opcheck; do \
-	    view=; [ $$b = opcheck ] && view=--schematic; echo "== $$c $$b $$view"; \
-	    signoff sim signoff/crossings/crossings.toml $$b --corner $$c --samples 0 $$view \
-	      > build/crossings/$$c.$$b.log 2>&1 || echo "$$c $$b: exit $$?" >> build/crossings/failed; \
-	    cat build/crossings/$$c.$$b.log; done; done; \
-	if [ -s build/crossings/failed ]; then echo "== failed runs"; cat build/crossings/failed; exit 1; fi
+	@for b in $(CROSSING_BENCHES); do ($(CROSSING_RUN)) & done; wait
+	@b=trim; $(CROSSING_RUN)
+	@cat build/crossings/*.log
+	@if cat build/crossings/failed.* 2>/dev/null; then echo "== runs above failed"; exit 1; fi
 
 # im3, cmloop and startup over the 20 mismatch seeds at tt, outside CI; each
 # seed's figure in build/mismatch/BENCH.seeds.
@@ -95,10 +99,10 @@ $(LAYOUT_PY):
 build/layout/%.gds: layout/%.py cells/%.sp | $(LAYOUT_PY)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(LAYOUT_PY) $<
 
-# The ota's layout picture for the datasheet.
-layout-png: doc/ota_layout.png
-doc/ota_layout.png: build/layout/ota.gds layout/png.py | $(LAYOUT_PY)
-	$(LAYOUT_PY) layout/png.py ota
+# Layout pictures for the datasheet.
+layout-png: doc/ota_layout.png doc/cmfb_layout.png
+doc/%_layout.png: build/layout/%.gds layout/png.py | $(LAYOUT_PY)
+	$(LAYOUT_PY) layout/png.py $*
 
 clean:
 	rm -rf build/blocks build/signoff build/gmid

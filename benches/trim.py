@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 """Production trim bench of lectrimladder."""
 import argparse
+import fcntl
+import hashlib
+import json
 import os
 import re
 import subprocess
@@ -100,6 +103,34 @@ def standalone(corner, workdir):
     return os.path.join(workdir, "header.sp"), "", c["vdd"], c["temp"]
 
 
+# The search runs at 3.3 V and 27 C whatever the run's own point, so every
+# supply and temperature point of one corner and seed shares one search: the
+# first run of a signoff invocation does it under a lock, and the others read
+# its result from the bench's folder, which signoff empties before each run.
+def shared_search(workdir, header, netlist, search):
+    key = hashlib.sha256()
+    with open(header) as f:
+        for line in f.read().splitlines()[1:]:
+            if not line.startswith((".temp", ".param vdd")):
+                key.update(line.encode() + b"\n")
+    with open(netlist, "rb") as f:
+        key.update(f.read())
+    base = os.path.join(os.path.dirname(os.path.abspath(workdir)), f"trim_search_{key.hexdigest()[:16]}")
+
+    with open(base + ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if os.path.exists(base + ".json"):
+            with open(base + ".json") as f:
+                found = json.load(f)
+            print(f"trim: search shared from {os.path.basename(base)}.json", flush=True)
+            return found
+        found = search()
+        with open(base + ".tmp", "w") as f:
+            json.dump(found, f)
+        os.replace(base + ".tmp", base + ".json")
+        return found
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--standalone", metavar="CORNER", help="run outside signoff at tt, slow or fast")
@@ -129,11 +160,17 @@ def main():
                   flush=True)
         return cache[code]
 
+    def search():
+        res = trim_search(probe)
+        return {"code": res["code"], "probes": res["probes"], "edge_untrimmed": measure.edge_hz(*probe(16))}
+
     try:
         # search, then code 16 for the untrimmed edge
-        res = trim_search(probe)
-        f16, h16 = probe(16)
-        edge_untrimmed = measure.edge_hz(f16, h16)
+        if a.standalone:
+            res = search()
+        else:
+            res = shared_search(workdir, header, os.environ["SIGNOFF_NETLIST"], search)
+        edge_untrimmed = res["edge_untrimmed"]
 
         # measure at the run's own supply and temperature, with the code held
         at_trim_point = abs(vdd - TRIM_VDD) < 1e-6 and abs(temp - TRIM_TEMP) < 1e-6

@@ -72,3 +72,40 @@ def test_im3_post_prints_each_code_and_the_worst(tmp_path):
     assert abs(got["im3_c16_dbc"] - (-60.0)) < 0.2
     assert abs(got["im3_c31_dbc"] - (-80.0)) < 0.5
     assert got["im3_dbc"] == got["im3_c0_dbc"]
+
+
+def test_trim_search_is_shared_by_the_points_of_one_corner(tmp_path):
+    calls = []
+
+    def search():
+        calls.append(1)
+        return {"code": 13, "probes": [[0, 0.8e6], [31, 1.3e6]], "edge_untrimmed": 1.05e6}
+
+    net = tmp_path / "cells.spice"
+    net.write_text(".subckt ota a b\n.ends\n")
+    results = []
+    for point, (temp, vdd) in enumerate([(-40, 2.7), (105, 3.6)]):
+        run = tmp_path / f"tt_{point}"
+        run.mkdir()
+        header = run / "header.spice"
+        header.write_text(f"* tt temp={temp}\n.lib models mos_tt\n.option seed=1\n.temp {temp}\n.param vdd={vdd}\n")
+        results.append(trim.shared_search(str(run), str(header), str(net), search))
+    assert calls == [1] and results[0] == results[1]
+
+
+def test_trim_search_is_not_shared_across_seeds(tmp_path):
+    calls = []
+
+    def search():
+        calls.append(1)
+        return {"code": len(calls), "probes": [], "edge_untrimmed": 1e6}
+
+    net = tmp_path / "cells.spice"
+    net.write_text(".subckt ota a b\n.ends\n")
+    for seed in (1, 2):
+        run = tmp_path / f"tt_sample_{seed}"
+        run.mkdir()
+        header = run / "header.spice"
+        header.write_text(f"* tt sample {seed}\n.lib models mos_tt_mismatch\n.option seed={seed}\n.temp 27\n.param vdd=3.3\n")
+        trim.shared_search(str(run), str(header), str(net), search)
+    assert calls == [1, 1]

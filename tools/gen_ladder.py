@@ -16,8 +16,9 @@ F_EDGE = 1.0e6
 F_DESIGN = 1.047e6
 # Share of the measured lag that the lead cancels. The lead follows rppd x
 # cap_cmim and the lag the MOS corner, and too much lead droops the last peak
-# (design review R7) while too little only raises ripple (doc/notes/excess-phase.md).
-LEAD_SHARE = 0.80
+# (design review R7) while too little raises ripple and the hot peak; 0.65
+# balances slow, cold against fast, hot on the extracted cells (doc/notes/lead-tracking.md).
+LEAD_SHARE = 0.65
 # rsil (3100 ppm/K) share of each lead resistor at 27 C, the rest rppd
 # (170 ppm/K), so that the lead follows the lag's ~1900 ppm/K (doc/notes/lead-tracking.md).
 RSIL_SHARE = 0.58

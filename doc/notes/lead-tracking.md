@@ -27,5 +27,29 @@ Attempts:
 
 Result at LEAD_SHARE 0.80 (schematic): ripple at most 0.786 dB (fast, 105 C,
 2.7 V), last peak from -0.315 dB (slow, -40 C, 3.6 V) to +0.298 dB (fast).
-Still missed by 0.015 dB at slow and cold. The figures on the extracted core
-are in the README.
+
+4. Redo the share on the extracted ota and cmfb. Their extraction reads a
+   smaller lag at tt (0.49 deg against 0.62 on the schematic,
+   benches/blocks/node_caps.sp with tools/spicerun.py --extracted), and the
+   ladder regenerated from it at 0.80 drooped slow, -40 C, 3.6 V to -0.407 dB
+   while fast, 105 C, 2.7 V read +0.227 dB (ripple 0.716 dB). The trim bench
+   at slow and fast (signoff sim trim, --samples 0, extracted ota and cmfb)
+   then ran at three shares:
+
+   | LEAD_SHARE | last peak, slow, -40 C, 3.6 V | last peak, fast, 105 C, 2.7 V | ripple, fast, 105 C, 2.7 V |
+   |---|---|---|---|
+   | 0.80 | -0.407 dB | +0.227 dB | 0.716 dB |
+   | 0.75 | -0.382 dB | +0.249 dB | 0.738 dB |
+   | 0.65 | -0.327 dB | +0.295 dB | 0.783 dB |
+
+   Each 0.05 of share moves both ends by about 0.024 dB in the same
+   direction, so the spread between slow and fast (0.62 dB) does not shrink.
+   It comes from the passives: rppd and cap_cmim at wcs raise the lead at
+   slow while the cold ss ota lags least, and the opposite at fast. 0.65
+   meets the fast peak and ripple targets and leaves slow, cold 0.027 dB
+   under -0.3 dB.
+
+Still missed: the last peak at slow, -40 C, 3.6 V, -0.327 dB against the
+-0.3 dB target, on the extracted ota and cmfb. Closing it needs a
+lead that follows the MOS corner rather than the passives'. The whole-run
+figures are in the README.
