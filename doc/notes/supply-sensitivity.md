@@ -28,11 +28,32 @@ Result (signoff sim trim, --samples 0, schematic):
 | fast, -40 C | 0.84 % |
 | fast, 105 C | 0.66 % |
 
-I_C1 and I_C2 now move 0.1 % from 2.7 to 3.6 V (build/me/op.sp, an
-operating-point deck of the bias cell at tt). vcm reads 1.017 V at tt,
+I_C1 and I_C2 now move 0.1 % from 2.7 to 3.6 V (an operating-point run
+of the bias cell at tt, schematic, whose deck was not kept). vcm reads 1.017 V at tt,
 1.152 V at slow and 0.866 V at fast. The I_C1 sink keeps 0.32 V at tt,
 0.34 V at slow and 0.30 V at fast.
 
-Still missed: slow, -40 C moves 1.03 %, against the 1 % target. The rest of
-the movement is the output conductance of the ota's cascodes, which this fix
-leaves as it was. The figures on the extracted core are in the README.
+On the extracted ota and cmfb (whole signoff run, LEAD_SHARE 0.65) slow,
+-40 C still moved 1.03 %, the rest 0.67 to 0.88 %.
+
+Second attempt, on the extracted cells. benches/blocks/node_caps.sp at slow,
+2.7 and 3.6 V (tools/spicerun.py --extracted) showed that the nodes'
+capacitance moves under 0.1 % while Gm moves 0.98 % at a held code, and
+benches/ota_cell.sp showed the same rise in Gm over its formula with I_C1
+and I_C2 held. The ota's translinear loop loses accuracy at 2.7 V, where the
+output cascodes have the least room above vcm (gout 10.3 nS against 7.2 nS
+at 3.6 V). vcm was lowered by shortening the replica's rppd pair from
+2 x 136.5 um to 2 x 115 um, which drops 0.27 V instead of 0.32 V. Gm then moved
+0.88 % at the node bench, and the I_C1 sink keeps 0.29 V at slow, 0.28 V at
+tt and 0.27 V at fast, and vcm reads 0.957 V at tt, 1.087 V at slow and
+0.810 V at fast (an operating point of benches/ota_cell.sp, schematic).
+
+| corner, temperature | edge from 2.7 to 3.6 V, trim bench, extracted ota and cmfb |
+|---|---|
+| slow, -40 C | 0.86 % |
+| slow, 105 C | 0.57 % |
+| fast, -40 C | 0.77 % |
+| fast, 105 C | 0.50 % |
+
+The target is met at every corner that the trim bench visits. The whole
+run's figures, tt included, are in the README.
