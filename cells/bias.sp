@@ -36,5 +36,5 @@ XRX2 rx vss vss rppd w=1u l=115u b=0
 * vsu replica, the cmfbs' start-up threshold
 XMPU vsu pb vdd vdd sg13_hv_pmos w=6.67u l=2u ng=1 as=2.268p ad=2.268p ps=14.02u pd=14.02u $ 1.5 uA
 XM1S vsu vsu su vss sg13_hv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ one M1 finger at M1's density
-XRY su vss vss rppd w=1u l=128u b=0 $ 33 kOhm, 0.05 V at 1.5 uA: vsu about 0.3 V under vcm
+XRY su vss vss rppd w=1u l=3u b=0 $ 0.8 kOhm: vsu 0.3 V under vcm, so the start-up legs stay off at the op point
 .ends bias

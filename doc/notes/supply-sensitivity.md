@@ -48,6 +48,17 @@ at 3.6 V). vcm was lowered by shortening the replica's rppd pair from
 tt and 0.27 V at fast, and vcm reads 0.957 V at tt, 1.087 V at slow and
 0.810 V at fast (an operating point of benches/ota_cell.sp, schematic).
 
+This second attempt failed the cmfb's own row. Its held common-mode error
+read 13.1 mV at fast and 5.1 mV at tt (benches/cmfb_cell.sp, extracted cmfb,
+limit 10 mV; a clean-clone CI run). The lower vcm left vsu only 0.27 V under
+vcm, so the start-up legs conducted at the operating point.
+
+Third attempt: the vsu replica's rppd was shortened from 128 um to 3 um, so
+vsu follows vcm down and sits about 0.3 V under it again. The cmfb's error is
+then 0.60 mV at tt, 0.89 mV at slow and 5.89 mV at fast (benches/cmfb_cell.sp
+through tools/spicerun.py --extracted), close to the 0.30, 1.16 and 5.66 mV
+it read before vcm moved.
+
 | corner, temperature | edge from 2.7 to 3.6 V, trim bench, extracted ota and cmfb |
 |---|---|
 | slow, -40 C | 0.86 % |
