@@ -30,11 +30,11 @@ XMN2 pcas nb vss vss sg13_hv_nmos w=6.67u l=4u ng=1 as=2.268p ad=2.268p ps=14.02
 * with them its I_C1 sinks and R1, then sit at I R_x at every supply.
 XMPR vcm pb vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ 4.5 uA
 XM1R vcm vcm sr vss sg13_hv_nmos w=18u l=0.5u ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u $ M1's 6u fingers at M1's density
-XRX1 sr rx vss rppd w=1u l=115u b=0 $ 60 kOhm, 0.27 V at 4.5 uA: the sinks' headroom, least supply pull on Gm
-XRX2 rx vss vss rppd w=1u l=115u b=0
+XRX1 sr rx vss rppd w=1u l=136.5u b=0 $ 71 kOhm, 0.32 V at 4.5 uA: the sinks' headroom
+XRX2 rx vss vss rppd w=1u l=136.5u b=0
 
 * vsu replica, the cmfbs' start-up threshold
 XMPU vsu pb vdd vdd sg13_hv_pmos w=6.67u l=2u ng=1 as=2.268p ad=2.268p ps=14.02u pd=14.02u $ 1.5 uA
 XM1S vsu vsu su vss sg13_hv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ one M1 finger at M1's density
-XRY su vss vss rppd w=1u l=3u b=0 $ 0.8 kOhm: vsu 0.3 V under vcm, so the start-up legs stay off at the op point
+XRY su vss vss rppd w=1u l=128u b=0 $ 33 kOhm, 0.05 V at 1.5 uA: vsu about 0.3 V under vcm
 .ends bias

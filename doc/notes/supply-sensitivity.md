@@ -40,31 +40,30 @@ Second attempt, on the extracted cells. benches/blocks/node_caps.sp at slow,
 2.7 and 3.6 V (tools/spicerun.py --extracted) showed that the nodes'
 capacitance moves under 0.1 % while Gm moves 0.98 % at a held code, and
 benches/ota_cell.sp showed the same rise in Gm over its formula with I_C1
-and I_C2 held. The ota's translinear loop loses accuracy at 2.7 V, where the
+and I_C2 held. The ota's translinear loop loses accuracy at 2.7 V, where its
 output cascodes have the least room above vcm (gout 10.3 nS against 7.2 nS
 at 3.6 V). vcm was lowered by shortening the replica's rppd pair from
-2 x 136.5 um to 2 x 115 um, which drops 0.27 V instead of 0.32 V. Gm then moved
-0.88 % at the node bench, and the I_C1 sink keeps 0.29 V at slow, 0.28 V at
-tt and 0.27 V at fast, and vcm reads 0.957 V at tt, 1.087 V at slow and
-0.810 V at fast (an operating point of benches/ota_cell.sp, schematic).
+2 x 136.5 um to 2 x 115 um (0.27 V instead of 0.32 V). Gm then moved 0.88 %
+at the node bench, and the trim bench (extracted ota and cmfb) moved the
+held edge 0.86 % at slow, -40 C, 0.57 % at slow, 105 C, 0.77 % at fast,
+-40 C and 0.50 % at fast, 105 C. The I_C1 sink kept 0.27 to 0.29 V.
+But the cmfb's own row failed in a clean-clone CI run: its held
+common-mode error read 13.1 mV at fast (limit 10 mV). vsu had stayed put
+while vcm fell, so the start-up legs conducted at the operating point.
 
-This second attempt failed the cmfb's own row. Its held common-mode error
-read 13.1 mV at fast and 5.1 mV at tt (benches/cmfb_cell.sp, extracted cmfb,
-limit 10 mV; a clean-clone CI run). The lower vcm left vsu only 0.27 V under
-vcm, so the start-up legs conducted at the operating point.
+Third attempt: as the second, with the vsu replica's rppd shortened from
+128 um to 3 um so that vsu follows vcm down. The cmfb's error came back to
+0.60 mV at tt, 0.89 mV at slow and 5.89 mV at fast (benches/cmfb_cell.sp
+through tools/spicerun.py --extracted). In the next clean-clone CI run the
+startup row failed: at slow, code 16, one integrating node was still
+0.71 V off vcm 150 us after the supply ramp (codes 0 and 31 settled within
+10 us). The lower vcm with the start-up threshold moved with it leaves a
+state that the legs do not leave.
 
-Third attempt: the vsu replica's rppd was shortened from 128 um to 3 um, so
-vsu follows vcm down and sits about 0.3 V under it again. The cmfb's error is
-then 0.60 mV at tt, 0.89 mV at slow and 5.89 mV at fast (benches/cmfb_cell.sp
-through tools/spicerun.py --extracted), close to the 0.30, 1.16 and 5.66 mV
-it read before vcm moved.
+Both changes were reverted; the bias is as after the first attempt.
 
-| corner, temperature | edge from 2.7 to 3.6 V, trim bench, extracted ota and cmfb |
-|---|---|
-| slow, -40 C | 0.86 % |
-| slow, 105 C | 0.57 % |
-| fast, -40 C | 0.77 % |
-| fast, 105 C | 0.50 % |
-
-The target is met at every corner that the trim bench visits. The whole
-run's figures, tt included, are in the README.
+Still missed: the held edge moves 1.03 % from 2.7 to 3.6 V at slow, -40 C
+against the 1 % target (0.67 to 0.88 % at the other corners and
+temperatures; whole signoff run, extracted ota and cmfb). A lasting fix must
+give the ota's output cascodes more room at 2.7 V without moving vcm, for
+example a lower pcas, which changes the drawn ota and its layout.
