@@ -30,9 +30,9 @@ signoff: venv
 typical: venv layout plots
 	@set -e; for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt; done
 
-plots: venv
-	$(PY) tools/spicerun.py benches/blocks/ac.sp --corner tt > /dev/null
-	$(PY) tools/spicerun.py benches/noise.sp --corner tt > /dev/null
+plots: venv layout
+	$(PY) tools/spicerun.py benches/blocks/ac.sp --corner tt --extracted > /dev/null
+	$(PY) tools/spicerun.py benches/noise.sp --corner tt --extracted > /dev/null
 	$(PY) tools/datasheet_plots.py
 
 # Regenerate top/ladder.sp from the extracted ota's and cmfb's loading at tt.
