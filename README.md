@@ -230,7 +230,47 @@ The three misses are listed in signoff/pending with their figures.
 
 ### Crossings
 
-The crossing runs (`make crossings`) are in progress; their results are not in yet.
+`make crossings` runs each block's bench and the macro's benches through
+`signoff sim` at five more corners (signoff/crossings/crossings.toml, which
+adds them to the project's configuration), outside CI. The run of
+2026-12-23 on the tree of commit 18c816d took 22 min. The ota and cmfb are
+their extracted netlists, except in opcheck, which probes the ota's devices
+by name and so runs on the schematic. Every binding row that the benches
+print was met at every crossing, as were the drawn cells' own rows. The
+stretch row edge_drift_temp_stretch missed at x_ff_hot_lowv (0.917 MHz) and
+x_ss_bcs (0.928 MHz).
+
+| crossing | MOS | rppd, rsil, cap_cmim | vdd | temp |
+|---|---|---|---|---|
+| x_ss_cold_lowv | ss | wcs | 2.7 V | -40 C |
+| x_ff_hot_lowv | ff | bcs | 2.7 V | 105 C |
+| x_ss_cold_highv | ss | wcs | 3.6 V | -40 C |
+| x_ss_bcs | ss | bcs | 3.3 V | 27 C |
+| x_ff_wcs | ff | wcs | 3.3 V | 27 C |
+
+| bench (row) | x_ss_cold_lowv | x_ff_hot_lowv | x_ss_cold_highv | x_ss_bcs | x_ff_wcs |
+|---|---|---|---|---|---|
+| ota_cell, gm_ratio (gm_formula, 0.86 to 1.00) | 0.913 | 0.900 | 0.923 | 0.904 | 0.930 |
+| cmfb_cell, cm_error (cm_error, at most 10 mV) | 1.16 mV | 5.65 mV | 1.46 mV | 2.88 mV | 1.13 mV |
+| dac, I_m at codes 0, 16, 31 (uA) | 3.09, 4.46, 5.74 | 3.16, 4.56, 5.87 | 3.09, 4.46, 5.74 | 3.12, 4.50, 5.80 | 3.14, 4.52, 5.82 |
+| opcheck, I_C1 of the eleven otas (uA) | 5.853 to 5.854 | 5.900 to 5.902 | 5.860 to 5.861 | 5.858 to 5.860 | 5.904 to 5.905 |
+| opcheck, I_C2 at codes 0, 16, 31 (uA) | 6.25, 9.00, 11.59 | 6.38, 9.20, 11.84 | 6.25, 9.01, 11.60 | 6.31, 9.09, 11.70 | 6.34, 9.13, 11.76 |
+| buffer, gain and -3 dB bandwidth | -0.014 dB, 12.5 MHz | -0.014 dB, 11.5 MHz | -0.011 dB, 12.6 MHz | -0.012 dB, 13.1 MHz | -0.012 dB, 11.3 MHz |
+| func, pass gain (-7 to -5 dB) | -6.170 dB | -6.125 dB | -6.159 dB | -6.114 dB | -6.167 dB |
+| func, 3 MHz rejection (at least 40 dB) | 51.26 dB | 58.37 dB | 51.37 dB | 65.20 dB | 51.09 dB |
+| cmloop, least phase margin (at least 45 deg) | 83.9 deg | 87.8 deg | 83.7 deg | 86.1 deg | 83.8 deg |
+| startup, settling (at most 100 us) | 9.78 us | 6.76 us | 9.42 us | 8.42 us | 8.00 us |
+| trim, code | 26 | 2 | 26 | 3 | 25 |
+| trim, edge at the crossing's own point (0.98 to 1.02 at 3.3 V, 27 C) | 1.0269 MHz | 0.9130 MHz | 1.0375 MHz | 1.0026 MHz | 0.9992 MHz |
+| trim, ripple, worst of the grid (at most 1 dB) | 0.645 dB | 0.783 dB | 0.645 dB | 0.787 dB | 0.642 dB |
+| trim, last passband peak over the grid | -0.327 to -0.186 dB | +0.115 to +0.295 dB | -0.327 to -0.186 dB | +0.118 to +0.299 dB | -0.326 to -0.178 dB |
+
+The trim bench holds the crossing's code over the same supply and
+temperature grid as at the corners, so x_ss_cold_lowv and x_ss_cold_highv
+give the slow grid again, and x_ff_hot_lowv the fast one. The crossings of
+passives against transistors stay inside the corners' figures: the last
+peak reaches +0.299 dB at x_ss_bcs and -0.326 dB at x_ff_wcs.
+
 
 ### Mismatch
 
