@@ -274,7 +274,31 @@ peak reaches +0.299 dB at x_ss_bcs and -0.326 dB at x_ff_wcs.
 
 ### Mismatch
 
-The mismatch runs of im3, cmloop and startup (`make mismatch`) are not in yet.
+`make mismatch` runs im3, cmloop and startup through `signoff sim --samples 20` at tt, outside CI, on the extracted ota and cmfb (the kit's mismatch models, seeds 1 to 20). The run of 2026-12-23 was on the tree of commit 18c816d. Every seed meets the im3 and cm_loop_stability rows. For startup, 14 seeds settle within 8.16 to 8.41 us. In 6 seeds (1, 4, 8, 9, 17, 19) ngspice aborted the transient with "Timestep too small" at node iref about 6.7 us into the supply ramp, so signoff voided those runs. Whether the circuit starts in those seeds is not known, and signoff/pending lists it as mismatch_startup. ripple_mismatch runs in CI (see Results).
+
+| seed | im3, code 0 (dBc) | im3, code 16 | im3, code 31 | cmloop, least phase margin (deg) | startup, settling (us) |
+|---|---|---|---|---|---|
+| 1 | -56.98 | -63.86 | -74.56 | 84.79 | run failed |
+| 2 | -57.05 | -63.88 | -74.04 | 84.73 | 8.313 |
+| 3 | -56.85 | -63.64 | -73.6 | 84.19 | 8.272 |
+| 4 | -57.19 | -64.25 | -75.76 | 84.42 | run failed |
+| 5 | -57.07 | -63.68 | -73.86 | 84.13 | 8.268 |
+| 6 | -57.1 | -64.08 | -75.1 | 84.54 | 8.197 |
+| 7 | -56.4 | -62.89 | -71.58 | 84.26 | 8.407 |
+| 8 | -57.35 | -64.54 | -75.99 | 84.78 | run failed |
+| 9 | -57.74 | -64.84 | -76.54 | 83.98 | run failed |
+| 10 | -57.05 | -64.02 | -74.44 | 84.01 | 8.411 |
+| 11 | -56.98 | -63.76 | -73.68 | 84.4 | 8.271 |
+| 12 | -56.59 | -63.31 | -72.66 | 83.77 | 8.278 |
+| 13 | -56.71 | -63.4 | -73.9 | 84.47 | 8.304 |
+| 14 | -56.94 | -64.01 | -74.08 | 84.14 | 8.211 |
+| 15 | -56.69 | -63.26 | -72.54 | 84.6 | 8.395 |
+| 16 | -57.19 | -64.21 | -75.14 | 85.36 | 8.2 |
+| 17 | -56.94 | -63.54 | -73.24 | 84.05 | run failed |
+| 18 | -56.77 | -63.52 | -72.85 | 84.42 | 8.307 |
+| 19 | -56.82 | -63.37 | -73.24 | 84.6 | run failed |
+| 20 | -57 | -63.61 | -73.95 | 84.24 | 8.163 |
+| worst | -56.4 | -62.89 | -71.58 | 83.77 | 8.411 (14 seeds that ran) |
 
 ### Noise and supply
 
@@ -359,7 +383,8 @@ outside signoff with the same kind of header.
 signoff/pending lists what is open, with its reason, and CI prints it: the
 Verilog-A model and its bench (row model_edge), the degeneration-resistor
 fault that must move the model's edge, the three missed margin targets and
-the missed stretch row. Findings R9 to R11 of the design review belong to the
+the missed stretch row, and the six void startup runs under mismatch
+(doc/notes/mismatch-startup.md). Findings R9 to R11 of the design review belong to the
 production trim on a tester and come with the model.
 
 doc/design_review.rst is the project's design review table. doc/notes/ holds
