@@ -4,9 +4,11 @@ VENV ?= build/venv
 PY := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/lectrimladder.toml
-BENCHES := func trim im3 noise supply cmloop startup
+BENCHES := func trim im3 noise supply cmloop startup model
+OPENVAF ?= openvaf
+MODEL_OSDI := build/model/ota_gmc.osdi
 
-.PHONY: venv test pytest signoff typical plots ladder gmid blocks crossings mismatch clean
+.PHONY: venv test pytest signoff typical plots ladder gmid blocks crossings mismatch model clean
 
 venv: $(PY)
 $(PY):
@@ -15,19 +17,19 @@ $(PY):
 
 # The whole check: the project's tests, then signoff on every configuration,
 # then the list of what is not met yet.
-test: venv layout pytest signoff
+test: venv layout $(MODEL_OSDI) pytest signoff
 	@echo "== signoff/pending"; cat signoff/pending
 
 pytest: venv
 	$(PY) -m pytest -q tests
 
-signoff: venv
+signoff: venv $(MODEL_OSDI)
 	@set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; done
 
 # The main job: the filter on transistors at typical, every bench, its results
 # table (build/signoff/lectrimladder.sim.*/spec/table.md) and the datasheet plots.
-typical: venv layout plots
+typical: venv layout $(MODEL_OSDI) plots
 	@set -e; for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt; done
 
 plots: venv layout
@@ -62,7 +64,7 @@ CROSSING_RUN = for c in $(CROSSINGS); do \
 	  signoff sim signoff/crossings/crossings.toml $$b --corner $$c --samples 0 $$view \
 	    > build/crossings/$$c.$$b.log 2>&1 || echo "$$c $$b: exit $$?" >> build/crossings/failed.$$b; \
 	  echo "   done $$c $$b"; done
-crossings: venv layout
+crossings: venv layout $(MODEL_OSDI)
 	@rm -rf build/crossings; mkdir -p build/crossings
 	@for b in $(CROSSING_BENCHES); do ($(CROSSING_RUN)) & done; wait
 	@b=trim; $(CROSSING_RUN)
@@ -72,13 +74,20 @@ crossings: venv layout
 # im3, cmloop and startup over the 20 mismatch seeds at tt, outside CI; each
 # seed's figure in build/mismatch/BENCH.seeds.
 MISMATCH_BENCHES := im3 cmloop startup
-mismatch: venv layout
+mismatch: venv layout $(MODEL_OSDI)
 	@rm -rf build/mismatch; mkdir -p build/mismatch
 	@set -e; for b in $(MISMATCH_BENCHES); do echo "== $$b"; \
 	  signoff sim $(CONFIG) $$b --corner tt --samples 20 > build/mismatch/$$b.log 2>&1 \
 	    || { cat build/mismatch/$$b.log; exit 1; }; cat build/mismatch/$$b.log; \
 	  $(PY) tools/seeds.py build/signoff/lectrimladder.sim.$$b/spec/$$b > build/mismatch/$$b.seeds; \
 	  cat build/mismatch/$$b.seeds; done
+
+# The ota's Verilog-A model, compiled for ngspice; signoff loads it
+# ([spice] osdi) and tools/spicerun.py once it is built.
+model: $(MODEL_OSDI)
+$(MODEL_OSDI): model/ota_gmc.va
+	@mkdir -p $(@D)
+	$(OPENVAF) $< -o $@
 
 # Layouts: each layout/CELL.py draws build/layout/CELL.gds from cells/CELL.sp
 # with the kit's PCells (klayout module of PYTHON_EXE, plus gdstk).
@@ -105,4 +114,4 @@ doc/%_layout.png: build/layout/%.gds layout/png.py | $(LAYOUT_PY)
 	$(LAYOUT_PY) layout/png.py $*
 
 clean:
-	rm -rf build/blocks build/signoff build/gmid
+	rm -rf build/blocks build/signoff build/gmid build/model

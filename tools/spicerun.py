@@ -31,6 +31,10 @@ EXTRACTED = {
 }
 
 
+# the ota's Verilog-A model, once built
+MODEL_OSDI = os.path.join(ROOT, "build", "model", "ota_gmc.osdi")
+
+
 def extracted_default():
     return os.environ.get("SPICERUN_EXTRACTED", "") not in ("", "0")
 
@@ -51,7 +55,7 @@ def cell_files(extracted):
 
 
 # the kind of header that signoff writes: corner libraries, seed, .temp, .param vdd, cells
-def header(corner, vdd, temp, seed, mismatch, extracted=None):
+def header(corner, vdd, temp, seed, mismatch, extracted=None, cells=True):
     c = CORNERS[corner]
     mm = "_mismatch" if mismatch else ""
     if extracted is None:
@@ -69,17 +73,19 @@ def header(corner, vdd, temp, seed, mismatch, extracted=None):
         f".temp {temp}",
         f".param vdd={vdd}",
     ]
-    for cell in cell_files(extracted):
-        lines.append(f".include {cell}")
+    if cells:
+        lines += [f".include {cell}" for cell in cell_files(extracted)]
     return "\n".join(lines) + "\n"
 
 
-def write_spiceinit(folder):
-    """.spiceinit: the kit's OSDI models, the project's root on the source path."""
+def write_spiceinit(folder, model=MODEL_OSDI):
+    """.spiceinit: the kit's OSDI models and the ota model's once built, the project's root on the source path."""
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write("set ng_nomodcheck\nset num_threads=1\n")
         for o in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
             f.write(f"osdi {OSDI}/{o}\n")
+        if model and os.path.isfile(model):
+            f.write(f"osdi {model}\n")
         f.write(f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
 
 
