@@ -8,7 +8,7 @@ BENCHES := func trim im3 noise supply cmloop startup model
 OPENVAF ?= openvaf
 MODEL_OSDI := build/model/ota_gmc.osdi
 
-.PHONY: venv test pytest signoff typical plots ladder gmid blocks crossings mismatch model clean
+.PHONY: venv test pytest signoff typical plots ladder gmid blocks crossings mismatch model fault-model clean
 
 venv: $(PY)
 $(PY):
@@ -81,6 +81,20 @@ mismatch: venv layout $(MODEL_OSDI)
 	    || { cat build/mismatch/$$b.log; exit 1; }; cat build/mismatch/$$b.log; \
 	  $(PY) tools/seeds.py build/signoff/lectrimladder.sim.$$b/spec/$$b > build/mismatch/$$b.seeds; \
 	  cat build/mismatch/$$b.seeds; done
+
+# The ota's planted R1 slip under the model, outside CI: the model bench at tt
+# on a copy of the committed tree with tests/faults/ota_r1_half.patch applied,
+# then on the tree itself. Each prints its fitted Gm and the model's edge.
+FAULT_COPY := build/fault/ota_r1_half
+fault-model: venv layout $(MODEL_OSDI)
+	@rm -rf $(FAULT_COPY); mkdir -p $(FAULT_COPY)/build
+	git archive HEAD | tar -x -C $(FAULT_COPY)
+	cd $(FAULT_COPY) && git apply tests/faults/ota_r1_half.patch
+	ln -s $(abspath $(VENV)) $(FAULT_COPY)/build/venv
+	ln -s $(abspath $(LAYOUT_VENV)) $(FAULT_COPY)/build/venv-layout
+	$(MAKE) -C $(FAULT_COPY) layout model
+	cd $(FAULT_COPY) && signoff sim $(CONFIG) model --corner tt | tee model_fault.log
+	signoff sim $(CONFIG) model --corner tt | tee $(FAULT_COPY)/model_product.log
 
 # The ota's Verilog-A model, compiled for ngspice; signoff loads it
 # ([spice] osdi) and tools/spicerun.py once it is built.

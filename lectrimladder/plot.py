@@ -80,3 +80,110 @@ def plot_noise(path_png, f, vn):
     fig.subplots_adjust(left=0.13, right=0.97, bottom=0.13, top=0.9)
     fig.savefig(path_png, dpi=DPI)
     return path_png
+
+
+def _figure(title):
+    fig = Figure(figsize=SIZE_IN, dpi=DPI)
+    ax = fig.add_subplot(1, 1, 1)
+    ax.grid(True, which="both", lw=0.3)
+    if title:
+        ax.set_title(title, fontsize=10)
+    return fig, ax
+
+
+def plot_ac_corners(path_png, sweeps, f_ideal, h_ideal, title=""):
+    """Gain of several sweeps [(label, f, h)] against the ideal ladder, with a passband zoom."""
+    fi, hi = _sweep(f_ideal, h_ideal, "h_ideal")
+    fig = Figure(figsize=SIZE_IN, dpi=DPI)
+    grid = fig.add_gridspec(1, 2, width_ratios=(3, 2), wspace=0.35)
+    ax = fig.add_subplot(grid[0])
+    zoom = fig.add_subplot(grid[1])
+
+    # curves, each relative to its own 10 kHz gain as the rows read them
+    for i, (label, f, h) in enumerate(sweeps):
+        f, h = _sweep(f, h)
+        g = _gain_db(h)
+        g = g - np.interp(np.log(10e3), np.log(f), g)
+        ax.semilogx(f, g, color=f"C{i}", lw=1.1, label=label)
+        zoom.semilogx(f, g, color=f"C{i}", lw=1.1)
+    g = _gain_db(hi)
+    g = g - np.interp(np.log(10e3), np.log(fi), g)
+    ax.semilogx(fi, g, "--", color="k", lw=1.0, label="ideal ladder")
+    zoom.semilogx(fi, g, "--", color="k", lw=1.0)
+
+    # full span and passband
+    ax.set_xlim(10e3, 10e6)
+    ax.set_ylim(-80, 5)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("gain against 10 kHz (dB)")
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(loc="lower left", fontsize=7)
+    zoom.set_xlim(100e3, 1.2e6)
+    zoom.set_ylim(-2.0, 0.8)
+    zoom.axhline(-0.5, color="0.5", lw=0.8)
+    zoom.set_xlabel("frequency (Hz)")
+    zoom.set_title("passband", fontsize=9)
+    zoom.grid(True, which="both", lw=0.3)
+    if title:
+        fig.suptitle(title, fontsize=10)
+    fig.subplots_adjust(left=0.1, right=0.97, bottom=0.13, top=0.88 if title else 0.93)
+    fig.savefig(path_png, dpi=DPI)
+    return path_png
+
+
+def plot_bars(path_png, labels, values, xlabel, title="", limit=None):
+    """Horizontal bars, one a label, with an optional limit line."""
+    if len(labels) != len(values) or not labels:
+        raise ValueError("need as many values as labels, and at least one")
+    values = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("bar values must be finite")
+    fig, ax = _figure(title)
+    y = np.arange(len(labels))[::-1]
+    ax.barh(y, values, color="C0", height=0.7)
+    ax.set_yticks(y)
+    ax.set_yticklabels(labels, fontsize=7)
+    ax.set_xlabel(xlabel)
+    if limit is not None:
+        ax.axvline(limit, color="C3", lw=1.0)
+    fig.subplots_adjust(left=0.3, right=0.97, bottom=0.13, top=0.9)
+    fig.savefig(path_png, dpi=DPI)
+    return path_png
+
+
+def plot_lines(path_png, series, xlabel, ylabel, title="", logx=False, band=None):
+    """XY curves [(label, x, y)], with an optional shaded band (lo, hi) of the limits."""
+    fig, ax = _figure(title)
+    for i, (label, x, y) in enumerate(series):
+        x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+        if x.shape != y.shape or x.size == 0 or not np.all(np.isfinite(y)):
+            raise ValueError(f"curve {label!r}: x and y must be finite and of one length")
+        (ax.semilogx if logx else ax.plot)(x, y, "o-", color=f"C{i}", ms=3, lw=1.1, label=label)
+    if band is not None:
+        ax.axhspan(band[0], band[1], color="0.9", zorder=0)
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.legend(fontsize=8)
+    fig.subplots_adjust(left=0.12, right=0.97, bottom=0.13, top=0.9)
+    fig.savefig(path_png, dpi=DPI)
+    return path_png
+
+
+def plot_spectrum(path_png, f, mag_db, marks=(), title="", f_max=None):
+    """Amplitude spectrum in dB against linear f, with the named bins marked."""
+    f, mag_db = np.asarray(f, dtype=float), np.asarray(mag_db, dtype=float)
+    if f.shape != mag_db.shape or f.size < 2:
+        raise ValueError("f and the spectrum must be of one length, at least two points")
+    fig, ax = _figure(title)
+    ax.plot(f / 1e3, mag_db, color="C0", lw=0.9)
+    for x, label in marks:
+        k = int(np.argmin(abs(f - x)))
+        ax.annotate(label, (f[k] / 1e3, mag_db[k]), textcoords="offset points", xytext=(0, 6),
+                    ha="center", fontsize=7)
+    if f_max is not None:
+        ax.set_xlim(0, f_max / 1e3)
+    ax.set_xlabel("frequency (kHz)")
+    ax.set_ylabel("amplitude (dBV)")
+    fig.subplots_adjust(left=0.12, right=0.97, bottom=0.13, top=0.9)
+    fig.savefig(path_png, dpi=DPI)
+    return path_png
