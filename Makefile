@@ -8,7 +8,7 @@ BENCHES := func trim im3 noise supply cmloop startup model
 OPENVAF ?= openvaf
 MODEL_OSDI := build/model/ota_gmc.osdi
 
-.PHONY: venv test pytest signoff typical plots ladder gmid blocks crossings mismatch model fault-model clean
+.PHONY: venv test pytest signoff typical plots ladder gmid blocks crossings mismatch model-records model fault-model clean
 
 venv: $(PY)
 $(PY):
@@ -27,14 +27,17 @@ signoff: venv $(MODEL_OSDI)
 	@set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; done
 
-# The main job: the filter on transistors at typical, every bench, its results
-# table (build/signoff/lectrimladder.sim.*/spec/table.md) and the datasheet plots.
-typical: venv layout $(MODEL_OSDI) plots
+# The main job: the filter on transistors at typical, every bench, and its
+# results table (build/signoff/lectrimladder.sim.*/spec/table.md).
+typical: venv layout $(MODEL_OSDI)
 	@set -e; for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt; done
 
+# The datasheet's plots from the last whole signoff run of $(CONFIG), and the
+# output noise by device at tt (noise_parts, extracted and schematic).
 plots: venv layout
-	$(PY) tools/spicerun.py benches/blocks/ac.sp --corner tt --extracted > /dev/null
-	$(PY) tools/spicerun.py benches/noise.sp --corner tt --extracted > /dev/null
+	$(PY) tools/spicerun.py benches/blocks/noise_parts.sp --corner tt --extracted > /dev/null
+	$(PY) tools/spicerun.py benches/blocks/noise_parts.sp --corner tt \
+	  --out build/blocks/noise_parts.tt.schematic > /dev/null
 	$(PY) tools/datasheet_plots.py
 
 # Regenerate top/ladder.sp from the extracted ota's and cmfb's loading at tt.
@@ -81,6 +84,12 @@ mismatch: venv layout $(MODEL_OSDI)
 	    || { cat build/mismatch/$$b.log; exit 1; }; cat build/mismatch/$$b.log; \
 	  $(PY) tools/seeds.py build/signoff/lectrimladder.sim.$$b/spec/$$b > build/mismatch/$$b.seeds; \
 	  cat build/mismatch/$$b.seeds; done
+
+# Records too long for CI, on the ota model fitted on the extracted ota and
+# cmfb: the edge at every code and corner, IM3 against tone frequency and
+# amplitude. Tables in build/model/records, plots in doc/.
+model-records: venv layout model
+	$(PY) tools/model_records.py
 
 # The ota's planted R1 slip under the model, outside CI: the model bench at tt
 # on a copy of the committed tree with tests/faults/ota_r1_half.patch applied,

@@ -146,44 +146,47 @@ def plot_bars(path_png, labels, values, xlabel, title="", limit=None):
     ax.set_xlabel(xlabel)
     if limit is not None:
         ax.axvline(limit, color="C3", lw=1.0)
-    fig.subplots_adjust(left=0.3, right=0.97, bottom=0.13, top=0.9)
+    fig.subplots_adjust(left=0.3, right=0.97, bottom=0.13, top=0.86)
     fig.savefig(path_png, dpi=DPI)
     return path_png
 
 
 def plot_lines(path_png, series, xlabel, ylabel, title="", logx=False, band=None):
-    """XY curves [(label, x, y)], with an optional shaded band (lo, hi) of the limits."""
+    """XY curves [(label, x, y[, color, format])], with an optional shaded band (lo, hi) of the limits."""
     fig, ax = _figure(title)
-    for i, (label, x, y) in enumerate(series):
+    for i, (label, x, y, *style) in enumerate(series):
         x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
         if x.shape != y.shape or x.size == 0 or not np.all(np.isfinite(y)):
             raise ValueError(f"curve {label!r}: x and y must be finite and of one length")
-        (ax.semilogx if logx else ax.plot)(x, y, "o-", color=f"C{i}", ms=3, lw=1.1, label=label)
+        color, fmt = style if style else (f"C{i}", "o-")
+        (ax.semilogx if logx else ax.plot)(x, y, fmt, color=color, ms=3, lw=1.1, label=label)
     if band is not None:
         ax.axhspan(band[0], band[1], color="0.9", zorder=0)
     ax.set_xlabel(xlabel)
     ax.set_ylabel(ylabel)
     ax.legend(fontsize=8)
-    fig.subplots_adjust(left=0.12, right=0.97, bottom=0.13, top=0.9)
+    fig.subplots_adjust(left=0.12, right=0.97, bottom=0.13, top=0.86)
     fig.savefig(path_png, dpi=DPI)
     return path_png
 
 
-def plot_spectrum(path_png, f, mag_db, marks=(), title="", f_max=None):
-    """Amplitude spectrum in dB against linear f, with the named bins marked."""
+def plot_spectrum(path_png, f, mag_db, marks=(), title="", f_max=None, floor_db=None):
+    """Amplitude spectrum in dB against linear f as lines from floor_db, with the named bins marked."""
     f, mag_db = np.asarray(f, dtype=float), np.asarray(mag_db, dtype=float)
     if f.shape != mag_db.shape or f.size < 2:
         raise ValueError("f and the spectrum must be of one length, at least two points")
     fig, ax = _figure(title)
-    ax.plot(f / 1e3, mag_db, color="C0", lw=0.9)
+    floor = floor_db if floor_db is not None else float(np.min(mag_db))
+    ax.vlines(f / 1e3, floor, np.maximum(mag_db, floor), color="C0", lw=1.2)
     for x, label in marks:
         k = int(np.argmin(abs(f - x)))
-        ax.annotate(label, (f[k] / 1e3, mag_db[k]), textcoords="offset points", xytext=(0, 6),
+        ax.annotate(label, (f[k] / 1e3, mag_db[k]), textcoords="offset points", xytext=(0, 4),
                     ha="center", fontsize=7)
+    ax.set_ylim(floor, float(np.max(mag_db)) + 12)
     if f_max is not None:
         ax.set_xlim(0, f_max / 1e3)
     ax.set_xlabel("frequency (kHz)")
     ax.set_ylabel("amplitude (dBV)")
-    fig.subplots_adjust(left=0.12, right=0.97, bottom=0.13, top=0.9)
+    fig.subplots_adjust(left=0.12, right=0.97, bottom=0.13, top=0.86)
     fig.savefig(path_png, dpi=DPI)
     return path_png

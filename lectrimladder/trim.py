@@ -1,76 +1,95 @@
 """Production trim of the passband edge."""
 
-import operator
+import math
+import numbers
 
-from .measure import edge_hz, gain_at_db
+TARGET_HZ = 1.00e6
+ROW_LOW_HZ, ROW_HIGH_HZ = 0.98e6, 1.02e6
+EDGE_DB = -0.5
+# below the deepest passband valley of a filter that meets the ripple row
+BISECT_DB = -1.5
+
+LAST_CODE = 31
+DAC_FIXED, DAC_SPAN = 0.7, 0.6
+# the edge's sensitivity to I_C2, d ln(edge) / d ln(I_C2): 0.755 to 0.776 at
+# 3.3 V, 27 C over tt, slow and fast (make model-records, extracted ota and cmfb)
+SENSITIVITY = 0.77
+WALK_STEPS = 2
 
 
 class TrimError(RuntimeError):
-    """The trim cannot reach its target (no bracket, wrong slope, or a failed probe)."""
+    """The trim cannot reach its target (no bracket, or a failed probe)."""
 
 
-# The gain at 1 MHz is no trim target: with 1 MHz anywhere from 0.65 to 1.0 of
-# the edge it ripples about -0.5 dB by itself. Each probe is therefore one AC
-# sweep, and the search bisects on its edge (design review R2).
-def trim_search(probe, target_hz=1e6, lo=0, hi=31):
-    """Code whose edge lies nearest target_hz; probe(code) -> (f, h) of one AC sweep."""
-    try:
-        lo, hi = operator.index(lo), operator.index(hi)
-    except TypeError:
-        raise ValueError(f"codes must be integers, got lo={lo!r}, hi={hi!r}") from None
-    if lo >= hi:
-        raise ValueError(f"need lo < hi, got lo={lo}, hi={hi}")
-    if not target_hz > 0:
-        raise ValueError(f"target_hz must be positive, got {target_hz}")
+def dac_current(code):
+    """I_C2 at code, in units of the dac's nominal: 0.7 fixed plus code/31 of 0.6."""
+    return DAC_FIXED + DAC_SPAN * code / LAST_CODE
 
-    # probe each code once
-    sweeps = {}
+
+def edge_step(code):
+    """Ratio of the edge at code + 1 to the edge at code."""
+    return (dac_current(code + 1) / dac_current(code)) ** SENSITIVITY
+
+
+def walk_hz(code):
+    """Walk probe at code: 1 MHz over the root of the edge's step to code + 1."""
+    return TARGET_HZ / math.sqrt(edge_step(code))
+
+
+def trim_search(probe):
+    """Trim code from probe(code, f_hz) -> gain in dB at f_hz against 10 kHz."""
     probes = []
 
-    def edge_at(code):
-        if code not in sweeps:
-            f, h = probe(code)
-            try:
-                edge = edge_hz(f, h)
-            except ValueError as exc:
-                raise TrimError(f"code {code}: no edge measured from the probe sweep: {exc}") from exc
-            sweeps[code] = (f, h, edge)
-            probes.append((code, edge))
-        return sweeps[code][2]
+    def read(code, f_hz):
+        where = f"code {code} at {f_hz / 1e6:.4f} MHz"
+        try:
+            gain = probe(code, f_hz)
+        except Exception as exc:
+            raise TrimError(f"probe of {where} failed: {exc}") from exc
+        if isinstance(gain, bool) or not isinstance(gain, numbers.Real) or not math.isfinite(gain):
+            raise TrimError(f"probe of {where} returned {gain!r}, not a finite gain in dB")
+        probes.append((code, f_hz, float(gain)))
+        return float(gain)
 
-    # probe the ends: edges rise with code and bracket the target
-    e_lo, e_hi = edge_at(lo), edge_at(hi)
-    if e_lo > e_hi:
-        raise TrimError(
-            f"edge falls with code: {e_lo / 1e6:.4f} MHz at code {lo}, "
-            f"{e_hi / 1e6:.4f} MHz at code {hi} (swapped DAC bits or polarity?)")
-    if not e_lo <= target_hz <= e_hi:
-        raise TrimError(
-            f"codes {lo}..{hi} do not bracket {target_hz / 1e6:.4f} MHz: edges span "
-            f"{e_lo / 1e6:.4f} .. {e_hi / 1e6:.4f} MHz")
+    # bracket by the row, each end on the edge's own definition
+    low_end = read(0, ROW_HIGH_HZ)
+    high_end = read(LAST_CODE, ROW_LOW_HZ)
+    low_fault = (f"code 0 reads {low_end:.3f} dB at {ROW_HIGH_HZ / 1e6:.2f} MHz, not under "
+                 f"{EDGE_DB:g} dB, so its edge is {ROW_HIGH_HZ / 1e6:.2f} MHz or above")
+    high_fault = (f"code {LAST_CODE} reads {high_end:.3f} dB at {ROW_LOW_HZ / 1e6:.2f} MHz, under "
+                  f"{EDGE_DB:g} dB, so its edge is below {ROW_LOW_HZ / 1e6:.2f} MHz")
 
-    # bisect, keeping edge(a) <= target <= edge(b)
-    a, b = lo, hi
-    while b - a > 1:
-        m = (a + b) // 2
-        if edge_at(m) < target_hz:
-            a = m
+    def no_bracket(faults):
+        return TrimError(
+            f"codes 0..{LAST_CODE} do not bracket {ROW_LOW_HZ / 1e6:.2f}..{ROW_HIGH_HZ / 1e6:.2f} MHz: "
+            + "; ".join(faults)
+            + ". The range may be off centre, or the edge falls with the code (swapped dac bits or polarity)")
+    if not low_end < EDGE_DB:
+        raise no_bracket([low_fault] + ([high_fault] if not high_end >= EDGE_DB else []))
+
+    # bisect on g >= T, with code 31 taken as passing
+    failing, passing = -1, LAST_CODE
+    while passing - failing > 1:
+        code = (failing + passing) // 2
+        if read(code, TARGET_HZ) >= BISECT_DB:
+            passing = code
         else:
-            b = m
+            failing = code
+    c_star = passing
 
-    # Round to the nearer neighbour, not down: one LSB is about 2 % of the edge.
-    code = a if abs(edge_at(a) - target_hz) <= abs(edge_at(b) - target_hz) else b
+    # Code 31 can read under -0.5 dB at 0.98 MHz from its last passband valley
+    # when its edge lies well above 1 MHz (design review R15). Where a lower
+    # code meets g >= T, code 31's edge is above 0.98 MHz and the reading was
+    # that valley; where none does, its edge is near 0.98 MHz, the reading lies
+    # on the skirt, and it stands.
+    if not high_end >= EDGE_DB and c_star == LAST_CODE:
+        raise no_bracket([high_fault])
 
-    # read the gain at the target from the chosen sweep
-    f, h, edge = sweeps[code]
-    try:
-        gain = gain_at_db(f, h, target_hz)
-    except ValueError as exc:
-        raise TrimError(f"code {code}: no gain at {target_hz:g} Hz from the probe sweep: {exc}") from exc
-    return {
-        "code": code,
-        "edge_hz": float(edge),
-        "gain_1mhz_db": float(gain),
-        "probes": list(probes),
-        "n_probes": len(probes),
-    }
+    # walk up while the edge lies below the midpoint to the next code
+    code = c_star
+    for _ in range(WALK_STEPS):
+        if code == LAST_CODE or read(code, walk_hz(code)) >= EDGE_DB:
+            break
+        code += 1
+
+    return {"code": code, "c_star": c_star, "probes": probes, "n_probes": len(probes)}

@@ -1,117 +1,315 @@
-"""Known-answer tests of the trim search (design review R2)."""
+"""Known-answer tests of the production trim (design review R9, R10, R11)."""
+
+import functools
+import math
 
 import numpy as np
 import pytest
 from scipy import optimize, signal
 
-from lectrimladder.measure import gain_at_db
+from lectrimladder import prototype
+from lectrimladder.measure import last_peak_db, ripple_db
 from lectrimladder.prototype import ideal_response
-from lectrimladder.trim import TrimError, trim_search
+from lectrimladder.trim import SENSITIVITY, TrimError, trim_search
 
-F = np.logspace(4, 7, 1201)          # one probe sweep: 10 kHz .. 10 MHz, 400 points a decade
 TARGET = 1e6
+REF = 10e3
+SWEEP = np.logspace(4, 7, 12001)
+ZEROS, POLES, GAIN = signal.ellip(prototype.ORDER, prototype.RP_DB, prototype.RS_DB, 1.0,
+                                  analog=True, output="zpk")
+LAST_PEAK_DB = {"ideal": 0.0, "peaked": 0.45, "drooped": -0.3}
+KINDS = tuple(LAST_PEAK_DB)
 
 
-def dac(untrimmed_hz):
-    """Edge against code for the 0.7 .. 1.3 DAC: 0.7 + 0.6 code/31 of the untrimmed edge."""
-    return lambda code: untrimmed_hz * (0.7 + 0.6 * code / 31)
+def current(code):
+    """I_C2 of the dac: 0.7 fixed plus binary units of 0.6/31."""
+    return 0.7 + 0.6 * code / 31
 
 
-def probe_of(edge_of_code, calls=None):
-    def probe(code):
-        if calls is not None:
-            calls.append(code)
-        return F, ideal_response(F, edge_of_code(code))
+def step(code):
+    """Edge at code + 1 over the edge at code."""
+    return (current(code + 1) / current(code)) ** SENSITIVITY
+
+
+def dissipated(f_hz, scale_hz, d):
+    """Uniform dissipation d, s normalized to scale_hz: H_d(s) = H(s + d), so d > 0 droops and d < 0 peaks."""
+    s = 1j * np.asarray(f_hz, dtype=float) / scale_hz + d
+    return GAIN * np.prod(s[..., None] - ZEROS, axis=-1) / np.prod(s[..., None] - POLES, axis=-1)
+
+
+@functools.lru_cache(maxsize=None)
+def dissipation(kind):
+    """d that sets the last passband peak to LAST_PEAK_DB[kind] (0 for the ideal)."""
+    if kind == "ideal":
+        return 0.0
+    peak = lambda d: last_peak_db(SWEEP, dissipated(SWEEP, 1e6, d)) - LAST_PEAK_DB[kind]
+    return optimize.brentq(peak, -0.015, 0.012, xtol=1e-13)
+
+
+def response(kind, f_hz, scale_hz):
+    if kind == "ideal":
+        return ideal_response(f_hz, scale_hz)
+    return dissipated(f_hz, scale_hz, dissipation(kind))
+
+
+def gain_db(kind, f_hz, scale_hz):
+    """|H(f)| against |H(10 kHz)| in dB."""
+    h = response(kind, np.array([REF, f_hz]), scale_hz)
+    return float(20 * np.log10(abs(h[1]) / abs(h[0])))
+
+
+@functools.lru_cache(maxsize=None)
+def edge_ratio(kind):
+    """True -0.5 dB edge over the prototype's scale: the highest crossing."""
+    x = np.linspace(0.9, 1.1, 2001)
+    above = [gain_db(kind, xi * 1e6, 1e6) >= -0.5 for xi in x]
+    i = max(j for j in range(x.size - 1) if above[j] and not above[j + 1])
+    return optimize.brentq(lambda xi: gain_db(kind, xi * 1e6, 1e6) + 0.5, x[i], x[i + 1], xtol=1e-14)
+
+
+class Part:
+    """One part: its prototype scale set by the code, probed as the tester does."""
+
+    def __init__(self, kind, edge_of_code):
+        self.kind = kind
+        self.edge = edge_of_code
+        self.calls = []
+
+    def scale(self, code):
+        return self.edge(code) / edge_ratio(self.kind)
+
+    def gain(self, code, f_hz):
+        return gain_db(self.kind, f_hz, self.scale(code))
+
+    def probe(self, code, f_hz):
+        g = self.gain(code, f_hz)
+        self.calls.append((code, f_hz, g))
+        return g
+
+    def nearest(self):
+        return min(range(32), key=lambda c: abs(math.log(self.edge(c) / TARGET)))
+
+    def lowest_passing(self):
+        return min(c for c in range(32) if c == 31 or self.gain(c, TARGET) >= -1.5)
+
+
+def edges_through(code, edge_hz):
+    """Edge against code for the dac, with edge_hz at code."""
+    return lambda c: edge_hz * (current(c) / current(code)) ** SENSITIVITY
+
+
+def target_between(code, fraction):
+    """1 MHz at fraction of the log step from code to code + 1."""
+    return edges_through(code, TARGET / step(code) ** fraction)
+
+
+def check(part, result):
+    calls = part.calls
+    assert result["probes"] == calls
+    assert result["n_probes"] == len(calls) <= 9
+
+    # bracket first, at the row's ends
+    assert calls[0][:2] == (0, 1.02e6)
+    assert calls[1][:2] == (31, 0.98e6)
+
+    # five bisection probes at 1 MHz, ending on the lowest passing code
+    assert [f for _, f, _ in calls[2:7]] == [TARGET] * 5
+    assert result["c_star"] == part.lowest_passing()
+
+    # walk from c* at the midpoint frequencies
+    walk = calls[7:]
+    assert len(walk) <= 2
+    assert [c for c, _, _ in walk] == list(range(result["c_star"], result["c_star"] + len(walk)))
+    for c, f, _ in walk:
+        assert f == pytest.approx(TARGET / math.sqrt(step(c)), rel=1e-12)
+    assert result["code"] == result["c_star"] + sum(g < -0.5 for _, _, g in walk)
+
+    # The chosen code's true edge lies nearest 1 MHz, within half a step inside
+    # the range. Where the walk's two probes both read under -0.5 dB (a droop
+    # with the dac's small steps at high codes), the trim ends on c* + 2 at or
+    # below the nearest code, inside the row.
+    code = result["code"]
+    if len(walk) == 2 and all(g < -0.5 for _, _, g in walk):
+        assert result["code"] == result["c_star"] + 2 <= part.nearest()
+        assert 0.98e6 <= part.edge(code) <= 1.02e6
+        return
+    assert code == part.nearest()
+    error = math.log(part.edge(code) / TARGET)
+    lower = code if error < 0 else code - 1
+    if 0 <= lower < 31:
+        assert abs(error) <= 0.5 * math.log(step(lower)) + 1e-12
+
+
+def test_dissipation_models_the_peaking_and_droop():
+    """d = 0 is the ideal; the dissipated parts carry their last peaks and meet the ripple row."""
+    h0 = dissipated(SWEEP, 1e6, 0.0)
+    np.testing.assert_allclose(np.abs(h0), 2 * np.abs(ideal_response(SWEEP, 1e6)), rtol=1e-9)
+    assert dissipation("peaked") < 0 < dissipation("drooped")
+    for kind in ("peaked", "drooped"):
+        h = dissipated(SWEEP, 1e6, dissipation(kind))
+        assert last_peak_db(SWEEP, h) == pytest.approx(LAST_PEAK_DB[kind], abs=1e-6)
+        assert ripple_db(SWEEP, h) < 1.0
+    assert edge_ratio("ideal") == pytest.approx(1.0, abs=1e-4)
+    assert edge_ratio("peaked") > 1.0 > edge_ratio("drooped")
+
+
+@pytest.mark.parametrize("fraction", [0.0, 0.3, 0.45, 0.55, 0.8])
+@pytest.mark.parametrize("code", [0, 1, 13, 26, 30])
+@pytest.mark.parametrize("kind", KINDS)
+def test_trims_to_the_nearest_code(kind, code, fraction):
+    """1 MHz on a code (0.0) or between it and the next; the midpoint lies at 0.5."""
+    part = Part(kind, target_between(code, fraction))
+    result = trim_search(part.probe)
+    check(part, result)
+    expected = code if fraction < 0.5 else code + 1
+    capped = result["n_probes"] == 9 and all(g < -0.5 for _, _, g in part.calls[7:])
+    assert result["code"] == expected or (capped and result["code"] == expected - 1)
+
+
+@pytest.mark.parametrize("kind,code,edge_hz,c_star,trimmed", [
+    ("peaked", 1, 0.9935e6, 1, 1),       # fast: c* = 1, nearer than code 2
+    ("peaked", 1, 0.9880e6, 1, 2),       # fast: c* = 1 just under its midpoint
+    ("drooped", 26, 0.9700e6, 26, 28),   # slow: two steps from c*
+    ("ideal", 26, 0.9795e6, 26, 28),     # ideal: small steps at high codes need two as well
+])
+def test_walk_from_c_star(kind, code, edge_hz, c_star, trimmed):
+    """Peaking and droop move the -1.5 dB point off the ideal skirt; the walk ends on the nearest code."""
+    part = Part(kind, edges_through(code, edge_hz))
+    result = trim_search(part.probe)
+    check(part, result)
+    assert (result["c_star"], result["code"]) == (c_star, trimmed)
+
+
+@functools.lru_cache(maxsize=None)
+def valley_ratio(kind):
+    """Upper passband valley over the true edge."""
+    g = lambda x: gain_db(kind, x * edge_ratio(kind) * 1e6, 1e6)
+    return optimize.minimize_scalar(g, bounds=(0.75, 0.95), method="bounded",
+                                    options={"xatol": 1e-12}).x
+
+
+@pytest.mark.parametrize("trap", [15])
+@pytest.mark.parametrize("kind", ["ideal", "drooped"])
+def test_ripple_valley_at_1mhz_passes_the_bisection(kind, trap):
+    """1 MHz on the valley at a bisection code: it reads -0.5 dB or less with the edge 14 % or more high."""
+    part = Part(kind, edges_through(trap, TARGET / valley_ratio(kind)))
+    valley = part.gain(trap, TARGET)
+    assert valley < -0.49 and valley > -1.0
+    assert part.edge(trap) > 1.14 * TARGET
+    result = trim_search(part.probe)
+    assert (trap, TARGET) in [(c, f) for c, f, _ in part.calls[2:7]]
+    check(part, result)
+    assert result["code"] <= trap - 5
+
+
+@pytest.mark.parametrize("kind,edge_0,trimmed", [
+    ("ideal", 0.990e6, 0),
+    ("ideal", 0.982e6, 1),
+    ("peaked", 0.985e6, 1),
+    ("drooped", 0.975e6, 1),
+    ("ideal", 1.015e6, 0),
+])
+def test_code_0_passes_the_bisection(kind, edge_0, trimmed):
+    """Fast parts: code 0 meets g >= -1.5 dB, so c* = 0 and only the walk decides."""
+    part = Part(kind, edges_through(0, edge_0))
+    result = trim_search(part.probe)
+    check(part, result)
+    assert result["c_star"] == 0 and result["code"] == trimmed
+
+
+@pytest.mark.parametrize("kind,c_star,n_probes", [("ideal", 31, 7), ("peaked", 31, 7), ("drooped", 30, 8)])
+def test_walk_stops_at_code_31(kind, c_star, n_probes):
+    """Slow part with code 31 at 0.985 MHz: the drooped skirt lets code 30 pass, and the walk ends at 31 unprobed."""
+    part = Part(kind, edges_through(31, 0.985e6))
+    result = trim_search(part.probe)
+    check(part, result)
+    assert (result["c_star"], result["code"], result["n_probes"]) == (c_star, 31, n_probes)
+
+
+@pytest.mark.parametrize("kind", KINDS)
+@pytest.mark.parametrize("end,code,edge_hz,probe_hz", [
+    ("high", 0, 1.025e6, 1.02e6),        # fast beyond the range
+    ("low", 31, 0.975e6, 0.98e6),        # slow beyond the range
+])
+def test_no_bracket_fails_loudly(kind, end, code, edge_hz, probe_hz):
+    """The range misses the row at one end: the message names that end and its reading."""
+    part = Part(kind, edges_through(code, edge_hz))
+    with pytest.raises(TrimError, match="bracket") as err:
+        trim_search(part.probe)
+    calls = [(c, f) for c, f, _ in part.calls]
+    assert calls[:2] == [(0, 1.02e6), (31, 0.98e6)]
+    if end == "high":
+        assert len(calls) == 2
+    else:
+        # the reading at code 31 stands once no lower code meets g >= T
+        assert len(calls) == 7 and all(f == TARGET for _, f in calls[2:])
+        assert all(part.gain(c, TARGET) < -1.5 for c, _ in calls[2:])
+    message = str(err.value)
+    reading = part.gain(code, probe_hz)
+    assert f"code {code} reads {reading:.3f} dB at {probe_hz / 1e6:.2f} MHz" in message
+    assert f"code {31 - code} reads" not in message
+    assert "falls with the code" in message
+
+
+def test_edge_falling_with_the_code_fails_at_both_ends():
+    """Swapped dac polarity: the edge falls from 1.3 MHz, so neither end brackets."""
+    part = Part("ideal", lambda c: 1.3e6 * (current(31 - c) / current(31)) ** SENSITIVITY)
+    with pytest.raises(TrimError, match="falls with the code") as err:
+        trim_search(part.probe)
+    assert "code 0 reads" in str(err.value) and "code 31 reads" in str(err.value)
+    assert len(part.calls) == 2
+
+
+def nine_probe_part():
+    """Drooped part whose walk takes two steps: nine probes."""
+    return Part("drooped", edges_through(26, 0.970e6))
+
+
+def test_nine_probe_part_takes_nine_probes():
+    """Two bracket, five bisection and two walk probes."""
+    part = nine_probe_part()
+    result = trim_search(part.probe)
+    assert result["n_probes"] == 9 and result["code"] - result["c_star"] == 2
+
+
+def failing_probe(part, at, outcome):
+    """part.probe, with probe number at replaced by outcome."""
+    def probe(code, f_hz):
+        if len(part.calls) == at:
+            part.calls.append((code, f_hz, None))
+            if isinstance(outcome, Exception):
+                raise outcome
+            return outcome
+        return part.probe(code, f_hz)
     return probe
 
 
-def nearest(edge_of_code, lo=0, hi=31):
-    codes = np.arange(lo, hi + 1)
-    return int(codes[np.argmin([abs(edge_of_code(c) - TARGET) for c in codes])])
+@pytest.mark.parametrize("at", [0, 1, 4, 8])
+@pytest.mark.parametrize("outcome", [
+    RuntimeError("ngspice failed"), None, float("nan"), float("inf"), np.float64("nan"), "-0.4", "garbled", True,
+    [-0.4],
+], ids=["raises", "none", "nan", "inf", "numpy nan", "numeric string", "string", "bool", "list"])
+def test_missing_or_garbled_probe_fails(at, outcome):
+    """A probe that raises or returns no finite number stops the trim at that probe."""
+    part = nine_probe_part()
+    with pytest.raises(TrimError, match="probe of code") as err:
+        trim_search(failing_probe(part, at, outcome))
+    assert len(part.calls) == at + 1
+    code, f_hz, _ = part.calls[at]
+    assert f"code {code} at {f_hz / 1e6:.4f} MHz" in str(err.value)
+    if isinstance(outcome, Exception):
+        assert err.value.__cause__ is outcome
 
 
-def check(result, edge_of_code):
-    code = nearest(edge_of_code)
-    assert result["code"] == code
-    assert result["edge_hz"] == pytest.approx(edge_of_code(code), rel=1e-3)
-    h = ideal_response(F, edge_of_code(code))
-    assert result["gain_1mhz_db"] == pytest.approx(gain_at_db(F, h, TARGET), abs=1e-9)
-    assert result["n_probes"] == len(result["probes"]) <= 7
-    codes = [c for c, _ in result["probes"]]
-    assert codes[:2] == [0, 31]
-    assert len(set(codes)) == len(codes)
-    for c, e in result["probes"]:
-        assert e == pytest.approx(edge_of_code(c), rel=1e-3)
+def test_code_31_valley_at_098mhz_does_not_fail_the_bracket():
+    """Drooped slow part whose code 31 has its last valley at 0.98 MHz (design review R15).
 
-
-@pytest.mark.parametrize("untrimmed", [0.83e6, 0.95e6, 1.05e6, 1.23e6])
-def test_trims_from_below_and_from_above(untrimmed):
-    """Slow (edge below target at mid code) climbs; fast (above) descends."""
-    edge = dac(untrimmed)
-    result = trim_search(probe_of(edge))
-    check(result, edge)
-    assert abs(result["edge_hz"] - TARGET) < 0.6 * 0.6 / 31 * untrimmed     # within about half an LSB
-    if untrimmed < 0.9e6:
-        assert result["code"] > 16
-    if untrimmed > 1.1e6:
-        assert result["code"] < 16
-
-
-def valley_near_edge():
-    """The upper passband valley of the ideal, as a fraction of the edge (about 0.85)."""
-    z, p, k = signal.ellip(5, 0.5, 50.0, 1.0, analog=True, output="zpk")
-    mag = lambda w: abs(signal.freqs_zpk(z, p, k, [w])[1][0])
-    return optimize.minimize_scalar(mag, bounds=(0.7, 0.95), method="bounded",
-                                    options={"xatol": 1e-10}).x
-
-
-@pytest.mark.parametrize("trap_code", [15, 16])
-def test_ripple_valley_at_1mhz_does_not_mislead(trap_code):
-    """1 MHz sits exactly on a -0.5 dB valley at the start code, yet the edge there is ~18 % high."""
-    v = valley_near_edge()
-    untrimmed = TARGET / v / (0.7 + 0.6 * trap_code / 31)
-    edge = dac(untrimmed)
-    h = ideal_response(F, edge(trap_code))
-    assert gain_at_db(F, h, TARGET) == pytest.approx(-0.5, abs=0.01)   # the trap is set
-    assert edge(trap_code) > 1.15 * TARGET
-    result = trim_search(probe_of(edge))
-    check(result, edge)
-    assert result["code"] <= trap_code - 5
-
-
-@pytest.mark.parametrize("x,expected", [(12.3, 12), (12.7, 13)])
-def test_rounds_to_the_nearer_neighbour(x, expected):
-    """1.9 % a code; target 0.3 LSB above code 12 -> 12, 0.7 LSB above -> 13."""
-    edge = lambda code: TARGET * (1 + 0.019 * (code - x))
-    result = trim_search(probe_of(edge))
-    assert result["code"] == expected
-    check(result, edge)
-
-
-@pytest.mark.parametrize("untrimmed", [0.6e6, 1.6e6])
-def test_no_bracket_fails_loudly(untrimmed):
-    calls = []
-    with pytest.raises(TrimError, match="bracket"):
-        trim_search(probe_of(dac(untrimmed), calls))
-    assert calls == [0, 31]
-
-
-def test_edge_falling_with_code_fails():
-    edge = lambda code: TARGET * (1.3 - 0.6 * code / 31)
-    with pytest.raises(TrimError, match="falls"):
-        trim_search(probe_of(edge))
-
-
-def test_probe_without_an_edge_fails():
-    flat = lambda code: (F, np.full(F.shape, 0.5 + 0j))
-    with pytest.raises(TrimError, match="code 0"):
-        trim_search(flat)
-
-
-def test_custom_range_and_bad_range():
-    edge = dac(0.97e6)                     # target at code 17.1
-    result = trim_search(probe_of(edge), lo=4, hi=27)
-    assert [c for c, _ in result["probes"]][:2] == [4, 27]
-    assert result["code"] == nearest(edge, 4, 27)
-    with pytest.raises(ValueError):
-        trim_search(probe_of(edge), lo=31, hi=0)
+    The bracket probe reads under -0.5 dB although code 31's edge lies about
+    10 % above 0.98 MHz; a lower code meets g >= T, so the trim goes on.
+    """
+    part = Part("drooped", edges_through(31, 0.98e6 / valley_ratio("drooped")))
+    assert part.gain(31, 0.98e6) < -0.5
+    assert part.edge(31) > 1.05 * TARGET
+    result = trim_search(part.probe)
+    check(part, result)
+    assert result["c_star"] < 31

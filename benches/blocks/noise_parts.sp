@@ -9,12 +9,13 @@ VSN sn mp dc 0 ac -0.5
 .control
 set num_threads=1
 set sqrnoise
-* One summary point: noise2 then holds each device's output noise power over
-* the band. tools/datasheet_plots.py reads the printed onoise_total_* lines.
+* With a summary every point, noise1 holds each device's output noise
+* density. tools/datasheet_plots.py integrates them from parts.raw; the
+* integrals that ngspice itself prints for PSP devices do not add up to
+* onoise_total.
 noise v(outp,outn) VSP dec 50 1e3 1e6 1
 setplot noise1
-wrdata noise.txt sqrt(onoise_spectrum)
-setplot noise2
-print all
+set filetype=ascii
+write parts.raw
 .endc
 .end
