@@ -109,3 +109,54 @@ def test_trim_search_is_not_shared_across_seeds(tmp_path):
         header.write_text(f"* tt sample {seed}\n.lib models mos_tt_mismatch\n.option seed={seed}\n.temp 27\n.param vdd=3.3\n")
         trim.shared_search(str(run), str(header), str(net), search)
     assert calls == [1, 1]
+
+
+def search_files(root):
+    """A stand-in project root with every file that the search's key reads."""
+    for rel in ("top/ladder.sp", "top/core.sp", "benches/fixture.sp", "benches/nodeset.sp",
+                "benches/trim.py", "lectrimladder/trim.py", "lectrimladder/measure.py"):
+        path = root / rel
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"* {rel}\n")
+
+
+def test_trim_search_key_follows_the_ladder(tmp_path, monkeypatch):
+    root = tmp_path / "root"
+    search_files(root)
+    monkeypatch.setattr(trim, "ROOT", str(root))
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.lib models mos_tt\n.temp 27\n.param vdd=3.3\n")
+    net = tmp_path / "cells.spice"
+    net.write_text(".subckt ota a b\n.ends\n")
+    before = trim.search_key(str(header), str(net))
+    (root / "top/ladder.sp").write_text("* ladder with other caps\n")
+    assert trim.search_key(str(header), str(net)) != before
+
+
+def test_trim_search_key_fails_without_its_files(tmp_path, monkeypatch):
+    monkeypatch.setattr(trim, "ROOT", str(tmp_path))
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    net = tmp_path / "cells.spice"
+    net.write_text("\n")
+    with pytest.raises(RuntimeError, match="no file matches"):
+        trim.search_key(str(header), str(net))
+
+
+def test_a_failed_trim_search_is_shared_as_a_failure(tmp_path):
+    calls = []
+
+    def search():
+        calls.append(1)
+        raise trim.TrimError("codes 0..31 do not bracket")
+
+    net = tmp_path / "cells.spice"
+    net.write_text(".subckt ota a b\n.ends\n")
+    for point in range(2):
+        run = tmp_path / f"slow_{point}"
+        run.mkdir()
+        header = run / "header.spice"
+        header.write_text(f"* slow\n.lib models mos_ss\n.temp {point}\n.param vdd=3.3\n")
+        with pytest.raises(trim.TrimError, match="bracket"):
+            trim.shared_search(str(run), str(header), str(net), search)
+    assert calls == [1]
