@@ -5,7 +5,8 @@ The plan of lectrimladder was reviewed before any circuit was drawn, and its
 faults were fixed in the plan. The table below keeps each finding with the
 failing case it was shown on, its severity, the fix or the reason for none,
 and the test or run that covers it in the built design. Findings R9 to R11
-concern the production trim on a tester and come with the model.
+came from a second round on the production trim on a tester, and R15 from
+the trim bench's first runs on tester probes.
 
 Unless a row says otherwise, the runs are the whole
 ``signoff run signoff/lectrimladder.toml`` of CI (see the README for its
@@ -41,19 +42,21 @@ cmfb.
      - A ripple valley at 1 MHz reads as "too slow" and the search climbs
        to 1.2 to 1.6 MHz.
      - Fatal
-     - Bisect on each probe sweep's -0.5 dB edge, check the bracket first,
-       round to the nearer code.
-     - ``tests/test_trim.py`` (synthetic responses: edge either side, a
-       valley at 1 MHz, no bracket, falling edge, rounding); the trim bench
-       at tt, slow and fast ends on codes 13, 26 and 2, each within 0.6 % of
-       1.00 MHz.
+     - Superseded by R9 to R11: the trim probes the gain at 1 MHz as a
+       tester does, with a test that no valley can fail.
+     - As R9.
    * - R3
      - Model misses the capacitance taken out of the caps
      - A model fitted from DC sweeps reads the edge high by several per cent.
      - Major
-     - Fit Cin, Cout and an excess-phase pole per corner from AC runs.
-     - Open. The model and its bench are not built, and signoff/pending
-       lists them (model, model_edge).
+     - The model bench fits Cin, Cout and one excess-phase pole per corner
+       from AC runs of the extracted ota, beside Gm, g3 and go from DC
+       sweeps, and loads each node with the cmfb's and buffer's fitted
+       input capacitance (``doc/notes/model-fit.md``).
+     - Row model_edge: MODEL_EDGE_FIGURES. With the lag left out the
+       model reads the edge 24 % low, and with every capacitance left out
+       2.95 % high (tt). ``tests/test_model.py`` recovers a known Gm, g3,
+       go, Cin, Cout and lag from synthetic responses.
    * - R4
      - The dac's reference current had no source
      - I_C2 is zero in all eleven otas.
@@ -103,6 +106,39 @@ cmfb.
      - The runs are counted and timed. The search at 3.3 V and 27 C is
        shared by the supply-temperature points of one corner and seed.
      - The whole of CI, timed in a clean clone (README).
+   * - R9
+     - The trim must use the specification's measurement without being
+       misled by ripple
+     - A test of g >= -0.5 dB reads a passband valley at 1 MHz as "too
+       slow" at fast and climbs far above 1 MHz.
+     - Fatal
+     - Bisect on g(1 MHz) >= -1.5 dB, below the deepest valley of a filter
+       that meets the ripple row (``lectrimladder/trim.py``).
+     - ``tests/test_trim.py``: a valley at 1 MHz on the first bisection
+       code, for the ideal and the drooped skirt. The trim bench at fast
+       read code 15 at -0.386 dB, a valley, and went on to code 2
+       (TRIM_FIGURES).
+   * - R10
+     - Reading the chosen code's edge from the ideal skirt misplaces the
+       last step
+     - Fast with +0.45 dB of peaking ends 2.0 % high, slow with -0.3 dB of
+       droop 1.7 % low.
+     - Major
+     - Walk up from c* with a probe at f_mid = 1.00 MHz / sqrt(step)
+       against -0.5 dB, two probes at most.
+     - ``tests/test_trim.py``: skirts peaked by +0.45 dB and drooped to
+       -0.3 dB, 1 MHz on a code and at 0.3, 0.45, 0.55 and 0.8 of a step,
+       the review's fast and slow cases. The trim bench's walk: WALK_FIGURES.
+   * - R11
+     - The bracket does not test the row
+     - Fast: code 0 at 0.985 MHz fails a g >= T bracket although codes 0
+       and 1 meet the row. Slow with droop: code 31 passes it and the part
+       leaves 2.5 % low.
+     - Major
+     - Probe code 0 at 1.02 MHz and code 31 at 0.98 MHz against -0.5 dB;
+       c* may be 0. See R15 for code 31.
+     - ``tests/test_trim.py``: no bracket at either end, an edge falling
+       with the code, c* = 0. The trim bench at every corner: BRACKET_FIGURES.
    * - R12
      - The I_C1 sink is short of headroom at slow
      - vcm less V_GS1 leaves under 0.33 V across the sink.
@@ -133,3 +169,16 @@ cmfb.
      - Trim bench on the extracted cells: ripple at most 0.783 dB (fast,
        105 C, 2.7 V) and the last peak as in R7. The crossings (README)
        repeat it at the five crossings.
+   * - R15
+     - Code 31's bracket probe lies in its own passband valley
+     - Slow: code 31's edge is 1.05 to 1.08 MHz, so 0.98 MHz is in its last
+       valley. It read -0.459 dB on the nominal part and -0.50 to -0.59 dB
+       on 6 of 20 mismatch samples, which the trim then failed, though
+       their edges were 1.07 MHz.
+     - Major
+     - The reading at code 31 decides after the bisection: it fails the
+       trim only where no lower code meets g >= T, because only then is
+       code 31's edge near 0.98 MHz (``doc/notes/trim-probes.md``).
+     - ``tests/test_trim.py``: a drooped part whose code 31 has its valley
+       at 0.98 MHz trims, and a part whose code 31 lies at 0.975 MHz fails
+       after the bisection.

@@ -16,8 +16,9 @@ Each void seed was rerun outside signoff with `tools/spicerun.py
 benches/startup.sp --corner tt --mismatch --seed N --extracted`, which
 reproduces the abort (seed 1: code 16 at 6.742 us, "trouble with node iref").
 
-- A maximum step of 20 ns in place of 100 ns let seed 1 settle (code 16 in
-  7.26 us). A maximum step of 50 ns let seeds 1 and 9 settle, and seeds 4, 8,
+- A maximum step of 20 ns in place of 100 ns let seeds 1, 4, 8 and 19
+  settle (8.19 to 8.26 us), and seed 17 still aborted at 6.65 us. It costs
+  five times the run time. A maximum step of 50 ns let seeds 1 and 9 settle, and seeds 4, 8,
   17 and 19 still aborted, each at a different code than before.
 - A 100 MOhm output resistance beside the reference source let seeds 1 and 8
   settle, and seeds 4, 17 and 19 still aborted.
@@ -29,5 +30,7 @@ reproduces the abort (seed 1: code 16 at 6.742 us, "trouble with node iref").
   abort (6.65 us, vdd 2.19 V) iref, nb, pb, pc2 and iu all move smoothly.
 
 The abort moves between codes and seeds as the step control changes, so it
-reads as a convergence failure rather than a state the circuit enters. It is
+reads as a convergence failure rather than a state the circuit enters. The
+same abort stopped the nominal slow corner's startup run once the ota's R1
+took an rhigh share (doc/notes/temperature-drift.md). It is
 not settled: the item stays open.
