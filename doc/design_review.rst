@@ -53,7 +53,8 @@ cmfb.
        from AC runs of the extracted ota, beside Gm, g3 and go from DC
        sweeps, and loads each node with the cmfb's and buffer's fitted
        input capacitance (``doc/notes/model-fit.md``).
-     - Row model_edge: MODEL_EDGE_FIGURES. With the lag left out the
+     - Row model_edge: the model's edge at code 16 is within 0.040 % (tt), 0.040 % (slow)
+       and 0.078 % (fast) of the transistor filter's (model bench). With the lag left out the
        model reads the edge 24 % low, and with every capacitance left out
        2.95 % high (tt). ``tests/test_model.py`` recovers a known Gm, g3,
        go, Cin, Cout and lag from synthetic responses.
@@ -117,7 +118,7 @@ cmfb.
      - ``tests/test_trim.py``: a valley at 1 MHz on the first bisection
        code, for the ideal and the drooped skirt. The trim bench at fast
        read code 15 at -0.386 dB, a valley, and went on to code 2
-       (TRIM_FIGURES).
+       (trim bench, fast, 3.3 V, 27 C).
    * - R10
      - Reading the chosen code's edge from the ideal skirt misplaces the
        last step
@@ -128,7 +129,9 @@ cmfb.
        against -0.5 dB, two probes at most.
      - ``tests/test_trim.py``: skirts peaked by +0.45 dB and drooped to
        -0.3 dB, 1 MHz on a code and at 0.3, 0.45, 0.55 and 0.8 of a step,
-       the review's fast and slow cases. The trim bench's walk: WALK_FIGURES.
+       the review's fast and slow cases. The trim bench's walk: tt took c* = 12 to code 13 in one step, slow c* = 24 to
+       code 26 in two, and fast stayed on c* = 2. The chosen edges are
+       1.0001, 0.9957 and 0.9946 MHz.
    * - R11
      - The bracket does not test the row
      - Fast: code 0 at 0.985 MHz fails a g >= T bracket although codes 0
@@ -138,7 +141,10 @@ cmfb.
      - Probe code 0 at 1.02 MHz and code 31 at 0.98 MHz against -0.5 dB;
        c* may be 0. See R15 for code 31.
      - ``tests/test_trim.py``: no bracket at either end, an edge falling
-       with the code, c* = 0. The trim bench at every corner: BRACKET_FIGURES.
+       with the code, c* = 0. The trim bench at every corner: code 0 read -27.76, -75.33 and -6.32 dB at
+       1.02 MHz and code 31 -0.358, -0.459 and +0.017 dB at 0.98 MHz (tt,
+       slow, fast), and the 20 mismatch samples at tt all trimmed (codes 11
+       to 15).
    * - R12
      - The I_C1 sink is short of headroom at slow
      - vcm less V_GS1 leaves under 0.33 V across the sink.
