@@ -14,24 +14,11 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from lectrimladder import measure  # noqa: E402
+from lectrimladder.modelrun import OP_CHECK, OP_CM_LIMIT_V  # noqa: E402
 from lectrimladder.trim import TrimError, trim_search  # noqa: E402
 
 # trim point, whatever the run's own supply and temperature
 TRIM_VDD, TRIM_TEMP = 3.3, 27.0
-# limit on the sum of the five nodes' |cm - vcm|: the cmfbs hold millivolts, a dead node is volts
-OP_CM_LIMIT_V = 0.1
-
-# every node's common mode at vcm
-OP_CHECK = """op
-let e1 = abs((v(xdut.xcore.xladder.n1p)+v(xdut.xcore.xladder.n1n))/2 - v(vcm))
-let e2 = abs((v(xdut.xcore.xladder.n2p)+v(xdut.xcore.xladder.n2n))/2 - v(vcm))
-let e3 = abs((v(xdut.xcore.xladder.n3p)+v(xdut.xcore.xladder.n3n))/2 - v(vcm))
-let e4 = abs((v(xdut.xcore.xladder.n4p)+v(xdut.xcore.xladder.n4n))/2 - v(vcm))
-let e5 = abs((v(xdut.xcore.n5p)+v(xdut.xcore.n5n))/2 - v(vcm))
-let ecm = maximum(e1) + maximum(e2) + maximum(e3) + maximum(e4) + maximum(e5)
-echo "op_cm_error_sum_v = $&ecm"
-""".rstrip()
-
 # one AC sweep of the macro in the rows' fixture, after the operating-point check
 DECK = """trim sweep: macro AC response at code {code} ({what})
 .include {header}
@@ -83,7 +70,7 @@ PROBE_HZ_TOL = 1e-5
 
 # files besides the header and cells that the search's result rests on
 SEARCH_SOURCES = ("top/*.sp", "benches/fixture.sp", "benches/nodeset.sp", "benches/trim.py",
-                  "lectrimladder/trim.py", "lectrimladder/measure.py")
+                  "lectrimladder/trim.py", "lectrimladder/measure.py", "lectrimladder/modelrun.py")
 
 
 # code pins b4..b0 of benches/fixture.sp

@@ -12,6 +12,16 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OSDI = os.path.join(ROOT, "build", "model", "ota_gmc.osdi")
 # limit on the sum of the five nodes' |cm - vcm| in the transistor macro
 OP_CM_LIMIT_V = 0.1
+# every node's common mode at vcm, read back as op_cm_error_sum_v
+OP_CHECK = """op
+let e1 = abs((v(xdut.xcore.xladder.n1p)+v(xdut.xcore.xladder.n1n))/2 - v(vcm))
+let e2 = abs((v(xdut.xcore.xladder.n2p)+v(xdut.xcore.xladder.n2n))/2 - v(vcm))
+let e3 = abs((v(xdut.xcore.xladder.n3p)+v(xdut.xcore.xladder.n3n))/2 - v(vcm))
+let e4 = abs((v(xdut.xcore.xladder.n4p)+v(xdut.xcore.xladder.n4n))/2 - v(vcm))
+let e5 = abs((v(xdut.xcore.n5p)+v(xdut.xcore.n5n))/2 - v(vcm))
+let ecm = maximum(e1) + maximum(e2) + maximum(e3) + maximum(e4) + maximum(e5)
+echo "op_cm_error_sum_v = $&ecm"
+""".rstrip()
 # AC sweep of the filter, as the trim bench's
 SWEEP = "ac dec 200 1e4 6e6"
 # AC sweep of the block fits
@@ -259,14 +269,7 @@ VSN sn mp dc 0 ac -0.5
 .include {root}/benches/fixture.sp
 .control
 set num_threads=1
-op
-let e1 = abs((v(xdut.xcore.xladder.n1p)+v(xdut.xcore.xladder.n1n))/2 - v(vcm))
-let e2 = abs((v(xdut.xcore.xladder.n2p)+v(xdut.xcore.xladder.n2n))/2 - v(vcm))
-let e3 = abs((v(xdut.xcore.xladder.n3p)+v(xdut.xcore.xladder.n3n))/2 - v(vcm))
-let e4 = abs((v(xdut.xcore.xladder.n4p)+v(xdut.xcore.xladder.n4n))/2 - v(vcm))
-let e5 = abs((v(xdut.xcore.n5p)+v(xdut.xcore.n5n))/2 - v(vcm))
-let ecm = maximum(e1) + maximum(e2) + maximum(e3) + maximum(e4) + maximum(e5)
-echo "op_cm_error_sum_v = $&ecm"
+{op_check}
 {sweep}
 let h = v(outp) - v(outn)
 wrdata {tag}.txt h
@@ -279,7 +282,8 @@ def transistor_sweep(workdir, header, cells, code, tag=None):
     """(f, H) of the transistor macro at one code, at the header's corner."""
     tag = tag or f"macro_c{code:02d}"
     out = run_deck(workdir, tag, TRANSISTOR_DECK.format(
-        code=code, header=header, cells=cells, code_params=code_params(code), root=ROOT, sweep=SWEEP, tag=tag),
+        code=code, header=header, cells=cells, code_params=code_params(code), root=ROOT, sweep=SWEEP, tag=tag,
+        op_check=OP_CHECK),
         outputs=[f"{tag}.txt"])
 
     # check every node's common mode at vcm

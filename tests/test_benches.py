@@ -114,7 +114,8 @@ def test_trim_search_is_not_shared_across_seeds(tmp_path):
 def search_files(root):
     """A stand-in project root with every file that the search's key reads."""
     for rel in ("top/ladder.sp", "top/core.sp", "benches/fixture.sp", "benches/nodeset.sp",
-                "benches/trim.py", "lectrimladder/trim.py", "lectrimladder/measure.py"):
+                "benches/trim.py", "lectrimladder/trim.py", "lectrimladder/measure.py",
+                "lectrimladder/modelrun.py"):
         path = root / rel
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(f"* {rel}\n")
