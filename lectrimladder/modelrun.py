@@ -54,11 +54,13 @@ def run_deck(workdir, tag, text, outputs=()):
             os.remove(os.path.join(workdir, name))
     with open(os.path.join(workdir, f"{tag}.sp"), "w") as f:
         f.write(text)
+    # Keep stderr apart: its notes (gmin stepping) can land mid-line in stdout.
     p = subprocess.run(["ngspice", "-b", f"{tag}.sp"], cwd=workdir,
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+                       stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     with open(os.path.join(workdir, f"{tag}.log"), "w") as f:
-        f.write(p.stdout)
-    errors = [m.group(0).strip() for m in (_ERROR.search(l) for l in p.stdout.splitlines()) if m]
+        f.write(p.stdout + "\n* stderr\n" + p.stderr)
+    lines = (p.stdout + "\n" + p.stderr).splitlines()
+    errors = [m.group(0).strip() for m in (_ERROR.search(l) for l in lines) if m]
     if p.returncode != 0 or errors:
         raise RuntimeError(f"ngspice failed on {tag}.sp (see {tag}.log): {errors[:2] or p.returncode}")
     missing = [name for name in outputs if not os.path.isfile(os.path.join(workdir, name))]
