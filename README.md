@@ -405,7 +405,11 @@ then `signoff run` on every configuration in signoff/, then signoff/pending:
 missing; numpy, scipy, matplotlib and pytest into build/venv; gdstk into
 build/venv-layout over the klayout module of /opt/eda/bin/python3) and runs
 `make test`. It passes with an empty HOME. OpenVAF (`openvaf`) and ngspice
-are the machine's. CI_TIMES
+are the machine's. In a clean clone of commit bf6ca97 with ../shared beside
+it, CI passed in 23 min 7 s on 8 cores with nothing else running; the spec
+check of signoff/lectrimladder.toml took 1236 s of it (design review R8). In
+a clean clone with nothing beside it, where the lock check has nothing to
+compare, it passed in 21 min 6 s.
 
 | target | what it does |
 |---|---|
