@@ -128,8 +128,13 @@ $(LAYOUT_PY):
 	$(PYTHON_EXE) -m venv --system-site-packages $(LAYOUT_VENV)
 	$(LAYOUT_PY) -m pip install -q --disable-pip-version-check gdstk
 
+# Each build gets its own TMPDIR: the kit's PCell library writes and removes
+# a fixed file name in the temporary folder, so two builds at once (the
+# faults of signoff/ota.toml) can delete each other's.
 build/layout/%.gds: layout/%.py cells/%.sp | $(LAYOUT_PY)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(LAYOUT_PY) $<
+	@tmp=$$(mktemp -d); \
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$$tmp $(LAYOUT_PY) $<; \
+	rc=$$?; rm -rf $$tmp; exit $$rc
 
 # Layout pictures for the datasheet.
 layout-png: doc/ota_layout.png doc/cmfb_layout.png
