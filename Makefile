@@ -118,7 +118,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 LAYOUT_VENV := build/venv-layout
 LAYOUT_PY := $(LAYOUT_VENV)/bin/python
-LAYOUT_CELLS := $(filter-out png,$(basename $(notdir $(wildcard layout/*.py))))
+LAYOUT_CELLS := $(filter-out png kit,$(basename $(notdir $(wildcard layout/*.py))))
 .PHONY: layout layout-venv layout-png
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
@@ -131,13 +131,13 @@ $(LAYOUT_PY):
 # Each build gets its own TMPDIR: the kit's PCell library writes and removes
 # a fixed file name in the temporary folder, so two builds at once (the
 # faults of signoff/ota.toml) can delete each other's.
-build/layout/%.gds: layout/%.py cells/%.sp | $(LAYOUT_PY)
+build/layout/%.gds: layout/%.py layout/kit.py cells/%.sp | $(LAYOUT_PY)
 	@tmp=$$(mktemp -d); \
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$$tmp $(LAYOUT_PY) $<; \
 	rc=$$?; rm -rf $$tmp; exit $$rc
 
 # Layout pictures for the datasheet.
-layout-png: doc/ota_layout.png doc/cmfb_layout.png
+layout-png: $(LAYOUT_CELLS:%=doc/%_layout.png)
 doc/%_layout.png: build/layout/%.gds layout/png.py | $(LAYOUT_PY)
 	$(LAYOUT_PY) layout/png.py $*
 

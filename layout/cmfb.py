@@ -4,30 +4,17 @@ import os
 import sys
 
 import gdstk
-import klayout.db as kdb
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from kit import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, ROOT, THICKOX, VIA1, VIA2, Kit, merged,
+                 port, read_subckt, rect, snap, via, write)
+
 SCHEMATIC = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "cells", "cmfb.sp")
 OUT = sys.argv[2] if len(sys.argv) > 2 else os.path.join(ROOT, "build", "layout", "cmfb.gds")
 
-# kit PCells
-KLAYOUT_PATH = os.environ.get(
-    "KLAYOUT_PATH", os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout"))
-sys.path.append(os.path.join(KLAYOUT_PATH, "python"))
-sys.path.append(os.path.join(KLAYOUT_PATH, "python", "pycell4klayout-api", "source", "python"))
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
-
-# GDS layers
-ACTIV, GATPOLY, CONT, METAL1, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (8, 0), (14, 0), (31, 0), (44, 0)
-VIA1, METAL2, VIA2, METAL3 = (19, 0), (10, 0), (29, 0), (30, 0)
-METAL3_PIN, METAL3_TEXT = (30, 2), (30, 25)
-
 # wiring rules, with margin over the kit's
-GRID = 0.005
 GAP = 0.42             # active to active in a row
 M2_W, M2_PITCH = 0.22, 0.46
 M3_W, M3_PITCH = 0.22, 0.50
-VIA = 0.19
 TAP_H = 0.44           # tap active height
 WELL = 0.62            # NWell and thick oxide margins (NW.c1, NW.d1, NW.e1)
 
@@ -45,80 +32,34 @@ PORT_NETS = ["np", "nn", "vcm", "cmc", "pc2", "vsu"]
 SYMMETRIC = {"ta": -2.0, "np": -1.0, "vcm": 0.0, "nn": 1.0, "tb": 2.0}   # Metal3 columns, um from the middle
 
 
-def snap(v):
-    return round(round(v / GRID) * GRID, 4)
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
-
-
 # schematic devices
 
 def read_schematic(path):
-    devices, ports, inside = {}, [], False
-    for line in open(path):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and words[1] == "cmfb":
-            ports, inside = words[2:], True
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0][0] in "Xx":
-            params = dict(w.split("=") for w in words[6:])
-            devices[words[0][1:]] = {
-                "d": words[1], "g": words[2], "s": words[3], "b": words[4], "model": words[5],
-                "w": params["w"], "l": params["l"], "ng": params["ng"]}
+    ports, found = read_subckt(path, "cmfb")
+    devices = {}
+    for name, dev in found.items():
+        d, g, s, b = dev["nodes"]
+        devices[name] = {"d": d, "g": g, "s": s, "b": b, "model": dev["model"],
+                         "w": dev["params"]["w"], "l": dev["params"]["l"], "ng": dev["params"]["ng"]}
     return ports, devices
 
 
-# One PCell a size, copied into gdstk. The default dict is the cache, kept
-# across calls on purpose.
+# One PCell a size, with its strips, gates and active from its own shapes
+# (merged)
 
-def make_pcell(lib, kind, w, l, ng, cache={}):
-    key = (kind, w, l, ng)
-    if key in cache:
-        return cache[key]
-    name = "cmfb_%s_%s_%s_%s" % (kind, w, l, ng)
-    print("  pcell %s w=%s l=%s ng=%s" % ("nmosHV" if kind == "n" else "pmosHV", w, l, ng))
-    layout = kdb.Layout()
-    layout.technology_name = "sg13g2"
-    pcell = layout.create_cell("nmosHV" if kind == "n" else "pmosHV", "SG13_dev", {"w": w, "l": l, "ng": ng})
-    if pcell is None:
-        sys.exit("cmfb.py: the SG13_dev library has no %s PCell" % kind)
-    cell = gdstk.Cell(name)
-    dbu = layout.dbu
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        shapes = pcell.begin_shapes_rec(index)
-        while not shapes.at_end():
-            shape = shapes.shape()
-            if shape.is_box() or shape.is_polygon() or shape.is_path():
-                poly = shape.polygon.transformed(shapes.trans())
-                points = [(p.x * dbu, p.y * dbu) for p in poly.each_point_hull()]
-                cell.add(gdstk.Polygon(points, layer=info.layer, datatype=info.datatype))
-            shapes.next()
-    lib.add(cell)
-
-    # strips, gates and active, from the PCell's own shapes (merged)
-    def merged(layer):
-        shapes = [p for p in cell.polygons if (p.layer, p.datatype) == layer]
-        return sorted((p.bounding_box() for p in gdstk.boolean(shapes, [], "or")), key=lambda b: b[0][0])
-    strips, gates = merged(METAL1), merged(GATPOLY)
-    active = ((min(b[0][0] for b in merged(ACTIV)), min(b[0][1] for b in merged(ACTIV))),
-              (max(b[1][0] for b in merged(ACTIV)), max(b[1][1] for b in merged(ACTIV))))
-    info = {"cell": cell,
-            "width": active[1][0] - active[0][0], "height": active[1][1] - active[0][1],
-            "strips": [(b[0][0], b[1][0]) for b in strips],
-            "gates": [(b[0][0], b[1][0]) for b in gates]}
-    cache[key] = info
-    return info
+def make_pcell(kit, kind, w, l, ng):
+    cell = kit.pcell("nmosHV" if kind == "n" else "pmosHV", w=w, l=l, ng=ng)
+    active = merged(cell, ACTIV)
+    x0, y0 = min(b[0] for b in active), min(b[1] for b in active)
+    x1, y1 = max(b[2] for b in active), max(b[3] for b in active)
+    return {"cell": cell, "width": x1 - x0, "height": y1 - y0,
+            "strips": [(b[0], b[2]) for b in merged(cell, METAL1)],
+            "gates": [(b[0], b[2]) for b in merged(cell, GATPOLY)]}
 
 
 # placement
 
-def place(lib, devices):
+def place(kit, devices):
     rows = []
     for kind, names in ROWS:
         items = []
@@ -126,7 +67,7 @@ def place(lib, devices):
             dummy = entry.startswith("dummy:")
             name = entry.replace("dummy:", "")
             dev = devices[name]
-            pc = make_pcell(lib, kind, dev["w"], dev["l"], dev["ng"])
+            pc = make_pcell(kit, kind, dev["w"], dev["l"], dev["ng"])
             rail = "vdd" if kind == "p" else "vss"
             ng = len(pc["strips"]) - 1
             if dummy:
@@ -166,22 +107,16 @@ def pack(intervals, slots, label):
     return placed
 
 
-def via1(cell, x, y):
-    rect(cell, VIA1, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-
-
-def via2(cell, x, y):
-    rect(cell, VIA2, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-
-
 def main():
     print("cmfb layout: reading %s" % SCHEMATIC)
     ports, devices = read_schematic(SCHEMATIC)
-    lib = gdstk.Library("cmfb", unit=1e-6, precision=1e-9)
+    # every layer of the PCells, with their pins and Substrate marker, as the
+    # cell was signed off
+    kit = Kit("cmfb", keep=lambda spec: True)
     top = gdstk.Cell("cmfb")
 
     print("cmfb layout: PCells")
-    rows, cell_width = place(lib, devices)
+    rows, cell_width = place(kit, devices)
 
     # vertical stack: ptap rail, nmos rows, ntap rail, pmos rows, ntap rail
     print("cmfb layout: rows")
@@ -271,7 +206,7 @@ def main():
             rect(top, CONT, cx, ty0 + 0.14, cx + 0.16, ty0 + 0.30)
         rect(top, METAL1, x_lo + 0.07, ty0 + 0.07, x_hi - 0.07, ty1 - 0.07)
     rect(top, NWELL, x_lo - WELL, nwell_y0, x_hi + WELL, nwell_y1)
-    rect(top, TGO, x_lo - WELL, -0.3, x_hi + WELL, nwell_y1)
+    rect(top, THICKOX, x_lo - WELL, -0.3, x_hi + WELL, nwell_y1)
 
     # vertical lines on Metal3: one per net that spans regions, ports the full height
     print("cmfb layout: Metal3 lines")
@@ -346,7 +281,7 @@ def main():
                     rect(top, METAL2, x0, ty - M2_W / 2, x1, ty + M2_W / 2)
                     for cx in columns.get(net, []):
                         if x0 < cx < x1:
-                            via2(top, cx, ty)
+                            via(top, VIA2, cx, ty)
                     if region == "row":
                         for item, s0, s1 in nets[net]:
                             a0 = item["x"]
@@ -358,19 +293,19 @@ def main():
                             else:
                                 p0, p1 = (s0 + s1) / 2 - 0.105, (s0 + s1) / 2 + 0.105
                             rect(top, METAL1, p0, ty - 0.2, p1, ty + 0.2)
-                            via1(top, (p0 + p1) / 2, ty)
+                            via(top, VIA1, (p0 + p1) / 2, ty)
                     else:
                         for gx, gy in nets[net]:
                             rect(top, METAL1, gx - 0.13, min(gy, ty - 0.2), gx + 0.13, ty + 0.2)
-                            via1(top, gx, ty)
+                            via(top, VIA1, gx, ty)
 
     # rails to their vertical lines
     for net, (ty0, ty1) in (("vss", tap_ptap), ("vdd", tap_nbot), ("vdd", tap_ntop)):
         yc = snap((ty0 + ty1) / 2)
         for cx in columns[net]:
             rect(top, METAL2, cx - 0.2, yc - 0.2, cx + 0.2, yc + 0.2)
-            via1(top, cx, yc)
-            via2(top, cx, yc)
+            via(top, VIA1, cx, yc)
+            via(top, VIA2, cx, yc)
 
     # port labels on the Metal3 lines, at the top
     print("cmfb layout: labels")
@@ -378,14 +313,9 @@ def main():
     for net in ports:
         x = columns[net][0]
         ly = cell_top - 0.5 - 0.8 * (order.index(net) % 3)
-        rect(top, METAL3_PIN, x - M3_W / 2, ly - 0.3, x + M3_W / 2, ly + 0.3)
-        top.add(gdstk.Label(net, (x, ly), layer=METAL3_TEXT[0], texttype=METAL3_TEXT[1]))
+        port(top, METAL3, net, x - M3_W / 2, ly - 0.3, x + M3_W / 2, ly + 0.3)
 
-    lib.add(top)
-    os.makedirs(os.path.dirname(OUT), exist_ok=True)
-    lib.write_gds(OUT)
-    (bx0, by0), (bx1, by1) = top.bounding_box()
-    print("cmfb layout: %s, %.2f x %.2f um = %.0f um2" % (OUT, bx1 - bx0, by1 - by0, (bx1 - bx0) * (by1 - by0)))
+    write(kit, top, OUT)
 
 
 if __name__ == "__main__":

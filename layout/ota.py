@@ -2,36 +2,16 @@
 
 import math
 import os
-import re
-import sys
 
 import gdstk
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from kit import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PIN, PSD, THICKOX, VIA, VIA1,
+                 VIA2, VIA3, ROOT, Kit, bar, column, port, read_subckt, rect, rects, text_um, um, write)
+
 # Sizes are read from cells/ota.sp, so a resize there flows into the layout. The
 # topology and the arrangement of the arrays are fixed here.
 SCHEMATIC = os.path.join(ROOT, "cells", "ota.sp")
 OUTPUT = os.path.join(ROOT, "build", "layout", "ota.gds")
-
-# layers (GDS layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-PSD = (14, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-METAL4_PIN = (50, 2)
-NWELL = (31, 0)
-THICKOX = (44, 0)
-
-# kit layers the PCells draw that the wiring must not inherit: text, pins, and
-# the Substrate marker, which Magic reads as an isolated substrate (SUBCUT)
-DROPPED = {(40, 0)}
 
 # M4 tracks from the bottom: a rail or a bias line between the two sides of
 # each pair, and each side's neighbours alike
@@ -39,95 +19,12 @@ TRACK_ORDER = ["cmc", "inp", "nb", "inn", "pc2", "s1", "x1", "vdd", "x2", "s2", 
                "ncas", "z1", "outp", "vss", "outn", "z2", "pcas", "nc2"]
 
 # wiring rules (um)
-VIA = 0.19
 PITCH = 0.48
 ISLAND_GAP = 0.6
 BLOCK_GAP = 1.0
 WELL_GAP = 2.6
 BAR_LOW, BAR_HIGH = 0.20, 0.46
 TAP_LOW, TAP_HIGH = -1.50, -1.10
-
-
-def parse_schematic(path):
-    devices, ports = {}, []
-    inside = False
-    for line in open(path):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and words[1] == "ota":
-            ports = words[2:]
-            inside = True
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0][0] in "Xx":
-            nodes = [w for w in words[1:] if "=" not in w]
-            params = dict(w.split("=") for w in words[1:] if "=" in w)
-            devices[words[0][1:].upper()] = {
-                "nodes": nodes[:-1], "model": nodes[-1], "params": params}
-    return ports, devices
-
-
-def um(value):
-    scale = {"u": 1.0, "n": 1e-3, "m": 1e3, "p": 1e-6}
-    match = re.fullmatch(r"([0-9.eE+-]+)([unmp]?)", value)
-    return float(match.group(1)) * scale.get(match.group(2), 1e6)
-
-
-def text_um(value):
-    return ("%.4f" % value).rstrip("0").rstrip(".") + "u"
-
-
-# PCells through the klayout module
-
-class Kit:
-    def __init__(self):
-        path = os.environ["KLAYOUT_PATH"]
-        sys.path.insert(0, os.path.join(path, "python"))
-        sys.path.insert(0, os.path.join(path, "python", "pycell4klayout-api", "source", "python"))
-        import klayout.db as db
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
-        self.layout = db.Layout()
-        self.layout.technology_name = "sg13g2"
-        self.cache = {}
-        self.library = gdstk.Library("ota", unit=1e-6, precision=1e-9)
-
-    def pcell(self, name, **params):
-        key = (name, tuple(sorted(params.items())))
-        if key in self.cache:
-            return self.cache[key]
-        print("pcell %s %s" % (name, " ".join("%s=%s" % kv for kv in sorted(params.items()))))
-        cell = self.layout.create_cell(name, "SG13_dev", params)
-        if cell is None:
-            raise SystemExit("the kit has no PCell %s" % name)
-        label = "%s_%d" % (name, len(self.cache))
-        out = gdstk.Cell(label)
-        dbu = self.layout.dbu
-        for index in self.layout.layer_indexes():
-            info = self.layout.get_info(index)
-            spec = (info.layer, info.datatype)
-            if info.datatype != 0 or spec in DROPPED:
-                continue
-            it = cell.begin_shapes_rec(index)
-            while not it.at_end():
-                shape = it.shape()
-                if shape.is_box() or shape.is_polygon() or shape.is_path():
-                    polygon = shape.polygon.transformed(it.trans())
-                    points = [(p.x * dbu, p.y * dbu) for p in polygon.each_point_hull()]
-                    out.add(gdstk.Polygon(points, layer=spec[0], datatype=spec[1]))
-                it.next()
-        self.library.add(out)
-        self.cache[key] = out
-        return out
-
-
-def rects(cell, spec):
-    found = []
-    for polygon in cell.polygons:
-        if (polygon.layer, polygon.datatype) == spec:
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            found.append((x0, y0, x1, y1))
-    return found
 
 
 # finger sequences and islands
@@ -188,14 +85,22 @@ class Drawing:
         kit.library.add(self.top)
         self.wires = []  # (layer, net, x0, y0, x1, y1) for the spacing check
 
+    # off the grid as drawn: the coordinates come from the PCells and the pitches
     def rect(self, spec, x0, y0, x1, y1, net=None):
-        self.top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
-                                     layer=spec[0], datatype=spec[1]))
-        if net is not None:
-            self.wires.append((spec, net, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+        self.record(spec, net, rect(self.top, spec, x0, y0, x1, y1, grid=None))
 
     def via(self, spec, x, y):
         self.rect(spec, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+    def bar(self, spec, xs, y, net, least=0.8):
+        self.record(spec, net, bar(self.top, spec, xs, y, 0.2, 0.15, least, grid=None))
+
+    def column(self, spec, x, ys, net):
+        self.record(spec, net, column(self.top, spec, x, ys, 0.2, 0.15, 0.8, grid=None))
+
+    def record(self, spec, net, box):
+        if net is not None:
+            self.wires.append((spec, net) + tuple(box))
 
     def check(self):
         spacing = {METAL1: 0.18, METAL2: 0.21, METAL3: 0.21, METAL4: 0.21}
@@ -300,7 +205,7 @@ def draw_block(drawing, block, buses, bars):
 
 
 def main():
-    ports, dev = parse_schematic(SCHEMATIC)
+    ports, dev = read_subckt(SCHEMATIC, "ota")
     print("read %d devices from %s" % (len(dev), os.path.relpath(SCHEMATIC, ROOT)))
 
     def size(name):
@@ -332,7 +237,7 @@ def main():
     def dummy(wf, l, bulk, ng=1):
         return {"cols": [bulk] * (ng + 1), "gates": [bulk] * ng, "devices": [], "dummy": True, "wf": wf, "l": l}
 
-    kit = Kit()
+    kit = Kit("ota")
 
     # P1: MLS and MT, each a single device with its sources outside
     wf, l, ng = size("MLS")
@@ -469,19 +374,12 @@ def main():
             xs = free_x(block.x0 + 0.2, block.x1 - 0.2, prefer)
             # M2 buses from the via pads to the stub
             for y in ys:
-                xcs = [xc for yy, xc in buses[net] if yy == y] + [xs]
-                xa2, xb2 = min(xcs) - 0.15, max(xcs) + 0.15
-                if xb2 - xa2 < 0.8:
-                    xa2, xb2 = (xa2 + xb2) / 2 - 0.4, (xa2 + xb2) / 2 + 0.4
-                drawing.rect(METAL2, xa2, y - 0.1, xb2, y + 0.1, net)
+                drawing.bar(METAL2, [xc for yy, xc in buses[net] if yy == y] + [xs], y, net)
             # each bar: one via at its nearest point to the stub, M2 to the stub
             for (y, xa, xb) in bar_list:
                 xv = min(max(xs, xa + 0.15), xb - 0.15) if xb - xa > 0.3 else (xa + xb) / 2
                 drawing.via(VIA1, xv, y)
-                xa2, xb2 = min(xv, xs) - 0.15, max(xv, xs) + 0.15
-                if xb2 - xa2 < 0.8:
-                    xa2, xb2 = (xa2 + xb2) / 2 - 0.4, (xa2 + xb2) / 2 + 0.4
-                drawing.rect(METAL2, xa2, y - 0.1, xb2, y + 0.1, net)
+                drawing.bar(METAL2, [xv, xs], y, net)
                 ys.append(y)
             stubs.setdefault(net, []).append((xs, ys))
 
@@ -503,10 +401,7 @@ def main():
         hy = origin[1] + (head[0] + head[2]) / 2
         drawing.via(VIA1, hx, hy)
         xs = free_x(hx - 3.0, hx + 3.0, hx)
-        xa2, xb2 = min(hx, xs) - 0.15, max(hx, xs) + 0.15
-        if xb2 - xa2 < 0.8:
-            xa2, xb2 = (xa2 + xb2) / 2 - 0.4, (xa2 + xb2) / 2 + 0.4
-        drawing.rect(METAL2, xa2, hy - 0.1, xb2, hy + 0.1, net)
+        drawing.bar(METAL2, [hx, xs], hy, net)
         stubs.setdefault(net, []).append((xs, [hy]))
         print("R1 head %s at x = %.2f um" % (net, hx))
 
@@ -521,30 +416,20 @@ def main():
         ty = track_y[net]
         xs_all = [xs for xs, _ in stubs[net]]
         for xs, ys in stubs[net]:
-            lo, hi = min(ys + [ty]), max(ys + [ty])
-            if hi - lo < 0.5:
-                lo, hi = (lo + hi) / 2 - 0.25, (lo + hi) / 2 + 0.25
-            drawing.rect(METAL3, xs - 0.1, lo - 0.15, xs + 0.1, hi + 0.15, net)
+            drawing.column(METAL3, xs, ys + [ty], net)
             for y in set(ys):
                 drawing.via(VIA2, xs, y)
             drawing.via(VIA3, xs, ty)
-        x0, x1 = min(xs_all) - 0.15, max(xs_all) + 0.15
-        if x1 - x0 < 1.0:
-            x0, x1 = (x0 + x1) / 2 - 0.5, (x0 + x1) / 2 + 0.5
-        drawing.rect(METAL4, x0, ty - 0.1, x1, ty + 0.1, net)
+        drawing.bar(METAL4, xs_all, ty, net, least=1.0)
         if net in ports:
-            drawing.rect(METAL4_PIN, x0, ty - 0.1, x1, ty + 0.1)
-            drawing.top.add(gdstk.Label(net, ((x0 + x1) / 2, ty), layer=METAL4_PIN[0], texttype=METAL4_PIN[1]))
+            x0, y0, x1, y1 = drawing.wires[-1][2:]
+            port(drawing.top, METAL4, net, x0, y0, x1, y1, texttype=PIN)
     missing = [p for p in ports if p not in stubs]
     if missing:
         raise SystemExit("ports with no wire: %s" % " ".join(missing))
 
     drawing.check()
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    kit.library.write_gds(OUTPUT)
-    (x0, y0), (x1, y1) = drawing.top.bounding_box()
-    print("wrote %s: %.2f x %.2f um, %.0f um2" % (os.path.relpath(OUTPUT, ROOT), x1 - x0, y1 - y0,
-                                                  (x1 - x0) * (y1 - y0)))
+    write(kit, drawing.top, OUTPUT)
 
 
 if __name__ == "__main__":

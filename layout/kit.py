@@ -1,0 +1,198 @@
+"""Layout primitives on the kit's PCells."""
+
+import os
+import re
+import sys
+
+import gdstk
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# GDS layers (layer, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+NWELL = (31, 0)
+THICKOX = (44, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+PIN = 2
+TEXT = 25
+
+# Magic reads the PCells' Substrate marker as an isolated substrate (SUBCUT),
+# so the copy leaves it out
+SUBSTRATE_MARKER = (40, 0)
+
+VIA = 0.19
+GRID = 0.005
+
+# the kit's PCell library, through the klayout module
+KLAYOUT_PATH = os.environ.get(
+    "KLAYOUT_PATH", os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout"))
+for sub in (("python",), ("python", "pycell4klayout-api", "source", "python")):
+    path = os.path.join(KLAYOUT_PATH, *sub)
+    if path not in sys.path:
+        sys.path.append(path)
+import klayout.db as kdb  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+
+def read_subckt(path, name):
+    """Ports and devices {NAME: {nodes, model, params}} of subcircuit name."""
+    devices, ports, inside = {}, None, False
+    for line in open(path):
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and words[1] == name:
+            ports, inside = words[2:], True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "Xx":
+            nodes = [w for w in words[1:] if "=" not in w]
+            params = dict(w.split("=") for w in words[1:] if "=" in w)
+            devices[words[0][1:].upper()] = {"nodes": nodes[:-1], "model": nodes[-1], "params": params}
+    if ports is None:
+        raise SystemExit("%s has no subcircuit %s" % (path, name))
+    return ports, devices
+
+
+def um(value):
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3, "p": 1e-6}
+    match = re.fullmatch(r"([0-9.eE+-]+)([unmp]?)", value)
+    if match is None:
+        raise SystemExit("cannot read the size %r" % value)
+    return float(match.group(1)) * scale.get(match.group(2), 1e6)
+
+
+def text_um(value):
+    return ("%.4f" % value).rstrip("0").rstrip(".") + "u"
+
+
+def snap(value, grid=GRID):
+    return round(round(value / grid) * grid, 4)
+
+
+class Kit:
+    """One gdstk copy of each PCell and size, in one library."""
+
+    def __init__(self, library, keep=lambda spec: spec[1] == 0 and spec != SUBSTRATE_MARKER):
+        self.layout = kdb.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.library = gdstk.Library(library, unit=1e-6, precision=1e-9)
+        self.keep = keep
+        self.cache = {}
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key in self.cache:
+            return self.cache[key]
+        print("  pcell %s %s" % (name, " ".join("%s=%s" % kv for kv in sorted(params.items()))), flush=True)
+        cell = self.layout.create_cell(name, "SG13_dev", params)
+        if cell is None:
+            raise SystemExit("the kit has no PCell %s" % name)
+        out = gdstk.Cell("%s_%s_%d" % (self.library.name, name, len(self.cache)))
+        dbu = self.layout.dbu
+        for index in self.layout.layer_indexes():
+            info = self.layout.get_info(index)
+            spec = (info.layer, info.datatype)
+            if not self.keep(spec):
+                continue
+            shapes = cell.begin_shapes_rec(index)
+            while not shapes.at_end():
+                shape = shapes.shape()
+                if shape.is_box() or shape.is_polygon() or shape.is_path():
+                    polygon = shape.polygon.transformed(shapes.trans())
+                    points = [(p.x * dbu, p.y * dbu) for p in polygon.each_point_hull()]
+                    out.add(gdstk.Polygon(points, layer=spec[0], datatype=spec[1]))
+                shapes.next()
+        self.library.add(out)
+        self.cache[key] = out
+        return out
+
+
+# shapes of a PCell copy
+
+def rects(cell, spec):
+    """Bounding boxes (x0, y0, x1, y1) of cell's polygons on spec."""
+    found = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == spec:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.append((x0, y0, x1, y1))
+    return found
+
+
+def merged(cell, spec):
+    """Boxes of cell's shapes on spec after merging, left to right."""
+    shapes = [p for p in cell.polygons if (p.layer, p.datatype) == spec]
+    boxes = [p.bounding_box() for p in gdstk.boolean(shapes, [], "or")]
+    return sorted(((x0, y0, x1, y1) for (x0, y0), (x1, y1) in boxes), key=lambda b: b[0])
+
+
+# drawing
+
+def rect(cell, spec, x0, y0, x1, y1, grid=GRID):
+    """A rectangle from two corners in any order, on the grid unless grid is None."""
+    xa, xb, ya, yb = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
+    if grid:
+        xa, xb, ya, yb = (snap(v, grid) for v in (xa, xb, ya, yb))
+    cell.add(gdstk.rectangle((xa, ya), (xb, yb), layer=spec[0], datatype=spec[1]))
+    return xa, ya, xb, yb
+
+
+def via(cell, spec, x, y, grid=GRID):
+    return rect(cell, spec, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2, grid)
+
+
+def bar(cell, spec, xs, y, width, margin, least, grid=GRID):
+    """A horizontal wire through every x in xs, margin past the ends, at least least long."""
+    x0, x1 = min(xs) - margin, max(xs) + margin
+    if x1 - x0 < least:
+        x0, x1 = (x0 + x1) / 2 - least / 2, (x0 + x1) / 2 + least / 2
+    return rect(cell, spec, x0, y - width / 2, x1, y + width / 2, grid)
+
+
+def column(cell, spec, x, ys, width, margin, least, grid=GRID):
+    """A vertical wire through every y in ys, margin past the ends, at least least long."""
+    y0, y1 = min(ys) - margin, max(ys) + margin
+    if y1 - y0 < least:
+        y0, y1 = (y0 + y1) / 2 - least / 2, (y0 + y1) / 2 + least / 2
+    return rect(cell, spec, x - width / 2, y0, x + width / 2, y1, grid)
+
+
+def tap(cell, kind, x0, y0, x1, y1, pitch=0.34):
+    """A substrate (kind "p") or well ("n") tap strip: Activ, a row of contacts, Metal1."""
+    rect(cell, ACTIV, x0, y0, x1, y1)
+    if kind == "p":
+        rect(cell, PSD, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+    n = int((x1 - x0 - 0.28 + pitch - 0.16) // pitch)
+    start = (x0 + x1) / 2 - ((n - 1) * pitch + 0.16) / 2
+    yc = (y0 + y1) / 2
+    for k in range(n):
+        rect(cell, CONT, start + k * pitch, yc - 0.08, start + k * pitch + 0.16, yc + 0.08)
+    rect(cell, METAL1, x0 + 0.07, y0 + 0.07, x1 - 0.07, y1 - 0.07)
+
+
+def port(cell, metal, net, x0, y0, x1, y1, texttype=TEXT):
+    """A port: pin shape on metal's layer and its label at the middle."""
+    rect(cell, (metal[0], PIN), x0, y0, x1, y1)
+    cell.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=metal[0], texttype=texttype))
+
+
+def write(kit, top, path):
+    """Write kit's library with top to path, and print its size."""
+    if top.name not in {c.name for c in kit.library.cells}:
+        kit.library.add(top)
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    kit.library.write_gds(path)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print("wrote %s: %.2f x %.2f um, %.0f um2" % (os.path.relpath(path, ROOT), x1 - x0, y1 - y0,
+                                                  (x1 - x0) * (y1 - y0)))
+    return x1 - x0, y1 - y0
