@@ -1,10 +1,6 @@
 #!/usr/bin/env python3
 """Production trim bench of lectrimladder."""
 import argparse
-import fcntl
-import glob
-import hashlib
-import json
 import math
 import os
 import re
@@ -14,16 +10,17 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from lectrimladder import measure  # noqa: E402
-from lectrimladder.modelrun import OP_CHECK, OP_CM_LIMIT_V  # noqa: E402
+from lectrimladder.modelrun import OP_CHECK, OP_CM_LIMIT_V, ngspice_errors  # noqa: E402
 from lectrimladder.trim import TrimError, trim_search  # noqa: E402
 
 # trim point, whatever the run's own supply and temperature
 TRIM_VDD, TRIM_TEMP = 3.3, 27.0
+SWEEP_AC = "ac dec 200 1e4 6e6"
+
 # one AC sweep of the macro in the rows' fixture, after the operating-point check
-DECK = """trim sweep: macro AC response at code {code} ({what})
+DECK = """trim sweep: macro AC response at code {code} (run's own supply and temperature)
 .include {header}
 {cells}
-{trim_point}
 {code_params}
 VSP sp mp dc 0 ac 0.5
 VSN sn mp dc 0 ac -0.5
@@ -31,15 +28,17 @@ VSN sn mp dc 0 ac -0.5
 .control
 set num_threads=1
 {op_check}
-ac dec 200 1e4 6e6
+{sweep}
 let h = v(outp) - v(outn)
 wrdata {out} h
 .endc
 .end
 """
 
-# one tester probe: the gain at f against 10 kHz, after the operating-point check
-PROBE_DECK = """trim probe: macro gain at {f_mhz:.4f} MHz against 10 kHz at code {code} (trim point 3.3 V, 27 C)
+# The search's session: the macro at the trim point, loaded once. Each probe
+# is an alterparam of the code pins, a reset, the operating-point check and an
+# AC analysis in the same ngspice process.
+SESSION_DECK = """trim search: the macro at the trim point 3.3 V, 27 C, code pins set by alterparam
 .include {header}
 {cells}
 {trim_point}
@@ -47,11 +46,12 @@ PROBE_DECK = """trim probe: macro gain at {f_mhz:.4f} MHz against 10 kHz at code
 VSP sp mp dc 0 ac 0.5
 VSN sn mp dc 0 ac -0.5
 .include {root}/benches/fixture.sp
-.control
-set num_threads=1
-{op_check}
-* ac lin 2 returns one point, so three points span 10 kHz .. f
-ac lin 3 1e4 {f_hz:.9g}
+.end
+"""
+
+# one tester probe: the gain at f against 10 kHz
+# ac lin 2 returns one point, so three points span 10 kHz .. f
+PROBE = """ac lin 3 1e4 {f_hz:.9g}
 let h = v(outp) - v(outn)
 let npts = length(frequency)
 let ref_hz = real(frequency[0])
@@ -61,16 +61,16 @@ echo "probe_points = $&npts"
 echo "probe_ref_hz = $&ref_hz"
 echo "probe_f_hz = $&f_hz"
 echo "probe_gain_db = $&gain_db"
-.endc
-.end
 """
 PROBE_NAMES = ("probe_points", "probe_ref_hz", "probe_f_hz", "probe_gain_db")
 # ngspice echoes six significant digits
 PROBE_HZ_TOL = 1e-5
+# a session's reply to one batch of commands ends at this line
+MARK = "trim_session_done"
 
-# files besides the header and cells that the search's result rests on
-SEARCH_SOURCES = ("top/*.sp", "benches/fixture.sp", "benches/nodeset.sp", "benches/trim.py",
-                  "lectrimladder/trim.py", "lectrimladder/measure.py", "lectrimladder/modelrun.py")
+# The trim point's .temp and .param vdd follow the header's, and ngspice
+# takes the last of each.
+TRIM_POINT = f".temp {TRIM_TEMP:g}\n.param vdd={TRIM_VDD:g}"
 
 
 # code pins b4..b0 of benches/fixture.sp
@@ -78,80 +78,138 @@ def code_params(code):
     return ".param " + " ".join(f"b{bit}={(code >> bit) & 1}" for bit in range(4, -1, -1))
 
 
-# The trim point's .temp and .param vdd follow the header's, and ngspice
-# takes the last of each.
-TRIM_POINT = f".temp {TRIM_TEMP:g}\n.param vdd={TRIM_VDD:g}"
+def alter_code(code):
+    return [f"alterparam b{bit}={(code >> bit) & 1}" for bit in range(4, -1, -1)]
 
 
 def printed(text, name, tag):
     """The one number that a deck printed under name."""
     found = re.findall(rf"^{name} = (\S+)$", text, re.M)
     if len(found) != 1:
-        raise RuntimeError(f"{tag}.sp printed {name} {len(found)} times, not once")
+        raise RuntimeError(f"{tag} printed {name} {len(found)} times, not once")
     try:
         value = float(found[0])
     except ValueError:
-        raise RuntimeError(f"{tag}.sp printed {name} = {found[0]!r}, not a number") from None
+        raise RuntimeError(f"{tag} printed {name} = {found[0]!r}, not a number") from None
     if not math.isfinite(value):
-        raise RuntimeError(f"{tag}.sp printed {name} = {found[0]}")
+        raise RuntimeError(f"{tag} printed {name} = {found[0]}")
     return value
 
 
-class Runner:
+def check_op(text, tag):
+    """Every node's common mode at vcm, from the operating-point check's line."""
+    cm = printed(text, "op_cm_error_sum_v", tag)
+    if not cm < OP_CM_LIMIT_V:
+        raise RuntimeError(f"{tag}: the nodes' common modes are {cm:g} V (sum) off vcm")
+
+
+def probe_gain(text, f_hz, tag):
+    """The gain that one probe printed, after checking what it probed."""
+    points, ref_hz, at_hz, gain = (printed(text, name, tag) for name in PROBE_NAMES)
+    if points != 3:
+        raise RuntimeError(f"{tag}: the AC analysis gave {points:g} points, not 3")
+    for want, got in ((10e3, ref_hz), (f_hz, at_hz)):
+        if abs(got / want - 1) > PROBE_HZ_TOL:
+            raise RuntimeError(f"{tag}: probed {got:g} Hz, not {want:g} Hz")
+    return gain
+
+
+# one batch deck, for the sweep at the run's own supply and temperature
+def sweep(workdir, header, cells, code):
+    tag = f"meas_{code:02d}"
+    deck = DECK.format(code=code, header=header, cells=cells, root=ROOT, op_check=OP_CHECK,
+                       code_params=code_params(code), sweep=SWEEP_AC, out=f"{tag}.txt")
+    with open(os.path.join(workdir, f"{tag}.sp"), "w") as f:
+        f.write(deck)
+
+    # Run ngspice with stderr apart: its notes (gmin stepping) land
+    # mid-line in the buffered stdout when both share one pipe.
+    p = subprocess.run(["ngspice", "-b", f"{tag}.sp"], cwd=workdir,
+                       stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    with open(os.path.join(workdir, f"{tag}.log"), "w") as f:
+        f.write(p.stdout + "\n* stderr\n" + p.stderr)
+    errors = ngspice_errors(p.stdout + "\n" + p.stderr)
+    if p.returncode != 0 or errors:
+        raise RuntimeError(f"ngspice failed on {tag}.sp: {errors[:2] or p.returncode}")
+    check_op(p.stdout, f"{tag}.sp")
+    return measure.read_ac(os.path.join(workdir, f"{tag}.txt"))
+
+
+class Session:
+    """The search's ngspice process in pipe mode, fed one batch of commands at a time."""
+
     def __init__(self, workdir, header, cells):
-        self.workdir, self.header, self.cells = workdir, header, cells
-        self.count = 0
+        self.workdir, self.batches, self.count = workdir, 0, 0
+        with open(os.path.join(workdir, "trim_session.sp"), "w") as f:
+            f.write(SESSION_DECK.format(header=header, cells=cells, trim_point=TRIM_POINT,
+                                        code_params=code_params(16), root=ROOT))
+        self.log = open(os.path.join(workdir, "trim_session.log"), "w")
+        self.err = open(os.path.join(workdir, "trim_session.err"), "w+")
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=workdir, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=self.err, text=True)
+        self.send(["set num_threads=1", "source trim_session.sp"], "loading trim_session.sp")
 
-    def run(self, tag, deck):
-        """ngspice on deck, with every node's common mode checked; its output."""
-        with open(os.path.join(self.workdir, f"{tag}.sp"), "w") as f:
-            f.write(deck)
+    def send(self, commands, tag):
+        """Run commands; what ngspice printed, failing on any error that it reports."""
+        self.batches += 1
+        mark = f"{MARK} {self.batches}"
+        try:
+            self.process.stdin.write("\n".join(commands + [f"echo {mark}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise RuntimeError(f"trim session: ngspice ended before {tag}") from None
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        else:
+            raise RuntimeError(f"trim session: ngspice ended during {tag} (exit {self.process.wait()})")
+        self.log.flush()
+        text = "".join(lines)
+        self.err.seek(0)
+        errors = ngspice_errors(text + "\n" + self.err.read())
+        if errors:
+            raise RuntimeError(f"trim session: ngspice failed during {tag}: {errors[:2]}")
+        return text
 
-        # Run ngspice with stderr apart: its notes (gmin stepping) land
-        # mid-line in the buffered stdout when both share one pipe.
-        p = subprocess.run(["ngspice", "-b", f"{tag}.sp"], cwd=self.workdir,
-                           stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-        with open(os.path.join(self.workdir, f"{tag}.log"), "w") as f:
-            f.write(p.stdout + "\n* stderr\n" + p.stderr)
-        errors = [l for l in (p.stdout + "\n" + p.stderr).splitlines() if l.lower().startswith("error")]
-        if p.returncode != 0 or errors:
-            raise RuntimeError(f"ngspice failed on {tag}.sp: {errors[:2] or p.returncode}")
-
-        # check every node's common mode at vcm
-        cm = printed(p.stdout, "op_cm_error_sum_v", tag)
-        if not cm < OP_CM_LIMIT_V:
-            raise RuntimeError(f"{tag}.sp: the nodes' common modes are {cm:g} V (sum) off vcm")
-        return p.stdout
-
-    # one AC sweep at code; trim: at 3.3 V and 27 C
-    def sweep(self, code, trim):
-        self.count += 1
-        tag = f"{'trim' if trim else 'meas'}_{code:02d}_{self.count}"
-        deck = DECK.format(
-            code=code, what="trim point 3.3 V, 27 C" if trim else "run's own supply and temperature",
-            header=self.header, cells=self.cells, root=ROOT, trim_point=TRIM_POINT if trim else "",
-            op_check=OP_CHECK, code_params=code_params(code), out=f"{tag}.txt")
-        self.run(tag, deck)
-        return measure.read_ac(os.path.join(self.workdir, f"{tag}.txt"))
+    def load_code(self, code, tag):
+        """Set the code pins, reload, and check the operating point."""
+        check_op(self.send(alter_code(code) + ["reset"] + OP_CHECK.splitlines(), tag), tag)
 
     # one probe at the trim point: gain in dB at f_hz against 10 kHz
     def probe(self, code, f_hz):
         self.count += 1
-        tag = f"probe_{code:02d}_{self.count}"
-        deck = PROBE_DECK.format(
-            code=code, f_hz=f_hz, f_mhz=f_hz / 1e6, header=self.header, cells=self.cells, root=ROOT,
-            trim_point=TRIM_POINT, op_check=OP_CHECK, code_params=code_params(code))
-        text = self.run(tag, deck)
-
-        # read the probe strictly
-        points, ref_hz, at_hz, gain = (printed(text, name, tag) for name in PROBE_NAMES)
-        if points != 3:
-            raise RuntimeError(f"{tag}.sp: the AC analysis gave {points:g} points, not 3")
-        for want, got in ((10e3, ref_hz), (f_hz, at_hz)):
-            if abs(got / want - 1) > PROBE_HZ_TOL:
-                raise RuntimeError(f"{tag}.sp: probed {got:g} Hz, not {want:g} Hz")
+        tag = f"probe {self.count} (code {code}, {f_hz / 1e6:.4f} MHz)"
+        self.load_code(code, tag)
+        gain = probe_gain(self.send(PROBE.format(f_hz=f_hz).splitlines(), tag), f_hz, tag)
         print(f"trim probe {self.count}: code {code}, {f_hz / 1e6:.4f} MHz, {gain:.4f} dB", flush=True)
         return gain
+
+    # one full sweep at the trim point
+    def sweep(self, code):
+        tag = f"sweep at code {code}"
+        out = f"session_{code:02d}.txt"
+        if os.path.exists(os.path.join(self.workdir, out)):
+            os.remove(os.path.join(self.workdir, out))
+        self.load_code(code, tag)
+        self.send([SWEEP_AC, "let h = v(outp) - v(outn)", f"wrdata {out} h"], tag)
+        return measure.read_ac(os.path.join(self.workdir, out))
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        try:
+            self.process.wait(timeout=60)
+        except subprocess.TimeoutExpired:
+            self.process.kill()
+            self.process.wait()
+        self.log.close()
+        self.err.close()
 
 
 # outside signoff: tools/spicerun.py's header, which includes the cells
@@ -165,52 +223,6 @@ def standalone(corner, workdir):
         f.write(text)
     spicerun.write_spiceinit(workdir)
     return os.path.join(workdir, "header.sp"), "", c["vdd"], c["temp"]
-
-
-def search_key(header, netlist):
-    """Hash of all that the search's result rests on, except the run's own supply and temperature."""
-    key = hashlib.sha256()
-    with open(header) as f:
-        for line in f.read().splitlines()[1:]:
-            if not line.startswith((".temp", ".param vdd")):
-                key.update(line.encode() + b"\n")
-    with open(netlist, "rb") as f:
-        key.update(f.read())
-    for pattern in SEARCH_SOURCES:
-        paths = sorted(glob.glob(os.path.join(ROOT, pattern)))
-        if not paths:
-            raise RuntimeError(f"no file matches {pattern} for the search's cache key")
-        for path in paths:
-            key.update(os.path.relpath(path, ROOT).encode() + b"\0")
-            with open(path, "rb") as f:
-                key.update(f.read())
-    return key.hexdigest()[:16]
-
-
-# The search runs at 3.3 V and 27 C whatever the run's own point, so every
-# supply and temperature point of one corner and seed shares one search: the
-# first run does it under a lock, and the others read its result, or its
-# failure, from the bench's folder.
-def shared_search(workdir, header, netlist, search):
-    base = os.path.join(os.path.dirname(os.path.abspath(workdir)), f"trim_search_{search_key(header, netlist)}")
-
-    with open(base + ".lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if os.path.exists(base + ".json"):
-            with open(base + ".json") as f:
-                found = json.load(f)
-            print(f"trim: search shared from {os.path.basename(base)}.json", flush=True)
-        else:
-            try:
-                found = search()
-            except (TrimError, RuntimeError, ValueError) as e:
-                found = {"error": str(e)}
-            with open(base + ".tmp", "w") as f:
-                json.dump(found, f)
-            os.replace(base + ".tmp", base + ".json")
-    if "error" in found:
-        raise TrimError(found["error"])
-    return found
 
 
 def main():
@@ -230,26 +242,26 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         cells = ".include " + os.environ["SIGNOFF_NETLIST"]
         vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    run = Runner(workdir, header, cells)
-
-    # search by probes, then sweep code 16 for the untrimmed edge
-    def search():
-        res = trim_search(run.probe)
-        print("trim: sweep at code 16 for the untrimmed edge", flush=True)
-        edge_untrimmed = measure.edge_hz(*run.sweep(16, trim=True))
-        return {"code": res["code"], "c_star": res["c_star"], "probes": res["probes"],
-                "n_probes": res["n_probes"], "edge_untrimmed": edge_untrimmed}
 
     try:
-        if a.standalone:
-            res = search()
-        else:
-            res = shared_search(workdir, header, os.environ["SIGNOFF_NETLIST"], search)
+        # This run's own search by probes at the trim point, then code 16's
+        # sweep for the untrimmed edge, in one ngspice session.
+        session = Session(workdir, header, cells)
+        try:
+            res = trim_search(session.probe)
+            print("trim: sweep at code 16 for the untrimmed edge", flush=True)
+            edge_untrimmed = measure.edge_hz(*session.sweep(16))
+            at_trim_point = abs(vdd - TRIM_VDD) < 1e-6 and abs(temp - TRIM_TEMP) < 1e-6
+            if at_trim_point:
+                print(f"trim: sweep at code {res['code']}, {vdd:g} V, {temp:g} C (trim point)", flush=True)
+                f, h = session.sweep(res["code"])
+        finally:
+            session.close()
 
         # sweep the chosen code at the run's own supply and temperature
-        at_trim_point = abs(vdd - TRIM_VDD) < 1e-6 and abs(temp - TRIM_TEMP) < 1e-6
-        print(f"trim: sweep at code {res['code']}, {vdd:g} V, {temp:g} C", flush=True)
-        f, h = run.sweep(res["code"], trim=at_trim_point)
+        if not at_trim_point:
+            print(f"trim: sweep at code {res['code']}, {vdd:g} V, {temp:g} C", flush=True)
+            f, h = sweep(workdir, header, cells, res["code"])
         figures = {
             "code": res["code"],
             "c_star": res["c_star"],
@@ -259,7 +271,7 @@ def main():
             "atten_db": measure.atten_db(f, h),
             "gain_1mhz_db": measure.gain_at_db(f, h, 1e6),
             "last_peak_db": measure.last_peak_db(f, h),
-            "edge_untrimmed_mhz": res["edge_untrimmed"] / 1e6,
+            "edge_untrimmed_mhz": edge_untrimmed / 1e6,
         }
     except (TrimError, RuntimeError, ValueError, OSError) as e:
         sys.exit(f"trim: {e}")

@@ -36,6 +36,11 @@ _ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) abort
                     re.I | re.M)
 
 
+def ngspice_errors(text):
+    """ngspice's error lines in text."""
+    return [m.group(0).strip() for m in (_ERROR.search(line) for line in text.splitlines()) if m]
+
+
 def code_params(code):
     """.param b4..b0 of the trim code."""
     if not (isinstance(code, (int, np.integer)) and 0 <= code <= 31):
@@ -59,8 +64,7 @@ def run_deck(workdir, tag, text, outputs=()):
                        stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     with open(os.path.join(workdir, f"{tag}.log"), "w") as f:
         f.write(p.stdout + "\n* stderr\n" + p.stderr)
-    lines = (p.stdout + "\n" + p.stderr).splitlines()
-    errors = [m.group(0).strip() for m in (_ERROR.search(l) for l in lines) if m]
+    errors = ngspice_errors(p.stdout + "\n" + p.stderr)
     if p.returncode != 0 or errors:
         raise RuntimeError(f"ngspice failed on {tag}.sp (see {tag}.log): {errors[:2] or p.returncode}")
     missing = [name for name in outputs if not os.path.isfile(os.path.join(workdir, name))]

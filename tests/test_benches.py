@@ -74,90 +74,74 @@ def test_im3_post_prints_each_code_and_the_worst(tmp_path):
     assert got["im3_dbc"] == got["im3_c0_dbc"]
 
 
-def test_trim_search_is_shared_by_the_points_of_one_corner(tmp_path):
-    calls = []
-
-    def search():
-        calls.append(1)
-        return {"code": 13, "probes": [[0, 0.8e6], [31, 1.3e6]], "edge_untrimmed": 1.05e6}
-
-    net = tmp_path / "cells.spice"
-    net.write_text(".subckt ota a b\n.ends\n")
-    results = []
-    for point, (temp, vdd) in enumerate([(-40, 2.7), (105, 3.6)]):
-        run = tmp_path / f"tt_{point}"
-        run.mkdir()
-        header = run / "header.spice"
-        header.write_text(f"* tt temp={temp}\n.lib models mos_tt\n.option seed=1\n.temp {temp}\n.param vdd={vdd}\n")
-        results.append(trim.shared_search(str(run), str(header), str(net), search))
-    assert calls == [1] and results[0] == results[1]
+def test_trim_alters_the_code_pins_of_the_binary_code():
+    assert trim.alter_code(0b01101) == ["alterparam b4=0", "alterparam b3=1", "alterparam b2=1",
+                                        "alterparam b1=0", "alterparam b0=1"]
 
 
-def test_trim_search_is_not_shared_across_seeds(tmp_path):
-    calls = []
-
-    def search():
-        calls.append(1)
-        return {"code": len(calls), "probes": [], "edge_untrimmed": 1e6}
-
-    net = tmp_path / "cells.spice"
-    net.write_text(".subckt ota a b\n.ends\n")
-    for seed in (1, 2):
-        run = tmp_path / f"tt_sample_{seed}"
-        run.mkdir()
-        header = run / "header.spice"
-        header.write_text(f"* tt sample {seed}\n.lib models mos_tt_mismatch\n.option seed={seed}\n.temp 27\n.param vdd=3.3\n")
-        trim.shared_search(str(run), str(header), str(net), search)
-    assert calls == [1, 1]
+def probe_text(points=3, ref_hz=1e4, f_hz=1.02e6, gain=-0.75):
+    return (f"probe_points = {points}\nprobe_ref_hz = {ref_hz:g}\nprobe_f_hz = {f_hz:g}\n"
+            f"probe_gain_db = {gain}\n")
 
 
-def search_files(root):
-    """A stand-in project root with every file that the search's key reads."""
-    for rel in ("top/ladder.sp", "top/core.sp", "benches/fixture.sp", "benches/nodeset.sp",
-                "benches/trim.py", "lectrimladder/trim.py", "lectrimladder/measure.py",
-                "lectrimladder/modelrun.py"):
-        path = root / rel
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(f"* {rel}\n")
+def test_trim_probe_reads_its_gain():
+    assert trim.probe_gain(probe_text(gain=-0.75), 1.02e6, "probe") == -0.75
+    assert trim.probe_gain(probe_text(gain=-27.5, f_hz=0.98e6), 0.98e6, "probe") == -27.5
 
 
-def test_trim_search_key_follows_the_ladder(tmp_path, monkeypatch):
-    root = tmp_path / "root"
-    search_files(root)
-    monkeypatch.setattr(trim, "ROOT", str(root))
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.lib models mos_tt\n.temp 27\n.param vdd=3.3\n")
-    net = tmp_path / "cells.spice"
-    net.write_text(".subckt ota a b\n.ends\n")
-    before = trim.search_key(str(header), str(net))
-    (root / "top/ladder.sp").write_text("* ladder with other caps\n")
-    assert trim.search_key(str(header), str(net)) != before
+@pytest.mark.parametrize("text", [
+    probe_text(f_hz=0.98e6),                      # another frequency than asked
+    probe_text(ref_hz=1e5),                       # another reference
+    probe_text(points=2),                         # a short sweep
+    probe_text().replace("probe_gain_db = -0.75\n", ""),      # no gain
+    probe_text() + "probe_gain_db = -0.70\n",                 # two gains
+    probe_text().replace("-0.75", "nan"),                     # not finite
+    probe_text().replace("-0.75", "-0.7x"),                   # garbled
+])
+def test_trim_probe_fails_on_a_wrong_or_garbled_reply(text):
+    with pytest.raises(RuntimeError):
+        trim.probe_gain(text, 1.02e6, "probe")
 
 
-def test_trim_search_key_fails_without_its_files(tmp_path, monkeypatch):
-    monkeypatch.setattr(trim, "ROOT", str(tmp_path))
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n")
-    net = tmp_path / "cells.spice"
-    net.write_text("\n")
-    with pytest.raises(RuntimeError, match="no file matches"):
-        trim.search_key(str(header), str(net))
+def test_trim_operating_point_check_holds_the_common_modes():
+    trim.check_op("op_cm_error_sum_v = 0.002\n", "op")
+    with pytest.raises(RuntimeError, match="off vcm"):
+        trim.check_op("op_cm_error_sum_v = 1.2\n", "op")
+    with pytest.raises(RuntimeError):
+        trim.check_op("", "op")
 
 
-def test_a_failed_trim_search_is_shared_as_a_failure(tmp_path):
-    calls = []
+def small_session(tmp_path, monkeypatch):
+    """A Session on a divider in place of the macro."""
+    monkeypatch.setattr(trim, "SESSION_DECK", "divider\nV1 a 0 2\nR1 a b 1k\nR2 b 0 1k\n.end\n")
+    return trim.Session(str(tmp_path), "header.spice", "")
 
-    def search():
-        calls.append(1)
-        raise trim.TrimError("codes 0..31 do not bracket")
 
-    net = tmp_path / "cells.spice"
-    net.write_text(".subckt ota a b\n.ends\n")
-    for point in range(2):
-        run = tmp_path / f"slow_{point}"
-        run.mkdir()
-        header = run / "header.spice"
-        header.write_text(f"* slow\n.lib models mos_ss\n.temp {point}\n.param vdd=3.3\n")
-        with pytest.raises(trim.TrimError, match="bracket"):
-            trim.shared_search(str(run), str(header), str(net), search)
-    assert calls == [1]
+def test_trim_session_answers_each_batch(tmp_path, monkeypatch):
+    session = small_session(tmp_path, monkeypatch)
+    try:
+        first = session.send(["op", "let vb = v(b)", 'echo "vb = $&vb"'], "op")
+        session.send(["alter R2 3k"], "alter")
+        second = session.send(["op", "let vb = v(b)", 'echo "vb = $&vb"'], "op")
+    finally:
+        session.close()
+    assert abs(trim.printed(first, "vb", "op") - 1.0) < 1e-6
+    assert abs(trim.printed(second, "vb", "op") - 1.5) < 1e-6
+
+
+def test_trim_session_fails_on_an_ngspice_error(tmp_path, monkeypatch):
+    session = small_session(tmp_path, monkeypatch)
+    try:
+        with pytest.raises(RuntimeError, match="failed during"):
+            session.send(["nosuchcommand"], "a bad command")
+    finally:
+        session.close()
+
+
+def test_trim_session_fails_when_ngspice_ends(tmp_path, monkeypatch):
+    session = small_session(tmp_path, monkeypatch)
+    try:
+        with pytest.raises(RuntimeError, match="ended"):
+            session.send(["quit"], "a quit")
+    finally:
+        session.close()
