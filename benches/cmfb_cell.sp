@@ -5,7 +5,8 @@ cmfb cell bench: one node's common mode at code 16
 * Supply and currents ramp in 10 us, so a loop that latches or a node left
 * dead shows in the figure.
 VDD vdd 0 pwl(0 0 10u {vdd})
-IREF vdd iref pwl(0 0 10u 10u)
+XREF iref vdd 0 hostref
+.include benches/hostref.sp
 XBIAS iref nb iu ncas pcas pb vcm vsu vdd 0 bias
 XDIU iu iu 0 0 sg13_hv_nmos w=51.67u l=4u ng=6 as=7.423p ad=5.875p ps=43.68u pd=31.09u
 .include cells/bias.sp

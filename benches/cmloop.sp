@@ -1,8 +1,9 @@
 cmloop: common-mode loop gain at code 16
 
-* supply, reference and code 16
+* supply, the host's reference and code 16
 VDD vdd 0 {vdd}
-IREF vdd iref 10u
+XREF iref vdd 0 hostref
+.include benches/hostref.sp
 VB4 c4 0 {vdd}
 VB3 c3 0 0
 VB2 c2 0 0

@@ -2,9 +2,12 @@
 * The including deck defines .param b4..b0 (0 or 1 each) and the source's two
 * sides, sp and sn, about mp.
 
-* supply and reference
+* supply and the host's reference, each through an ammeter
 VDD vdd 0 {vdd}
-IREF vdd iref 10u
+VDDM vdd vddm 0
+XREF irefh vdd 0 hostref
+VREF irefh iref 0
+.include benches/hostref.sp
 
 * code pins through 10 kOhm
 VB4 c4 0 {b4*vdd}
@@ -24,7 +27,7 @@ RSP sp inp 1k
 RSN sn inn 1k
 
 * macro and next stage, 2 pF per side
-XDUT inp inn outp outn vcm iref d4 d3 d2 d1 d0 vdd 0 lectrimladder
+XDUT inp inn outp outn vcm iref d4 d3 d2 d1 d0 vddm 0 lectrimladder
 XLP outp 0 cap_cmim w=36.46u l=36.46u
 XLN outn 0 cap_cmim w=36.46u l=36.46u
 .include top/lectrimladder.sp

@@ -3,7 +3,8 @@ ota cell bench: Gm against its formula at code 16
 
 * supply and bias
 VDD vdd 0 {vdd}
-IREF vdd iref 10u
+XREF iref vdd 0 hostref
+.include benches/hostref.sp
 XBIAS iref nb iu ncas pcas pb vcm vsu vdd 0 bias
 
 * dac unit diode

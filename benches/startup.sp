@@ -1,9 +1,10 @@
 startup: the macro from 0 V at codes 0, 16 and 31
 .param b4=1 b3=0 b2=0 b1=0 b0=0
 
-* supply and reference, ramped from 0 V in 10 us
+* supply ramped from 0 V in 10 us, and the host's reference from it
 VDD vdd 0 pwl(0 0 10u {vdd})
-IREF vdd iref pwl(0 0 10u 10u)
+XREF iref vdd 0 hostref
+.include benches/hostref.sp
 
 * code pins, following the ramp
 BC4 c4 0 v = {b4}*v(vdd)
@@ -27,7 +28,11 @@ XDUT inp inn outp outn vcm iref d4 d3 d2 d1 d0 vdd 0 lectrimladder
 XLP outp 0 cap_cmim w=36.46u l=36.46u
 XLN outn 0 cap_cmim w=36.46u l=36.46u
 .include top/lectrimladder.sp
-.options method=gear reltol=1e-4
+* A 0.1 aF shunt on every node keeps the transient going through the ramp.
+* Without it ngspice stopped at about 2.0 V of vdd with "timestep too small"
+* while no node moved faster than the ladder's own rise, and the run with the
+* shunt follows it within 1.5 mV up to that point (doc/notes/mismatch-startup.md).
+.options method=gear reltol=1e-4 cshunt=1e-16
 .control
 set num_threads=1
 set worst = 0

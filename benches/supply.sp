@@ -2,7 +2,8 @@ supply: current from vdd at code 16
 
 * tone, 100 kHz and 50 mV differential peak
 * The current is averaged over a transient because the operating point alone
-* is not trusted. The bench's iref hangs from the same vdd, so its 10 uA counts.
+* is not trusted. It is the macro's vdd pin and the iref that the host pushes
+* in, not the host mirror's own branch.
 BSP sp mp v = 0.025*sin(2*pi*100k*time)
 BSN sn mp v = -0.025*sin(2*pi*100k*time)
 .options method=gear reltol=1e-4
@@ -11,10 +12,11 @@ BSN sn mp v = -0.025*sin(2*pi*100k*time)
 
 .control
 set num_threads=1
-save vdd#branch
+save vddm#branch vref#branch
 tran 20n 40u 0 20n
-meas tran idd avg vdd#branch from=20u to=40u
-let idd_ua = -idd*1e6
+let imacro = vddm#branch + vref#branch
+meas tran idd avg imacro from=20u to=40u
+let idd_ua = idd*1e6
 echo "idd_ua = $&idd_ua"
 .endc
 .end

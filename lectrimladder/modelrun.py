@@ -81,7 +81,8 @@ BLOCK_DECK = """model block: ota, cmfb and buffer at code {code}
 
 * supply, bias and trim dac
 VDD vdd 0 {{vdd}}
-IREF vdd iref 10u
+XREF iref vdd 0 hostref
+.include {root}/benches/hostref.sp
 XBIAS iref nb iu ncas pcas pb vcm vsu vdd 0 bias
 VB4 d4 0 {{b4*vdd}}
 VB3 d3 0 {{b3*vdd}}
@@ -169,7 +170,7 @@ def ota_params(workdir, header, cells, code, tag=None):
     """
     tag = tag or f"block_c{code:02d}"
     run_deck(workdir, tag, BLOCK_DECK.format(
-        code=code, header=header, cells=cells, code_params=code_params(code), tag=tag,
+        code=code, header=header, cells=cells, code_params=code_params(code), tag=tag, root=ROOT,
         dc_input=DC_INPUT, dc_output=DC_OUTPUT, sweep=BLOCK_SWEEP),
         outputs=[f"{tag}_{part}.txt" for part in ("gm", "go", "in", "out")])
     path = os.path.join(workdir, tag)

@@ -3,7 +3,8 @@ node_caps: cell loading of an integrating node
 
 * supply and bias
 VDD vdd 0 {vdd}
-IREF vdd iref 10u
+XREF iref vdd 0 hostref
+.include benches/hostref.sp
 XBIAS iref nb iu ncas pcas pb vcm vsu vdd 0 bias
 XDIU iu iu 0 0 sg13_hv_nmos w=51.67u l=4u ng=6 as=7.423p ad=5.875p ps=43.68u pd=31.09u
 
