@@ -8,7 +8,7 @@ BENCHES := func trim im3 noise supply cmloop startup model
 OPENVAF ?= openvaf
 MODEL_OSDI := build/model/ota_gmc.osdi
 
-.PHONY: venv test pytest signoff typical plots ladder gmid blocks crossings mismatch model-records model fault-model clean
+.PHONY: venv test pytest signoff typical plots ladder gmid blocks crossings mismatch model-records im3-record model fault-model clean
 
 venv: $(PY)
 $(PY):
@@ -91,6 +91,13 @@ mismatch: venv layout $(MODEL_OSDI)
 model-records: venv layout model
 	$(PY) tools/model_records.py
 
+# IM3 against tone frequency on the transistors (extracted leaves) and on the
+# model, at each corner's own supply and temperature and the code trimmed at
+# 3.3 V, 27 C; build/im3_record/im3_record.txt and doc/im3_freq.png.
+im3-record: venv layout $(MODEL_OSDI)
+	signoff extract $(CONFIG)
+	$(PY) tools/im3_record.py
+
 # The ota's planted R1 slip under the model, outside CI: the model bench at tt
 # on a copy of the committed tree with tests/faults/ota_r1_half.patch applied,
 # then on the tree itself. Each prints its fitted Gm and the model's edge.
@@ -138,8 +145,10 @@ build/layout/%.gds: layout/%.py layout/kit.py cells/%.sp | $(LAYOUT_PY)
 
 # Layout pictures for the datasheet.
 layout-png: $(LAYOUT_CELLS:%=doc/%_layout.png)
+# long cells are cut into strips stacked one under the other
+STRIPS_buffer := 1
 doc/%_layout.png: build/layout/%.gds layout/png.py | $(LAYOUT_PY)
-	$(LAYOUT_PY) layout/png.py $*
+	$(LAYOUT_PY) layout/png.py $* $(or $(STRIPS_$*),2)
 
 clean:
 	rm -rf build/blocks build/signoff build/gmid build/model

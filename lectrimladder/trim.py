@@ -10,7 +10,9 @@ EDGE_DB = -0.5
 BISECT_DB = -1.5
 
 LAST_CODE = 31
-DAC_FIXED, DAC_SPAN = 0.7, 0.6
+# the dac's drawn unit fingers: 52 in the reference, 36 fixed, 31 switched
+# (design review R19)
+DAC_REFERENCE, DAC_FIXED = 52, 36
 # the edge's sensitivity to I_C2, d ln(edge) / d ln(I_C2): 0.755 to 0.776 at
 # 3.3 V, 27 C over tt, slow and fast (make model-records, extracted ota and cmfb)
 SENSITIVITY = 0.77
@@ -22,8 +24,8 @@ class TrimError(RuntimeError):
 
 
 def dac_current(code):
-    """I_C2 at code, in units of the dac's nominal: 0.7 fixed plus code/31 of 0.6."""
-    return DAC_FIXED + DAC_SPAN * code / LAST_CODE
+    """I_C2 at code, in units of code 16's: (36 + code)/52."""
+    return (DAC_FIXED + code) / DAC_REFERENCE
 
 
 def edge_step(code):

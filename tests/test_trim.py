@@ -22,8 +22,8 @@ KINDS = tuple(LAST_PEAK_DB)
 
 
 def current(code):
-    """I_C2 of the dac: 0.7 fixed plus binary units of 0.6/31."""
-    return 0.7 + 0.6 * code / 31
+    """I_C2 of the dac: 36 fixed and code switched unit fingers over 52."""
+    return (36 + code) / 52
 
 
 def step(code):

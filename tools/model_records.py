@@ -264,12 +264,12 @@ def select(rows, corner, vdd, temp, **match):
 # runs
 
 class Folders:
-    """Run folders under RECORDS, one a worker, each lent to one run at a time."""
+    """Run folders under root, one a worker, each lent to one run at a time."""
 
-    def __init__(self, count):
+    def __init__(self, count, root=RECORDS):
         self.free = queue.Queue()
         for k in range(count):
-            folder = os.path.join(RECORDS, f"worker{k}")
+            folder = os.path.join(root, f"worker{k}")
             os.makedirs(folder, exist_ok=True)
             spicerun.write_spiceinit(folder)
             self.free.put(folder)
@@ -482,7 +482,7 @@ def summarize(tables, timing=None):
                  f"{max(spread) / 1e6:.4f} MHz, {100 * (min(spread) / tt_edge - 1):+.1f} % .. "
                  f"{100 * (max(spread) / tt_edge - 1):+.1f} % about tt")
     s_trim = [figures[pt]["s"] for pt in trim]
-    lines.append("Sensitivity d ln(edge) / d ln(I_C2) at the trim point, I_C2 as 0.7 + 0.6 code/31, fitted over "
+    lines.append("Sensitivity d ln(edge) / d ln(I_C2) at the trim point, I_C2 as (36 + code)/52, fitted over "
                  "codes 0 .. 31: " + ", ".join(f"{pt[0]} {figures[pt]['s']:.3f}" for pt in trim)
                  + f"; mean {np.mean(s_trim):.3f}")
     for pt in trim[1:]:

@@ -24,11 +24,9 @@ CORNERS = {
     "x_ff_wcs": dict(mos="ff", res="wcs", cap="wcs", hbt="wcs", vdd=3.3, temp=27),
 }
 
-# drawn cells and their extracted netlists
-EXTRACTED = {
-    "ota": os.path.join(ROOT, "build", "extracted", "ota.spice"),
-    "cmfb": os.path.join(ROOT, "build", "extracted", "cmfb.spice"),
-}
+# drawn cells and their extracted netlists (signoff extract)
+EXTRACTED = {cell: os.path.join(ROOT, "build", "extracted", f"{cell}.spice")
+             for cell in ("ota", "cmfb", "dac", "bias", "buffer")}
 
 
 # the ota's Verilog-A model, once built
@@ -40,7 +38,7 @@ def extracted_default():
 
 
 def cell_files(extracted):
-    """Leaf cells to include: cells/*.sp, or the extracted ota and cmfb in their place."""
+    """Leaf cells to include: cells/*.sp, or the extracted leaves in their place."""
     files = sorted(glob.glob(os.path.join(ROOT, "cells", "*.sp")))
     if not extracted:
         return files
@@ -101,8 +99,8 @@ def main():
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--mismatch", action="store_true")
     ap.add_argument("--extracted", action="store_true",
-                    help="extracted ota and cmfb (build/extracted/) in place of cells/ota.sp and "
-                         "cells/cmfb.sp; SPICERUN_EXTRACTED=1 does the same")
+                    help="extracted leaves (build/extracted/) in place of cells/*.sp; "
+                         "SPICERUN_EXTRACTED=1 does the same")
     ap.add_argument("--out", help="run folder (default build/blocks/DECK.CORNER)")
     a = ap.parse_args()
     c = CORNERS[a.corner]
