@@ -12,7 +12,7 @@ LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.t
 # wells, diffusion, poly, contacts, Metal1 to Metal4, the poly resistor, pins
 SHOWN = [(31, 0), (1, 0), (14, 0), (5, 0), (128, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0),
          (49, 0), (50, 0), (50, 2)]
-WIDTH = 1100
+WIDTH, HEIGHT = 1100, 800
 GAP = 3.0
 
 
@@ -62,9 +62,10 @@ def main(cell, strips):
         it.next()
     frame = out.dbbox().enlarged(0.5, 0.5)
     view.zoom_box(frame)
-    height = int(WIDTH * frame.height() / frame.width())
-    view.save_image(png, WIDTH, height)
-    print("png: wrote %s, %d x %d px, %d bytes" % (os.path.relpath(png, ROOT), WIDTH, height, os.path.getsize(png)))
+    width = int(min(WIDTH, HEIGHT * frame.width() / frame.height()))
+    height = int(width * frame.height() / frame.width())
+    view.save_image(png, width, height)
+    print("png: wrote %s, %d x %d px, %d bytes" % (os.path.relpath(png, ROOT), width, height, os.path.getsize(png)))
 
 
 if __name__ == "__main__":
