@@ -40,9 +40,9 @@ plots: venv layout
 	  --out build/blocks/noise_parts.tt.schematic > /dev/null
 	$(PY) tools/datasheet_plots.py
 
-# Regenerate top/ladder.sp from the extracted ota's and cmfb's loading at tt.
+# Regenerate top/ladder.sp from the extracted leaves' loading at tt.
 ladder: venv layout
-	signoff extract $(CONFIG) ota cmfb
+	signoff extract $(CONFIG)
 	$(PY) tools/spicerun.py benches/blocks/node_caps.sp --corner tt --extracted > /dev/null
 	$(PY) tools/gen_ladder.py
 
@@ -147,6 +147,7 @@ build/layout/%.gds: layout/%.py layout/kit.py cells/%.sp | $(LAYOUT_PY)
 layout-png: $(LAYOUT_CELLS:%=doc/%_layout.png)
 # long cells are cut into strips stacked one under the other
 STRIPS_buffer := 1
+STRIPS_dac := 1
 doc/%_layout.png: build/layout/%.gds layout/png.py | $(LAYOUT_PY)
 	$(LAYOUT_PY) layout/png.py $* $(or $(STRIPS_$*),2)
 
