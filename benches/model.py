@@ -32,7 +32,7 @@ def standalone(corner, extracted):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--standalone", metavar="CORNER", help="run outside signoff at tt, slow or fast")
-    ap.add_argument("--extracted", action="store_true", help="standalone: the extracted ota and cmfb")
+    ap.add_argument("--extracted", action="store_true", help="standalone: the extracted leaves")
     a = ap.parse_args()
 
     # take the header, cells and run folder

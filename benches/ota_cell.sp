@@ -8,7 +8,7 @@ XREF iref vdd 0 hostref
 XBIAS iref nb iu ncas pcas pb vcm vsu vdd 0 bias
 
 * dac unit diode
-XDIU iu iu 0 0 sg13_hv_nmos w=51.67u l=4u ng=6 as=8.783p ad=8.783p ps=60.33u pd=60.33u
+XDIU iu iu 0 0 sg13_hv_nmos w=52u l=4u ng=52 as=10.18p ad=9.88p ps=74.36u pd=71.76u
 
 * pc2, the dac's master at code 16
 XDPC pc2 pc2 vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u

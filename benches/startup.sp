@@ -28,11 +28,11 @@ XDUT inp inn outp outn vcm iref d4 d3 d2 d1 d0 vdd 0 lectrimladder
 XLP outp 0 cap_cmim w=36.46u l=36.46u
 XLN outn 0 cap_cmim w=36.46u l=36.46u
 .include top/lectrimladder.sp
-* A 0.1 aF shunt on every node keeps the transient going through the ramp.
-* Without it ngspice stopped at about 2.0 V of vdd with "timestep too small"
-* while no node moved faster than the ladder's own rise, and the run with the
-* shunt follows it within 1.5 mV up to that point (doc/notes/mismatch-startup.md).
-.options method=gear reltol=1e-4 cshunt=1e-16
+* Tolerance 1e-5, a 50 ns step and a 0.1 aF shunt on every node carry the
+* transient through the ramp. With the rows' 1e-4 and 100 ns, ngspice stopped
+* near 2.0 to 2.2 V of vdd with "timestep too small" at a step of 1e-19 s in
+* 9 of 20 mismatch seeds (doc/notes/mismatch-startup.md).
+.options method=gear reltol=1e-5 cshunt=1e-16
 .control
 set num_threads=1
 set worst = 0
@@ -52,7 +52,7 @@ foreach code 0 16 31
   save vcm xdut.xcore.xladder.n1p xdut.xcore.xladder.n1n xdut.xcore.xladder.n2p xdut.xcore.xladder.n2n
   save xdut.xcore.xladder.n3p xdut.xcore.xladder.n3n xdut.xcore.xladder.n4p xdut.xcore.xladder.n4n
   save xdut.xcore.n5p xdut.xcore.n5n
-  tran 20n 150u 0 100n
+  tran 20n 150u 0 50n
   * worst node's common-mode error against vcm
   let e1 = abs((v(xdut.xcore.xladder.n1p)+v(xdut.xcore.xladder.n1n))/2 - v(vcm))
   let e2 = abs((v(xdut.xcore.xladder.n2p)+v(xdut.xcore.xladder.n2n))/2 - v(vcm))

@@ -272,9 +272,13 @@ C1 plus minus {{1.5e-3*w*l}}
 """
 
 
+# the block deck's host reference is the kit's MOS
+HEADER = f".lib {spicerun.MODELS}/cornerMOShv.lib mos_tt\n.temp 27\n.param vdd=3.3\n"
+
+
 def test_the_fit_recovers_the_verilog_a_model(tmp_path, osdi):
     header = tmp_path / "header.sp"
-    header.write_text(".temp 27\n.param vdd=3.3\n")
+    header.write_text(HEADER)
     card = " ".join(model.model_card("x", KNOWN).split()[3:])
     (tmp_path / "cells.sp").write_text(STAND_INS.format(card=card))
     spicerun.write_spiceinit(str(tmp_path), model=osdi)
@@ -288,7 +292,7 @@ def test_the_fit_recovers_the_verilog_a_model(tmp_path, osdi):
 
 def test_a_failed_block_run_fails(tmp_path, osdi):
     header = tmp_path / "header.sp"
-    header.write_text(".temp 27\n.param vdd=3.3\n")
+    header.write_text(HEADER)
     card = " ".join(model.model_card("x", KNOWN).split()[3:])
     # no buffer among the cells
     cells = STAND_INS.format(card=card).split(".subckt buffer")[0] + STAND_INS.split(".ends buffer")[1]

@@ -58,7 +58,7 @@ def ac_corners():
         sweeps.append((f"{corner}, code {code}: edge {measure.edge_hz(f, h)/1e6:.4f} MHz", f, h))
     fi = np.logspace(4, 7, 600)
     plot_ac_corners(os.path.join(DOC, "ac_corners.png"), sweeps, fi, ideal_response(fi),
-                    title="After trim, 3.3 V, 27 C, extracted ota and cmfb (signoff run, trim bench)")
+                    title="After trim, 3.3 V, 27 C, extracted leaves (signoff run, trim bench)")
 
 
 def ripple_seeds():
@@ -66,7 +66,7 @@ def ripple_seeds():
     seeds = sorted(v, key=lambda w: int(w.split()[-1]))
     plot_bars(os.path.join(DOC, "ripple_seeds.png"), [w.replace("tt sample", "seed") for w in seeds],
               [v[w] for w in seeds], "ripple, 10 kHz .. 0.9 MHz (dB)", limit=1.0,
-              title="Ripple after trim over 20 mismatch seeds, tt, extracted ota and cmfb (signoff run)")
+              title="Ripple after trim over 20 mismatch seeds, tt, extracted leaves (signoff run)")
 
 
 def noise():
@@ -138,7 +138,7 @@ def noise_parts():
     plot_bars(os.path.join(DOC, "noise_parts.png"), order, [100 * groups[g] / total for g in order],
               "share of the output noise power, 1 kHz .. 1 MHz (%)",
               title=f"Output noise by block, tt, code 16: {np.sqrt(total)*1e6:.1f} uVrms\n"
-                    "extracted ota and cmfb (noise_parts, make plots)")
+                    "extracted leaves (noise_parts, make plots)")
 
     # roles inside the eleven otas, from the schematic's device names
     devices, total = noise_totals(os.path.join(ROOT, "build", "blocks", "noise_parts.tt.schematic"))
@@ -170,7 +170,7 @@ def im3_spectrum():
     plot_spectrum(os.path.join(DOC, "im3_spectrum.png"), f, db,
                   marks=[(270e3, "IM3"), (360e3, "IM3")], f_max=1.2e6, floor_db=-160,
                   title=f"Two tones of 50 mV at 300 and 330 kHz, tt, code 16: IM3 {im3:.1f} dBc\n"
-                        "extracted ota and cmfb (signoff run, im3 bench)")
+                        "extracted leaves (signoff run, im3 bench)")
 
 
 def edge_temp():
@@ -187,7 +187,7 @@ def edge_temp():
             if len(pts) >= 2:
                 series.append((f"{corner}, {vdd} V", [t for t, _ in pts], [e for _, e in pts], f"C{k}", fmt))
     plot_lines(os.path.join(DOC, "edge_temp.png"), series, "temperature (C)", "edge, -0.5 dB (MHz)",
-               title="Edge with the 27 C code held (band: 6 % stretch row)\nextracted ota and cmfb (signoff run, trim bench)",
+               title="Edge with the 27 C code held (band: 6 % stretch row)\nextracted leaves (signoff run, trim bench)",
                band=(0.94, 1.06))
 
 

@@ -23,7 +23,7 @@ LEAD_SHARE = 0.65
 # (170 ppm/K), so that the lead follows the lag's ~1900 ppm/K (doc/notes/lead-tracking.md).
 RSIL_SHARE = 0.58
 # Routing between the cells, not drawn: about 100 um of Metal2/Metal3 per pin
-# at 0.1 fF/um. The wiring inside the ota and cmfb comes from their extraction.
+# at 0.1 fF/um. The wiring inside the cells comes from their extraction.
 WIRE_F_PER_PIN = 10e-15
 # cap_cmim, typical: 1.5 fF/um^2 of area, 40 aF/um of perimeter
 CMIM_AREA = 1.5e-15
@@ -72,7 +72,7 @@ def read_figures(log):
     m = re.search(r"^\* spicerun: .*, (schematic|extracted)$", head, re.M)
     if not m:
         raise SystemExit(f"gen_ladder: {deck} names no view (schematic or extracted)")
-    out["view"] = "extracted ota and cmfb" if m.group(1) == "extracted" else "schematic"
+    out["view"] = "extracted leaves" if m.group(1) == "extracted" else "schematic"
     return out
 
 

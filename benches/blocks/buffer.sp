@@ -7,7 +7,7 @@ XREF iref vdd 0 hostref
 XBIAS iref nb iu ncas pcas pb vcm vsu vdd 0 bias
 
 * dac unit diode
-XDIU iu iu 0 0 sg13_hv_nmos w=51.67u l=4u ng=6
+XDIU iu iu 0 0 sg13_hv_nmos w=52u l=4u ng=52 as=10.18p ad=9.88p ps=74.36u pd=71.76u
 
 * inputs about a copy of vcm, as the ladder's n5 sits
 EVH vh 0 vcm 0 1

@@ -99,7 +99,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
 end
 
 * summary, end-point LSB
-* The ideal ratios to code 16 are 0.6933 (code 0) and 1.2875 (code 31).
+* The drawn ratios to code 16 are 36/52 = 0.6923 (code 0) and 67/52 = 1.2885 (code 31).
 let lsb = (im[31] - im[0])/31
 let step = im[1,31] - im[0,30]
 let dnl = step/lsb - 1

@@ -8,7 +8,7 @@ XREF iref vdd 0 hostref
 XBIAS iref nb iu ncas pcas pb vcm vsu vdd 0 bias
 
 * dac unit diode
-XDIU iu iu 0 0 sg13_hv_nmos w=51.67u l=4u ng=6
+XDIU iu iu 0 0 sg13_hv_nmos w=52u l=4u ng=52 as=10.18p ad=9.88p ps=74.36u pd=71.76u
 
 * pc2, the dac's master at I_m times the code's factor
 XDPC pc2 pc2 vdd vdd sg13_hv_pmos w=20u l=2u ng=2
