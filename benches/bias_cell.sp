@@ -12,11 +12,11 @@ XDIU iud iud 0 0 sg13_hv_nmos w=52u l=4u ng=52 as=10.18p ad=9.88p ps=74.36u pd=7
 
 * M1R twin on vss, fed from pb like MPR
 * vcm less its V_GS is the drop I R_x that the cell draws.
-XGP g pb vdd vdd sg13_hv_pmos w=19.98u l=2u ng=9 as=3.796p ad=4.129p ps=23.4u pd=25.92u
+XGP g pb vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=3.8p ad=3.8p ps=20.76u pd=20.76u
 XG g g 0 0 sg13_hv_nmos w=18u l=0.5u ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u
 
 * vcm twin: MPR, M1R and R_x as the schematic draws them
-XTP t pb vdd vdd sg13_hv_pmos w=19.98u l=2u ng=9 as=3.796p ad=4.129p ps=23.4u pd=25.92u
+XTP t pb vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=3.8p ad=3.8p ps=20.76u pd=20.76u
 XT t t ts 0 sg13_hv_nmos w=18u l=0.5u ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u
 XTR1 ts tr 0 rppd w=1u l=136.5u b=0
 XTR2 tr 0 0 rppd w=1u l=136.5u b=0

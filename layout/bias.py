@@ -13,11 +13,12 @@ from kit import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PS
 SCHEMATIC = os.path.join(ROOT, "cells", "bias.sp")
 OUTPUT = os.path.join(ROOT, "build", "layout", "bias.gds")
 
-# Arrays of one unit finger, interleaved in two-finger units that share a
-# drain; an odd-fingered device puts its last finger at an island's end,
-# where its drain is the outer column. Each island is (left end, right end).
-MIRROR = {"devices": ["MN0", "MN1", "MN2"], "islands": [(None, "MN1")]}
-FAMILY = {"devices": ["MP0", "MP1", "MPR", "MP2", "MPU"], "islands": [("MP0", "MP1"), ("MPR", "MPU")]}
+# Each array is a row of islands, each a sequence of fingers of one size,
+# bottoms aligned. A device may lie in several islands; in an island a drain
+# column lies between two fingers of its own device. MN0's fingers stand
+# around MN1 and MN2, and MP0's two end the island of MP1 and MPR.
+MIRROR = [["MN0"], ["MN1"], ["MN0"], ["MN2"], ["MN0"]]
+FAMILY = [["MP2"], ["MP0", "MP1", "MP1", "MPR", "MPR", "MP0"], ["MPU"]]
 
 # rows from the bottom: the mirror array alone, then the PMOS family and the
 # single devices; the resistors lie under the rows
@@ -47,62 +48,42 @@ OUTER, INNER = 0.34, 0.38  # source/drain column widths of the PCells, outer and
 
 # finger sequences
 
-def spread(counts):
-    """An even interleave of {name: count}, ties to the earlier name."""
-    total = sum(counts.values())
-    placed = dict.fromkeys(counts, 0)
-    sequence = []
-    for k in range(total):
-        behind = [n for n in counts if placed[n] < counts[n]]
-        name = max(behind, key=lambda n: counts[n] * (k + 1) / total - placed[n])
-        placed[name] += 1
-        sequence.append(name)
-    return sequence
-
-
-def symmetric(counts):
-    """A mirror-symmetric interleave; odd counts meet in the middle."""
-    half = spread({n: c // 2 for n, c in counts.items()})
-    return half + [n for n, c in counts.items() if c % 2] + half[::-1]
+def columns(dev, fingers, source):
+    """Source and drain columns of a finger sequence, a source first where it can be."""
+    for start in (0, 1):
+        cols = []
+        for k in range(len(fingers) + 1):
+            beside = {fingers[j] for j in (k - 1, k) if 0 <= j < len(fingers)}
+            if (start + k) % 2 == 0:
+                cols.append(source)
+            elif len(beside) == 1:
+                cols.append(dev[beside.pop()]["nodes"][0])
+            else:
+                break
+        else:
+            return cols
+    raise SystemExit("the island %s puts a drain between two devices" % " ".join(fingers))
 
 
 def array_islands(dev, spec, size):
-    """Islands {cols, gates, devices} of an interleaved array."""
-    names = spec["devices"]
-    wf, l = size(names[0])[:2]
-    for name in names:
-        if size(name)[:2] != (wf, l):
-            raise SystemExit("%s differs from %s in finger or length; the array needs one unit" % (name, names[0]))
+    """Islands {cols, gates, devices} of an array of finger sequences."""
+    names = list(dict.fromkeys(n for fingers in spec for n in fingers))
     source = {dev[n]["nodes"][2] for n in names}
     gate = {dev[n]["nodes"][1] for n in names}
     if len(source) != 1 or len(gate) != 1:
         raise SystemExit("the array %s needs one source and one gate net" % " ".join(names))
     source, gate = source.pop(), gate.pop()
-    ends = [n for island in spec["islands"] for n in island if n]
-    odd = [n for n in names if size(n)[2] % 2]
-    if sorted(odd) != sorted(ends):
-        raise SystemExit("odd-fingered %s, but the islands end in %s" % (" ".join(odd), " ".join(ends)))
-    # each device's two-finger units shared out over the islands
-    count = len(spec["islands"])
-    units = [{} for _ in range(count)]
     for name in names:
-        pairs = size(name)[2] // 2
-        for k in range(count):
-            units[k][name] = pairs // count + (1 if k < pairs % count else 0)
+        drawn = sum(fingers.count(name) for fingers in spec)
+        if drawn != size(name)[2]:
+            raise SystemExit("%s has %d fingers; the array draws %d" % (name, size(name)[2], drawn))
     islands = []
-    for (left, right), share in zip(spec["islands"], units):
-        cols, owners = [], []
-        if left:
-            cols.append(dev[left]["nodes"][0])
-            owners.append(left)
-        cols.append(source)
-        for name in symmetric({n: c for n, c in share.items() if c}):
-            owners += [name, name]
-            cols += [dev[name]["nodes"][0], source]
-        if right:
-            owners.append(right)
-            cols.append(dev[right]["nodes"][0])
-        islands.append({"cols": cols, "gates": [gate] * len(owners), "devices": owners, "wf": wf, "l": l})
+    for fingers in spec:
+        wf, l = size(fingers[0])[:2]
+        if any(size(n)[:2] != (wf, l) for n in fingers):
+            raise SystemExit("the island %s mixes finger sizes" % " ".join(fingers))
+        islands.append({"cols": columns(dev, fingers, source), "gates": [gate] * len(fingers),
+                        "devices": list(fingers), "wf": wf, "l": l})
     return islands
 
 
@@ -253,16 +234,16 @@ def main():
 
     kit = Kit("bias")
 
-    # blocks: the two arrays with dummies at their ends, and each other device alone
+    # blocks: the two arrays with dummies as tall as their end islands, and each other device alone
     blocks = {}
     for name, spec in (("mirror", MIRROR), ("family", FAMILY)):
-        first = spec["devices"][0]
-        wf, l, _ = size(first)
+        first = spec[0][0]
         rail = bulk_of(first)
-        for other in spec["devices"]:
+        for other in {n for fingers in spec for n in fingers}:
             bulk_of(other)
-        islands = [dummy(wf, l, rail)] + array_islands(dev, spec, size) + [dummy(wf, l, rail)]
-        blocks[name] = {"name": name, "kind": kind(first), "bulk": rail, "islands": islands}
+        islands = array_islands(dev, spec, size)
+        ends = [dummy(i["wf"], i["l"], rail) for i in (islands[0], islands[-1])]
+        blocks[name] = {"name": name, "kind": kind(first), "bulk": rail, "islands": [ends[0]] + islands + [ends[1]]}
     for row in ROWS:
         for name in row:
             if name not in blocks:
