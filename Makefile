@@ -61,7 +61,7 @@ blocks: venv
 # after another; the trim bench, which fills the cores itself, runs last.
 # opcheck probes the ota's devices by name, so it runs on the schematic.
 CROSSINGS := x_ss_cold_lowv x_ff_hot_lowv x_ss_cold_highv x_ss_bcs x_ff_wcs
-CROSSING_BENCHES := ota_cell cmfb_cell dac buffer opcheck func cmloop startup
+CROSSING_BENCHES := ota_cell cmfb_cell dac_cell bias_cell buffer_cell dac buffer opcheck func cmloop startup
 CROSSING_RUN = for c in $(CROSSINGS); do \
 	  view=; [ $$b = opcheck ] && view=--schematic; \
 	  signoff sim signoff/crossings/crossings.toml $$b --corner $$c --samples 0 $$view \
