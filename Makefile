@@ -74,16 +74,18 @@ crossings: venv layout $(MODEL_OSDI)
 	@cat build/crossings/*.log
 	@if cat build/crossings/failed.* 2>/dev/null; then echo "== runs above failed"; exit 1; fi
 
-# im3, cmloop and startup over the 20 mismatch seeds at tt, outside CI; each
+# startup, cmloop and im3 over the 20 mismatch seeds at tt, outside CI; each
 # seed's figure in build/mismatch/BENCH.seeds.
-MISMATCH_BENCHES := im3 cmloop startup
+MISMATCH_BENCHES := startup cmloop im3
 mismatch: venv layout $(MODEL_OSDI)
 	@rm -rf build/mismatch; mkdir -p build/mismatch
-	@set -e; for b in $(MISMATCH_BENCHES); do echo "== $$b"; \
-	  signoff sim $(CONFIG) $$b --corner tt --samples 20 > build/mismatch/$$b.log 2>&1 \
-	    || { cat build/mismatch/$$b.log; exit 1; }; cat build/mismatch/$$b.log; \
-	  $(PY) tools/seeds.py build/signoff/lectrimladder.sim.$$b/spec/$$b > build/mismatch/$$b.seeds; \
-	  cat build/mismatch/$$b.seeds; done
+	@failed=; for b in $(MISMATCH_BENCHES); do echo "== $$b"; \
+	  signoff sim $(CONFIG) $$b --corner tt --samples 20 > build/mismatch/$$b.log 2>&1 || failed="$$failed $$b"; \
+	  cat build/mismatch/$$b.log; \
+	  $(PY) tools/seeds.py build/signoff/lectrimladder.sim.$$b/spec/$$b > build/mismatch/$$b.seeds \
+	    || failed="$$failed $$b(seeds)"; \
+	  cat build/mismatch/$$b.seeds; done; \
+	if [ -n "$$failed" ]; then echo "== mismatch runs failed:$$failed"; exit 1; fi
 
 # Records too long for CI, on the ota model fitted on the extracted ota and
 # cmfb: the edge at every code and corner, IM3 against tone frequency and

@@ -52,7 +52,7 @@ foreach code 0 16 31
   save vcm xdut.xcore.xladder.n1p xdut.xcore.xladder.n1n xdut.xcore.xladder.n2p xdut.xcore.xladder.n2n
   save xdut.xcore.xladder.n3p xdut.xcore.xladder.n3n xdut.xcore.xladder.n4p xdut.xcore.xladder.n4n
   save xdut.xcore.n5p xdut.xcore.n5n
-  tran 20n 150u 0 50n
+  tran 20n 110u 0 50n
   * worst node's common-mode error against vcm
   let e1 = abs((v(xdut.xcore.xladder.n1p)+v(xdut.xcore.xladder.n1n))/2 - v(vcm))
   let e2 = abs((v(xdut.xcore.xladder.n2p)+v(xdut.xcore.xladder.n2n))/2 - v(vcm))
@@ -74,10 +74,10 @@ foreach code 0 16 31
   let tout = out*time
   let tlast = maximum(tout)
   if eend ge 0.02
-    let tlast = 150e-6
+    let tlast = 110e-6
   end
   let ts = tlast*1e6
-  echo "code $code: worst node common-mode error at 150 us $&eend V, settled at $&ts us"
+  echo "code $code: worst node common-mode error at 110 us $&eend V, settled at $&ts us"
   if $&ts gt $worst
     set worst = $&ts
   end

@@ -10,14 +10,19 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from lectrimladder import measure  # noqa: E402
-from lectrimladder.modelrun import OP_CHECK, OP_CM_LIMIT_V, ngspice_errors  # noqa: E402
+from lectrimladder.modelrun import CM_CHECK, OP_CM_LIMIT_V, ngspice_errors  # noqa: E402
 from lectrimladder.trim import TrimError, trim_search  # noqa: E402
 
 # trim point, whatever the run's own supply and temperature
 TRIM_VDD, TRIM_TEMP = 3.3, 27.0
 SWEEP_AC = "ac dec 200 1e4 6e6"
 
-# one AC sweep of the macro in the rows' fixture, after the operating-point check
+# AC analyses keep their operating point (keepopinfo) as the plot before
+# them, so the common-mode check reads it there: an op of its own would cost
+# as much again.
+KEEP_OP = ".option keepopinfo"
+
+# one AC sweep of the macro in the rows' fixture, and the operating-point check
 DECK = """trim sweep: macro AC response at code {code} (run's own supply and temperature)
 .include {header}
 {cells}
@@ -25,20 +30,22 @@ DECK = """trim sweep: macro AC response at code {code} (run's own supply and tem
 VSP sp mp dc 0 ac 0.5
 VSN sn mp dc 0 ac -0.5
 .include {root}/benches/fixture.sp
+{keep_op}
 .control
 set num_threads=1
-{op_check}
 {sweep}
 let h = v(outp) - v(outn)
 wrdata {out} h
+setplot previous
+{cm_check}
 .endc
 .end
 """
 
 # The search's session: the macro at the trim point, loaded once. Each probe
-# is an alterparam of the code pins, a reset, the operating-point check and an
-# AC analysis in the same ngspice process.
-SESSION_DECK = """trim search: the macro at the trim point 3.3 V, 27 C, code pins set by alterparam
+# sets the code pins' sources, then runs an AC analysis and the
+# operating-point check in the same ngspice process.
+SESSION_DECK = """trim search: the macro at the trim point 3.3 V, 27 C, code pins set by alter
 .include {header}
 {cells}
 {trim_point}
@@ -46,6 +53,7 @@ SESSION_DECK = """trim search: the macro at the trim point 3.3 V, 27 C, code pin
 VSP sp mp dc 0 ac 0.5
 VSN sn mp dc 0 ac -0.5
 .include {root}/benches/fixture.sp
+{keep_op}
 .end
 """
 
@@ -78,8 +86,10 @@ def code_params(code):
     return ".param " + " ".join(f"b{bit}={(code >> bit) & 1}" for bit in range(4, -1, -1))
 
 
+# The code pins' sources VB4..VB0 of benches/fixture.sp, set in place: no
+# reset, so no new parse of the netlist.
 def alter_code(code):
-    return [f"alterparam b{bit}={(code >> bit) & 1}" for bit in range(4, -1, -1)]
+    return [f"alter vb{bit} dc={TRIM_VDD * ((code >> bit) & 1):g}" for bit in range(4, -1, -1)]
 
 
 def printed(text, name, tag):
@@ -117,7 +127,7 @@ def probe_gain(text, f_hz, tag):
 # one batch deck, for the sweep at the run's own supply and temperature
 def sweep(workdir, header, cells, code):
     tag = f"meas_{code:02d}"
-    deck = DECK.format(code=code, header=header, cells=cells, root=ROOT, op_check=OP_CHECK,
+    deck = DECK.format(code=code, header=header, cells=cells, root=ROOT, keep_op=KEEP_OP, cm_check=CM_CHECK,
                        code_params=code_params(code), sweep=SWEEP_AC, out=f"{tag}.txt")
     with open(os.path.join(workdir, f"{tag}.sp"), "w") as f:
         f.write(deck)
@@ -142,7 +152,7 @@ class Session:
         self.workdir, self.batches, self.count = workdir, 0, 0
         with open(os.path.join(workdir, "trim_session.sp"), "w") as f:
             f.write(SESSION_DECK.format(header=header, cells=cells, trim_point=TRIM_POINT,
-                                        code_params=code_params(16), root=ROOT))
+                                        code_params=code_params(16), root=ROOT, keep_op=KEEP_OP))
         self.log = open(os.path.join(workdir, "trim_session.log"), "w")
         self.err = open(os.path.join(workdir, "trim_session.err"), "w+")
         self.process = subprocess.Popen(["ngspice", "-p"], cwd=workdir, stdin=subprocess.PIPE,
@@ -174,16 +184,18 @@ class Session:
             raise RuntimeError(f"trim session: ngspice failed during {tag}: {errors[:2]}")
         return text
 
-    def load_code(self, code, tag):
-        """Set the code pins, reload, and check the operating point."""
-        check_op(self.send(alter_code(code) + ["reset"] + OP_CHECK.splitlines(), tag), tag)
+    def analyse(self, code, lines, tag):
+        """At code: the lines of one AC analysis, then the check of its operating point."""
+        commands = ["destroy all"] + alter_code(code) + lines + ["setplot previous"]
+        text = self.send(commands + CM_CHECK.splitlines(), tag)
+        check_op(text, tag)
+        return text
 
     # one probe at the trim point: gain in dB at f_hz against 10 kHz
     def probe(self, code, f_hz):
         self.count += 1
         tag = f"probe {self.count} (code {code}, {f_hz / 1e6:.4f} MHz)"
-        self.load_code(code, tag)
-        gain = probe_gain(self.send(PROBE.format(f_hz=f_hz).splitlines(), tag), f_hz, tag)
+        gain = probe_gain(self.analyse(code, PROBE.format(f_hz=f_hz).splitlines(), tag), f_hz, tag)
         print(f"trim probe {self.count}: code {code}, {f_hz / 1e6:.4f} MHz, {gain:.4f} dB", flush=True)
         return gain
 
@@ -193,8 +205,7 @@ class Session:
         out = f"session_{code:02d}.txt"
         if os.path.exists(os.path.join(self.workdir, out)):
             os.remove(os.path.join(self.workdir, out))
-        self.load_code(code, tag)
-        self.send([SWEEP_AC, "let h = v(outp) - v(outn)", f"wrdata {out} h"], tag)
+        self.analyse(code, [SWEEP_AC, "let h = v(outp) - v(outn)", f"wrdata {out} h"], tag)
         return measure.read_ac(os.path.join(self.workdir, out))
 
     def close(self):
@@ -244,14 +255,17 @@ def main():
         vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
 
     try:
-        # This run's own search by probes at the trim point, then code 16's
-        # sweep for the untrimmed edge, in one ngspice session.
+        # This run's own search by probes at the trim point, in one ngspice
+        # session. A nominal run at the trim point also sweeps code 16 for the
+        # untrimmed edge.
+        at_trim_point = abs(vdd - TRIM_VDD) < 1e-6 and abs(temp - TRIM_TEMP) < 1e-6
+        untrimmed = at_trim_point and "_mismatch" not in open(header).read()
         session = Session(workdir, header, cells)
         try:
             res = trim_search(session.probe)
-            print("trim: sweep at code 16 for the untrimmed edge", flush=True)
-            edge_untrimmed = measure.edge_hz(*session.sweep(16))
-            at_trim_point = abs(vdd - TRIM_VDD) < 1e-6 and abs(temp - TRIM_TEMP) < 1e-6
+            if untrimmed:
+                print("trim: sweep at code 16 for the untrimmed edge", flush=True)
+                edge_untrimmed = measure.edge_hz(*session.sweep(16))
             if at_trim_point:
                 print(f"trim: sweep at code {res['code']}, {vdd:g} V, {temp:g} C (trim point)", flush=True)
                 f, h = session.sweep(res["code"])
@@ -271,8 +285,9 @@ def main():
             "atten_db": measure.atten_db(f, h),
             "gain_1mhz_db": measure.gain_at_db(f, h, 1e6),
             "last_peak_db": measure.last_peak_db(f, h),
-            "edge_untrimmed_mhz": edge_untrimmed / 1e6,
         }
+        if untrimmed:
+            figures["edge_untrimmed_mhz"] = edge_untrimmed / 1e6
     except (TrimError, RuntimeError, ValueError, OSError) as e:
         sys.exit(f"trim: {e}")
     print("trim probes: " + ", ".join(f"({c}, {f_hz / 1e6:.4f} MHz, {g:.4f} dB)" for c, f_hz, g in res["probes"]))

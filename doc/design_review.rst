@@ -188,3 +188,54 @@ cmfb.
      - ``tests/test_trim.py``: a drooped part whose code 31 has its valley
        at 0.98 MHz trims, and a part whose code 31 lies at 0.975 MHz fails
        after the bisection.
+   * - R19
+     - The drawn dac's unit fingers do not give 0.7 and 1.3
+     - 52 reference and 36 fixed unit fingers give I_m = (36 + c)/52 I_u:
+       0.692 at code 0, 1.000 at code 16 and 1.288 at code 31, against the
+       schematic's 0.7 and 1.3 from fingers of 0.994 and 1.005 um.
+     - Minor
+     - The dac is drawn as one common-centroid array of 119 equal 1 um
+       unit fingers, so its schematic follows the finger counts (MREF 52u,
+       MF 36u) and the trim's step model uses (36 + c)/52
+       (``lectrimladder/trim.py``, ``doc/notes/dac-sizing.md``).
+     - ``signoff/dac.toml``: I_m at codes 0 and 31 over the drawn ratios
+       and the least step, at tt, slow and fast on the extracted dac
+       (DAC_FIGURES). The planted slip of two bits' fingers
+       (``tests/faults/dac_layout_bits_exchanged.patch``) reads a least
+       step of -1.0 LSB and is caught.
+   * - R20
+     - The trim bench shared its search between runs
+     - The search at 3.3 V and 27 C was written to a file that the supply
+       and temperature points of one corner and seed read back, so one
+       run's figure rested on another's.
+     - Major
+     - Every run does its own search. To pay for it, the search runs in
+       one ngspice session in pipe mode, a probe being an alterparam, a
+       reset, the operating-point check and an AC in the same process
+       (``benches/trim.py``).
+     - The trim bench's runs each list their own probes (TRIM_RUNS).
+       ``tests/test_benches.py`` holds the session's replies strictly: a
+       wrong frequency, a missing or repeated line, an ngspice error and
+       an ngspice that ends all fail.
+   * - R21
+     - The bench reference rose over the supply, and start-up seeds were
+       void
+     - The ideal 10 uA source drove iref 0.45 V over vdd during the ramp,
+       and 6 of 20 start-up seeds at tt stopped with "timestep too small".
+     - Major
+     - Every bench feeds iref from a PMOS mirror on vdd whose input needs
+       headroom (``benches/hostref.sp``). The stops were traced to a
+       convergence failure at the otas' turn-on edge during the ramp, and
+       the startup bench runs at reltol 1e-5 with a 50 ns step
+       (``doc/notes/mismatch-startup.md``).
+     - ``make mismatch``: startup over 20 seeds at tt (STARTUP_SEEDS).
+   * - R22
+     - IM3 is held only at 0.3 of the edge
+     - On the transistors IM3 can rise toward the edge faster than the
+       model's tt, code 16 record shows.
+     - Minor
+     - ``make im3-record`` records IM3 against the lower tone at 0.1 to
+       0.95 of the trimmed edge on the transistors at each corner and its
+       trimmed code, beside the model at the same points
+       (``tools/im3_record.py``).
+     - IM3_RECORD

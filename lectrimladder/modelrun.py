@@ -13,8 +13,8 @@ OSDI = os.path.join(ROOT, "build", "model", "ota_gmc.osdi")
 # limit on the sum of the five nodes' |cm - vcm| in the transistor macro
 OP_CM_LIMIT_V = 0.1
 # every node's common mode at vcm, read back as op_cm_error_sum_v
-OP_CHECK = """op
-let e1 = abs((v(xdut.xcore.xladder.n1p)+v(xdut.xcore.xladder.n1n))/2 - v(vcm))
+# every node's common mode against vcm, read from an operating point
+CM_CHECK = """let e1 = abs((v(xdut.xcore.xladder.n1p)+v(xdut.xcore.xladder.n1n))/2 - v(vcm))
 let e2 = abs((v(xdut.xcore.xladder.n2p)+v(xdut.xcore.xladder.n2n))/2 - v(vcm))
 let e3 = abs((v(xdut.xcore.xladder.n3p)+v(xdut.xcore.xladder.n3n))/2 - v(vcm))
 let e4 = abs((v(xdut.xcore.xladder.n4p)+v(xdut.xcore.xladder.n4n))/2 - v(vcm))
@@ -22,6 +22,7 @@ let e5 = abs((v(xdut.xcore.n5p)+v(xdut.xcore.n5n))/2 - v(vcm))
 let ecm = maximum(e1) + maximum(e2) + maximum(e3) + maximum(e4) + maximum(e5)
 echo "op_cm_error_sum_v = $&ecm"
 """.rstrip()
+OP_CHECK = "op\n" + CM_CHECK
 # AC sweep of the filter, as the trim bench's
 SWEEP = "ac dec 200 1e4 6e6"
 # AC sweep of the block fits

@@ -75,8 +75,8 @@ def test_im3_post_prints_each_code_and_the_worst(tmp_path):
 
 
 def test_trim_alters_the_code_pins_of_the_binary_code():
-    assert trim.alter_code(0b01101) == ["alterparam b4=0", "alterparam b3=1", "alterparam b2=1",
-                                        "alterparam b1=0", "alterparam b0=1"]
+    assert trim.alter_code(0b01101) == ["alter vb4 dc=0", "alter vb3 dc=3.3", "alter vb2 dc=3.3",
+                                        "alter vb1 dc=0", "alter vb0 dc=3.3"]
 
 
 def probe_text(points=3, ref_hz=1e4, f_hz=1.02e6, gain=-0.75):
