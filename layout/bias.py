@@ -5,7 +5,7 @@ import os
 
 import gdstk
 
-from kit import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, THICKOX, VIA, VIA1, VIA2,
+from kit import (Drawing, ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, THICKOX, VIA1, VIA2,
                  VIA3, ROOT, Kit, port, read_subckt, rect, rects, tap, text_um, um, write)
 
 # Sizes are read from cells/bias.sp, so a resize there flows into the layout.
@@ -99,35 +99,6 @@ def dummy(wf, l, bulk):
 
 
 # drawing
-
-class Drawing:
-    def __init__(self, kit):
-        self.top = gdstk.Cell("bias")
-        kit.library.add(self.top)
-        self.wires = []  # (layer, net, x0, y0, x1, y1) for the spacing check
-
-    def rect(self, spec, x0, y0, x1, y1, net=None):
-        box = rect(self.top, spec, x0, y0, x1, y1)
-        if net is not None:
-            self.wires.append((spec, net) + box)
-
-    def via(self, spec, x, y):
-        self.rect(spec, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-
-    def check(self):
-        spacing = {METAL1: 0.18, METAL2: 0.21, METAL3: 0.21, METAL4: 0.21}
-        problems = 0
-        for i, a in enumerate(self.wires):
-            for b in self.wires[i + 1:]:
-                if a[0] != b[0] or a[1] == b[1]:
-                    continue
-                gap = spacing[a[0]] - 1e-6
-                if a[2] < b[4] + gap and b[2] < a[4] + gap and a[3] < b[5] + gap and b[3] < a[5] + gap:
-                    print("wiring clash on %s: %s %s and %s %s" % (a[0], a[1], a[2:], b[1], b[2:]))
-                    problems += 1
-        if problems:
-            raise SystemExit("%d wiring clashes" % problems)
-
 
 def place_block(drawing, kit, block, x_start, y0):
     model = "nmosHV" if block["kind"] == "n" else "pmosHV"
@@ -280,7 +251,7 @@ def main():
         print("  %-5s %s%s" % (name, drawn_text, "   (schematic differs)" if stale else ""))
 
     # place the rows
-    drawing = Drawing(kit)
+    drawing = Drawing(kit, "bias")
     y0 = 0.0
     row_extent = []
     for index, row in enumerate(ROWS):

@@ -4,7 +4,7 @@ import os
 
 import gdstk
 
-from kit import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, ROOT, THICKOX, VIA1, VIA2,
+from kit import (Drawing, ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, ROOT, THICKOX, VIA1, VIA2,
                  VIA3, Kit, merged, port, read_subckt, rect, snap, tap, text_um, um, via, write)
 
 # Sizes and finger counts are read from cells/dac.sp, so a resize there flows
@@ -26,7 +26,6 @@ RAIL_GAP = 0.55         # tap active to device active
 HEAD = 0.56             # gate head past the active
 RAIL_EXT = 3.0          # rails past the outer devices, room for the supply lines
 WELL = 0.62             # NWell and thick-oxide margins
-SPACING = {METAL1: 0.18, METAL2: 0.21, METAL3: 0.21, METAL4: 0.21}
 
 
 # schematic devices
@@ -183,37 +182,6 @@ class Row:
         return self.heads.get(gate, self.far)
 
 
-class Drawing:
-    def __init__(self):
-        self.top = gdstk.Cell("dac")
-        self.wires = []          # (layer, net, x0, y0, x1, y1) for the spacing check
-
-    def rect(self, spec, x0, y0, x1, y1, net=None):
-        box = rect(self.top, spec, x0, y0, x1, y1)
-        if net is not None:
-            self.wires.append((spec, net) + tuple(box))
-        return box
-
-    def via(self, spec, x, y):
-        via(self.top, spec, x, y)
-
-    def check(self):
-        problems = 0
-        wires = sorted(self.wires, key=lambda w: w[2])
-        for i, a in enumerate(wires):
-            gap = SPACING[a[0]] - 1e-6
-            for b in wires[i + 1:]:
-                if b[2] > a[4] + gap:
-                    break
-                if a[0] != b[0] or a[1] == b[1]:
-                    continue
-                if a[3] < b[5] + gap and b[3] < a[5] + gap:
-                    print("wiring clash on %s: %s %s and %s %s" % (a[0], a[1], a[2:], b[1], b[2:]))
-                    problems += 1
-        if problems:
-            raise SystemExit("dac.py: %d wiring clashes" % problems)
-
-
 def pcell_of(kit, kind, item):
     ng = len(item["fingers"])
     cell = kit.pcell("nmosHV" if kind == "n" else "pmosHV", w=text_um(item["wf"] * ng), l=text_um(item["l"]),
@@ -362,7 +330,7 @@ def main():
         if dev["b"] != rail:
             raise SystemExit("dac.py: %s has its bulk on %s; the layout ties it to %s" % (name, dev["b"], rail))
     kit = Kit("dac")
-    drawing = Drawing()
+    drawing = Drawing(kit, "dac")
 
     # rows, bottom to top
     sinks, lower = sink_array(devices)

@@ -167,6 +167,54 @@ def column(cell, spec, x, ys, width, margin, least, grid=GRID):
     return rect(cell, spec, x - width / 2, y0, x + width / 2, y1, grid)
 
 
+# least spacing of each metal (um), for the wiring check
+SPACING = {METAL1: 0.18, METAL2: 0.21, METAL3: 0.21, METAL4: 0.21}
+
+
+class Drawing:
+    """A top cell whose wires are kept by net, so that a check finds two nets too close."""
+
+    def __init__(self, kit, name, grid=GRID):
+        self.top = gdstk.Cell(name)
+        kit.library.add(self.top)
+        self.grid = grid
+        self.wires = []  # (layer, net, x0, y0, x1, y1)
+
+    def rect(self, spec, x0, y0, x1, y1, net=None):
+        return self.record(spec, net, rect(self.top, spec, x0, y0, x1, y1, self.grid))
+
+    def via(self, spec, x, y):
+        return self.rect(spec, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+    def bar(self, spec, xs, y, net, width=0.2, margin=0.15, least=0.8):
+        return self.record(spec, net, bar(self.top, spec, xs, y, width, margin, least, self.grid))
+
+    def column(self, spec, x, ys, net, width=0.2, margin=0.15, least=0.8):
+        return self.record(spec, net, column(self.top, spec, x, ys, width, margin, least, self.grid))
+
+    def record(self, spec, net, box):
+        if net is not None:
+            self.wires.append((spec, net) + tuple(box))
+        return box
+
+    def check(self):
+        """Fail on two nets' wires closer than the metal's spacing."""
+        problems = 0
+        wires = sorted(self.wires, key=lambda w: w[2])
+        for i, a in enumerate(wires):
+            gap = SPACING[a[0]] - 1e-6
+            for b in wires[i + 1:]:
+                if b[2] > a[4] + gap:
+                    break
+                if a[0] != b[0] or a[1] == b[1]:
+                    continue
+                if a[3] < b[5] + gap and b[3] < a[5] + gap:
+                    print("wiring clash on %s: %s %s and %s %s" % (a[0], a[1], a[2:], b[1], b[2:]))
+                    problems += 1
+        if problems:
+            raise SystemExit("%s: %d wiring clashes" % (self.top.name, problems))
+
+
 def tap(cell, kind, x0, y0, x1, y1, pitch=0.34):
     """A substrate (kind "p") or well ("n") tap strip: Activ, a row of contacts, Metal1."""
     rect(cell, ACTIV, x0, y0, x1, y1)

@@ -5,7 +5,7 @@ import os
 
 import gdstk
 
-from kit import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PIN, PSD, THICKOX, VIA, VIA1,
+from kit import (Drawing, ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PIN, PSD, THICKOX, VIA1,
                  VIA2, VIA3, ROOT, Kit, bar, column, port, read_subckt, rect, rects, text_um, um, write)
 
 # Sizes are read from cells/ota.sp, so a resize there flows into the layout. The
@@ -78,44 +78,6 @@ def islands_from(fingers):
 
 
 # drawing
-
-class Drawing:
-    def __init__(self, kit):
-        self.top = gdstk.Cell("ota")
-        kit.library.add(self.top)
-        self.wires = []  # (layer, net, x0, y0, x1, y1) for the spacing check
-
-    # off the grid as drawn: the coordinates come from the PCells and the pitches
-    def rect(self, spec, x0, y0, x1, y1, net=None):
-        self.record(spec, net, rect(self.top, spec, x0, y0, x1, y1, grid=None))
-
-    def via(self, spec, x, y):
-        self.rect(spec, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-
-    def bar(self, spec, xs, y, net, least=0.8):
-        self.record(spec, net, bar(self.top, spec, xs, y, 0.2, 0.15, least, grid=None))
-
-    def column(self, spec, x, ys, net):
-        self.record(spec, net, column(self.top, spec, x, ys, 0.2, 0.15, 0.8, grid=None))
-
-    def record(self, spec, net, box):
-        if net is not None:
-            self.wires.append((spec, net) + tuple(box))
-
-    def check(self):
-        spacing = {METAL1: 0.18, METAL2: 0.21, METAL3: 0.21, METAL4: 0.21}
-        problems = 0
-        for i, a in enumerate(self.wires):
-            for b in self.wires[i + 1:]:
-                if a[0] != b[0] or a[1] == b[1]:
-                    continue
-                gap = spacing[a[0]] - 1e-6
-                if a[2] < b[4] + gap and b[2] < a[4] + gap and a[3] < b[5] + gap and b[3] < a[5] + gap:
-                    print("wiring clash on %s: %s %s and %s %s" % (a[0], a[1], a[2:], b[1], b[2:]))
-                    problems += 1
-        if problems:
-            raise SystemExit("%d wiring clashes" % problems)
-
 
 class Block:
     """One row of islands of one type over its own tap strip."""
@@ -301,7 +263,7 @@ def main():
     if drawn != set(dev):
         raise SystemExit("schematic devices not drawn: %s" % " ".join(sorted(set(dev) - drawn)))
 
-    drawing = Drawing(kit)
+    drawing = Drawing(kit, "ota", grid=None)
     x = 0.0
     previous = None
     for block in blocks:
