@@ -10,7 +10,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from lectrimladder import measure  # noqa: E402
-from lectrimladder.modelrun import CM_CHECK, OP_CM_LIMIT_V, ngspice_errors  # noqa: E402
+from lectrimladder.modelrun import CM_CHECK, OP_CM_LIMIT_V, ngspice_errors, run_deck  # noqa: E402
 from lectrimladder.trim import TrimError, trim_search  # noqa: E402
 
 # trim point, whatever the run's own supply and temperature
@@ -129,19 +129,7 @@ def sweep(workdir, header, cells, code):
     tag = f"meas_{code:02d}"
     deck = DECK.format(code=code, header=header, cells=cells, root=ROOT, keep_op=KEEP_OP, cm_check=CM_CHECK,
                        code_params=code_params(code), sweep=SWEEP_AC, out=f"{tag}.txt")
-    with open(os.path.join(workdir, f"{tag}.sp"), "w") as f:
-        f.write(deck)
-
-    # Run ngspice with stderr apart: its notes (gmin stepping) land
-    # mid-line in the buffered stdout when both share one pipe.
-    p = subprocess.run(["ngspice", "-b", f"{tag}.sp"], cwd=workdir,
-                       stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    with open(os.path.join(workdir, f"{tag}.log"), "w") as f:
-        f.write(p.stdout + "\n* stderr\n" + p.stderr)
-    errors = ngspice_errors(p.stdout + "\n" + p.stderr)
-    if p.returncode != 0 or errors:
-        raise RuntimeError(f"ngspice failed on {tag}.sp: {errors[:2] or p.returncode}")
-    check_op(p.stdout, f"{tag}.sp")
+    check_op(run_deck(workdir, tag, deck, outputs=[f"{tag}.txt"]), f"{tag}.sp")
     return measure.read_ac(os.path.join(workdir, f"{tag}.txt"))
 
 
