@@ -61,7 +61,7 @@ blocks: venv
 # after another; the trim bench, which fills the cores itself, runs last.
 # opcheck probes the ota's devices by name, so it runs on the schematic.
 CROSSINGS := x_ss_cold_lowv x_ff_hot_lowv x_ss_cold_highv x_ss_bcs x_ff_wcs
-CROSSING_BENCHES := ota_cell cmfb_cell dac_cell bias_cell buffer_cell dac buffer opcheck func cmloop startup
+CROSSING_BENCHES := ota_cell cmfb_cell dac_cell bias_cell buffer_cell opcheck func cmloop startup
 CROSSING_RUN = for c in $(CROSSINGS); do \
 	  view=; [ $$b = opcheck ] && view=--schematic; \
 	  signoff sim signoff/crossings/crossings.toml $$b --corner $$c --samples 0 $$view \
@@ -95,7 +95,7 @@ model-records: venv layout model
 
 # IM3 against tone frequency on the transistors (extracted leaves) and on the
 # model, at each corner's own supply and temperature and the code trimmed at
-# 3.3 V, 27 C; build/im3_record/im3_record.txt and doc/im3_freq.png.
+# 3.3 V, 27 C; build/im3_record/im3_record.txt and doc/im3_record.png.
 im3-record: venv layout $(MODEL_OSDI)
 	signoff extract $(CONFIG)
 	$(PY) tools/im3_record.py

@@ -8,13 +8,11 @@ and the test or run that covers it in the built design. Findings R9 to R11
 came from a second round on the production trim on a tester, and R15 from
 the trim bench's first runs on tester probes.
 
-Unless a row says otherwise, the runs are the whole
-``signoff run signoff/lectrimladder.toml`` of CI (see the README for its
-commit and time), with the ota and cmfb as their extracted netlists in all
-eleven and five positions. The dac, bias and buffer are not drawn, so they
-are their schematics, and signoff prints every row as "met on the schematic"
-for that reason. Each run folder's ``cells.spice`` shows the extracted ota and
-cmfb.
+Rows R1 to R15 quote the whole ``signoff run signoff/lectrimladder.toml``
+of commit 576b269, with the ota and cmfb extracted and the dac, bias and
+buffer still schematics. Rows R19 to R22 came from a third round, on the
+plan's additions and on the landed design; their runs are the CI run of
+commit af1c192 (every leaf extracted) unless the row names another.
 
 .. list-table::
    :header-rows: 1
@@ -160,10 +158,10 @@ cmfb.
        binding rows need the extracted cells
      - edge_trimmed and noise judged on the schematic only.
      - Major
-     - ``signoff/lectrimladder.toml`` gives the ota and cmfb their layout
-       keys, so every bench simulates their extracted netlists.
-     - Every row of the whole run. The status column says "on the
-       schematic" because the dac, bias and buffer have no layout.
+     - ``signoff/lectrimladder.toml`` gives every leaf its layout key, so
+       every bench simulates their extracted netlists.
+     - Every row of the CI run of commit af1c192, where all five leaves
+       have their layout keys and no row reads "on the schematic".
    * - R14
      - The peaking side has no budget
      - Ripple at fast had 0.06 to 0.11 dB left, and extraction adds
@@ -200,7 +198,9 @@ cmfb.
        (``lectrimladder/trim.py``, ``doc/notes/dac-sizing.md``).
      - ``signoff/dac.toml``: I_m at codes 0 and 31 over the drawn ratios
        and the least step, at tt, slow and fast on the extracted dac
-       (DAC_FIGURES). The planted slip of two bits' fingers
+       (CI run of commit af1c192: code 0 reads 0.9954, 0.9837 and 1.0062, code
+       31 0.9952, 0.9837 and 1.0058 at tt, slow and fast, and the least step
+       0.9999 LSB or more). The planted slip of two bits' fingers
        (``tests/faults/dac_layout_bits_exchanged.patch``) reads a least
        step of -1.0 LSB and is caught.
    * - R20
@@ -210,10 +210,12 @@ cmfb.
        run's figure rested on another's.
      - Major
      - Every run does its own search. To pay for it, the search runs in
-       one ngspice session in pipe mode, a probe being an alterparam, a
-       reset, the operating-point check and an AC in the same process
-       (``benches/trim.py``).
-     - The trim bench's runs each list their own probes (TRIM_RUNS).
+       one ngspice session in pipe mode: a probe sets the code pins'
+       sources in place and runs one AC, whose own operating point the
+       common-mode check reads (``benches/trim.py``).
+     - The trim bench's 44 runs in the CI run of commit af1c192 each list
+       their own eight or nine probes; the README gives the bench's
+       core-minutes.
        ``tests/test_benches.py`` holds the session's replies strictly: a
        wrong frequency, a missing or repeated line, an ngspice error and
        an ngspice that ends all fail.
@@ -228,7 +230,10 @@ cmfb.
        convergence failure at the otas' turn-on edge during the ramp, and
        the startup bench runs at reltol 1e-5 with a 50 ns step
        (``doc/notes/mismatch-startup.md``).
-     - ``make mismatch``: startup over 20 seeds at tt (STARTUP_SEEDS).
+     - ``make mismatch`` on commit 321587f: startup over 20 seeds at tt,
+       every seed settled at codes 0, 16 and 31, the worst in 8.34 us
+       (seed 1). The startup row at tt, slow and fast in the CI run: 8.26,
+       11.06 and 6.12 us.
    * - R22
      - IM3 is held only at 0.3 of the edge
      - On the transistors IM3 can rise toward the edge faster than the
@@ -238,4 +243,11 @@ cmfb.
        0.95 of the trimmed edge on the transistors at each corner and its
        trimmed code, beside the model at the same points
        (``tools/im3_record.py``).
-     - IM3_RECORD
+     - ``make im3-record`` on commit cb235ef (extracted, all five leaves):
+       IM3 rises steeply past 0.8 of the edge at every corner, to -36.2 dBc
+       (tt), -55.4 dBc (slow) and -30.1 dBc (fast) at 0.95 of it, over
+       -40 dBc at tt and fast; the model follows within 0.2 to 1.9 dB, so
+       the mechanism is the otas' cubic term, which the model carries. The
+       IM3 row at 0.3 of the edge is met (-56.44 dBc worst). Not mended in
+       this change: a larger V_L costs noise or current, and no row is held
+       near the edge. The datasheet shows the record.

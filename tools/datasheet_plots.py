@@ -51,7 +51,7 @@ def ac_corners():
     for corner, folder in TRIM_POINT.items():
         run = os.path.join(RUN, "trim", folder)
         code = int(printed(os.path.join(run, "command.log"), "code"))
-        files = sorted(glob.glob(os.path.join(run, f"trim_{code:02d}_*.txt")))
+        files = sorted(glob.glob(os.path.join(run, f"session_{code:02d}.txt")))
         if not files:
             raise SystemExit(f"datasheet_plots: no sweep of code {code} in {run}")
         f, h = measure.read_ac(files[-1])

@@ -163,13 +163,12 @@ The buffer draws 2 x 15 uA.
 ## Results
 
 The figures below come from the whole `signoff run
-signoff/lectrimladder.toml` on commit 576b269, which took 19 min 51 s while
-nothing else ran. The ota and cmfb are their extracted netlists (Magic,
-capacitance only) in every position; each run folder's cells.spice shows
-them. The dac, bias and buffer have no layout, so signoff prints every row as
-"met on the schematic". The verdict was SIGNOFF PASS: every binding row is
-met at every corner, and the stretch row edge_drift_temp_stretch is printed
-as missed. The corners are:
+signoff/lectrimladder.toml` inside `.ci/run` on commit af1c192, in a clean
+clone with ../shared beside it (the CI run below). Every leaf is its
+extracted netlist (Magic, capacitance only), the ota in all eleven positions
+and the cmfb in all five; each run folder's cells.spice shows them. The
+verdict was SIGNOFF PASS: every binding row is met at every corner, and the
+stretch row edge_drift_temp_stretch is printed as missed. The corners are:
 
 - tt: tt, 3.3 V, 27 C.
 - slow: ss, 2.7 V, -40 C, with rppd, rsil and cap_cmim at wcs.
@@ -181,41 +180,40 @@ stretch row).
 
 | row | limit | worst figure | where | view | status |
 |---|---|---|---|---|---|
-| edge_trimmed | 0.98 to 1.02 MHz | 0.9946 MHz (0.9946 to 1.0001) | fast, 3.3 V, 27 C | extracted ota, cmfb | met |
-| edge_held | 0.88 to 1.12 MHz | 0.9130 MHz (0.9130 to 1.0656) | fast, 105 C, 2.7 V | extracted ota, cmfb | met |
-| ripple | at most 1.0 dB | 0.767 dB | fast | extracted ota, cmfb | met |
-| ripple_mismatch (20 seeds) | at most 1.0 dB | 0.622 dB | tt, seed 13 | extracted ota, cmfb | met |
-| attenuation | at least 40 dB | 50.46 dB | slow | extracted ota, cmfb | met |
-| im3 (codes 0, 16, 31) | at most -40 dBc | -56.4 dBc (code 0) | fast | extracted ota, cmfb | met |
-| noise | at most 300 uVrms | 209.7 uVrms | tt | extracted ota, cmfb (.noise) | met |
-| supply_current | at most 480 uA | 343.8 uA | tt | extracted ota, cmfb (transient) | met |
-| model_edge | at most 3 % | 0.078 % | fast | model against extracted ota, cmfb | met |
-| function_pass_typical | -7 to -5 dB | -6.138 dB | tt | extracted ota, cmfb (transient) | met |
-| function_stop_typical | at least 40 dB | 53.68 dB | tt | extracted ota, cmfb (transient) | met |
-| function_pass | -7 to -5 dB | -6.170 dB | slow | extracted ota, cmfb (transient) | met |
-| function_stop | at least 40 dB | 51.26 dB | slow | extracted ota, cmfb (transient) | met |
-| cm_loop_stability | at least 45 deg | 83.9 deg | slow | extracted ota, cmfb (AC) | met |
-| startup (codes 0, 16, 31) | at most 100 us | 9.78 us | slow | extracted ota, cmfb (transient) | met |
-| edge_drift_temp_stretch (stretch) | 0.94 to 1.06 MHz | 0.917 MHz | fast, 105 C, 3.3 V | extracted ota, cmfb | missed; gates nothing |
-| im3_stretch (stretch) | at most -46 dBc | -56.4 dBc | fast | extracted ota, cmfb | met |
+| edge_trimmed | 0.98 to 1.02 MHz | 0.9919 MHz (0.9919 to 0.9981) | fast, 3.3 V, 27 C | extracted, all five leaves | met |
+| edge_held | 0.88 to 1.12 MHz | 0.9098 MHz (0.9098 to 1.0630) | fast, 105 C, 2.7 V | extracted, all five leaves | met |
+| ripple | at most 1.0 dB | 0.757 dB | fast | extracted, all five leaves | met |
+| ripple_mismatch (20 seeds) | at most 1.0 dB | 0.607 dB | tt, seed 8 | extracted, all five leaves | met |
+| attenuation | at least 40 dB | 50.46 dB | slow | extracted, all five leaves | met |
+| im3 (codes 0, 16, 31) | at most -40 dBc | -56.44 dBc (code 0) | fast | extracted, all five leaves | met |
+| noise | at most 300 uVrms | 210.6 uVrms | tt | extracted, all five leaves (.noise) | met |
+| supply_current | at most 480 uA | 344.8 uA | tt | extracted, all five leaves (transient) | met |
+| model_edge | at most 3 % | 0.077 % | fast | model against extracted, all five leaves | met |
+| function_pass_typical | -7 to -5 dB | -6.138 dB | tt | extracted, all five leaves (transient) | met |
+| function_stop_typical | at least 40 dB | 53.64 dB | tt | extracted, all five leaves (transient) | met |
+| function_pass | -7 to -5 dB | -6.171 dB | slow | extracted, all five leaves (transient) | met |
+| function_stop | at least 40 dB | 51.23 dB | slow | extracted, all five leaves (transient) | met |
+| cm_loop_stability | at least 45 deg | 84.0 deg | slow | extracted, all five leaves (AC) | met |
+| startup (codes 0, 16, 31) | at most 100 us | 11.06 us | slow | extracted, all five leaves (transient) | met |
+| edge_drift_temp_stretch (stretch) | 0.94 to 1.06 MHz | 0.9148 MHz | fast, 105 C, 3.3 V | extracted, all five leaves | missed; gates nothing |
+| im3_stretch (stretch) | at most -46 dBc | -56.44 dBc | fast | extracted, all five leaves | met |
 
-IM3 by code, same run: tt -56.95, -63.83 and -74.28 dBc at codes 0, 16 and
-31; slow -57.43, -67.03 and -96.62 dBc; fast -56.40, -61.33 and -67.30 dBc.
+IM3 by code, same run: tt -56.92, -63.75 and -73.93 dBc at codes 0, 16 and
+31; slow -57.24, -66.71 and -94.68 dBc; fast -56.44, -61.37 and -67.31 dBc.
 
 The trim in the same run probes the gain against 10 kHz as a tester does
-(doc/datasheet.md, "Production trim"). Probes are code, frequency and
-reading; those without a frequency are at 1.00 MHz.
+(doc/datasheet.md, "Production trim"). Every run of the trim bench, at each
+corner, supply and temperature point and mismatch seed, does its own search
+at 3.3 V and 27 C in one ngspice session (design review R20). Probes are
+code, frequency and reading; those without a frequency are at 1.00 MHz.
 
 | corner | probes | c* | code | untrimmed edge (code 16) | last passband peak after trim |
 |---|---|---|---|---|---|
-| tt | 0 at 1.02: -27.76; 31 at 0.98: -0.358; 15: -0.048; 7: -9.251; 11: -2.141; 13: -0.475; 12: -1.115; 12 at 0.9921: -0.751; 13 at 0.9923: -0.280 dB | 12 | 13 | 1.0463 MHz | -0.110 to +0.060 dB |
-| slow | 0 at 1.02: -75.33; 31 at 0.98: -0.459; 15: -13.80; 23: -2.248; 27: -0.382; 25: -0.931; 24: -1.479; 24 at 0.9937: -1.168; 25 at 0.9938: -0.725 dB | 24 | 26 | 0.8755 MHz | -0.327 to -0.186 dB |
-| fast | 0 at 1.02: -6.318; 31 at 0.98: +0.017; 15: -0.386; 7: -0.142; 3: -0.028; 1: -2.125; 2: -0.737; 2 at 0.9901: -0.321 dB | 2 | 2 | 1.2708 MHz | +0.115 to +0.295 dB |
+| tt | 0 at 1.02: -28.14; 31 at 0.98: -0.362; 15: -0.054; 7: -9.530; 11: -2.302; 13: -0.538; 12: -1.225; 12 at 0.9921: -0.837; 13 at 0.9923: -0.324 dB | 12 | 13 | 1.0445 MHz | -0.111 to +0.064 dB |
+| slow | 0 at 1.02: -80.33; 31 at 0.98: -0.451; 15: -14.04; 23: -2.369; 27: -0.400; 25: -0.991; 24: -1.568; 25 at 0.9938: -0.772; 26 at 0.9939: -0.484 dB | 25 | 26 | 0.8733 MHz | -0.327 to -0.181 dB |
+| fast | 0 at 1.02: -6.635; 31 at 0.98: +0.016; 15: -0.391; 7: -0.128; 3: -0.085; 1: -2.345; 2: -0.870; 2 at 0.9900: -0.415 dB | 2 | 2 | 1.2689 MHz | +0.108 to +0.296 dB |
 
-Over the 20 mismatch seeds at tt the code was 11 to 15, with eight probes in
-2 seeds and nine in 18. The model's calibration table (doc/datasheet.md)
-puts code 0 and code 31 at 0.787 and 1.265 MHz (tt), 0.660 and 1.054 MHz
-(slow) and 0.952 and 1.541 MHz (fast), and picks the same codes.
+Over the 20 mismatch seeds at tt the code was 12 to 15.
 
 ### Model
 
@@ -226,35 +224,41 @@ the transistor macro (same run):
 
 | corner | Gm | g3 | lag tau | edge, model | edge, transistors | error |
 |---|---|---|---|---|---|---|
-| tt | 25.46 uS | -10.1 uA/V^3 | 1.373 ns | 1.0468 MHz | 1.0463 MHz | +0.040 % |
-| slow | 24.50 uS | -6.61 uA/V^3 | 1.143 ns | 0.9089 MHz | 0.9085 MHz | +0.040 % |
-| fast | 25.81 uS | -13.9 uA/V^3 | 1.685 ns | 1.1872 MHz | 1.1863 MHz | +0.078 % |
+| tt | 25.30 uS | -10.2 uA/V^3 | 1.366 ns | 1.0449 MHz | 1.0445 MHz | +0.039 % |
+| slow | 24.32 uS | -6.83 uA/V^3 | 1.144 ns | 0.9069 MHz | 0.9066 MHz | +0.036 % |
+| fast | 25.68 uS | -13.8 uA/V^3 | 1.672 ns | 1.1860 MHz | 1.1851 MHz | +0.077 % |
 
-`make model-records` uses the model for the records too long for CI: the
-edge at all 32 codes at each corner, IM3 against tone frequency across the
-passband and IM3 against amplitude (doc/datasheet.md; build/model/records/).
+### The leaves' own configurations
 
-The drawn cells' own configurations end SIGNOFF PASS (same CI run):
+Each drawn leaf has a configuration of kind analog with its own rows on the
+extracted cell alone, at the specification's three corners. Each ended
+SIGNOFF PASS in the same CI run:
 
-| configuration | row | limit | tt | slow | fast | view |
-|---|---|---|---|---|---|---|
-| signoff/ota.toml | gm_formula: Gm at code 16 over I_C2/(I_C1 (n R_ref + 2 n U_T/I_C1)) | 0.86 to 1.00 | 0.917 | 0.913 | 0.905 | extracted ota |
-| signoff/cmfb.toml | cm_error: held common-mode error of one node | at most 10 mV | 0.30 mV | 1.16 mV | 5.66 mV | extracted cmfb |
+| configuration | row | limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| signoff/ota.toml | gm_formula: Gm at code 16 over I_C2/(I_C1 (n R_ref + 2 n U_T/I_C1)) | 0.86 to 1.00 | 0.919 | 0.914 | 0.907 |
+| signoff/cmfb.toml | cm_error: held common-mode error of one node | at most 10 mV | 0.18 mV | 1.17 mV | 5.33 mV |
+| signoff/dac.toml | code0: I_m at code 0 over (36/52) I_u | 0.975 to 1.015 | 0.9954 | 0.9837 | 1.0062 |
+| signoff/dac.toml | code31: I_m at code 31 over (67/52) I_u | 0.975 to 1.015 | 0.9952 | 0.9837 | 1.0058 |
+| signoff/dac.toml | step_min: least step of I_m | at least 0.5 LSB | 1.0000 | 1.0000 | 0.9999 |
+| signoff/bias.toml | iu: the dac's unit current from the host's 10 uA | 4.45 to 4.62 uA | 4.567 | 4.539 | 4.583 |
+| signoff/bias.toml | vcm: drop I R_x under the M1 replica over a bench twin's | 0.98 to 1.02 | 1.0000 | 1.0000 | 1.0000 |
+| signoff/buffer.toml | gain from n5 at 100 kHz into 2 pF | at least -0.02 dB | -0.0119 | -0.0140 | -0.0126 |
+| signoff/buffer.toml | offset with both inputs at vcm | at most 1 mV | 4e-8 | 6e-8 | 1.2e-7 |
 
-Each has a planted layout slip that its row catches: R1 drawn 20 % short
-(tests/faults/ota_layout_r1_short.patch) reads 1.076, 1.081 and 1.049, and
-one cmfb pair's gates exchanged in the drawn wiring
-(tests/faults/cmfb_layout_gates_swapped.patch) reads 7.0, 29.0 and 75.6 mV.
-The macro's own planted fault, the cmfb's sense polarity swapped, is drawn
-into the cmfb layout and fails the startup row.
+The planted slips that these rows catch, same run:
 
-The second circuit fault, tests/faults/ota_r1_half.patch, enters R1 at its
-half-circuit value (71u of rppd for 142u) in cells/ota.sp. The layout
-follows the netlist, so LVS matches, and signoff/ota.toml's gm_formula row
-catches it (1.4665 at tt, `signoff sim signoff/ota.toml ota_cell --corner tt`
-on a patched copy, extracted ota). It moves the model with the transistors,
-so model_edge cannot catch it (`make fault-model`, model bench at tt, code
-16, on a patched copy and on the tree):
+| fault | what it is | caught by | figures (tt, slow, fast) |
+|---|---|---|---|
+| tests/faults/ota_layout_r1_short.patch | R1 drawn 20 % short | gm_formula | 1.052 to 1.082 |
+| tests/faults/ota_r1_half.patch | R1 entered at its half-circuit value (71u) in cells/ota.sp | gm_formula | 1.394 to 1.510 |
+| tests/faults/cmfb_layout_gates_swapped.patch | one pair's gates exchanged in the drawn wiring | cm_error | 4.6 to 72.5 mV, over the limit at slow and fast |
+| tests/faults/dac_layout_bits_exchanged.patch | MS1's middle pair and MS0's finger take each other's drains | step_min (LVS fails too) | -0.996 LSB |
+| tests/faults/cmfb_sense_swapped.patch | the cmfb's sense polarity swapped, drawn into its layout | startup, in signoff/lectrimladder.toml | caught |
+
+The circuit fault on R1 moves the model with the transistors, so model_edge
+cannot catch it (`make fault-model`, model bench at tt, code 16, on a
+patched copy and on the tree of commit 576b269, extracted ota and cmfb):
 
 | | fitted Gm | fitted g3 | model's edge | transistors' edge |
 |---|---|---|---|---|
@@ -265,31 +269,32 @@ so model_edge cannot catch it (`make fault-model`, model bench at tt, code
 
 The design holds these targets, tighter than the rows, at every corner and
 every supply-temperature point of the trim bench. Figures are from the same
-run (trim bench, extracted ota and cmfb).
+run (trim bench, extracted, all five leaves).
 
 | target | figure | status |
 |---|---|---|
-| ripple at most 0.8 dB | 0.783 dB at fast, 105 C, 2.7 V | met |
-| last passband peak from -0.3 to +0.3 dB | -0.327 dB at slow, -40 C, 3.6 V; +0.295 dB at fast, 105 C, 2.7 V | missed at slow, cold (doc/notes/lead-tracking.md) |
-| held edge within 0.904 to 1.096 MHz | 0.9130 to 1.0656 MHz | met |
-| edge moving at most 1 % from 2.7 to 3.6 V at a held code | 1.03 % at slow, -40 C; 0.67 to 0.88 % elsewhere | missed at slow, cold (doc/notes/supply-sensitivity.md) |
-| codes 0 and 31 at least 6 % beyond 1.00 MHz | code 0 at fast 0.9522 MHz (4.8 %); code 31 at slow 1.0532 MHz (5.3 %) | missed (doc/notes/range-recentring.md) |
+| ripple at most 0.8 dB | 0.781 dB at fast, 105 C, 2.7 V | met |
+| last passband peak from -0.3 to +0.3 dB | -0.327 dB at slow, -40 C, 3.6 V; +0.296 dB at fast, 105 C, 2.7 V | missed at slow, cold (doc/notes/lead-tracking.md) |
+| held edge within 0.904 to 1.096 MHz | 0.9098 to 1.0630 MHz | met |
+| edge moving at most 1 % from 2.7 to 3.6 V at a held code | 1.12 % at slow, -40 C; 0.77 to 0.99 % elsewhere | missed at slow, cold (doc/notes/supply-sensitivity.md) |
+| codes 0 and 31 at least 6 % beyond 1.00 MHz | code 0 at fast 0.9498 MHz (5.0 %); code 31 at slow 1.0532 MHz (5.3 %), model (`make model-records` on commit cb235ef) | missed (doc/notes/range-recentring.md) |
 
-The three misses are listed in signoff/pending with their figures.
+The three misses are listed in signoff/pending with their figures. The host's
+reference (benches/hostref.sp) moves 0.5 % between 2.7 and 3.6 V, part of
+the supply figure.
 
 ### Crossings
 
-`make crossings` runs each block's bench and the macro's benches through
-`signoff sim` at five more corners (signoff/crossings/crossings.toml, which
-adds them to the project's configuration), outside CI. The run of
-2026-12-23 on the tree of commit 18c816d took 22 min. The ota and cmfb are
-their extracted netlists, except in opcheck, which probes the ota's devices
-by name and so runs on the schematic. Every binding row that the benches
-print was met at every crossing, as were the drawn cells' own rows. The
-stretch row edge_drift_temp_stretch missed at x_ff_hot_lowv (0.917 MHz) and
-x_ss_bcs (0.928 MHz). The circuits have not changed since that commit. Its
-trim searched on whole AC sweeps, before the probe search, and the crossings
-were not rerun with the probe search.
+`make crossings` runs each leaf's own bench, the dac's and buffer's block
+benches and the macro's benches through `signoff sim` at five more corners
+(signoff/crossings/crossings.toml, which adds them to the project's
+configuration), outside CI. The run of 2026-12-24 on commit 321587f
+simulated every leaf extracted, except opcheck, which probes the ota's
+devices by name and so runs on the schematic. Every row that these benches
+print was met at every crossing. The crossings' trim runs were stopped
+unfinished to leave the machine to the other runs of this change, so the
+trim's rows have no figure at the crossings on this tree; the last full
+crossing run (commit 18c816d, only the ota and cmfb drawn) met them all.
 
 | crossing | MOS | rppd, rsil, cap_cmim | vdd | temp |
 |---|---|---|---|---|
@@ -301,94 +306,131 @@ were not rerun with the probe search.
 
 | bench (row) | x_ss_cold_lowv | x_ff_hot_lowv | x_ss_cold_highv | x_ss_bcs | x_ff_wcs |
 |---|---|---|---|---|---|
-| ota_cell, gm_ratio (gm_formula, 0.86 to 1.00) | 0.913 | 0.900 | 0.923 | 0.904 | 0.930 |
-| cmfb_cell, cm_error (cm_error, at most 10 mV) | 1.16 mV | 5.65 mV | 1.46 mV | 2.88 mV | 1.13 mV |
-| dac, I_m at codes 0, 16, 31 (uA) | 3.09, 4.46, 5.74 | 3.16, 4.56, 5.87 | 3.09, 4.46, 5.74 | 3.12, 4.50, 5.80 | 3.14, 4.52, 5.82 |
-| opcheck, I_C1 of the eleven otas (uA) | 5.853 to 5.854 | 5.900 to 5.902 | 5.860 to 5.861 | 5.858 to 5.860 | 5.904 to 5.905 |
-| opcheck, I_C2 at codes 0, 16, 31 (uA) | 6.25, 9.00, 11.59 | 6.38, 9.20, 11.84 | 6.25, 9.01, 11.60 | 6.31, 9.09, 11.70 | 6.34, 9.13, 11.76 |
-| buffer, gain and -3 dB bandwidth | -0.014 dB, 12.5 MHz | -0.014 dB, 11.5 MHz | -0.011 dB, 12.6 MHz | -0.012 dB, 13.1 MHz | -0.012 dB, 11.3 MHz |
-| func, pass gain (-7 to -5 dB) | -6.170 dB | -6.125 dB | -6.159 dB | -6.114 dB | -6.167 dB |
-| func, 3 MHz rejection (at least 40 dB) | 51.26 dB | 58.37 dB | 51.37 dB | 65.20 dB | 51.09 dB |
-| cmloop, least phase margin (at least 45 deg) | 83.9 deg | 87.8 deg | 83.7 deg | 86.1 deg | 83.8 deg |
-| startup, settling (at most 100 us) | 9.78 us | 6.76 us | 9.42 us | 8.42 us | 8.00 us |
-| trim, code | 26 | 2 | 26 | 3 | 25 |
-| trim, edge at the crossing's own point (0.98 to 1.02 at 3.3 V, 27 C) | 1.0269 MHz | 0.9130 MHz | 1.0375 MHz | 1.0026 MHz | 0.9992 MHz |
-| trim, ripple, worst of the grid (at most 1 dB) | 0.645 dB | 0.783 dB | 0.645 dB | 0.787 dB | 0.642 dB |
-| trim, last passband peak over the grid | -0.327 to -0.186 dB | +0.115 to +0.295 dB | -0.327 to -0.186 dB | +0.118 to +0.299 dB | -0.326 to -0.178 dB |
+| ota_cell, gm_ratio (gm_formula, 0.86 to 1.00) | 0.914 | 0.901 | 0.926 | 0.905 | 0.932 |
+| cmfb_cell, cm_error (at most 10 mV) | 1.17 mV | 5.50 mV | 1.50 mV | 2.72 mV | 1.21 mV |
+| dac_cell, code 0 and 31 over the drawn ratios (0.975 to 1.015) | 0.9837, 0.9837 | 1.0052, 1.0051 | 0.9847, 0.9845 | 0.9934, 0.9933 | 0.9976, 0.9974 |
+| dac_cell, least step (at least 0.5 LSB) | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
+| bias_cell, iu (4.45 to 4.62 uA) | 4.539 | 4.555 | 4.572 | 4.561 | 4.574 |
+| bias_cell, vcm drop ratio (0.98 to 1.02) and vcm | 1.000, 1.153 V | 1.000, 0.867 V | 1.000, 1.158 V | 1.000, 1.044 V | 1.000, 0.998 V |
+| buffer_cell, gain at 100 kHz (at least -0.02 dB) | -0.0140 | -0.0142 | -0.0108 | -0.0120 | -0.0118 |
+| buffer_cell, offset (at most 1 mV) | 1.2e-7 mV | 6.4e-8 mV | 3.5e-8 mV | 1.3e-8 mV | 2.1e-8 mV |
+| opcheck, I_C1 of the eleven otas, code 16 (uA, schematic) | 5.864 | 5.928 to 5.929 | 5.912 to 5.913 | 5.896 to 5.898 | 5.958 |
+| opcheck, I_C2 at codes 0, 16, 31 (uA, schematic) | 6.18, 8.93, 11.50 | 6.34, 9.16, 11.79 | 6.23, 9.00, 11.60 | 6.28, 9.06, 11.67 | 6.32, 9.12, 11.75 |
+| func, pass gain (-7 to -5 dB) | -6.171 dB | -6.125 dB | -6.160 dB | -6.115 dB | -6.167 dB |
+| func, 3 MHz rejection (at least 40 dB) | 51.23 dB | 58.23 dB | 51.35 dB | 64.86 dB | 51.07 dB |
+| cmloop, least phase margin (at least 45 deg) | 84.0 deg | 87.8 deg | 83.9 deg | 86.1 deg | 83.9 deg |
+| startup, settling (at most 100 us) | 11.06 us | 7.43 us | 9.29 us | 8.62 us | 7.80 us |
 
-The trim bench holds the crossing's code over the same supply and
-temperature grid as at the corners, so x_ss_cold_lowv and x_ss_cold_highv
-give the slow grid again, and x_ff_hot_lowv the fast one. The crossings of
-passives against transistors stay inside the corners' figures: the last
-peak reaches +0.299 dB at x_ss_bcs and -0.326 dB at x_ff_wcs.
-
+The dac's and the buffer's block benches (benches/blocks/dac.sp, buffer.sp)
+also probe devices by name and failed on the extracted leaves; the leaves'
+own benches above took their place in `make crossings`.
 
 ### Mismatch
 
-`make mismatch` runs im3, cmloop and startup through `signoff sim --samples 20` at tt, outside CI, on the extracted ota and cmfb (the kit's mismatch models, seeds 1 to 20). The run of 2026-12-23 was on the tree of commit 18c816d. Every seed meets the im3 and cm_loop_stability rows. For startup, 14 seeds settle within 8.16 to 8.41 us. In 6 seeds (1, 4, 8, 9, 17, 19) ngspice aborted the transient with "Timestep too small" at node iref about 6.7 us into the supply ramp, so signoff voided those runs. Whether the circuit starts in those seeds is not known, and signoff/pending lists it as mismatch_startup. Reruns outside signoff with a smaller step, a source resistance or other integration methods rescued some of these seeds but never all (doc/notes/mismatch-startup.md). ripple_mismatch runs in CI (see Results).
+`make mismatch` runs startup, cmloop and im3 through `signoff sim --samples
+20` at tt, outside CI, on the extracted leaves (the kit's mismatch models,
+seeds 1 to 20). ripple_mismatch runs in CI (see Results).
 
-| seed | im3, code 0 (dBc) | im3, code 16 | im3, code 31 | cmloop, least phase margin (deg) | startup, settling (us) |
-|---|---|---|---|---|---|
-| 1 | -56.98 | -63.86 | -74.56 | 84.79 | run failed |
-| 2 | -57.05 | -63.88 | -74.04 | 84.73 | 8.313 |
-| 3 | -56.85 | -63.64 | -73.6 | 84.19 | 8.272 |
-| 4 | -57.19 | -64.25 | -75.76 | 84.42 | run failed |
-| 5 | -57.07 | -63.68 | -73.86 | 84.13 | 8.268 |
-| 6 | -57.1 | -64.08 | -75.1 | 84.54 | 8.197 |
-| 7 | -56.4 | -62.89 | -71.58 | 84.26 | 8.407 |
-| 8 | -57.35 | -64.54 | -75.99 | 84.78 | run failed |
-| 9 | -57.74 | -64.84 | -76.54 | 83.98 | run failed |
-| 10 | -57.05 | -64.02 | -74.44 | 84.01 | 8.411 |
-| 11 | -56.98 | -63.76 | -73.68 | 84.4 | 8.271 |
-| 12 | -56.59 | -63.31 | -72.66 | 83.77 | 8.278 |
-| 13 | -56.71 | -63.4 | -73.9 | 84.47 | 8.304 |
-| 14 | -56.94 | -64.01 | -74.08 | 84.14 | 8.211 |
-| 15 | -56.69 | -63.26 | -72.54 | 84.6 | 8.395 |
-| 16 | -57.19 | -64.21 | -75.14 | 85.36 | 8.2 |
-| 17 | -56.94 | -63.54 | -73.24 | 84.05 | run failed |
-| 18 | -56.77 | -63.52 | -72.85 | 84.42 | 8.307 |
-| 19 | -56.82 | -63.37 | -73.24 | 84.6 | run failed |
-| 20 | -57 | -63.61 | -73.95 | 84.24 | 8.163 |
-| worst | -56.4 | -62.89 | -71.58 | 83.77 | 8.411 (14 seeds that ran) |
+The run of 2026-12-24 on commit 321587f settled every seed at codes 0, 16
+and 31. Each seed's figure is its slowest code:
+
+| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| startup (us) | 8.34 | 8.24 | 8.30 | 8.12 | 8.28 | 8.19 | 8.11 | 8.21 | 8.16 | 8.27 |
+
+| seed | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| startup (us) | 8.15 | 8.31 | 8.20 | 8.21 | 8.22 | 8.20 | 8.21 | 8.13 | 8.22 | 8.20 |
+
+The worst is 8.34 us (seed 1) against the 100 us row. These are the first
+start-up figures under mismatch with no void seed: the bench now feeds iref
+from the host's mirror and runs at reltol 1e-5 with a 50 ns step
+(doc/notes/mismatch-startup.md, design review R21).
+
+cmloop in the same run meets the 45 deg row at every seed, the least of the
+five loops' margins from 83.81 deg (seed 10) to 85.00 deg:
+
+| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| least phase margin (deg) | 84.49 | 84.29 | 83.92 | 84.32 | 84.32 | 84.82 | 84.48 | 84.78 | 84.16 | 83.81 |
+
+| seed | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| least phase margin (deg) | 84.68 | 85.00 | 84.78 | 84.51 | 83.96 | 84.66 | 84.30 | 84.62 | 84.32 | 84.38 |
+
+im3 over the 20 seeds was not rerun on this tree: it takes about 240
+core-minutes, more than was left beside the other runs of this change. Its
+last run (commit 18c816d, with only the ota and cmfb drawn) met the row at
+every seed, the worst at -56.40 dBc (code 0, seed 7).
 
 ### Noise and supply
 
-**Noise:** 209.7 uVrms from 1 kHz to 1 MHz, differential, at tt, code 16,
-from `.noise` (benches/noise.sp, extracted ota and cmfb). The figure counts
-the noise of the bench's 1 kOhm source resistors. The datasheet gives the
-spectrum and the contributions by block and by device.
+**Noise:** 210.6 uVrms from 1 kHz to 1 MHz, differential, at tt, code 16,
+from `.noise` (benches/noise.sp, extracted, all five leaves, CI run). The
+figure counts the noise of the bench's 1 kOhm source resistors. The datasheet
+gives the spectrum and the contributions by block and by device.
 
-**Supply current:** 343.8 uA at 3.3 V, tt, code 16, from a transient
-(benches/supply.sp). It includes the 10 uA of iref.
+**Supply current:** 344.8 uA at 3.3 V, tt, code 16, from a transient
+(benches/supply.sp, CI run). It is the current of the macro's vdd pin and
+the 10 uA of iref, not the host mirror's own branch.
 
 ![AC response after trim at the three corners](doc/ac_corners.png)
 
 The AC plot is the trim bench's sweep of the chosen code at 3.3 V, 27 C at
-each corner (signoff run, extracted ota and cmfb), drawn by `make plots`
+each corner (CI run, extracted, all five leaves), drawn by `make plots`
 against scipy's elliptic response with a 1.00 MHz edge.
 
 ## Layout
 
-The ota and the cmfb are drawn by short gdstk scripts (layout/ota.py,
-layout/cmfb.py) that read their devices from cells/ota.sp and cells/cmfb.sp
-and place the kit's PCells through the klayout module. `make layout` writes
-build/layout/ota.gds and cmfb.gds. In the ota, M1/M2 are common-centroid
-(ABBA). The translinear loop is one mirror-symmetric row with M5/M6 halves
-outside and M3/M4 alternating inside, between dummies; with five fingers
-each, M3/M4 are interleaved but not exactly common-centroid. The I_C1 sinks
-and the output sinks are matched in their own rows, and R1 is one straight
-rppd body. Every port is
-labelled on metal in the top cell. signoff checks DRC with the kit's KLayout
-deck, LVS with Magic and netgen, and extracts capacitance.
+Each leaf is drawn by a short gdstk script (layout/CELL.py) that reads its
+devices from cells/CELL.sp and places the kit's PCells through the klayout
+module; layout/kit.py holds the PCell copy, the layers and the rectangle,
+via, bar and tap primitives that the five share. `make layout` writes
+build/layout/CELL.gds. Every port is labelled on metal in the top cell.
+signoff checks DRC with the kit's KLayout deck, LVS with Magic and netgen,
+and extracts capacitance.
+
+- ota: M1/M2 are common-centroid (ABBA). The translinear loop is one
+  mirror-symmetric row with M5/M6 halves outside and M3/M4 alternating
+  inside, between dummies; with five fingers each, M3/M4 are interleaved but
+  not exactly common-centroid. The I_C1 sinks and the output sinks are
+  matched in their own rows, and R1 is one straight rppd body.
+- cmfb: one row a device family, every device with its source on the left,
+  dummies at the row ends.
+- dac: the 119 unit fingers of MREF, MF and MS4..MS0 (52, 36, 16, 8, 4, 2,
+  1) in one common-centroid array folded into four rows, with a dummy at
+  both ends of every row. The cascodes and the switch and dump pairs sit in
+  two rows above in the same bit order.
+- bias: MN0, MN1 and MN2 interleaved in one row, and the PMOS family MP0,
+  MP1, MPR, MP2 and MPU in another, with dummies at both ends. Each master
+  keeps its copies' finger width (doc/notes/bias-mirror-fingers.md). RX1, RX2
+  and RY are straight rppd bodies.
+- buffer: each follower in its own n-well with its bulk on its source, the
+  two wells mirror-symmetric; the tails interleaved ABBA in a shared well at
+  vdd.
 
 | cell | size | area | extracted wiring |
 |---|---|---|---|
-| ota | 146.07 x 18.69 um | 2729 um2 | 250 fF (signoff run signoff/ota.toml) |
+| ota | 146.07 x 18.69 um | 2729 um2 | 250 fF |
 | cmfb | 21.80 x 48.52 um | 1058 um2 | 140 fF |
+| dac | 148.62 x 58.53 um | 8699 um2 | 560 fF |
+| bias | 137.97 x 40.76 um | 5624 um2 | 228 fF |
+| buffer | 29.10 x 36.27 um | 1055 um2 | 81 fF |
+
+Sizes are the scripts' own print; areas and wiring are signoff's figures in
+the CI run. The ladder's 56.4 pF of cap_cmim and its wiring between the cells
+are not drawn, and top/ladder.sp keeps an estimate of 10 fF a pin for that
+wiring.
 
 ![ota layout](doc/ota_layout.png)
 
 ![cmfb layout](doc/cmfb_layout.png)
+
+![dac layout](doc/dac_layout.png)
+
+![bias layout](doc/bias_layout.png)
+
+![buffer layout](doc/buffer_layout.png)
 
 ## Running it
 
@@ -412,34 +454,66 @@ then `signoff run` on every configuration in signoff/, then signoff/pending:
 missing; numpy, scipy, matplotlib and pytest into build/venv; gdstk into
 build/venv-layout over the klayout module of /opt/eda/bin/python3) and runs
 `make test`. It passes with an empty HOME. OpenVAF (`openvaf`) and ngspice
-are the machine's. In a clean clone of commit bf6ca97 with ../shared beside
-it, CI passed in 23 min 7 s on 8 cores with nothing else running; the spec
-check of signoff/lectrimladder.toml took 1236 s of it (design review R8). In
-a clean clone with nothing beside it, where the lock check has nothing to
-compare, it passed in 21 min 6 s.
+are the machine's.
+
+In a clean clone of commit af1c192 with ../shared beside it and an empty
+HOME, CI passed in 24 min 59 s on 8 cores with nothing else running, and took
+147.6 core-minutes (user 146 min 45 s, sys 51 s, as `time` prints them).
+Every configuration ended SIGNOFF PASS. The spec check of
+signoff/lectrimladder.toml took 1200 s of the wall time. Its benches' runs,
+each one ngspice process on one core, add up as follows
+(`python3 tools/bench_times.py`, on that run's folder):
+
+| bench | runs | core-minutes |
+|---|---|---|
+| trim | 44 | 69.4 |
+| im3 | 3 | 35.9 |
+| func | 3 | 12.6 |
+| startup | 3 | 11.6 |
+| cmloop | 3 | 2.8 |
+| model | 3 | 1.3 |
+| supply | 1 | 0.8 |
+| noise | 1 | 0.2 |
+| all | | 134.6 |
+
+The rest, about 13 core-minutes, is the layouts, pytest, the five leaves'
+own configurations and the planted faults' reruns. CI3_TEXT
 
 | target | what it does |
 |---|---|
-| `make layout` | draws build/layout/ota.gds and cmfb.gds |
+| `make layout` | draws build/layout/CELL.gds for the five leaves |
 | `make model` | compiles model/ota_gmc.va with OpenVAF to build/model/ota_gmc.osdi |
-| `make ladder` | extracts the ota and cmfb, reruns benches/blocks/node_caps.sp on them at tt and regenerates top/ladder.sp |
+| `make ladder` | extracts every leaf, reruns benches/blocks/node_caps.sp on them at tt and regenerates top/ladder.sp |
 | `make model-records` | the edge at 32 codes per corner and IM3 against frequency and amplitude, on the model (about 80 s on 4 workers), outside CI |
+| `make im3-record` | IM3 against tone frequency on the transistors and on the model, at each corner at its trimmed code (design review R22), outside CI |
 | `make fault-model` | the model bench at tt with and without tests/faults/ota_r1_half.patch |
-| `make crossings` | each block's bench and the macro's at the five crossings (signoff/crossings/crossings.toml), outside CI |
-| `make mismatch` | im3, cmloop and startup over the 20 mismatch seeds at tt, outside CI |
+| `make crossings` | each leaf's bench and the macro's at the five crossings (signoff/crossings/crossings.toml), outside CI |
+| `make mismatch` | startup, cmloop and im3 over the 20 mismatch seeds at tt, outside CI |
 | `make plots`, `make layout-png` | the datasheet's curves from the last whole signoff run, and the layout pictures |
 | `make gmid`, `make blocks` | the gm/ID tables, and the ota and dac block benches at three corners |
 
 `python3 tools/spicerun.py DECK --corner C [--extracted]` runs any deck
-outside signoff with the same kind of header. `python3 tools/drift.py` fits
-the model over temperature for variants of the ota (doc/notes/temperature-drift.md).
+outside signoff with the same kind of header. `python3 tools/bench_times.py
+[RUN]` gives each bench's core-minutes in a signoff run. `python3
+tools/drift.py` fits the model over temperature for variants of the ota
+(doc/notes/temperature-drift.md).
 
 ## What is not done
 
 signoff/pending lists what is open, with its reason, and CI prints it: the
-three missed margin targets, the stretch row edge_drift_temp_stretch after
-three recorded attempts (doc/notes/temperature-drift.md), and the six void
-startup runs under mismatch (doc/notes/mismatch-startup.md).
+three missed margin targets (last passband peak, supply sensitivity, code
+range) and the stretch row edge_drift_temp_stretch, each after three or more
+recorded attempts.
+
+Outside that list, on this tree:
+
+- im3 over the 20 mismatch seeds was not rerun (see Mismatch), and the
+  crossings' trim runs were stopped unfinished (see Crossings).
+- IM3 near the edge passes -40 dBc at tt and fast (-36.2 and -30.1 dBc with
+  the lower tone at 0.95 of the edge, `make im3-record`), where no row
+  holds it (doc/notes/im3-near-edge.md).
+- The plan's second cutoff range (pin rng) and matched I/Q pair are not
+  built yet.
 
 doc/design_review.rst is the project's design review table. doc/notes/ holds
 a note for each design failure, with its cause and fix.

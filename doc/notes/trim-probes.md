@@ -3,8 +3,9 @@
 The trim (lectrimladder/trim.py) finds the code from probes of the gain at
 one frequency against 10 kHz, as a tester measures it: two bracket probes,
 five of bisection on g(1 MHz) >= -1.5 dB, and at most two of the walk at
-f_mid = 1.00 MHz / sqrt(step). Each probe in benches/trim.py is one ngspice
-run with the operating-point check and three AC points.
+f_mid = 1.00 MHz / sqrt(step). In benches/trim.py each run's probes share
+one ngspice session, and each probe is three AC points with the
+operating-point check (doc/notes/trim-session.md).
 
 ## Code 31's bracket probe lies in its own passband valley at slow
 Seen: `signoff sim signoff/lectrimladder.toml trim --corner slow`, which also
