@@ -477,7 +477,14 @@ each one ngspice process on one core, add up as follows
 | all | | 134.6 |
 
 The rest, about 13 core-minutes, is the layouts, pytest, the five leaves'
-own configurations and the planted faults' reruns. CI3_TEXT
+own configurations and the planted faults' reruns.
+
+In a clean clone of commit cb235ef with nothing beside it and an empty HOME,
+where the lock check has nothing to compare, CI passed with every
+configuration at SIGNOFF PASS, in 160.7 core-minutes (user 159 min 46 s, sys
+59 s). It ran beside the mismatch, crossing and IM3 runs, so its wall time
+(56 min) is no measure of CI's. The commits after it change only the docs,
+the IM3 record's table header and the datasheet plots' file names.
 
 | target | what it does |
 |---|---|
