@@ -11,7 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from lectrimladder import measure  # noqa: E402
 from lectrimladder.modelrun import CM_CHECK, OP_CM_LIMIT_V, ngspice_errors, run_deck  # noqa: E402
-from lectrimladder.trim import TrimError, trim_search  # noqa: E402
+from lectrimladder.trim import BISECT_DB, ROW_HIGH_HZ, ROW_LOW_HZ, TrimError, predicted_start, trim_search  # noqa: E402
 
 # trim point, whatever the run's own supply and temperature
 TRIM_VDD, TRIM_TEMP = 3.3, 27.0
@@ -22,6 +22,10 @@ SWEEP_AC = "ac dec 200 1e4 6e6"
 # as much again.
 KEEP_OP = ".option keepopinfo"
 
+# KLU solves the operating point's 8501 equations in about 0.6 of Sparse's
+# time, with the same sweep to 2e-7 (doc/notes/run-costs.md); never for .noise.
+SOLVER = ".options klu"
+
 # one AC sweep of the macro in the rows' fixture, and the operating-point check
 DECK = """trim sweep: macro AC response at code {code} (run's own supply and temperature)
 .include {header}
@@ -31,6 +35,7 @@ VSP sp mp dc 0 ac 0.5
 VSN sn mp dc 0 ac -0.5
 .include {root}/benches/fixture.sp
 {keep_op}
+{solver}
 .control
 set num_threads=1
 {sweep}
@@ -54,22 +59,29 @@ VSP sp mp dc 0 ac 0.5
 VSN sn mp dc 0 ac -0.5
 .include {root}/benches/fixture.sp
 {keep_op}
+{solver}
 .end
 """
 
-# one tester probe: the gain at f against 10 kHz
-# ac lin 2 returns one point, so three points span 10 kHz .. f
-PROBE = """ac lin 3 1e4 {f_hz:.9g}
+# one tester probe: the gain at f against 10 kHz, from point {index} of a
+# linear sweep from 10 kHz
+PROBE = """ac lin {points} 1e4 {stop_hz:.9g}
 let h = v(outp) - v(outn)
 let npts = length(frequency)
 let ref_hz = real(frequency[0])
-let f_hz = real(frequency[2])
-let gain_db = db(h[2]) - db(h[0])
+let f_hz = real(frequency[{index}])
+let gain_db = db(h[{index}]) - db(h[0])
 echo "probe_points = $&npts"
 echo "probe_ref_hz = $&ref_hz"
 echo "probe_f_hz = $&f_hz"
 echo "probe_gain_db = $&gain_db"
 """
+# ac lin 2 returns one point, so three points span 10 kHz .. f
+PROBE_POINTS = 3
+# The bracket's probes sweep on to 2 MHz in 10 kHz steps, which holds both
+# row ends as points, so each also gives where its code reads -1.5 dB for
+# the prediction. The extra points cost a small part of the operating point.
+BRACKET_STEP_HZ, BRACKET_STOP_HZ = 10e3, 2e6
 PROBE_NAMES = ("probe_points", "probe_ref_hz", "probe_f_hz", "probe_gain_db")
 # ngspice echoes six significant digits
 PROBE_HZ_TOL = 1e-5
@@ -113,11 +125,23 @@ def check_op(text, tag):
         raise RuntimeError(f"{tag}: the nodes' common modes are {cm:g} V (sum) off vcm")
 
 
+def probe_plan(f_hz):
+    """Points, stop and index of f of a probe's sweep from 10 kHz."""
+    if f_hz in (ROW_LOW_HZ, ROW_HIGH_HZ):
+        points = round((BRACKET_STOP_HZ - 10e3) / BRACKET_STEP_HZ) + 1
+        index = round((f_hz - 10e3) / BRACKET_STEP_HZ)
+        if abs(10e3 + index * BRACKET_STEP_HZ - f_hz) > PROBE_HZ_TOL * f_hz:
+            raise RuntimeError(f"{f_hz:g} Hz is not on the bracket's {BRACKET_STEP_HZ:g} Hz grid")
+        return points, BRACKET_STOP_HZ, index
+    return PROBE_POINTS, f_hz, PROBE_POINTS - 1
+
+
 def probe_gain(text, f_hz, tag):
     """The gain that one probe printed, after checking what it probed."""
     points, ref_hz, at_hz, gain = (printed(text, name, tag) for name in PROBE_NAMES)
-    if points != 3:
-        raise RuntimeError(f"{tag}: the AC analysis gave {points:g} points, not 3")
+    planned = probe_plan(f_hz)[0]
+    if points != planned:
+        raise RuntimeError(f"{tag}: the AC analysis gave {points:g} points, not {planned}")
     for want, got in ((10e3, ref_hz), (f_hz, at_hz)):
         if abs(got / want - 1) > PROBE_HZ_TOL:
             raise RuntimeError(f"{tag}: probed {got:g} Hz, not {want:g} Hz")
@@ -127,8 +151,8 @@ def probe_gain(text, f_hz, tag):
 # one batch deck, for the sweep at the run's own supply and temperature
 def sweep(workdir, header, cells, code):
     tag = f"meas_{code:02d}"
-    deck = DECK.format(code=code, header=header, cells=cells, root=ROOT, keep_op=KEEP_OP, cm_check=CM_CHECK,
-                       code_params=code_params(code), sweep=SWEEP_AC, out=f"{tag}.txt")
+    deck = DECK.format(code=code, header=header, cells=cells, root=ROOT, keep_op=KEEP_OP, solver=SOLVER,
+                       cm_check=CM_CHECK, code_params=code_params(code), sweep=SWEEP_AC, out=f"{tag}.txt")
     check_op(run_deck(workdir, tag, deck, outputs=[f"{tag}.txt"]), f"{tag}.sp")
     return measure.read_ac(os.path.join(workdir, f"{tag}.txt"))
 
@@ -138,9 +162,12 @@ class Session:
 
     def __init__(self, workdir, header, cells):
         self.workdir, self.batches, self.count = workdir, 0, 0
+        # where the codes that the bracket swept read -1.5 dB, or the reason for none
+        self.levels = {}
         with open(os.path.join(workdir, "trim_session.sp"), "w") as f:
             f.write(SESSION_DECK.format(header=header, cells=cells, trim_point=TRIM_POINT,
-                                        code_params=code_params(16), root=ROOT, keep_op=KEEP_OP))
+                                        code_params=code_params(16), root=ROOT, keep_op=KEEP_OP,
+                                        solver=SOLVER))
         self.log = open(os.path.join(workdir, "trim_session.log"), "w")
         self.err = open(os.path.join(workdir, "trim_session.err"), "w+")
         self.process = subprocess.Popen(["ngspice", "-p"], cwd=workdir, stdin=subprocess.PIPE,
@@ -183,16 +210,45 @@ class Session:
     def probe(self, code, f_hz):
         self.count += 1
         tag = f"probe {self.count} (code {code}, {f_hz / 1e6:.4f} MHz)"
-        gain = probe_gain(self.analyse(code, PROBE.format(f_hz=f_hz).splitlines(), tag), f_hz, tag)
+        points, stop_hz, index = probe_plan(f_hz)
+        lines = PROBE.format(points=points, stop_hz=stop_hz, index=index).splitlines()
+        out = self.fresh(f"probe_{self.count}.txt")
+        if points > PROBE_POINTS:
+            lines.append(f"wrdata {out} h")
+        gain = probe_gain(self.analyse(code, lines, tag), f_hz, tag)
         print(f"trim probe {self.count}: code {code}, {f_hz / 1e6:.4f} MHz, {gain:.4f} dB", flush=True)
+
+        # where a bracket code reads -1.5 dB, for the prediction
+        if points > PROBE_POINTS:
+            try:
+                f, h = measure.read_ac(os.path.join(self.workdir, out))
+                self.levels[code] = measure.edge_hz(f, h, drop_db=-BISECT_DB)
+            except (OSError, ValueError) as e:
+                self.levels[code] = f"no -1.5 dB point in its sweep ({e})"
         return gain
+
+    def predict(self):
+        """The code at which the search for c* starts, or None to bisect."""
+        ends = [self.levels.get(code, "not swept") for code in (0, 31)]
+        if any(isinstance(e, str) for e in ends):
+            print(f"trim: no prediction, codes 0 and 31: {ends[0]}; {ends[1]}", flush=True)
+            return None
+        code = predicted_start(*ends)
+        start = "bisecting" if code is None else f"search starts at code {code}"
+        print(f"trim: -1.5 dB at {ends[0] / 1e6:.4f} MHz (code 0) and {ends[1] / 1e6:.4f} MHz (code 31), "
+              f"{start}", flush=True)
+        return code
+
+    def fresh(self, name):
+        """name, with any old copy in the run folder removed."""
+        if os.path.exists(os.path.join(self.workdir, name)):
+            os.remove(os.path.join(self.workdir, name))
+        return name
 
     # one full sweep at the trim point
     def sweep(self, code):
         tag = f"sweep at code {code}"
-        out = f"session_{code:02d}.txt"
-        if os.path.exists(os.path.join(self.workdir, out)):
-            os.remove(os.path.join(self.workdir, out))
+        out = self.fresh(f"session_{code:02d}.txt")
         self.analyse(code, [SWEEP_AC, "let h = v(outp) - v(outn)", f"wrdata {out} h"], tag)
         return measure.read_ac(os.path.join(self.workdir, out))
 
@@ -250,7 +306,7 @@ def main():
         untrimmed = at_trim_point and "_mismatch" not in open(header).read()
         session = Session(workdir, header, cells)
         try:
-            res = trim_search(session.probe)
+            res = trim_search(session.probe, predict=session.predict)
             if untrimmed:
                 print("trim: sweep at code 16 for the untrimmed edge", flush=True)
                 edge_untrimmed = measure.edge_hz(*session.sweep(16))

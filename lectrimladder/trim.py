@@ -17,6 +17,10 @@ DAC_REFERENCE, DAC_FIXED = 52, 36
 # 3.3 V, 27 C over tt, slow and fast (make model-records, extracted ota and cmfb)
 SENSITIVITY = 0.77
 WALK_STEPS = 2
+# ln(edge) against x = ln(I_C2 / I_C2(0)) / ln(I_C2(31) / I_C2(0)) bows above
+# the chord through codes 0 and 31 by CURVATURE x (1 - x): 0.018 to 0.021 over
+# tt, slow and fast (calibration table, make model-records)
+CURVATURE = 0.020
 
 
 class TrimError(RuntimeError):
@@ -38,8 +42,46 @@ def walk_hz(code):
     return TARGET_HZ / math.sqrt(edge_step(code))
 
 
-def trim_search(probe):
-    """Trim code from probe(code, f_hz) -> gain in dB at f_hz against 10 kHz."""
+def predicted_start(level_0_hz, level_31_hz):
+    """Code at which to start the search for c*, from where codes 0 and 31 read BISECT_DB.
+
+    Each level is the highest frequency at which that code's gain falls
+    through BISECT_DB. The level of every code follows from the two ends and
+    CURVATURE; of the two codes about the level's crossing of 1 MHz, the one
+    nearer it is returned, since a start on c* or on the code below it finds
+    c* in two probes. None where the ends give no prediction.
+    """
+    ends = (level_0_hz, level_31_hz)
+    if not all(isinstance(e, numbers.Real) and not isinstance(e, bool) and math.isfinite(e) and e > 0
+               for e in ends):
+        return None
+    if not level_31_hz > level_0_hz:
+        return None
+
+    # level of each code, ln f = ln f0 + x ln(f31 / f0) + CURVATURE x (1 - x)
+    span = math.log(dac_current(LAST_CODE) / dac_current(0))
+    rise = math.log(level_31_hz / level_0_hz)
+
+    def level(code):
+        x = math.log(dac_current(code) / dac_current(0)) / span
+        return math.log(level_0_hz) + x * rise + CURVATURE * x * (1 - x)
+
+    # the two codes about the crossing, and the nearer
+    target = math.log(TARGET_HZ)
+    above = next((c for c in range(LAST_CODE + 1) if level(c) >= target), LAST_CODE)
+    if above == 0:
+        return 0
+    below = above - 1
+    crossing = below + (target - level(below)) / (level(above) - level(below))
+    return above if crossing > below + 0.5 else below
+
+
+def trim_search(probe, predict=None):
+    """Trim code from probe(code, f_hz) -> gain in dB at f_hz against 10 kHz.
+
+    predict, if given, is called once after the bracket and returns a code at
+    which to start the search for c*, or None to bisect the whole range.
+    """
     probes = []
 
     def read(code, f_hz):
@@ -71,6 +113,32 @@ def trim_search(probe):
 
     # bisect on g >= T, with code 31 taken as passing
     failing, passing = -1, LAST_CODE
+
+    # Start from the prediction: probe it, then step away from it, by one
+    # code twice and then in steps that double, until the answer turns. That
+    # brackets c* as the bisection would, and both reach the same c* while g
+    # rises with the code.
+    start = predict() if predict else None
+    if start is not None:
+        code = min(max(int(start), 0), LAST_CODE)
+        passed = code == LAST_CODE or read(code, TARGET_HZ) >= BISECT_DB
+        if passed:
+            passing = code
+        else:
+            failing = code
+        steps = 0
+        while passing - failing > 1:
+            step = 1 if steps < 2 else 2 ** (steps - 1)
+            code = max(passing - step, failing + 1) if passed else min(failing + step, passing - 1)
+            turned = (read(code, TARGET_HZ) >= BISECT_DB) != passed
+            if passed != turned:
+                passing = code
+            else:
+                failing = code
+            if turned:
+                break
+            steps += 1
+
     while passing - failing > 1:
         code = (failing + passing) // 2
         if read(code, TARGET_HZ) >= BISECT_DB:

@@ -87,6 +87,19 @@ def probe_text(points=3, ref_hz=1e4, f_hz=1.02e6, gain=-0.75):
 def test_trim_probe_reads_its_gain():
     assert trim.probe_gain(probe_text(gain=-0.75), 1.02e6, "probe") == -0.75
     assert trim.probe_gain(probe_text(gain=-27.5, f_hz=0.98e6), 0.98e6, "probe") == -27.5
+    assert trim.probe_gain(probe_text(points=3, gain=-1.2, f_hz=1e6), 1e6, "probe") == -1.2
+
+
+def test_trim_bracket_probes_sweep_on_a_grid_that_holds_the_row_ends():
+    """The bracket's sweeps run 10 kHz to 2 MHz in 10 kHz steps; other probes take three points."""
+    for f_hz, index in ((1.02e6, 101), (0.98e6, 97)):
+        points, stop_hz, at = trim.probe_plan(f_hz)
+        assert (points, stop_hz, at) == (200, 2e6, index)
+        assert 10e3 + at * (stop_hz - 10e3) / (points - 1) == pytest.approx(f_hz, rel=1e-12)
+    assert trim.probe_plan(1e6) == (3, 1e6, 2)
+    assert trim.probe_plan(0.9923e6) == (3, 0.9923e6, 2)
+    with pytest.raises(RuntimeError, match="points, not 200"):
+        trim.probe_gain(probe_text(points=3), 1.02e6, "probe")
 
 
 @pytest.mark.parametrize("text", [

@@ -10,7 +10,7 @@ from scipy import optimize, signal
 from lectrimladder import prototype
 from lectrimladder.measure import last_peak_db, ripple_db
 from lectrimladder.prototype import ideal_response
-from lectrimladder.trim import SENSITIVITY, TrimError, trim_search
+from lectrimladder.trim import CURVATURE, SENSITIVITY, TrimError, predicted_start, trim_search
 
 TARGET = 1e6
 REF = 10e3
@@ -313,3 +313,134 @@ def test_code_31_valley_at_098mhz_does_not_fail_the_bracket():
     result = trim_search(part.probe)
     check(part, result)
     assert result["c_star"] < 31
+
+
+@functools.lru_cache(maxsize=None)
+def level_ratio(kind):
+    """Highest -1.5 dB crossing over the prototype's scale."""
+    x = np.linspace(0.95, 1.2, 2501)
+    above = [gain_db(kind, xi * 1e6, 1e6) >= -1.5 for xi in x]
+    i = max(j for j in range(x.size - 1) if above[j] and not above[j + 1])
+    return optimize.brentq(lambda xi: gain_db(kind, xi * 1e6, 1e6) + 1.5, x[i], x[i + 1], xtol=1e-14)
+
+
+def bowed(edge_0, edge_31):
+    """Edge against code through edge_0 and edge_31, bowed over the chord by CURVATURE."""
+    span = math.log(current(31) / current(0))
+
+    def edge(c):
+        x = math.log(current(c) / current(0)) / span
+        return edge_0 * (edge_31 / edge_0) ** x * math.exp(CURVATURE * x * (1 - x))
+    return edge
+
+
+def levels(part):
+    """Where codes 0 and 31 of part read -1.5 dB, as their bracket sweeps give it."""
+    return [part.scale(c) * level_ratio(part.kind) for c in (0, 31)]
+
+
+@pytest.mark.parametrize("kind", KINDS)
+@pytest.mark.parametrize("edge_0", np.linspace(0.66e6, 0.985e6, 14))
+def test_prediction_starts_on_c_star_or_below(kind, edge_0):
+    """A bowed part as the calibration table shows it: the start is c* or the code below, two probes find c*."""
+    part = Part(kind, bowed(edge_0, edge_0 * 1.61))
+    c_star = part.lowest_passing()
+    start = predicted_start(*levels(part))
+    assert start in (c_star - 1, c_star) or (c_star == 0 and start == 0)
+    result = trim_search(part.probe, predict=lambda: start)
+    assert result["c_star"] == c_star
+    searched = [c for c, f, _ in result["probes"][2:] if f == TARGET]
+    assert len(searched) <= 2
+
+
+@pytest.mark.parametrize("code", [0, 1, 7, 13, 26, 30, 31])
+@pytest.mark.parametrize("fraction", [0.0, 0.3, 0.55])
+def test_prediction_of_a_power_law_part_lies_within_a_code(code, fraction):
+    """A part without the bow: the start lies within one code of c* or the code below it."""
+    part = Part("ideal", target_between(code, fraction))
+    start = predicted_start(*levels(part))
+    c_star = part.lowest_passing()
+    assert c_star - 2 <= start <= c_star + 1
+
+
+@pytest.mark.parametrize("level_0,level_31", [
+    (float("nan"), 1.2e6), (0.8e6, float("inf")), (-0.8e6, 1.2e6), (0.0, 1.2e6),
+    (1.2e6, 0.8e6), (1.0e6, 1.0e6), (None, 1.2e6), ("0.8e6", 1.2e6), (True, 1.2e6),
+], ids=["nan", "inf", "negative", "zero", "falling", "flat", "none", "string", "bool"])
+def test_no_prediction_from_garbled_or_falling_ends(level_0, level_31):
+    """Ends that are not finite positive levels rising with the code give no prediction."""
+    assert predicted_start(level_0, level_31) is None
+
+
+@pytest.mark.parametrize("level_0,level_31,start", [(1.01e6, 1.6e6, 0), (0.6e6, 0.99e6, 31)])
+def test_prediction_at_the_ends_of_the_range(level_0, level_31, start):
+    """Code 0 already reaches the level, or code 31 does not: the start is that end."""
+    assert predicted_start(level_0, level_31) == start
+
+
+def predicted_run(part, start):
+    """The trim on part with a prediction of start, and the plain bisection on a copy of it."""
+    plain = Part(part.kind, part.edge)
+    expected = trim_search(plain.probe)
+    calls = []
+    result = trim_search(part.probe, predict=lambda: calls.append(len(part.calls)) or start)
+    assert calls == [2], "the prediction is asked once, after the bracket"
+    return result, expected
+
+
+@pytest.mark.parametrize("offset", [-9, -3, -2, -1, 0, 1, 2, 3, 9])
+@pytest.mark.parametrize("kind,code,fraction", [
+    ("ideal", 13, 0.3), ("peaked", 1, 0.45), ("drooped", 26, 0.55), ("ideal", 26, 0.8), ("peaked", 0, 0.0),
+    ("drooped", 30, 0.3),
+])
+def test_prediction_off_by_codes_reaches_the_bisections_code(kind, code, fraction, offset):
+    """A prediction that misses c* by one code or more still ends on the bisection's c* and code."""
+    part = Part(kind, target_between(code, fraction))
+    c_star = part.lowest_passing()
+    result, expected = predicted_run(part, c_star + offset)
+    assert (result["c_star"], result["code"]) == (expected["c_star"], expected["code"])
+    walk = len(expected["probes"]) - 7
+    searched_end = len(result["probes"]) - walk
+    assert result["probes"][searched_end:] == expected["probes"][7:]
+    assert result["probes"][:2] == expected["probes"][:2]
+    searched = result["probes"][2:searched_end]
+    assert all(f == TARGET for _, f, _ in searched)
+    if offset == 0:
+        assert len(searched) <= 2 and len(searched) >= (1 if c_star in (0, 31) else 2)
+    else:
+        assert len(searched) <= 2 + 2 * math.ceil(math.log2(abs(offset) + 1))
+
+
+@pytest.mark.parametrize("start", [-40, -1, 32, 45])
+@pytest.mark.parametrize("kind,code,fraction", [("ideal", 0, 0.3), ("ideal", 13, 0.0), ("drooped", 30, 0.55)])
+def test_prediction_beyond_the_range_is_clamped(kind, code, fraction, start):
+    """A prediction under code 0 or over code 31 starts the search at that end of the range."""
+    part = Part(kind, target_between(code, fraction))
+    result, expected = predicted_run(part, start)
+    assert (result["c_star"], result["code"]) == (expected["c_star"], expected["code"])
+    first = result["probes"][2]
+    assert first[1] == TARGET
+    assert first[0] == (0 if start < 0 else 30)
+
+
+def test_no_prediction_bisects():
+    """predict returning None leaves the bisection as it is."""
+    part = Part("drooped", edges_through(26, 0.970e6))
+    result = trim_search(part.probe, predict=lambda: None)
+    check(part, result)
+    assert result["n_probes"] == 9
+
+
+def test_prediction_keeps_the_bracket_as_guard():
+    """The bracket still fails loudly before any prediction is asked."""
+    part = Part("ideal", edges_through(0, 1.025e6))
+    asked = []
+    with pytest.raises(TrimError, match="bracket"):
+        trim_search(part.probe, predict=lambda: asked.append(1) or 0)
+    assert asked == [] and len(part.calls) == 2
+
+    # code 31 short of the row: the search from a prediction still ends in the failure
+    part = Part("ideal", edges_through(31, 0.975e6))
+    with pytest.raises(TrimError, match="code 31 reads"):
+        trim_search(part.probe, predict=lambda: 31)
+    assert all(part.gain(c, TARGET) < -1.5 for c, _, _ in part.calls[2:])
