@@ -42,6 +42,7 @@ XLN outn 0 cap_cmim w=36.46u l=36.46u
 + v(xdut.xladder.n3p)={5*vdd/12} v(xdut.xladder.n3n)={5*vdd/12}
 + v(xdut.xladder.n4p)={5*vdd/12} v(xdut.xladder.n4n)={5*vdd/12}
 + v(xdut.n5p)={5*vdd/12} v(xdut.n5n)={5*vdd/12}
+.options klu
 .control
 set num_threads=1
 let pms = vector(5)

@@ -4,7 +4,7 @@ func: the macro filtering two tones at code 16
 * tones, 50 mV differential peak
 BSP sp mp v = 0.5*(va*sin(2*pi*fa*time) + vb*sin(2*pi*fb*time))
 BSN sn mp v = -0.5*(va*sin(2*pi*fa*time) + vb*sin(2*pi*fb*time))
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .param b4=1 b3=0 b2=0 b1=0 b0=0
 .include benches/fixture.sp
 

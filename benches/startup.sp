@@ -32,7 +32,7 @@ XLN outn 0 cap_cmim w=36.46u l=36.46u
 * transient through the ramp. With the rows' 1e-4 and 100 ns, ngspice stopped
 * near 2.0 to 2.2 V of vdd with "timestep too small" at a step of 1e-19 s in
 * 9 of 20 mismatch seeds (doc/notes/mismatch-startup.md).
-.options method=gear reltol=1e-5 cshunt=1e-16
+.options method=gear reltol=1e-5 cshunt=1e-16 klu
 .control
 set num_threads=1
 set worst = 0

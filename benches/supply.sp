@@ -6,7 +6,7 @@ supply: current from vdd at code 16
 * in, not the host mirror's own branch.
 BSP sp mp v = 0.025*sin(2*pi*100k*time)
 BSN sn mp v = -0.025*sin(2*pi*100k*time)
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .param b4=1 b3=0 b2=0 b1=0 b0=0
 .include benches/fixture.sp
 
