@@ -7,6 +7,11 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from lectrimladder.measure import im3_dbc, read_columns  # noqa: E402
 
 CODES = (0, 16, 31)
+# the figure's window is the record's last period of 30 kHz; the same
+# reading a period that ends SHIFT_S earlier must agree within SETTLED_DB
+PERIODS = 1
+SHIFT_S = 10e-6
+SETTLED_DB = 0.2
 
 
 def main():
@@ -16,7 +21,16 @@ def main():
     worst = None
     for code in CODES:
         d = read_columns(os.path.join(run, f"im3_c{code}.txt"), 2)
-        x = im3_dbc(d[:, 0], d[:, 1], f1=300e3, f2=330e3, grid_hz=30e3, periods=2)
+        t, v = d[:, 0], d[:, 1]
+        x = im3_dbc(t, v, f1=300e3, f2=330e3, grid_hz=30e3, periods=PERIODS)
+
+        # the same over the period that ends SHIFT_S earlier: the record has settled
+        early = t <= t[-1] - SHIFT_S
+        settle = abs(x - im3_dbc(t[early], v[early], f1=300e3, f2=330e3, grid_hz=30e3, periods=PERIODS))
+        print(f"im3_c{code}_settle_db = {settle:.3f}")
+        if not settle <= SETTLED_DB:
+            raise ValueError(f"code {code}: IM3 moves {settle:.3f} dB between the last period and the one "
+                             f"{SHIFT_S * 1e6:g} us before it, over {SETTLED_DB} dB: the record has not settled")
         print(f"im3_c{code}_dbc = {x:.2f}")
         worst = x if worst is None else max(worst, x)
     print(f"im3_dbc = {worst:.2f}")

@@ -74,12 +74,34 @@ def test_im3_post_prints_each_code_and_the_worst(tmp_path):
     assert got["im3_dbc"] == got["im3_c0_dbc"]
 
 
+def test_im3_post_refuses_a_record_that_has_not_settled(tmp_path):
+    """Products still growing through the record read about 1 dB apart a period and 10 us apart."""
+    write_records(tmp_path, {0: 1e-4, 16: 1e-4, 31: 1e-4})
+    t = np.linspace(0, 60e-6, 12001)
+    growing = tones(t, 0.0) + 1e-3 * (t / 60e-6) * np.sin(2 * np.pi * 270e3 * t)
+    np.savetxt(tmp_path / "im3_c16.txt", np.column_stack([t, growing]))
+    p = run_post(tmp_path)
+    assert p.returncode != 0 and "not settled" in p.stderr and "im3_dbc =" not in p.stdout
+
+
+def test_im3_post_reads_the_last_period_of_a_settled_record(tmp_path):
+    """A 60 us record: each code's figure and a settling reading near zero."""
+    t = np.linspace(0, 60e-6, 12001)
+    for code in (0, 16, 31):
+        np.savetxt(tmp_path / f"im3_c{code}.txt", np.column_stack([t, tones(t, 1e-4)]))
+    p = run_post(tmp_path)
+    assert p.returncode == 0, p.stderr
+    got = {l.split("=")[0].strip(): float(l.split("=")[1]) for l in p.stdout.splitlines()}
+    assert all(abs(got[f"im3_c{c}_dbc"] + 60.0) < 0.2 for c in (0, 16, 31))
+    assert all(got[f"im3_c{c}_settle_db"] < 0.01 for c in (0, 16, 31))
+
+
 def test_trim_alters_the_code_pins_of_the_binary_code():
     assert trim.alter_code(0b01101) == ["alter vb4 dc=0", "alter vb3 dc=3.3", "alter vb2 dc=3.3",
                                         "alter vb1 dc=0", "alter vb0 dc=3.3"]
 
 
-def probe_text(points=3, ref_hz=1e4, f_hz=1.02e6, gain=-0.75):
+def probe_text(points=200, ref_hz=1e4, f_hz=1.02e6, gain=-0.75):
     return (f"probe_points = {points}\nprobe_ref_hz = {ref_hz:g}\nprobe_f_hz = {f_hz:g}\n"
             f"probe_gain_db = {gain}\n")
 
