@@ -27,10 +27,12 @@ signoff: venv $(MODEL_OSDI)
 	@set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; done
 
-# The main job: the filter on transistors at typical, every bench, and its
-# results table (build/signoff/lectrimladder.sim.*/spec/table.md).
+# The main job: every bench once at typical, 3.3 V and 27 C, side by side
+# with one run folder a worker, and its results table
+# (build/signoff/typical/spec/table.md). The mismatch seeds and the
+# held supply and temperature grid are left to `make test`.
 typical: venv layout $(MODEL_OSDI)
-	@set -e; for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt; done
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --at vdd=3.3 --at temp=27 --out build/signoff/typical
 
 # The datasheet's plots from the last whole signoff run of $(CONFIG), and the
 # output noise by device at tt (noise_parts, extracted and schematic).
