@@ -59,12 +59,17 @@ def gain_db(kind, f_hz, scale_hz):
 
 
 @functools.lru_cache(maxsize=None)
-def edge_ratio(kind):
-    """True -0.5 dB edge over the prototype's scale: the highest crossing."""
-    x = np.linspace(0.9, 1.1, 2001)
-    above = [gain_db(kind, xi * 1e6, 1e6) >= -0.5 for xi in x]
+def crossing_ratio(kind, level_db, lo, hi):
+    """Highest frequency at which the part falls through level_db, over the prototype's scale."""
+    x = np.linspace(lo, hi, 2001)
+    above = [gain_db(kind, xi * 1e6, 1e6) >= level_db for xi in x]
     i = max(j for j in range(x.size - 1) if above[j] and not above[j + 1])
-    return optimize.brentq(lambda xi: gain_db(kind, xi * 1e6, 1e6) + 0.5, x[i], x[i + 1], xtol=1e-14)
+    return optimize.brentq(lambda xi: gain_db(kind, xi * 1e6, 1e6) - level_db, x[i], x[i + 1], xtol=1e-14)
+
+
+def edge_ratio(kind):
+    """True -0.5 dB edge over the prototype's scale."""
+    return crossing_ratio(kind, -0.5, 0.9, 1.1)
 
 
 class Part:
@@ -315,13 +320,9 @@ def test_code_31_valley_at_098mhz_does_not_fail_the_bracket():
     assert result["c_star"] < 31
 
 
-@functools.lru_cache(maxsize=None)
 def level_ratio(kind):
-    """Highest -1.5 dB crossing over the prototype's scale."""
-    x = np.linspace(0.95, 1.2, 2501)
-    above = [gain_db(kind, xi * 1e6, 1e6) >= -1.5 for xi in x]
-    i = max(j for j in range(x.size - 1) if above[j] and not above[j + 1])
-    return optimize.brentq(lambda xi: gain_db(kind, xi * 1e6, 1e6) + 1.5, x[i], x[i + 1], xtol=1e-14)
+    """The bisection's -1.5 dB point over the prototype's scale."""
+    return crossing_ratio(kind, -1.5, 0.95, 1.2)
 
 
 def bowed(edge_0, edge_31):
@@ -444,3 +445,13 @@ def test_prediction_keeps_the_bracket_as_guard():
     with pytest.raises(TrimError, match="code 31 reads"):
         trim_search(part.probe, predict=lambda: 31)
     assert all(part.gain(c, TARGET) < -1.5 for c, _, _ in part.calls[2:])
+
+
+@pytest.mark.parametrize("offset", [-2, -1, 0, 1, 2])
+def test_code_31_valley_with_a_prediction(offset):
+    """R15's part with the search started near c*: the valley reading at 0.98 MHz still fails nothing."""
+    part = Part("drooped", edges_through(31, 0.98e6 / valley_ratio("drooped")))
+    c_star = part.lowest_passing()
+    result, expected = predicted_run(part, c_star + offset)
+    assert part.gain(31, 0.98e6) < -0.5
+    assert (result["c_star"], result["code"]) == (expected["c_star"], expected["code"]) and c_star < 31
