@@ -155,12 +155,12 @@ def noise_parts():
 
 
 def im3_spectrum():
-    """Spectrum of the tt im3 record at code 16: the last two 30 kHz periods."""
+    """Spectrum of the tt im3 record at code 16: its last 30 kHz period, as the post reads it."""
     d = measure.read_columns(os.path.join(RUN, "im3", "tt", "im3_c16.txt"), 2)
     t, v = d[:, 0], d[:, 1]
     keep = np.append(np.diff(t) > 0, True)
     t, v = t[keep], v[keep]
-    window = 2 / 30e3
+    window = 1 / 30e3
     n = 4096
     tu = t[-1] - window + window * np.arange(n) / n
     spec = np.abs(np.fft.rfft(CubicSpline(t, v)(tu))) * 2 / n
