@@ -12,7 +12,9 @@ Rows R1 to R15 quote the whole ``signoff run signoff/lectrimladder.toml``
 of commit 576b269, with the ota and cmfb extracted and the dac, bias and
 buffer still schematics. Rows R19 to R22 came from a third round, on the
 plan's additions and on the landed design; their runs are the CI run of
-commit af1c192 (every leaf extracted) unless the row names another.
+commit af1c192 (every leaf extracted) unless the row names another. Row R26
+came from a fourth round, on the plan's budget; its run is the CI run of
+commit da1ed18.
 
 .. list-table::
    :header-rows: 1
@@ -251,3 +253,26 @@ commit af1c192 (every leaf extracted) unless the row names another.
        IM3 row at 0.3 of the edge is met (-56.44 dBc worst). Not mended in
        this change: a larger V_L costs noise or current, and no row is held
        near the edge. The datasheet shows the record.
+   * - R26
+     - The plan's additions push CI over what a 2-core machine can run
+     - CI took 136.6 to 147.6 core-minutes (trim 69.4 over 44 runs, im3
+       35.9 over 3), and the second range, the I/Q pair, the drawn macro,
+       power-down and the near-edge row add about 150, against the 180
+       that 2 cores give within CI's 120 minutes.
+     - Major
+     - Each run is made cheaper without changing what a row measures
+       (``doc/notes/run-costs.md``): KLU for every AC and transient of the
+       macro (not .noise); the trim's search starts from a code that each
+       run foresees from its own bracket sweeps and is confirmed by exact
+       probes, with the bracket kept as the guard; im3 records of 60 us at
+       20 ns, read over their last period with the settling printed beside
+       each figure. ``tools/profile_runs.py`` gives each step's cost, and
+       ``tools/bench_times.py`` each bench's core-minutes.
+     - CI run of commit da1ed18 in a clean clone with ../shared beside it:
+       79.4 core-minutes and 13 min 21 s on 8 cores (trim 36.3, im3 11.1,
+       func 9.9, startup 8.7), SIGNOFF PASS on all six configurations, and
+       every row's figure as on commit af1c192 within 0.01 dB but one IM3
+       reading near the simulator's floor (0.33 dB). Every trim run took
+       five or six probes where the bisection took eight or nine.
+       ``tests/test_trim.py`` holds the search from predictions one to nine
+       codes off and beyond codes 0 and 31 to the bisection's answer.

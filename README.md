@@ -58,7 +58,7 @@ built and verified.
 | lectrimladder/ | the prototype, the measurements, the production trim, the model's fit and runs, plots |
 | model/ota_gmc.va | the ota's Verilog-A model for OpenVAF |
 | benches/ | one ngspice deck for each row (trim and model are Python commands), each leaf's own bench (CELL_cell.sp), the host's reference (hostref.sp), block benches in benches/blocks/ |
-| tools/ | the ladder generator, the model records, the IM3 record, the drift study, the datasheet plots, the benches' core-minutes |
+| tools/ | the ladder generator, the model records, the IM3 record, the drift study, the datasheet plots, the benches' core-minutes, the profile of a trim and an im3 run |
 | tests/ | pytest, the known-answer cases and their generator (tests/cases/), the planted faults (tests/faults/) |
 | doc/ | the datasheet, the design review table, design notes, plots |
 
@@ -163,8 +163,12 @@ The buffer draws 2 x 15 uA.
 ## Results
 
 The figures below come from the whole `signoff run
-signoff/lectrimladder.toml` inside `.ci/run` on commit af1c192, in a clean
-clone with ../shared beside it (the CI run below). Every leaf is its
+signoff/lectrimladder.toml` inside `.ci/run` on commit da1ed18, in a clean
+clone with ../shared beside it (the CI run below). Every figure that this
+file and the datasheet gave from the run of commit af1c192, before the runs
+were made cheaper, came out the same within 0.01 dB or 0.0001 MHz, except one
+IM3 reading near the simulator's floor (code 31 at slow, 0.33 dB; the table
+is in doc/notes/run-costs.md). Every leaf is its
 extracted netlist (Magic, capacitance only), the ota in all eleven positions
 and the cmfb in all five; each run folder's cells.spice shows them. The
 verdict was SIGNOFF PASS: every binding row is met at every corner, and the
@@ -199,21 +203,27 @@ stretch row).
 | im3_stretch (stretch) | at most -46 dBc | -56.44 dBc | fast | extracted, all five leaves | met |
 
 IM3 by code, same run: tt -56.92, -63.75 and -73.93 dBc at codes 0, 16 and
-31; slow -57.24, -66.71 and -94.68 dBc; fast -56.44, -61.37 and -67.31 dBc.
+31; slow -57.23, -66.70 and -95.01 dBc; fast -56.44, -61.37 and -67.31 dBc.
+Each reading is the record's last 33.3 us period; the same reading over the
+period that ends 10 us earlier moved by 0.053 dB at most (code 0, slow).
 
 The trim in the same run probes the gain against 10 kHz as a tester does
 (doc/datasheet.md, "Production trim"). Every run of the trim bench, at each
 corner, supply and temperature point and mismatch seed, does its own search
-at 3.3 V and 27 C in one ngspice session (design review R20). Probes are
+at 3.3 V and 27 C in one ngspice session (design review R20). The search
+for c* starts from the code that the bracket's own sweeps foresee. Probes are
 code, frequency and reading; those without a frequency are at 1.00 MHz.
 
-| corner | probes | c* | code | untrimmed edge (code 16) | last passband peak after trim |
-|---|---|---|---|---|---|
-| tt | 0 at 1.02: -28.14; 31 at 0.98: -0.362; 15: -0.054; 7: -9.530; 11: -2.302; 13: -0.538; 12: -1.225; 12 at 0.9921: -0.837; 13 at 0.9923: -0.324 dB | 12 | 13 | 1.0445 MHz | -0.111 to +0.064 dB |
-| slow | 0 at 1.02: -80.33; 31 at 0.98: -0.451; 15: -14.04; 23: -2.369; 27: -0.400; 25: -0.991; 24: -1.568; 25 at 0.9938: -0.772; 26 at 0.9939: -0.484 dB | 25 | 26 | 0.8733 MHz | -0.327 to -0.181 dB |
-| fast | 0 at 1.02: -6.635; 31 at 0.98: +0.016; 15: -0.391; 7: -0.128; 3: -0.085; 1: -2.345; 2: -0.870; 2 at 0.9900: -0.415 dB | 2 | 2 | 1.2689 MHz | +0.108 to +0.296 dB |
+| corner | foreseen start | probes | c* | code | untrimmed edge (code 16) | last passband peak after trim |
+|---|---|---|---|---|---|---|
+| tt | 12 | 0 at 1.02: -28.14; 31 at 0.98: -0.362; 12: -1.225; 11: -2.302; 12 at 0.9921: -0.837; 13 at 0.9923: -0.324 dB | 12 | 13 | 1.0445 MHz | -0.111 to +0.064 dB |
+| slow | 24 | 0 at 1.02: -80.33; 31 at 0.98: -0.451; 24: -1.568; 25: -0.991; 25 at 0.9938: -0.772; 26 at 0.9939: -0.484 dB | 25 | 26 | 0.8733 MHz | -0.327 to -0.181 dB |
+| fast | 2 | 0 at 1.02: -6.635; 31 at 0.98: +0.016; 2: -0.870; 1: -2.345; 2 at 0.9900: -0.415 dB | 2 | 2 | 1.2689 MHz | +0.108 to +0.296 dB |
 
-Over the 20 mismatch seeds at tt the code was 12 to 15.
+Over the 20 mismatch seeds at tt the code was 12 to 15. Every one of the 44
+runs took five or six probes, where the bisection of commit af1c192 took
+eight or nine; the three corners' codes, the seeds' range of codes and every
+row's figure came out as in that run.
 
 ### Model
 
@@ -274,7 +284,7 @@ run (trim bench, extracted, all five leaves).
 | target | figure | status |
 |---|---|---|
 | ripple at most 0.8 dB | 0.781 dB at fast, 105 C, 2.7 V | met |
-| last passband peak from -0.3 to +0.3 dB | -0.327 dB at slow, -40 C, 3.6 V; +0.296 dB at fast, 105 C, 2.7 V | missed at slow, cold (doc/notes/lead-tracking.md) |
+| last passband peak from -0.3 to +0.3 dB | -0.327 dB at slow, -40 C, 3.6 V; +0.296 dB at fast, 105 C, 2.7 V (+0.303 dB at the crossing x_ss_bcs, 105 C, 2.7 V) | missed at slow, cold, and at that crossing (doc/notes/lead-tracking.md) |
 | held edge within 0.904 to 1.096 MHz | 0.9098 to 1.0630 MHz | met |
 | edge moving at most 1 % from 2.7 to 3.6 V at a held code | 1.12 % at slow, -40 C; 0.77 to 0.99 % elsewhere | missed at slow, cold (doc/notes/supply-sensitivity.md) |
 | codes 0 and 31 at least 6 % beyond 1.00 MHz | code 0 at fast 0.9498 MHz (5.0 %); code 31 at slow 1.0532 MHz (5.3 %), model (`make model-records` on commit cb235ef) | missed (doc/notes/range-recentring.md) |
@@ -291,10 +301,12 @@ benches and the macro's benches through `signoff sim` at five more corners
 configuration), outside CI. The run of 2026-12-24 on commit 321587f
 simulated every leaf extracted, except opcheck, which probes the ota's
 devices by name and so runs on the schematic. Every row that these benches
-print was met at every crossing. The crossings' trim runs were stopped
-unfinished to leave the machine to the other runs of this change, so the
-trim's rows have no figure at the crossings on this tree; the last full
-crossing run (commit 18c816d, only the ota and cmfb drawn) met them all.
+print was met at every crossing. The crossings' trim runs of that run were
+stopped unfinished; they ran whole on commit da1ed18 (`signoff sim
+signoff/crossings/crossings.toml trim --samples 0` at the five crossings,
+extracted leaves, the rows' supply and temperature grid at each) and met
+every binding row, as the trim rows of the table below show. The stretch
+row edge_drift_temp_stretch missed at three points, as at fast.
 
 | crossing | MOS | rppd, rsil, cap_cmim | vdd | temp |
 |---|---|---|---|---|
@@ -320,6 +332,11 @@ crossing run (commit 18c816d, only the ota and cmfb drawn) met them all.
 | func, 3 MHz rejection (at least 40 dB) | 51.23 dB | 58.23 dB | 51.35 dB | 64.86 dB | 51.07 dB |
 | cmloop, least phase margin (at least 45 deg) | 84.0 deg | 87.8 deg | 83.9 deg | 86.1 deg | 83.9 deg |
 | startup, settling (at most 100 us) | 11.06 us | 7.43 us | 9.29 us | 8.62 us | 7.80 us |
+| trim, edge after trim at 3.3 V, 27 C (0.98 to 1.02 MHz), code | 0.9945 MHz, 26 | 0.9919 MHz, 2 | 0.9945 MHz, 26 | 0.9995 MHz, 3 | 0.9979 MHz, 25 |
+| trim, edge with the code held, 2.7 and 3.6 V, -40 and 105 C (0.88 to 1.12 MHz) | 0.9350 to 1.0360 | 0.9098 to 1.0630 | 0.9350 to 1.0360 | 0.9190 to 1.0686 | 0.9385 to 1.0421 |
+| trim, ripple at the crossing (at most 1.0 dB) | 0.640 dB | 0.781 dB | 0.646 dB | 0.524 dB | 0.622 dB |
+| trim, attenuation at the crossing (at least 40 dB) | 50.46 dB | 50.48 dB | 50.46 dB | 50.45 dB | 50.53 dB |
+| trim, last passband peak over the grid | -0.327 to -0.181 dB | +0.108 to +0.296 dB | -0.327 to -0.181 dB | +0.118 to +0.303 dB | -0.327 to -0.176 dB |
 
 The dac's and the buffer's block benches (benches/blocks/dac.sp, buffer.sp)
 also probe devices by name and failed on the extracted leaves; the leaves'
@@ -358,10 +375,23 @@ five loops' margins from 83.81 deg (seed 10) to 85.00 deg:
 |---|---|---|---|---|---|---|---|---|---|---|
 | least phase margin (deg) | 84.68 | 85.00 | 84.78 | 84.51 | 83.96 | 84.66 | 84.30 | 84.62 | 84.32 | 84.38 |
 
-im3 over the 20 seeds was not rerun on this tree: it takes about 240
-core-minutes, more than was left beside the other runs of this change. Its
-last run (commit 18c816d, with only the ota and cmfb drawn) met the row at
-every seed, the worst at -56.40 dBc (code 0, seed 7).
+im3 over the 20 seeds ran on commit da1ed18, with the 60 us records, as
+make mismatch's im3 step (`signoff sim signoff/lectrimladder.toml im3
+--corner tt --samples 20`, extracted leaves). Every seed met the row. Each
+seed's figure is its worst code, which was code 0 at every seed:
+
+| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| im3 (dBc) | -56.89 | -56.92 | -56.38 | -57.53 | -56.77 | -56.73 | -57.06 | -56.98 | -57.07 | -57.05 |
+
+| seed | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| im3 (dBc) | -57.13 | -56.46 | -57.05 | -57.25 | -57.32 | -56.93 | -57.31 | -57.22 | -57.23 | -57.26 |
+
+The worst is -56.38 dBc (seed 3) against the -40 dBc row. Codes 16 and 31
+read -62.97 to -64.67 and -71.80 to -76.42 dBc, and every record's settling
+reading was 0.019 dB or less. startup and cmloop were not rerun on this
+tree; the tables above are from commit 321587f.
 
 ### Noise and supply
 
@@ -440,10 +470,17 @@ locked limits file, signoff/lectrimladder.limits.toml (copied unchanged), and
 judges every row. Only a last line of `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is in signoff/pending.
 
-The main job draws the layouts, builds the model and runs every bench
-through signoff at tt:
+The main job draws the layouts, builds the model and runs every bench once
+at tt, 3.3 V and 27 C, side by side with one run folder a worker, and writes
+its results table to build/signoff/typical/spec/table.md. The mismatch seeds
+and the held supply and temperature grid are left to the tests:
 
     make typical
+
+In a fresh clone of commit da1ed18 with an empty HOME, on 8 cores with
+nothing else running, it took 3 min 33 s and 12.3 core-minutes, making the
+Python environments as well. Its longest runs are im3 (three transients)
+and func and startup, about three minutes each.
 
 The tests are the whole check that CI runs: the layouts, the model, pytest,
 then `signoff run` on every configuration in signoff/, then signoff/pending:
@@ -456,35 +493,38 @@ build/venv-layout over the klayout module of /opt/eda/bin/python3) and runs
 `make test`. It passes with an empty HOME. OpenVAF (`openvaf`) and ngspice
 are the machine's.
 
-In a clean clone of commit af1c192 with ../shared beside it and an empty
-HOME, CI passed in 24 min 59 s on 8 cores with nothing else running, and took
-147.6 core-minutes (user 146 min 45 s, sys 51 s, as `time` prints them).
-Every configuration ended SIGNOFF PASS. The spec check of
-signoff/lectrimladder.toml took 1200 s of the wall time. Its benches' runs,
-each one ngspice process on one core, add up as follows
-(`python3 tools/bench_times.py`, on that run's folder):
+In a clean clone of commit da1ed18 with ../shared beside it and an empty
+HOME, CI passed in 13 min 21 s on 8 cores with nothing else running, and took
+79.4 core-minutes (user 78 min 24 s, sys 59 s, as `time` prints them), against
+the 180 that a 2-core machine can run within CI's 120 minutes. Every
+configuration ended SIGNOFF PASS. The spec check of
+signoff/lectrimladder.toml took 557 s of the wall time and its planted fault
+130 s. Its benches' runs, each one ngspice process on one core, add up as
+follows (`python3 tools/bench_times.py`, on that run's folder), beside the
+run of commit af1c192 before the runs were made cheaper
+(doc/notes/run-costs.md):
 
-| bench | runs | core-minutes |
-|---|---|---|
-| trim | 44 | 69.4 |
-| im3 | 3 | 35.9 |
-| func | 3 | 12.6 |
-| startup | 3 | 11.6 |
-| cmloop | 3 | 2.8 |
-| model | 3 | 1.3 |
-| supply | 1 | 0.8 |
-| noise | 1 | 0.2 |
-| all | | 134.6 |
+| bench | runs | core-minutes | on af1c192 |
+|---|---|---|---|
+| trim | 44 | 36.3 | 69.4 |
+| im3 | 3 | 11.1 | 35.9 |
+| func | 3 | 9.9 | 12.6 |
+| startup | 3 | 8.7 | 11.6 |
+| cmloop | 3 | 2.1 | 2.8 |
+| model | 3 | 1.2 | 1.3 |
+| supply | 1 | 0.7 | 0.8 |
+| noise | 1 | 0.2 | 0.2 |
+| all | | 70.0 | 134.6 |
 
-The rest, about 13 core-minutes, is the layouts, pytest, the five leaves'
-own configurations and the planted faults' reruns.
+The rest, about 9 core-minutes, is the layouts, pytest, the five leaves' own
+configurations and the planted faults' reruns; the cmfb sense-swap fault's
+three startup runs are most of it. The same CI on af1c192 took 24 min 59 s
+and 147.6 core-minutes.
 
-In a clean clone of commit cb235ef with nothing beside it and an empty HOME,
-where the lock check has nothing to compare, CI passed with every
-configuration at SIGNOFF PASS, in 160.7 core-minutes (user 159 min 46 s, sys
-59 s). It ran beside the mismatch, crossing and IM3 runs, so its wall time
-(56 min) is no measure of CI's. The commits after it change only the docs,
-the IM3 record's table header and the datasheet plots' file names.
+In a clean clone of the same commit with nothing beside it and an empty
+HOME, where the lock check has nothing to compare, CI passed with every
+configuration at SIGNOFF PASS in 13 min 28 s and 79.9 core-minutes (user
+79 min 4 s, sys 53 s).
 
 | target | what it does |
 |---|---|
@@ -501,7 +541,9 @@ the IM3 record's table header and the datasheet plots' file names.
 
 `python3 tools/spicerun.py DECK --corner C [--extracted]` runs any deck
 outside signoff with the same kind of header. `python3 tools/bench_times.py
-[RUN]` gives each bench's core-minutes in a signoff run. `python3
+[RUN]` gives each bench's core-minutes in a signoff run, and `python3
+tools/profile_runs.py trim|im3` ngspice's own account of one trim or im3 run
+at tt, step by step. `python3
 tools/drift.py` fits the model over temperature for variants of the ota
 (doc/notes/temperature-drift.md).
 
@@ -510,17 +552,19 @@ tools/drift.py` fits the model over temperature for variants of the ota
 signoff/pending lists what is open, with its reason, and CI prints it: the
 three missed margin targets (last passband peak, supply sensitivity, code
 range) and the stretch row edge_drift_temp_stretch, each after three or more
-recorded attempts.
+recorded attempts, and the specification's later work, the second cutoff
+range (pin rng) and the matched I/Q pair, not built yet.
 
 Outside that list, on this tree:
 
-- im3 over the 20 mismatch seeds was not rerun (see Mismatch), and the
-  crossings' trim runs were stopped unfinished (see Crossings).
 - IM3 near the edge passes -40 dBc at tt and fast (-36.2 and -30.1 dBc with
   the lower tone at 0.95 of the edge, `make im3-record`), where no row
   holds it (doc/notes/im3-near-edge.md).
-- The plan's second cutoff range (pin rng) and matched I/Q pair are not
-  built yet.
+- On the cheaper benches of commit da1ed18, only the crossings' trim runs
+  and im3 over the 20 seeds were rerun (see Crossings and Mismatch). The
+  crossings' other benches, startup and cmloop over the seeds, `make
+  im3-record` and `make model-records` last ran on commits 321587f and
+  cb235ef.
 
 doc/design_review.rst is the project's design review table. doc/notes/ holds
 a note for each design failure, with its cause and fix.

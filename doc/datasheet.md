@@ -24,7 +24,7 @@ flow (OpenROAD or other) is part of it.
 Every figure names its run and its view:
 
 - **signoff run**: `signoff run signoff/lectrimladder.toml` inside
-  `.ci/run` on commit af1c192, in a clean clone, which ended SIGNOFF PASS.
+  `.ci/run` on commit da1ed18, in a clean clone, which ended SIGNOFF PASS.
   Every leaf (ota, cmfb, dac, bias, buffer) is its extracted netlist (Magic,
   capacitance only), the ota in all eleven positions and the cmfb in all
   five. Only the wiring between the cells keeps an estimate.
@@ -75,7 +75,7 @@ Code trimmed at 3.3 V, 27 C unless the conditions say code 16. Source
 | attenuation, 2.0 to 5.0 MHz | after trim | 50.46 | 50.48 | 50.48 | at least 40 | dB | signoff run, trim bench, extracted |
 | gain at 100 kHz | code 16, transient | -6.171 | -6.138 | -6.122 | -7 to -5 | dB | signoff run, func bench, extracted |
 | rejection at 3 MHz | code 16, transient | 51.23 | 53.64 | 58.74 | at least 40 | dB | signoff run, func bench, extracted |
-| IM3, 300 and 330 kHz, 50 mV each | worst of codes 0, 16, 31 | -57.24 | -56.92 | -56.44 | at most -40 (stretch -46) | dBc | signoff run, im3 bench, extracted |
+| IM3, 300 and 330 kHz, 50 mV each | worst of codes 0, 16, 31 | -57.23 | -56.92 | -56.44 | at most -40 (stretch -46) | dBc | signoff run, im3 bench, extracted |
 | output noise, 1 kHz to 1 MHz | tt, code 16, .noise | | 210.6 | | at most 300 | uVrms | signoff run, noise bench, extracted |
 | supply current | tt, 3.3 V, code 16, with iref | | 344.8 | | at most 480 | uA | signoff run, supply bench, extracted |
 | common-mode loop phase margin | least of five loops | 84.04 | 84.37 | 87.84 | at least 45 | deg | signoff run, cmloop bench, extracted |
@@ -83,7 +83,7 @@ Code trimmed at 3.3 V, 27 C unless the conditions say code 16. Source
 | model's edge against the transistors | code 16 | 0.036 | 0.039 | 0.077 | at most 3 | % | signoff run, model bench, model and extracted |
 
 IM3 by code at codes 0, 16 and 31 (signoff run): tt -56.92, -63.75 and
--73.93 dBc, slow -57.24, -66.71 and -94.68 dBc, fast -56.44, -61.37 and
+-73.93 dBc, slow -57.23, -66.70 and -95.01 dBc, fast -56.44, -61.37 and
 -67.31 dBc.
 
 ![AC response after trim at the three corners](ac_corners.png)
@@ -104,22 +104,34 @@ temperature range.
 
 Your tester measures the gain at one frequency against 10 kHz, with two
 tones or two AC points, at a given code. The trim (lectrimladder/trim.py)
-takes nine such probes at most:
+runs in three steps:
 
 1. **Bracket.** Probe code 0 at 1.02 MHz: it must read under -0.5 dB, so its
    edge lies under 1.02 MHz. Probe code 31 at 0.98 MHz: a reading of
    -0.5 dB or more means its edge is 0.98 MHz or more. If code 0 fails, the
-   part cannot be trimmed.
-2. **Bisect** on the gain at 1.00 MHz, g >= -1.5 dB, to c*, the lowest code
-   that passes (five probes). The threshold lies below the deepest passband
-   valley of a part that meets the ripple row, so a valley at 1 MHz cannot
-   mislead the search. If code 31's reading in step 1 was under -0.5 dB,
-   the part fails only where c* is 31: where a lower code passes, code 31's
-   edge is above 0.98 MHz and its reading was one of its passband valleys.
+   part cannot be trimmed. Each of these two probes is taken from a sweep
+   from 10 kHz to 2 MHz in 10 kHz steps, which also gives the frequency at
+   which that code reads -1.5 dB.
+2. **Search** for c*, the lowest code whose gain at 1.00 MHz meets
+   g >= -1.5 dB. The threshold lies below the deepest passband valley of a
+   part that meets the ripple row, so a valley at 1 MHz cannot mislead the
+   search. From the -1.5 dB points of codes 0 and 31, the trim foresees
+   every code's, as a power of I_C2 with the bow of the calibration table
+   below, and starts at the code foreseen. It probes there, steps by one
+   code twice and then in doubling steps until the reading turns, and
+   bisects the rest. With the start on c* or the code below it, this takes
+   two probes. If code 31's reading in step 1 was under -0.5 dB, the part
+   fails only where c* is 31: where a lower code passes, code 31's edge is
+   above 0.98 MHz and its reading was one of its passband valleys.
 3. **Walk up** from c*: probe code c at f_mid = 1.00 MHz / sqrt(s), where
    s = (I_C2(c+1)/I_C2(c))^0.77 is the edge's step to the next code, and step
    to c + 1 while the probe reads under -0.5 dB. The walk takes two probes at
    most and stops at code 31.
+
+A tester that cannot afford the bracket's sweeps can bisect the whole range
+in step 2 instead (five probes, nine in all at most). Both reach the same c*
+and code while the gain at 1 MHz rises with the code. The foreseen start
+takes seven probes in all at most when it lies within a code of c*.
 
 The trim ends within half a step (0.6 to 1.1 %) of 1.00 MHz. A part whose
 last passband peak droops by 0.3 dB or more at high codes can end one code
@@ -128,15 +140,16 @@ under the nearest, still inside 2 %.
 The trim in the signoff run (trim bench, extracted). Probes are code,
 frequency and reading:
 
-| corner | probes | c* | code | edge after trim |
-|---|---|---|---|---|
-| tt | 0 at 1.02: -28.14; 31 at 0.98: -0.362; 15: -0.054; 7: -9.530; 11: -2.302; 13: -0.538; 12: -1.225; 12 at 0.9921: -0.837; 13 at 0.9923: -0.324 dB | 12 | 13 | 0.9981 MHz |
-| slow | 0 at 1.02: -80.33; 31 at 0.98: -0.451; 15: -14.04; 23: -2.369; 27: -0.400; 25: -0.991; 24: -1.568; 25 at 0.9938: -0.772; 26 at 0.9939: -0.484 dB | 25 | 26 | 0.9945 MHz |
-| fast | 0 at 1.02: -6.635; 31 at 0.98: +0.016; 15: -0.391; 7: -0.128; 3: -0.085; 1: -2.345; 2: -0.870; 2 at 0.9900: -0.415 dB | 2 | 2 | 0.9919 MHz |
+| corner | foreseen start | probes | c* | code | edge after trim |
+|---|---|---|---|---|---|
+| tt | 12 | 0 at 1.02: -28.14; 31 at 0.98: -0.362; 12: -1.225; 11: -2.302; 12 at 0.9921: -0.837; 13 at 0.9923: -0.324 dB | 12 | 13 | 0.9981 MHz |
+| slow | 24 | 0 at 1.02: -80.33; 31 at 0.98: -0.451; 24: -1.568; 25: -0.991; 25 at 0.9938: -0.772; 26 at 0.9939: -0.484 dB | 25 | 26 | 0.9945 MHz |
+| fast | 2 | 0 at 1.02: -6.635; 31 at 0.98: +0.016; 2: -0.870; 1: -2.345; 2 at 0.9900: -0.415 dB | 2 | 2 | 0.9919 MHz |
 
-Probes without a frequency are at 1.00 MHz. At fast, code 15 read -0.391 dB
-at 1 MHz from a passband valley, and the bisection still went down, as it
-must. The 20 mismatch seeds at tt ended on codes 12 to 15.
+Probes without a frequency are at 1.00 MHz. The bracket's sweeps put the
+-1.5 dB points of codes 0 and 31 at 0.8011 and 1.2923 MHz (tt), 0.6738 and
+1.0831 MHz (slow), and 0.9672 and 1.5666 MHz (fast). The 20 mismatch seeds
+at tt ended on codes 12 to 15, each in five or six probes.
 
 ### Calibration table
 

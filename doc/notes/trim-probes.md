@@ -5,7 +5,10 @@ one frequency against 10 kHz, as a tester measures it: two bracket probes,
 five of bisection on g(1 MHz) >= -1.5 dB, and at most two of the walk at
 f_mid = 1.00 MHz / sqrt(step). In benches/trim.py each run's probes share
 one ngspice session, and each probe is three AC points with the
-operating-point check (doc/notes/trim-session.md).
+operating-point check (doc/notes/trim-session.md). Since commit dc6d66c the
+bracket's probes are 10 kHz-step sweeps to 2 MHz, and the search for c*
+starts from the code that they foresee in place of the full bisection
+(doc/notes/run-costs.md).
 
 ## Code 31's bracket probe lies in its own passband valley at slow
 Seen: `signoff sim signoff/lectrimladder.toml trim --corner slow`, which also
