@@ -524,7 +524,10 @@ and 147.6 core-minutes.
 In a clean clone of the same commit with nothing beside it and an empty
 HOME, where the lock check has nothing to compare, CI passed with every
 configuration at SIGNOFF PASS in 13 min 28 s and 79.9 core-minutes (user
-79 min 4 s, sys 53 s).
+79 min 4 s, sys 53 s). The commits after da1ed18 add trim tests, the IM3
+spectrum plot's window and the docs; CI on commit 2ae3660, in a clean clone
+with ../shared beside it, passed with every configuration at SIGNOFF PASS in
+13 min 26 s and 81.2 core-minutes (user 80 min 28 s, sys 44 s).
 
 | target | what it does |
 |---|---|
