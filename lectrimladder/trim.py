@@ -130,12 +130,12 @@ def trim_search(probe, predict=None):
         while passing - failing > 1:
             step = 1 if steps < 2 else 2 ** (steps - 1)
             code = max(passing - step, failing + 1) if passed else min(failing + step, passing - 1)
-            turned = (read(code, TARGET_HZ) >= BISECT_DB) != passed
-            if passed != turned:
+            passes = read(code, TARGET_HZ) >= BISECT_DB
+            if passes:
                 passing = code
             else:
                 failing = code
-            if turned:
+            if passes != passed:
                 break
             steps += 1
 
