@@ -525,9 +525,11 @@ In a clean clone of the same commit with nothing beside it and an empty
 HOME, where the lock check has nothing to compare, CI passed with every
 configuration at SIGNOFF PASS in 13 min 28 s and 79.9 core-minutes (user
 79 min 4 s, sys 53 s). The commits after da1ed18 add trim tests, the IM3
-spectrum plot's window and the docs; CI on commit 2ae3660, in a clean clone
-with ../shared beside it, passed with every configuration at SIGNOFF PASS in
-13 min 26 s and 81.2 core-minutes (user 80 min 28 s, sys 44 s).
+spectrum plot's window, the docs and a rewording of the trim search's step
+loop with the same probes. CI on commit 1c1bb58 in clean clones passed with
+every configuration at SIGNOFF PASS: with ../shared beside it in 12 min 53 s
+and 77.4 core-minutes (user 76 min 36 s, sys 45 s), and with nothing beside
+it in 12 min 16 s and 71.9 core-minutes (user 71 min 16 s, sys 40 s).
 
 | target | what it does |
 |---|---|
