@@ -1,10 +1,14 @@
-bias cell bench: unit current and vcm
+bias cell bench: unit current at both ranges, and vcm
 
 * supply and the host's reference
 VDD vdd 0 {vdd}
 XREF iref vdd 0 hostref
 .include benches/hostref.sp
-XDUT iref nb iu ncas pcas pb vcm vsu vdd 0 bias
+XDUT iref nb iu ncas pcas pb vcm vsu rng vdd 0 bias
+
+* range pin through 10 kOhm, rng = 0 first
+VRNG cr 0 0
+RRNG cr rng 10k
 
 * dac reference diode on iu
 VIU iu iud 0
@@ -32,5 +36,14 @@ echo "vcm_drop_ratio = $&vcm_drop_ratio"
 let vcm_drop_mv = 1000*(v(vcm) - v(g))
 echo "vcm_drop_mv = $&vcm_drop_mv"
 echo "vcm_v = $&v(vcm)"
+
+* rng = 1: I_u scaled by k
+set iu0 = "$&iu_ua"
+alter VRNG dc=$&v(vdd)
+op
+let iu_r1_ua = 1e6*i(viu)
+let range_ratio = iu_r1_ua/$iu0
+echo "iu_r1_ua = $&iu_r1_ua"
+echo "range_ratio = $&range_ratio"
 .endc
 .end

@@ -3,7 +3,7 @@ buffer cell bench: gain and offset into the next stage
 * supply, the host's reference and bias
 VDD vdd 0 {vdd}
 XREF iref vdd 0 hostref
-XBIAS iref nb iu ncas pcas pb vcm vsu vdd 0 bias
+XBIAS iref nb iu ncas pcas pb vcm vsu 0 vdd 0 bias
 .include benches/hostref.sp
 
 * dac reference diode, the load of iu

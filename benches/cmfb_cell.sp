@@ -7,7 +7,7 @@ cmfb cell bench: one node's common mode at code 16
 VDD vdd 0 pwl(0 0 10u {vdd})
 XREF iref vdd 0 hostref
 .include benches/hostref.sp
-XBIAS iref nb iu ncas pcas pb vcm vsu vdd 0 bias
+XBIAS iref nb iu ncas pcas pb vcm vsu 0 vdd 0 bias
 XDIU iu iu 0 0 sg13_hv_nmos w=52u l=4u ng=52 as=10.18p ad=9.88p ps=74.36u pd=71.76u
 .include cells/bias.sp
 

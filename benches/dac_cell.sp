@@ -13,7 +13,7 @@ dac cell bench: I_m over the drawn finger ratios at all 32 codes
 VDD vdd 0 {vdd}
 XREF iref vdd 0 hostref
 .include benches/hostref.sp
-XBIAS iref nb iub ncas pcas pb vcm vsu vdd 0 bias
+XBIAS iref nb iub ncas pcas pb vcm vsu 0 vdd 0 bias
 .include cells/bias.sp
 VIU iub iu 0
 

@@ -1,6 +1,6 @@
 * fixture: the macro as the row benches drive it
-* The including deck defines .param b4..b0 (0 or 1 each) and the source's two
-* sides, sp and sn, about mp.
+* The including deck defines .param b4..b0 and rng (0 or 1 each) and the
+* source's two sides, sp and sn, about mp.
 
 * supply and the host's reference, each through an ammeter
 VDD vdd 0 {vdd}
@@ -21,13 +21,17 @@ RD2 c2 d2 10k
 RD1 c1 d1 10k
 RD0 c0 d0 10k
 
+* range pin through 10 kOhm
+VRNG cr 0 {rng*vdd}
+RRNG cr rng 10k
+
 * source, 1 kOhm per side
 EMP mp 0 vcm 0 1 $ copies vcm without loading it
 RSP sp inp 1k
 RSN sn inn 1k
 
 * macro and next stage, 2 pF per side
-XDUT inp inn outp outn vcm iref d4 d3 d2 d1 d0 vddm 0 lectrimladder
+XDUT inp inn outp outn vcm iref d4 d3 d2 d1 d0 rng vddm 0 lectrimladder
 XLP outp 0 cap_cmim w=36.46u l=36.46u
 XLN outn 0 cap_cmim w=36.46u l=36.46u
 .include top/lectrimladder.sp

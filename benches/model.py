@@ -13,11 +13,11 @@ CODE = 16
 
 
 # outside signoff: tools/spicerun.py's header, and the cells in a file of their own
-def standalone(corner, extracted):
+def standalone(corner, extracted, rng=0):
     sys.path.insert(0, os.path.join(ROOT, "tools"))
     import spicerun  # noqa: E402
     c = spicerun.CORNERS[corner]
-    workdir = os.path.join(ROOT, "build", "blocks", f"model.{corner}")
+    workdir = os.path.join(ROOT, "build", "blocks", f"model.{corner}" + (".r1" if rng else ""))
     os.makedirs(workdir, exist_ok=True)
     header = os.path.join(workdir, "header.sp")
     with open(header, "w") as f:
@@ -33,11 +33,12 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--standalone", metavar="CORNER", help="run outside signoff at tt, slow or fast")
     ap.add_argument("--extracted", action="store_true", help="standalone: the extracted leaves")
+    ap.add_argument("--range", type=int, choices=(0, 1), default=0, help="the rng pin: 0 (1.00 MHz) or 1 (0.500 MHz)")
     a = ap.parse_args()
 
     # take the header, cells and run folder
     if a.standalone:
-        workdir, header, netlist = standalone(a.standalone, a.extracted)
+        workdir, header, netlist = standalone(a.standalone, a.extracted, a.range)
     else:
         for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
             if not os.environ.get(key):
@@ -49,14 +50,14 @@ def main():
 
     # fit the model, then the filter on it
     def on_model():
-        p = modelrun.ota_params(workdir, header, cells, CODE)
-        print(f"model: fitted at code {CODE}", flush=True)
+        p = modelrun.ota_params(workdir, header, cells, CODE, rng=a.range)
+        print(f"model: fitted at code {CODE}, range {a.range}", flush=True)
         return p, modelrun.model_sweep(workdir, header, p)
 
     # the transistor macro alongside
     try:
         with ThreadPoolExecutor(2) as pool:
-            transistor = pool.submit(modelrun.transistor_sweep, workdir, header, cells, CODE)
+            transistor = pool.submit(modelrun.transistor_sweep, workdir, header, cells, CODE, rng=a.range)
             fitted = pool.submit(on_model)
             p, (f_m, h_m) = fitted.result()
             f_t, h_t = transistor.result()

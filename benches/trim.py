@@ -11,7 +11,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from lectrimladder import measure  # noqa: E402
 from lectrimladder.modelrun import CM_CHECK, OP_CM_LIMIT_V, ngspice_errors, run_deck  # noqa: E402
-from lectrimladder.trim import BISECT_DB, ROW_HIGH_HZ, ROW_LOW_HZ, TrimError, predicted_start, trim_search  # noqa: E402
+from lectrimladder.trim import (BISECT_DB, TARGET_HZ, TARGETS_HZ, TrimError, predicted_start,  # noqa: E402
+                                row_ends, trim_search)
 
 # trim point, whatever the run's own supply and temperature
 TRIM_VDD, TRIM_TEMP = 3.3, 27.0
@@ -27,10 +28,11 @@ KEEP_OP = ".option keepopinfo"
 SOLVER = ".options klu"
 
 # one AC sweep of the macro in the rows' fixture, and the operating-point check
-DECK = """trim sweep: macro AC response at code {code} (run's own supply and temperature)
+DECK = """trim sweep: macro AC response at code {code}, range {rng} (run's own supply and temperature)
 .include {header}
 {cells}
 {code_params}
+.param rng={rng}
 VSP sp mp dc 0 ac 0.5
 VSN sn mp dc 0 ac -0.5
 .include {root}/benches/fixture.sp
@@ -50,11 +52,12 @@ setplot previous
 # The search's session: the macro at the trim point, loaded once. Each probe
 # sets the code pins' sources, then runs an AC analysis and the
 # operating-point check in the same ngspice process.
-SESSION_DECK = """trim search: the macro at the trim point 3.3 V, 27 C, code pins set by alter
+SESSION_DECK = """trim search: the macro at the trim point 3.3 V, 27 C, range {rng}, code pins set by alter
 .include {header}
 {cells}
 {trim_point}
 {code_params}
+.param rng={rng}
 VSP sp mp dc 0 ac 0.5
 VSN sn mp dc 0 ac -0.5
 .include {root}/benches/fixture.sp
@@ -78,9 +81,10 @@ echo "probe_gain_db = $&gain_db"
 """
 # ac lin 2 returns one point, so three points span 10 kHz .. f
 PROBE_POINTS = 3
-# The bracket's probes sweep on to 2 MHz in 10 kHz steps, which holds both
-# row ends as points, so each also gives where its code reads -1.5 dB for
-# the prediction. The extra points cost a small part of the operating point.
+# The bracket's probes sweep on to 2 MHz in 10 kHz steps, which holds the
+# row ends of both ranges as points (0.98 and 1.02 MHz, 0.49 and 0.51 MHz),
+# so each also gives where its code reads -1.5 dB for the prediction. The
+# extra points cost a small part of the operating point.
 BRACKET_STEP_HZ, BRACKET_STOP_HZ = 10e3, 2e6
 PROBE_NAMES = ("probe_points", "probe_ref_hz", "probe_f_hz", "probe_gain_db")
 # ngspice echoes six significant digits
@@ -125,9 +129,9 @@ def check_op(text, tag):
         raise RuntimeError(f"{tag}: the nodes' common modes are {cm:g} V (sum) off vcm")
 
 
-def probe_plan(f_hz):
-    """Points, stop and index of f of a probe's sweep from 10 kHz."""
-    if f_hz in (ROW_LOW_HZ, ROW_HIGH_HZ):
+def probe_plan(f_hz, target_hz=TARGET_HZ):
+    """Points, stop and index of f of a probe's sweep from 10 kHz, for the trim to target_hz."""
+    if f_hz in row_ends(target_hz):
         points = round((BRACKET_STOP_HZ - 10e3) / BRACKET_STEP_HZ) + 1
         index = round((f_hz - 10e3) / BRACKET_STEP_HZ)
         if abs(10e3 + index * BRACKET_STEP_HZ - f_hz) > PROBE_HZ_TOL * f_hz:
@@ -136,10 +140,10 @@ def probe_plan(f_hz):
     return PROBE_POINTS, f_hz, PROBE_POINTS - 1
 
 
-def probe_gain(text, f_hz, tag):
+def probe_gain(text, f_hz, tag, target_hz=TARGET_HZ):
     """The gain that one probe printed, after checking what it probed."""
     points, ref_hz, at_hz, gain = (printed(text, name, tag) for name in PROBE_NAMES)
-    planned = probe_plan(f_hz)[0]
+    planned = probe_plan(f_hz, target_hz)[0]
     if points != planned:
         raise RuntimeError(f"{tag}: the AC analysis gave {points:g} points, not {planned}")
     for want, got in ((10e3, ref_hz), (f_hz, at_hz)):
@@ -148,26 +152,48 @@ def probe_gain(text, f_hz, tag):
     return gain
 
 
+def sweep_deck(header, cells, code, rng, out):
+    """The batch deck of one sweep at code, range rng."""
+    return DECK.format(code=code, rng=rng, header=header, cells=cells, root=ROOT, keep_op=KEEP_OP, solver=SOLVER,
+                       cm_check=CM_CHECK, code_params=code_params(code), sweep=SWEEP_AC, out=out)
+
+
+def session_deck(header, cells, rng):
+    """The search's session deck at range rng, loaded at code 16."""
+    return SESSION_DECK.format(header=header, cells=cells, trim_point=TRIM_POINT, rng=rng,
+                               code_params=code_params(16), root=ROOT, keep_op=KEEP_OP, solver=SOLVER)
+
+
 # one batch deck, for the sweep at the run's own supply and temperature
-def sweep(workdir, header, cells, code):
+def sweep(workdir, header, cells, code, rng=0):
     tag = f"meas_{code:02d}"
-    deck = DECK.format(code=code, header=header, cells=cells, root=ROOT, keep_op=KEEP_OP, solver=SOLVER,
-                       cm_check=CM_CHECK, code_params=code_params(code), sweep=SWEEP_AC, out=f"{tag}.txt")
+    deck = sweep_deck(header, cells, code, rng, f"{tag}.txt")
     check_op(run_deck(workdir, tag, deck, outputs=[f"{tag}.txt"]), f"{tag}.sp")
     return measure.read_ac(os.path.join(workdir, f"{tag}.txt"))
+
+
+def figures(f, h, target_hz):
+    """The trimmed sweep's figures: ripple over 10 kHz..0.9 f0, attenuation over 2 f0..5 f0."""
+    return {
+        "edge_mhz": measure.edge_hz(f, h) / 1e6,
+        "ripple_db": measure.ripple_db(f, h, 10e3, 0.9 * target_hz),
+        "atten_db": measure.atten_db(f, h, 2 * target_hz, 5 * target_hz),
+        "gain_1mhz_db": measure.gain_at_db(f, h, 1e6),
+        "gain_f0_db": measure.gain_at_db(f, h, target_hz),
+        "last_peak_db": measure.last_peak_db(f, h),
+    }
 
 
 class Session:
     """The search's ngspice process in pipe mode, fed one batch of commands at a time."""
 
-    def __init__(self, workdir, header, cells):
+    def __init__(self, workdir, header, cells, rng=0):
         self.workdir, self.batches, self.count = workdir, 0, 0
+        self.target_hz = TARGETS_HZ[rng]
         # where the codes that the bracket swept read -1.5 dB, or the reason for none
         self.levels = {}
         with open(os.path.join(workdir, "trim_session.sp"), "w") as f:
-            f.write(SESSION_DECK.format(header=header, cells=cells, trim_point=TRIM_POINT,
-                                        code_params=code_params(16), root=ROOT, keep_op=KEEP_OP,
-                                        solver=SOLVER))
+            f.write(session_deck(header, cells, rng))
         self.log = open(os.path.join(workdir, "trim_session.log"), "w")
         self.err = open(os.path.join(workdir, "trim_session.err"), "w+")
         self.process = subprocess.Popen(["ngspice", "-p"], cwd=workdir, stdin=subprocess.PIPE,
@@ -210,12 +236,12 @@ class Session:
     def probe(self, code, f_hz):
         self.count += 1
         tag = f"probe {self.count} (code {code}, {f_hz / 1e6:.4f} MHz)"
-        points, stop_hz, index = probe_plan(f_hz)
+        points, stop_hz, index = probe_plan(f_hz, self.target_hz)
         lines = PROBE.format(points=points, stop_hz=stop_hz, index=index).splitlines()
         out = self.fresh(f"probe_{self.count}.txt")
         if points > PROBE_POINTS:
             lines.append(f"wrdata {out} h")
-        gain = probe_gain(self.analyse(code, lines, tag), f_hz, tag)
+        gain = probe_gain(self.analyse(code, lines, tag), f_hz, tag, self.target_hz)
         print(f"trim probe {self.count}: code {code}, {f_hz / 1e6:.4f} MHz, {gain:.4f} dB", flush=True)
 
         # where a bracket code reads -1.5 dB, for the prediction
@@ -233,7 +259,7 @@ class Session:
         if any(isinstance(e, str) for e in ends):
             print(f"trim: no prediction, codes 0 and 31: {ends[0]}; {ends[1]}", flush=True)
             return None
-        code = predicted_start(*ends)
+        code = predicted_start(*ends, target_hz=self.target_hz)
         start = "bisecting" if code is None else f"search starts at code {code}"
         print(f"trim: -1.5 dB at {ends[0] / 1e6:.4f} MHz (code 0) and {ends[1] / 1e6:.4f} MHz (code 31), "
               f"{start}", flush=True)
@@ -280,14 +306,23 @@ def standalone(corner, workdir):
     return os.path.join(workdir, "header.sp"), "", c["vdd"], c["temp"]
 
 
-def main():
+def arguments(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--standalone", metavar="CORNER", help="run outside signoff at tt, slow or fast")
-    a = ap.parse_args()
+    ap.add_argument("--range", type=int, choices=sorted(TARGETS_HZ), default=0, dest="rng",
+                    help="cutoff range, the rng pin: " + ", ".join(
+                        f"{r} trims to {hz / 1e6:g} MHz" for r, hz in sorted(TARGETS_HZ.items())))
+    return ap.parse_args(argv)
+
+
+def main():
+    a = arguments()
+    target_hz = TARGETS_HZ[a.rng]
 
     # take the header, cells, run folder, supply and temperature
     if a.standalone:
-        workdir = os.path.join(ROOT, "build", "blocks", f"trim.{a.standalone}")
+        run = f"trim.{a.standalone}" + (f".rng{a.rng}" if a.rng else "")
+        workdir = os.path.join(ROOT, "build", "blocks", run)
         header, cells, vdd, temp = standalone(a.standalone, workdir)
     else:
         for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
@@ -304,9 +339,10 @@ def main():
         # untrimmed edge.
         at_trim_point = abs(vdd - TRIM_VDD) < 1e-6 and abs(temp - TRIM_TEMP) < 1e-6
         untrimmed = at_trim_point and "_mismatch" not in open(header).read()
-        session = Session(workdir, header, cells)
+        print(f"trim: range {a.rng}, to {target_hz / 1e6:.2f} MHz", flush=True)
+        session = Session(workdir, header, cells, a.rng)
         try:
-            res = trim_search(session.probe, predict=session.predict)
+            res = trim_search(session.probe, predict=session.predict, target_hz=target_hz)
             if untrimmed:
                 print("trim: sweep at code 16 for the untrimmed edge", flush=True)
                 edge_untrimmed = measure.edge_hz(*session.sweep(16))
@@ -319,23 +355,15 @@ def main():
         # sweep the chosen code at the run's own supply and temperature
         if not at_trim_point:
             print(f"trim: sweep at code {res['code']}, {vdd:g} V, {temp:g} C", flush=True)
-            f, h = sweep(workdir, header, cells, res["code"])
-        figures = {
-            "code": res["code"],
-            "c_star": res["c_star"],
-            "n_probes": res["n_probes"],
-            "edge_mhz": measure.edge_hz(f, h) / 1e6,
-            "ripple_db": measure.ripple_db(f, h),
-            "atten_db": measure.atten_db(f, h),
-            "gain_1mhz_db": measure.gain_at_db(f, h, 1e6),
-            "last_peak_db": measure.last_peak_db(f, h),
-        }
+            f, h = sweep(workdir, header, cells, res["code"], a.rng)
+        results = {"code": res["code"], "c_star": res["c_star"], "n_probes": res["n_probes"]}
+        results.update(figures(f, h, target_hz))
         if untrimmed:
-            figures["edge_untrimmed_mhz"] = edge_untrimmed / 1e6
+            results["edge_untrimmed_mhz"] = edge_untrimmed / 1e6
     except (TrimError, RuntimeError, ValueError, OSError) as e:
         sys.exit(f"trim: {e}")
     print("trim probes: " + ", ".join(f"({c}, {f_hz / 1e6:.4f} MHz, {g:.4f} dB)" for c, f_hz, g in res["probes"]))
-    for k, v in figures.items():
+    for k, v in results.items():
         print(f"{k} = {v}" if isinstance(v, int) else f"{k} = {v:.4f}")
 
 

@@ -1,5 +1,5 @@
 * bias: mirror tree and common-mode levels
-.subckt bias iref nb iu ncas pcas pb vcm vsu vdd vss
+.subckt bias iref nb iu ncas pcas pb vcm vsu rng vdd vss
 
 * A master's fingers are as wide as its copies': the models' narrow-width
 * effect turned 1.665u fingers of MN0 into 6% more I_C1 in the otas' 10u
@@ -18,9 +18,19 @@ XMN1 m1 nb vss vss sg13_hv_nmos w=15u l=4u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.
 XMN1C pb iref m1 vss sg13_hv_nmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ MNC0's density, so m1 sits at nb
 XMP0 pb pb vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=3.8p ad=6.8p ps=20.76u pd=41.36u $ 0.225 A/m at L=2u, the pc2 and pb family; 10u fingers as the copies'
 
-* dac unit current
+* dac unit current and its range
+* MP1's current divides between two cascodes by their widths. MP1CA always
+* feeds iu; MP1CB feeds iu through MSA at rng = 0 and the dump through MSB at
+* rng = 1, so I_u is k = WA/(WA + WB) of itself at rng = 1 (plan 9.3).
 XMP1 p1 pb vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=3.8p ad=3.8p ps=20.76u pd=20.76u $ I_u = 4.5 uA
-XMP1C iu pcas p1 vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ pcas follows vdd, so p1 does too
+XMP1CA iu pcas p1 vdd sg13_hv_pmos w=8.5u l=1u ng=2 as=2.89p ad=1.615p ps=18.36u pd=9.26u $ k = 0.42: code 16's edge halves at rng = 1
+XMP1CB sb pcas p1 vdd sg13_hv_pmos w=11.5u l=1u ng=2 as=3.91p ad=2.185p ps=24.36u pd=12.26u $ the rest, 1 - k; pcas follows vdd, so p1 does too
+XMSA iu rngb sb vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2.7 uA at 2.5 V of drive: a few mV; 2u holds its two tracks
+XMSB sb rng vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ dump to vss; MP1CB stays in saturation
+
+* range control
+XMIN rngb rng vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static pin: no current at either level
+XMIP rngb rng vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about as strong as MIN
 
 * ncas line
 XMP2 ncas pb vdd vdd sg13_hv_pmos w=8.89u l=2u ng=1 as=3.023p ad=3.023p ps=18.46u pd=18.46u $ 2 uA

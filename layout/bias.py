@@ -24,13 +24,13 @@ FAMILY = [["MP2"], ["MP0", "MP1", "MP1", "MPR", "MPR", "MP0"], ["MPU"]]
 # single devices; the resistors lie under the rows
 ROWS = [
     ["mirror"],
-    ["family", "MP1C", "MPL", "MPC", "MNC0", "MN1C", "M1R", "M1S", "MNA"],
+    ["family", "MP1CA", "MP1CB", "MPL", "MPC", "MIP", "MNC0", "MN1C", "M1R", "M1S", "MNA", "MSA", "MSB", "MIN"],
 ]
 RESISTORS = ["RX1", "RX2", "RY"]
 
 # M4 tracks from the bottom
-TRACK_ORDER = ["vss", "nb", "iref", "m1", "pb", "p1", "iu", "pcas", "a", "ncas", "vcm", "sr", "rx", "vsu", "su",
-               "vdd"]
+TRACK_ORDER = ["vss", "nb", "iref", "m1", "pb", "p1", "iu", "sb", "pcas", "a", "ncas", "vcm", "sr", "rx", "vsu", "su",
+               "rngb", "rng", "vdd"]
 
 # wiring rules (um)
 PITCH = 0.48

@@ -252,6 +252,38 @@ def integrated_noise_vrms(f, vn, f_lo=1e3, f_hi=1e6):
     return float(np.sqrt(total))
 
 
+def _pair(f, h_a, h_b, name_a, name_b):
+    """Two responses on one sweep, neither exactly zero."""
+    f, h_a = _sweep(f, h_a, name_a)
+    _, h_b = _sweep(f, h_b, name_b)
+    for name, h in ((name_a, h_a), (name_b, h_b)):
+        if np.any(h == 0):
+            raise ValueError(f"{name} is exactly zero at some point: the ratio is undefined")
+    return f, h_a, h_b
+
+
+def iq_mismatch(f, h_i, h_q, f_lo=10e3, f_hi=0.9e6):
+    """Largest |20 log10 |H_I/H_Q|| and |angle(H_I/H_Q)| (deg) over [f_lo, f_hi]."""
+    f, h_i, h_q = _pair(f, h_i, h_q, "h_i", "h_q")
+
+    # gain: dB of the ratio, interpolated linearly in log f
+    gain = _band_db(f, _db(h_i) - _db(h_q), f_lo, f_hi)
+
+    # phase: the ratio's angle unwrapped along f, interpolated the same way,
+    # then wrapped to (-180, 180]
+    phase = np.degrees(np.unwrap(np.angle(h_i * np.conj(h_q))))
+    phase = _band_db(f, phase, f_lo, f_hi)
+    phase = 180.0 - np.mod(180.0 - phase, 360.0)
+    return float(np.abs(gain).max()), float(np.abs(phase).max())
+
+
+def crosstalk_db(f, h_from, h_into, f_at):
+    """20 log10(|h_from(f_at)| / |h_into(f_at)|): positive when the leak is below."""
+    f, h_from, h_into = _pair(f, h_from, h_into, "h_from", "h_into")
+    x = _covered(f, f_at, "f_at")
+    return _interp_db(f, _db(h_from) - _db(h_into), x)
+
+
 def read_columns(path, ncols):
     """Numeric array (rows x ncols) from an ngspice wrdata file."""
     if not isinstance(ncols, (int, np.integer)) or ncols < 1:

@@ -49,6 +49,12 @@ def code_params(code):
     return ".param " + " ".join(f"b{bit}={(code >> bit) & 1}" for bit in range(4, -1, -1))
 
 
+def check_range(rng):
+    """The rng pin's level: 0 (1.00 MHz) or 1 (0.500 MHz)."""
+    if isinstance(rng, bool) or rng not in (0, 1):
+        raise ValueError(f"range must be 0 or 1, got {rng!r}")
+
+
 def run_deck(workdir, tag, text, outputs=()):
     """Write tag.sp in workdir, run ngspice on it there, return its output.
 
@@ -75,7 +81,7 @@ def run_deck(workdir, tag, text, outputs=()):
 
 
 # ota biased by the bias and dac cells, cmfb and buffer inputs, all about vcm
-BLOCK_DECK = """model block: ota, cmfb and buffer at code {code}
+BLOCK_DECK = """model block: ota, cmfb and buffer at code {code}, range {rng}
 .include {header}
 {cells}
 {code_params}
@@ -84,7 +90,8 @@ BLOCK_DECK = """model block: ota, cmfb and buffer at code {code}
 VDD vdd 0 {{vdd}}
 XREF iref vdd 0 hostref
 .include {root}/benches/hostref.sp
-XBIAS iref nb iu ncas pcas pb vcm vsu vdd 0 bias
+XBIAS iref nb iu ncas pcas pb vcm vsu rng vdd 0 bias
+VRNG rng 0 {{{rng}*vdd}}
 VB4 d4 0 {{b4*vdd}}
 VB3 d3 0 {{b3*vdd}}
 VB2 d2 0 {{b2*vdd}}
@@ -163,15 +170,16 @@ wrdata {tag}_out.txt yout
 """
 
 
-def ota_params(workdir, header, cells, code, tag=None):
-    """Fit the model at one code: the ota's, cmfb's and buffer's figures from a block run.
+def ota_params(workdir, header, cells, code, tag=None, rng=0):
+    """Fit the model at one code and range: the ota's, cmfb's and buffer's figures from a block run.
 
     header: a file with the corner's models, .temp and .param vdd; cells: the
     deck lines that bring in the cells (such as .include of a netlist).
     """
+    check_range(rng)
     tag = tag or f"block_c{code:02d}"
     run_deck(workdir, tag, BLOCK_DECK.format(
-        code=code, header=header, cells=cells, code_params=code_params(code), tag=tag, root=ROOT,
+        code=code, rng=rng, header=header, cells=cells, code_params=code_params(code), tag=tag, root=ROOT,
         dc_input=DC_INPUT, dc_output=DC_OUTPUT, sweep=BLOCK_SWEEP),
         outputs=[f"{tag}_{part}.txt" for part in ("gm", "go", "in", "out")])
     path = os.path.join(workdir, tag)
@@ -268,10 +276,11 @@ def model_sweep(workdir, header, p, tag="model_ladder"):
 
 
 # the macro in the rows' fixture, one AC sweep after an operating-point check
-TRANSISTOR_DECK = """model reference: macro AC response at code {code}
+TRANSISTOR_DECK = """model reference: macro AC response at code {code}, range {rng}
 .include {header}
 {cells}
 {code_params}
+.param rng={rng}
 VSP sp mp dc 0 ac 0.5
 VSN sn mp dc 0 ac -0.5
 .include {root}/benches/fixture.sp
@@ -286,11 +295,12 @@ wrdata {tag}.txt h
 """
 
 
-def transistor_sweep(workdir, header, cells, code, tag=None):
-    """(f, H) of the transistor macro at one code, at the header's corner."""
+def transistor_sweep(workdir, header, cells, code, tag=None, rng=0):
+    """(f, H) of the transistor macro at one code and range, at the header's corner."""
+    check_range(rng)
     tag = tag or f"macro_c{code:02d}"
     out = run_deck(workdir, tag, TRANSISTOR_DECK.format(
-        code=code, header=header, cells=cells, code_params=code_params(code), root=ROOT, sweep=SWEEP, tag=tag,
+        code=code, rng=rng, header=header, cells=cells, code_params=code_params(code), root=ROOT, sweep=SWEEP, tag=tag,
         op_check=OP_CHECK),
         outputs=[f"{tag}.txt"])
 

@@ -3,8 +3,20 @@
 import math
 import numbers
 
-TARGET_HZ = 1.00e6
-ROW_LOW_HZ, ROW_HIGH_HZ = 0.98e6, 1.02e6
+# target f0 of each cutoff range, by the rng pin
+TARGETS_HZ = {0: 1.00e6, 1: 0.500e6}
+# the edge row: f0 within 2 %
+ROW_LOW, ROW_HIGH = 0.98, 1.02
+
+
+def row_ends(target_hz):
+    """The row's ends at target_hz: (0.98 f0, 1.02 f0)."""
+    return ROW_LOW * target_hz, ROW_HIGH * target_hz
+
+
+# range 0
+TARGET_HZ = TARGETS_HZ[0]
+ROW_LOW_HZ, ROW_HIGH_HZ = row_ends(TARGET_HZ)
 EDGE_DB = -0.5
 # below the deepest passband valley of a filter that meets the ripple row
 BISECT_DB = -1.5
@@ -37,17 +49,17 @@ def edge_step(code):
     return (dac_current(code + 1) / dac_current(code)) ** SENSITIVITY
 
 
-def walk_hz(code):
-    """Walk probe at code: 1 MHz over the root of the edge's step to code + 1."""
-    return TARGET_HZ / math.sqrt(edge_step(code))
+def walk_hz(code, target_hz=TARGET_HZ):
+    """Walk probe at code: f0 over the root of the edge's step to code + 1."""
+    return target_hz / math.sqrt(edge_step(code))
 
 
-def predicted_start(level_0_hz, level_31_hz):
+def predicted_start(level_0_hz, level_31_hz, target_hz=TARGET_HZ):
     """Code at which to start the search for c*, from where codes 0 and 31 read BISECT_DB.
 
     Each level is the highest frequency at which that code's gain falls
     through BISECT_DB. The level of every code follows from the two ends and
-    CURVATURE; of the two codes about the level's crossing of 1 MHz, the one
+    CURVATURE; of the two codes about the level's crossing of f0, the one
     nearer it is returned, since a start on c* or on the code below it finds
     c* in two probes. None where the ends give no prediction.
     """
@@ -67,7 +79,7 @@ def predicted_start(level_0_hz, level_31_hz):
         return math.log(level_0_hz) + x * rise + CURVATURE * x * (1 - x)
 
     # the two codes about the crossing, and the nearer
-    target = math.log(TARGET_HZ)
+    target = math.log(target_hz)
     above = next((c for c in range(LAST_CODE + 1) if level(c) >= target), LAST_CODE)
     if above == 0:
         return 0
@@ -76,12 +88,15 @@ def predicted_start(level_0_hz, level_31_hz):
     return above if crossing > below + 0.5 else below
 
 
-def trim_search(probe, predict=None):
-    """Trim code from probe(code, f_hz) -> gain in dB at f_hz against 10 kHz.
+def trim_search(probe, predict=None, target_hz=TARGET_HZ):
+    """Trim code to f0 = target_hz from probe(code, f_hz) -> gain in dB at f_hz against 10 kHz.
 
     predict, if given, is called once after the bracket and returns a code at
     which to start the search for c*, or None to bisect the whole range.
     """
+    if isinstance(target_hz, bool) or not isinstance(target_hz, numbers.Real) or not (
+            math.isfinite(target_hz) and target_hz > 0):
+        raise ValueError(f"target_hz must be a positive frequency, got {target_hz!r}")
     probes = []
 
     def read(code, f_hz):
@@ -96,16 +111,17 @@ def trim_search(probe, predict=None):
         return float(gain)
 
     # bracket by the row, each end on the edge's own definition
-    low_end = read(0, ROW_HIGH_HZ)
-    high_end = read(LAST_CODE, ROW_LOW_HZ)
-    low_fault = (f"code 0 reads {low_end:.3f} dB at {ROW_HIGH_HZ / 1e6:.2f} MHz, not under "
-                 f"{EDGE_DB:g} dB, so its edge is {ROW_HIGH_HZ / 1e6:.2f} MHz or above")
-    high_fault = (f"code {LAST_CODE} reads {high_end:.3f} dB at {ROW_LOW_HZ / 1e6:.2f} MHz, under "
-                  f"{EDGE_DB:g} dB, so its edge is below {ROW_LOW_HZ / 1e6:.2f} MHz")
+    row_low_hz, row_high_hz = row_ends(target_hz)
+    low_end = read(0, row_high_hz)
+    high_end = read(LAST_CODE, row_low_hz)
+    low_fault = (f"code 0 reads {low_end:.3f} dB at {row_high_hz / 1e6:.2f} MHz, not under "
+                 f"{EDGE_DB:g} dB, so its edge is {row_high_hz / 1e6:.2f} MHz or above")
+    high_fault = (f"code {LAST_CODE} reads {high_end:.3f} dB at {row_low_hz / 1e6:.2f} MHz, under "
+                  f"{EDGE_DB:g} dB, so its edge is below {row_low_hz / 1e6:.2f} MHz")
 
     def no_bracket(faults):
         return TrimError(
-            f"codes 0..{LAST_CODE} do not bracket {ROW_LOW_HZ / 1e6:.2f}..{ROW_HIGH_HZ / 1e6:.2f} MHz: "
+            f"codes 0..{LAST_CODE} do not bracket {row_low_hz / 1e6:.2f}..{row_high_hz / 1e6:.2f} MHz: "
             + "; ".join(faults)
             + ". The range may be off centre, or the edge falls with the code (swapped dac bits or polarity)")
     if not low_end < EDGE_DB:
@@ -121,7 +137,7 @@ def trim_search(probe, predict=None):
     start = predict() if predict else None
     if start is not None:
         code = min(max(int(start), 0), LAST_CODE)
-        passed = code == LAST_CODE or read(code, TARGET_HZ) >= BISECT_DB
+        passed = code == LAST_CODE or read(code, target_hz) >= BISECT_DB
         if passed:
             passing = code
         else:
@@ -130,7 +146,7 @@ def trim_search(probe, predict=None):
         while passing - failing > 1:
             step = 1 if steps < 2 else 2 ** (steps - 1)
             code = max(passing - step, failing + 1) if passed else min(failing + step, passing - 1)
-            passes = read(code, TARGET_HZ) >= BISECT_DB
+            passes = read(code, target_hz) >= BISECT_DB
             if passes:
                 passing = code
             else:
@@ -141,16 +157,16 @@ def trim_search(probe, predict=None):
 
     while passing - failing > 1:
         code = (failing + passing) // 2
-        if read(code, TARGET_HZ) >= BISECT_DB:
+        if read(code, target_hz) >= BISECT_DB:
             passing = code
         else:
             failing = code
     c_star = passing
 
-    # Code 31 can read under -0.5 dB at 0.98 MHz from its last passband valley
-    # when its edge lies well above 1 MHz (design review R15). Where a lower
-    # code meets g >= T, code 31's edge is above 0.98 MHz and the reading was
-    # that valley; where none does, its edge is near 0.98 MHz, the reading lies
+    # Code 31 can read under -0.5 dB at 0.98 f0 from its last passband valley
+    # when its edge lies well above f0 (design review R15). Where a lower
+    # code meets g >= T, code 31's edge is above 0.98 f0 and the reading was
+    # that valley; where none does, its edge is near 0.98 f0, the reading lies
     # on the skirt, and it stands.
     if not high_end >= EDGE_DB and c_star == LAST_CODE:
         raise no_bracket([high_fault])
@@ -158,7 +174,7 @@ def trim_search(probe, predict=None):
     # walk up while the edge lies below the midpoint to the next code
     code = c_star
     for _ in range(WALK_STEPS):
-        if code == LAST_CODE or read(code, walk_hz(code)) >= EDGE_DB:
+        if code == LAST_CODE or read(code, walk_hz(code, target_hz)) >= EDGE_DB:
             break
         code += 1
 

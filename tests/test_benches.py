@@ -28,9 +28,9 @@ def test_trim_code_pins_follow_the_binary_code():
     assert levels == {"b0": "0", "b1": "1", "b2": "1", "b3": "0", "b4": "1"}
 
 
-def run_post(folder):
+def run_post(folder, *args):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, os.path.join(ROOT, "benches/im3_post.py")],
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches/im3_post.py"), *args],
                           env=env, capture_output=True, text=True)
 
 
@@ -94,6 +94,20 @@ def test_im3_post_reads_the_last_period_of_a_settled_record(tmp_path):
     got = {l.split("=")[0].strip(): float(l.split("=")[1]) for l in p.stdout.splitlines()}
     assert all(abs(got[f"im3_c{c}_dbc"] + 60.0) < 0.2 for c in (0, 16, 31))
     assert all(got[f"im3_c{c}_settle_db"] < 0.01 for c in (0, 16, 31))
+
+
+def test_im3_post_at_range_1_reads_tones_at_half_the_frequencies(tmp_path):
+    """Range 1: tones at 150 and 165 kHz, the product at 135 kHz, a 120 us record."""
+    t = np.linspace(0, 120e-6, 12001)
+    halved = tones(t / 2, 0.0) + 1e-3 * np.sin(2 * np.pi * 135e3 * t)
+    for code in (0, 16, 31):
+        np.savetxt(tmp_path / f"im3_c{code}.txt", np.column_stack([t, halved]))
+    p = run_post(tmp_path, "--range", "1")
+    assert p.returncode == 0, p.stderr
+    got = {l.split("=")[0].strip(): float(l.split("=")[1]) for l in p.stdout.splitlines()}
+    assert abs(got["im3_dbc"] + 40.0) < 0.2
+    # the range 0 reading of the same records finds no tones on its grid
+    assert run_post(tmp_path).stdout != p.stdout
 
 
 def test_trim_alters_the_code_pins_of_the_binary_code():

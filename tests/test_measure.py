@@ -4,9 +4,10 @@ import numpy as np
 import pytest
 from scipy import optimize, signal
 
-from lectrimladder.measure import (atten_db, edge_hz, gain_at_db, im3_dbc,
-                                   integrated_noise_vrms, last_peak_db, read_ac,
-                                   read_columns, rel_db, ripple_db)
+from lectrimladder.measure import (atten_db, crosstalk_db, edge_hz, gain_at_db,
+                                   im3_dbc, integrated_noise_vrms, iq_mismatch,
+                                   last_peak_db, read_ac, read_columns, rel_db,
+                                   ripple_db)
 from lectrimladder.prototype import ideal_response
 
 F = np.logspace(4, 7, 3001)          # 10 kHz .. 10 MHz, 1000 points a decade
@@ -300,3 +301,133 @@ def test_plots_write_small_pngs(tmp_path):
         assert struct.unpack(">II", head[16:24]) == (640, 400)
     with pytest.raises(ValueError):
         plot_ac(tmp_path / "x.png", F, h, F, None)
+
+
+# I/Q pair
+
+def iq_pair(g_db, phi_deg, f=F, f_edge=1e6):
+    """(H_I, H_Q): the ideal response and it times 10^(g/20) exp(j phi)."""
+    h_i = ideal_response(f, f_edge)
+    return h_i, h_i * 10 ** (g_db / 20) * np.exp(1j * np.radians(phi_deg))
+
+
+@pytest.mark.parametrize("a,phi", [(0.3, 2.0), (-0.2, -5.0), (0.1, 179.0), (-0.1, -179.0)])
+def test_iq_mismatch_of_a_constant_ratio_in_both_orders(a, phi):
+    h_i, h_q = iq_pair(a, phi)
+    assert iq_mismatch(F, h_i, h_q, f_hi=0.5e6) == pytest.approx((abs(a), abs(phi)), abs=1e-9)
+    assert iq_mismatch(F, h_q, h_i, f_hi=0.5e6) == pytest.approx((abs(a), abs(phi)), abs=1e-9)
+
+
+@pytest.mark.parametrize("a,phi", [(0.25, 3.0), (-0.25, -3.0)])
+def test_iq_mismatch_peaks_inside_the_band(a, phi):
+    out = [(0.7e6, 2.0)]                       # above f_hi = 0.5 MHz: ignored
+    h_i, h_q = iq_pair(bumps(F, [(0.3e6, a)] + out), bumps(F, [(0.2e6, phi)] + out))
+    # the peaks lie between grid points: sampled within 1e-5 of their height
+    assert iq_mismatch(F, h_i, h_q, f_hi=0.5e6) == pytest.approx((abs(a), abs(phi)), abs=1e-4)
+    assert iq_mismatch(F, h_q, h_i, f_hi=0.5e6) == pytest.approx((abs(a), abs(phi)), abs=1e-4)
+
+
+def test_iq_mismatch_peak_just_past_the_band_counts_only_to_its_end():
+    f_hi = 0.5e6                               # between grid points
+    spec = [(1.02 * f_hi, 1.0)]
+    h_i, h_q = iq_pair(bumps(F, spec), -4.0 * bumps(F, spec))
+    at_end = bumps(np.array([f_hi]), spec)[0]
+    assert at_end == pytest.approx(0.92, abs=0.01)
+    assert iq_mismatch(F, h_i, h_q, f_hi=f_hi) == pytest.approx((at_end, 4.0 * at_end), abs=1e-3)
+    assert iq_mismatch(F, h_q, h_i, f_hi=f_hi) == pytest.approx((at_end, 4.0 * at_end), abs=1e-3)
+
+
+def test_iq_mismatch_of_identical_responses_is_zero():
+    h = ideal_response(F)
+    assert iq_mismatch(F, h, h.copy()) == (0.0, 0.0)
+
+
+def test_iq_mismatch_bad_inputs():
+    h_i, h_q = iq_pair(0.1, 1.0)
+    with pytest.raises(ValueError, match="points but"):
+        iq_mismatch(F, h_i, h_q[:-1])
+    with pytest.raises(ValueError, match="non-finite"):
+        iq_mismatch(F, h_i, np.where(F > 1e5, np.nan, h_q))
+    with pytest.raises(ValueError, match="outside the sweep"):
+        iq_mismatch(F[F > 20e3], h_i[F > 20e3], h_q[F > 20e3])
+    with pytest.raises(ValueError, match="strictly increasing"):
+        iq_mismatch(F[::-1], h_i, h_q)
+    with pytest.raises(ValueError, match="exactly zero"):
+        iq_mismatch(F, h_i, np.where(F > 2e6, 0, h_q))
+    with pytest.raises(ValueError, match="f_lo < f_hi"):
+        iq_mismatch(F, h_i, h_q, f_lo=0.5e6, f_hi=0.5e6)
+
+
+def test_crosstalk_known_answer():
+    h_i = ideal_response(F)
+    leak_db = -60.0 - 10.0 * np.log10(F / 1e5)     # -67.0 dB at 0.5 MHz
+    h_x = h_i * 10 ** (leak_db / 20) * np.exp(0.7j)
+    expected = 60.0 + 10.0 * np.log10(5.0)
+    assert crosstalk_db(F, h_i, h_x, 0.5e6) == pytest.approx(expected, abs=1e-9)
+    assert crosstalk_db(F, h_x, h_i, 0.5e6) == pytest.approx(-expected, abs=1e-9)
+    with pytest.raises(ValueError, match="outside the sweep"):
+        crosstalk_db(F, h_i, h_x, 20e6)
+    with pytest.raises(ValueError, match="exactly zero"):
+        crosstalk_db(F, h_i, 0 * h_x, 0.5e6)
+
+
+# iq bench post
+
+IQ_SWEEP = np.logspace(4, np.log10(6e6), int(round(200 * np.log10(6e6 / 1e4))) + 1)   # ac dec 200 1e4 6e6
+
+
+def iq_run(run):
+    """A run folder of the ideal pair: Q off by 0.1 (f/1 MHz)^2 dB and -2 f/1 MHz deg, leak -70 dB."""
+    x = IQ_SWEEP / 1e6
+    h_i, h_q = iq_pair(0.1 * x ** 2, -2.0 * x, f=IQ_SWEEP)
+    write_ac(run / "iq_i.txt", IQ_SWEEP, h_i)
+    write_ac(run / "iq_x.txt", IQ_SWEEP, h_i * 10 ** (-70 / 20))
+    write_ac(run / "iq_q.txt", IQ_SWEEP, h_q)
+
+
+def iq_post(run):
+    import os
+    import subprocess
+    import sys
+    post = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "iq_post.py")
+    return subprocess.run([sys.executable, post], env=dict(os.environ, SIGNOFF_DIR=str(run)),
+                          capture_output=True, text=True)
+
+
+def test_iq_post_of_the_ideal_pair(tmp_path):
+    iq_run(tmp_path)
+    p = iq_post(tmp_path)
+    assert p.returncode == 0, p.stderr
+    got = dict(line.split(" = ") for line in p.stdout.splitlines())
+    expected = {"iq_edge_mhz": 1.0,
+                "iq_gain_mismatch_db": 0.025, "iq_phase_mismatch_deg": 1.0,
+                "iq_gain_mismatch_09_db": 0.081, "iq_phase_mismatch_09_deg": 1.8,
+                "iq_crosstalk_db": 70.0}
+    assert list(got) == list(expected)
+    for name, x in expected.items():
+        assert float(got[name]) == pytest.approx(x, abs=2e-3), name
+
+
+def _missing(run):
+    (run / "iq_x.txt").unlink()
+
+
+def _garbled(run):
+    lines = (run / "iq_q.txt").read_text().splitlines(keepends=True)
+    lines[300] = lines[300].replace("e", "x", 1)
+    (run / "iq_q.txt").write_text("".join(lines))
+
+
+def _off_grid(run):
+    write_ac(run / "iq_q.txt", IQ_SWEEP * 1.001, ideal_response(IQ_SWEEP * 1.001))
+
+
+@pytest.mark.parametrize("spoil,reason", [(_missing, "not found"), (_garbled, ":301: non-numeric"),
+                                          (_off_grid, "not on the frequency grid")])
+def test_iq_post_refuses_a_spoilt_run(tmp_path, spoil, reason):
+    iq_run(tmp_path)
+    spoil(tmp_path)
+    p = iq_post(tmp_path)
+    assert p.returncode != 0
+    assert p.stdout == ""
+    assert p.stderr.startswith("iq_post: ") and reason in p.stderr

@@ -239,7 +239,7 @@ STAND_INS = """* stand-ins of known value
 NOTA inp inn outp outn vss ota_known
 RC cmc vss 1meg
 .ends ota
-.subckt bias iref nb iu ncas pcas pb vcm vsu vdd vss
+.subckt bias iref nb iu ncas pcas pb vcm vsu rng vdd vss
 VCM vcm vss 1.4
 RI iref vss 100k
 RN nb vss 1meg

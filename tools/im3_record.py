@@ -38,6 +38,7 @@ TRANSISTOR_DECK = """im3 record: two tones {f1_khz:.0f} and {f2_khz:.0f} kHz at 
 .include {header}
 {cells}
 {code_params}
+.param rng=0
 BSP sp mp v = {side:.6g}*(sin(2*pi*{f1:.0f}*time) + sin(2*pi*{f2:.0f}*time))
 BSN sn mp v = {minus:.6g}*(sin(2*pi*{f1:.0f}*time) + sin(2*pi*{f2:.0f}*time))
 {options}

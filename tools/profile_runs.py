@@ -87,7 +87,7 @@ def profile_trim(a, workdir):
     print(f"code {res['code']}, c* {res['c_star']}, {res['n_probes']} probes, edge {figures[0] / 1e6:.4f} MHz")
 
     # a held point's own sweep: a deck of its own, loaded afresh
-    deck = bench.DECK.format(code=res["code"], header=header, cells=cells, root=ROOT, keep_op=bench.KEEP_OP,
+    deck = bench.DECK.format(code=res["code"], rng=0, header=header, cells=cells, root=ROOT, keep_op=bench.KEEP_OP,
                              solver=bench.SOLVER, cm_check=bench.CM_CHECK + "\n" + USAGE +
                              "\nrusage netloadtime netparsetime", code_params=bench.code_params(res["code"]),
                              sweep=bench.SWEEP_AC, out="held.txt")

@@ -1,5 +1,5 @@
 ac: the macro's small-signal response
-.param b4=1 b3=0 b2=0 b1=0 b0=0
+.param b4=1 b3=0 b2=0 b1=0 b0=0 rng=0
 
 * source, 1 V differential
 VSP sp mp dc 0 ac 0.5

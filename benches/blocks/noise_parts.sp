@@ -3,7 +3,7 @@ noise_parts: output noise by device at code 16
 * source, 1 V differential
 VSP sp mp dc 0 ac 0.5
 VSN sn mp dc 0 ac -0.5
-.param b4=1 b3=0 b2=0 b1=0 b0=0
+.param b4=1 b3=0 b2=0 b1=0 b0=0 rng=0
 .include benches/fixture.sp
 
 .control

@@ -1,5 +1,5 @@
 opcheck: every ota's I_C1 and I_C2
-.param b4=0 b3=0 b2=0 b1=0 b0=0
+.param b4=0 b3=0 b2=0 b1=0 b0=0 rng=0
 .options method=gear reltol=1e-4
 
 * source held at the macro's vcm

@@ -5,7 +5,7 @@ ota block bench: Gm against I_C2 at codes 0, 16 and 31
 VDD vdd 0 {vdd}
 XREF iref vdd 0 hostref
 .include benches/hostref.sp
-XBIAS iref nb iu ncas pcas pb vcm vsu vdd 0 bias
+XBIAS iref nb iu ncas pcas pb vcm vsu 0 vdd 0 bias
 
 * dac unit diode
 XDIU iu iu 0 0 sg13_hv_nmos w=52u l=4u ng=52 as=10.18p ad=9.88p ps=74.36u pd=71.76u
