@@ -4,7 +4,7 @@ VENV ?= build/venv
 PY := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/lectrimladder.toml
-BENCHES := func trim im3 noise supply cmloop startup model
+BENCHES := func trim im3 noise supply cmloop startup model func_r1 trim_r1 im3_r1 noise_r1 supply_r1 cmloop_r1 startup_r1 model_r1 iq modechange
 OPENVAF ?= openvaf
 MODEL_OSDI := build/model/ota_gmc.osdi
 

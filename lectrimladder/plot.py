@@ -190,3 +190,67 @@ def plot_spectrum(path_png, f, mag_db, marks=(), title="", f_max=None, floor_db=
     fig.subplots_adjust(left=0.12, right=0.97, bottom=0.13, top=0.86)
     fig.savefig(path_png, dpi=DPI)
     return path_png
+
+
+def plot_ac_ranges(path_png, ranges, title=""):
+    """Both ranges' sweeps: ranges = [(f0, [(label, f, h)], (f_ideal, h_ideal))].
+
+    Left, the gain against f; right, the passband against f / f0, where the
+    ranges fall on one another.
+    """
+    fig = Figure(figsize=SIZE_IN, dpi=DPI)
+    grid = fig.add_gridspec(1, 2, width_ratios=(3, 2), wspace=0.35)
+    ax = fig.add_subplot(grid[0])
+    zoom = fig.add_subplot(grid[1])
+    for r, (f0, sweeps, (fi, hi)) in enumerate(ranges):
+        style = ("-", "--", ":")[r % 3]
+        curves = [(label, *_sweep(f, h), f"C{i}", style, 1.1) for i, (label, f, h) in enumerate(sweeps)]
+        curves.append((f"ideal, {f0 / 1e6:.2f} MHz", *_sweep(fi, hi, "h_ideal"), "k", style, 0.8))
+        for label, f, h, color, style_, lw in curves:
+            g = _gain_db(h)
+            g = g - np.interp(np.log(10e3), np.log(f), g)
+            ax.semilogx(f, g, style_, color=color, lw=lw, label=label)
+            zoom.plot(f / f0, g, style_, color=color, lw=lw)
+
+    # full span and passband
+    ax.set_xlim(10e3, 10e6)
+    ax.set_ylim(-80, 5)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("gain against 10 kHz (dB)")
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(loc="lower left", fontsize=6)
+    zoom.set_xlim(0.0, 1.15)
+    zoom.set_ylim(-2.0, 0.8)
+    zoom.axhline(-0.5, color="0.5", lw=0.8)
+    zoom.set_xlabel("frequency / f0")
+    zoom.set_title("passband", fontsize=9)
+    zoom.grid(True, which="both", lw=0.3)
+    if title:
+        fig.suptitle(title, fontsize=10)
+    fig.subplots_adjust(left=0.1, right=0.97, bottom=0.13, top=0.84 if title else 0.93)
+    fig.savefig(path_png, dpi=DPI)
+    return path_png
+
+
+def plot_histograms(path_png, panels, title=""):
+    """Side-by-side histograms: panels = [(values, xlabel, limit or None)], one bin edge a limit."""
+    if not panels:
+        raise ValueError("need at least one panel")
+    fig = Figure(figsize=SIZE_IN, dpi=DPI)
+    for k, (values, xlabel, limit) in enumerate(panels):
+        values = np.asarray(values, dtype=float)
+        if values.size == 0 or not np.all(np.isfinite(values)):
+            raise ValueError(f"panel {xlabel!r}: values must be finite, at least one")
+        ax = fig.add_subplot(1, len(panels), k + 1)
+        top = max(float(values.max()), limit or 0.0) * 1.1
+        ax.hist(values, bins=np.linspace(0.0, top, 12), color="C0", edgecolor="white")
+        if limit is not None:
+            ax.axvline(limit, color="C3", lw=1.0)
+        ax.set_xlabel(xlabel, fontsize=8)
+        ax.set_ylabel("seeds" if k == 0 else "")
+        ax.grid(True, lw=0.3)
+    if title:
+        fig.suptitle(title, fontsize=10)
+    fig.subplots_adjust(left=0.1, right=0.97, bottom=0.14, top=0.86 if title else 0.93, wspace=0.3)
+    fig.savefig(path_png, dpi=DPI)
+    return path_png

@@ -303,6 +303,22 @@ def test_plots_write_small_pngs(tmp_path):
         plot_ac(tmp_path / "x.png", F, h, F, None)
 
 
+def test_range_and_histogram_plots_write_small_pngs(tmp_path):
+    import struct
+
+    from lectrimladder.plot import plot_ac_ranges, plot_histograms
+    ranges = [(f0, [("tt", F, ideal_response(F, 0.99 * f0))], (F, ideal_response(F, f0))) for f0 in (1e6, 0.5e6)]
+    pa = plot_ac_ranges(tmp_path / "ranges.png", ranges, title="both ranges")
+    ph = plot_histograms(tmp_path / "hist.png", [([0.1, 0.2, 0.05], "gain (dB)", 0.25),
+                                                 ([0.3, 0.5], "phase (deg)", 1.0)])
+    for p in (pa, ph):
+        head = open(p, "rb").read(24)
+        assert head[:8] == b"\x89PNG\r\n\x1a\n"
+        assert struct.unpack(">II", head[16:24]) == (640, 400)
+    with pytest.raises(ValueError):
+        plot_histograms(tmp_path / "x.png", [([0.1, float("nan")], "gain (dB)", 0.25)])
+
+
 # I/Q pair
 
 def iq_pair(g_db, phi_deg, f=F, f_edge=1e6):

@@ -14,7 +14,8 @@ from scipy.interpolate import CubicSpline
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from lectrimladder import measure  # noqa: E402
-from lectrimladder.plot import plot_ac_corners, plot_bars, plot_lines, plot_noise, plot_spectrum  # noqa: E402
+from lectrimladder.plot import (plot_ac_corners, plot_ac_ranges, plot_bars, plot_histograms, plot_lines,  # noqa: E402
+                                plot_noise, plot_spectrum)
 from lectrimladder.prototype import ideal_response  # noqa: E402
 
 RUN = os.path.join(ROOT, "build", "signoff", "lectrimladder", "spec")
@@ -59,6 +60,40 @@ def ac_corners():
     fi = np.logspace(4, 7, 600)
     plot_ac_corners(os.path.join(DOC, "ac_corners.png"), sweeps, fi, ideal_response(fi),
                     title="After trim, 3.3 V, 27 C, extracted leaves (signoff run, trim bench)")
+
+
+def trimmed_sweeps(bench):
+    """[(label, f, h)]: each corner's chosen code swept at 3.3 V, 27 C by the trim bench's session."""
+    sweeps = []
+    for corner, folder in TRIM_POINT.items():
+        run = os.path.join(RUN, bench, folder)
+        code = int(printed(os.path.join(run, "command.log"), "code"))
+        path = os.path.join(run, f"session_{code:02d}.txt")
+        if not os.path.isfile(path):
+            raise SystemExit(f"datasheet_plots: no sweep of code {code} in {run}")
+        f, h = measure.read_ac(path)
+        sweeps.append((f"{corner}, code {code}: {measure.edge_hz(f, h) / 1e6:.4f} MHz", f, h))
+    return sweeps
+
+
+def ac_ranges():
+    """Both ranges after trim at 3.3 V, 27 C of each corner, against their ideal ladders."""
+    fi = np.logspace(4, 7, 600)
+    ranges = [(f0, trimmed_sweeps(bench), (fi, ideal_response(fi, f0)))
+              for f0, bench in ((1.0e6, "trim"), (0.5e6, "trim_r1"))]
+    plot_ac_ranges(os.path.join(DOC, "ac_ranges.png"), ranges,
+                   title="After trim, rng = 0 (solid) and rng = 1 (dashed), 3.3 V, 27 C\n"
+                         "extracted leaves (signoff run, trim and trim_r1 benches)")
+
+
+def iq_seeds():
+    """Histograms of the I/Q gain and phase mismatch over the 20 seeds."""
+    gain, phase = values("iq_gain_mismatch"), values("iq_phase_mismatch")
+    plot_histograms(os.path.join(DOC, "iq_seeds.png"),
+                    [(list(gain.values()), "|G_I - G_Q|, 10 kHz .. edge/2 (dB)", 0.25),
+                     (list(phase.values()), "|phase_I - phase_Q|, 10 kHz .. edge/2 (deg)", 1.0)],
+                    title=f"I/Q pair over {len(gain)} mismatch seeds, tt, code 13\n"
+                          "extracted leaves (signoff run, iq bench)")
 
 
 def ripple_seeds():
@@ -195,10 +230,10 @@ def main():
     ap = argparse.ArgumentParser(description="Draw the datasheet's plots from the last whole signoff run "
                                  "and the noise_parts runs of `make plots`.")
     ap.parse_args()
-    for step in (ac_corners, ripple_seeds, noise, noise_parts, im3_spectrum, edge_temp):
+    for step in (ac_corners, ac_ranges, ripple_seeds, iq_seeds, noise, noise_parts, im3_spectrum, edge_temp):
         print(f"datasheet_plots: {step.__name__}", flush=True)
         step()
-    print("datasheet_plots: wrote doc/ac_corners.png, ripple_seeds.png, noise_tt.png, noise_parts.png, "
+    print("datasheet_plots: wrote doc/ac_corners.png, ac_ranges.png, ripple_seeds.png, iq_seeds.png, noise_tt.png, noise_parts.png, "
           "im3_spectrum.png, edge_temp.png")
 
 
