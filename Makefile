@@ -8,7 +8,7 @@ BENCHES := func trim im3 noise supply cmloop startup model func_r1 trim_r1 im3_r
 OPENVAF ?= openvaf
 MODEL_OSDI := build/model/ota_gmc.osdi
 
-.PHONY: venv test pytest signoff typical plots ladder gmid blocks crossings mismatch model-records im3-record model fault-model clean
+.PHONY: venv test pytest signoff typical outside-ci plots ladder gmid blocks crossings mismatch model-records im3-record model fault-model clean
 
 venv: $(PY)
 $(PY):
@@ -33,6 +33,14 @@ signoff: venv $(MODEL_OSDI)
 # held supply and temperature grid are left to `make test`.
 typical: venv layout $(MODEL_OSDI)
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --at vdd=3.3 --at temp=27 --out build/signoff/typical
+
+# The rows that CI leaves out for its 30 minutes (design review R18): the
+# rng = 1 code held over the supply and temperature grid, and IM3 at rng = 1
+# at codes 0 and 31, at the three corners. Tables in
+# build/signoff/outside/spec/table.md.
+OUTSIDE := signoff/outside/lectrimladder_outside.toml
+outside-ci: venv layout $(MODEL_OSDI)
+	signoff sim $(OUTSIDE) trim_r1 im3_r1_ends --corner tt,slow,fast --samples 0 --out build/signoff/outside
 
 # The datasheet's plots from the last whole signoff run of $(CONFIG), and the
 # output noise by device at tt (noise_parts, extracted and schematic).

@@ -1,6 +1,7 @@
-* im3 body: two-tone intermodulation at codes 16, 0 and 31
-* The including deck sets .param rng. Frequencies and times scale with the
-* range's edge: s = 1 at rng = 0 (1.00 MHz), 2 at rng = 1 (0.500 MHz).
+* im3 body: two-tone intermodulation at code 16, then codes 0 and 31
+* The including deck sets .param rng and ends: ends = 1 runs codes 0 and 31
+* after code 16. Frequencies and times scale with the range's edge: s = 1 at
+* rng = 0 (1.00 MHz), 2 at rng = 1 (0.500 MHz).
 
 * tones at 0.30 and 0.33 of the edge, 50 mV differential peak each
 * The products (0.27, 0.36 of the edge) fall on the same grid of 0.03 of the
@@ -11,6 +12,7 @@
 .param s={1+rng}
 .param f1={300k/s} f2={330k/s}
 .csparam s={s}
+.csparam ends={ends}
 BSP sp mp v = 0.025*(sin(2*pi*f1*time) + sin(2*pi*f2*time))
 BSN sn mp v = -0.025*(sin(2*pi*f1*time) + sin(2*pi*f2*time))
 .options method=gear reltol=1e-5 klu
@@ -26,6 +28,7 @@ let tstop = 60e-6*s
 tran $&tstep $&tstop 0 $&tstep
 let vo = v(outp) - v(outn)
 wrdata im3_c16.txt vo
+if ends = 1
 * code 0
 alterparam b4=0
 reset
@@ -42,5 +45,6 @@ reset
 tran $&tstep $&tstop 0 $&tstep
 let vo = v(outp) - v(outn)
 wrdata im3_c31.txt vo
+end
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""im3 bench post: IM3 at codes 0, 16 and 31, and the worst."""
+"""im3 bench post: IM3 at codes 0, 16 and 31 (or those given), and the worst."""
 import argparse
 import os
 import sys
@@ -20,13 +20,18 @@ SETTLED_DB = 0.2
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--range", type=int, choices=(0, 1), default=0, help="the rng pin of the run")
-    s = 1 + ap.parse_args().range
+    ap.add_argument("--codes", default="0,16,31", help="the codes the deck recorded (default 0,16,31)")
+    a = ap.parse_args()
+    codes = tuple(int(c) for c in a.codes.split(","))
+    if not codes or any(c not in CODES for c in codes):
+        raise ValueError(f"--codes {a.codes}: codes are among {CODES}")
+    s = 1 + a.range
     f1, f2, grid_hz, shift_s = F1 / s, F2 / s, GRID_HZ / s, SHIFT_S * s
     run = os.environ.get("SIGNOFF_DIR", os.environ.get("SPICERUN_DIR", "."))
 
     # measure each code's record (wrdata: time, v(outp)-v(outn)), keep the worst
     worst = None
-    for code in CODES:
+    for code in codes:
         d = read_columns(os.path.join(run, f"im3_c{code}.txt"), 2)
         t, v = d[:, 0], d[:, 1]
         x = im3_dbc(t, v, f1=f1, f2=f2, grid_hz=grid_hz, periods=PERIODS)

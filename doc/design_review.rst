@@ -14,7 +14,10 @@ buffer still schematics. Rows R19 to R22 came from a third round, on the
 plan's additions and on the landed design; their runs are the CI run of
 commit af1c192 (every leaf extracted) unless the row names another. Row R26
 came from a fourth round, on the plan's budget; its run is the CI run of
-commit da1ed18.
+commit da1ed18. Rows R16 to R18 came from the third round's reading of the
+second range and the I/Q pair (plan sections 9.3 to 9.5); their runs are the
+``signoff run signoff/lectrimladder.toml`` of commit db00670 (every leaf
+extracted) and the CI run of commit d8b05a3, which carry the same circuits.
 
 .. list-table::
    :header-rows: 1
@@ -188,6 +191,59 @@ commit da1ed18.
      - ``tests/test_trim.py``: a drooped part whose code 31 has its valley
        at 0.98 MHz trims, and a part whose code 31 lies at 0.975 MHz fails
        after the bisection.
+   * - R16
+     - The I/Q gain estimate left out the DC gain
+     - The ladder's DC gain is g_in over a ratio of the other ten Gm, with
+       sensitivity 1 to g_in and 1/2 to each other ota; at the plan's 1 %
+       per ota the worst of 20 seeds would be about 0.49 dB against a
+       0.2 dB row.
+     - Major
+     - The rows are set from a measurement instead: |G_I - G_Q| at most
+       0.25 dB and the phase at most 1.0 deg, from 10 kHz to half the edge,
+       over 20 seeds at tt at one code (13); both printed to 0.9 of the
+       edge. ``lectrimladder.measure.iq_mismatch`` reads both figures.
+       The gain row is missed: the estimate of about 0.18 dB for the worst
+       seed took 0.36 % per ota, and the extracted pair shows sigma(G_I -
+       G_Q) about 0.12 dB at 10 kHz. Its cause is each ota's own copies
+       of pc2 (MT, I_C2) and nb (MS1/MS2, I_C1); three attempts on the
+       schematic are recorded in ``doc/notes/iq-gain-mismatch.md``, and
+       the third (both families at four times the area) meets it there,
+       not drawn yet. The row stays in ``signoff/pending``.
+     - iq bench, 20 seeds at tt, extracted: gain 0.0194 to 0.2792 dB
+       (seed 17 over), phase 0.0208 to 0.5478 deg; to 0.9 of the edge
+       the gain reads up to 0.3161 dB and the phase up to 1.792 deg.
+       Crosstalk 117.0 dB at least (slow). ``tests/test_measure.py``:
+       known mismatches in both orders, a mismatch peaking inside and
+       just past the band, crosstalk, and a missing, garbled or off-grid
+       record failing ``benches/iq_post.py``.
+   * - R17
+     - The code-31 bracket probe can sit in code 31's own last valley
+     - The ideal valley lies at 0.849 of the edge, so a code 31 whose
+       edge is 1.154 f0 reads about -0.50 dB at 0.98 f0 and a good part
+       would be refused; at rng = 1 the same holds at 0.49 MHz.
+     - Major
+     - Already mended in the product (R15): code 31's reading decides
+       only when no lower code meets g >= T. The trim takes f0 as an
+       argument (``lectrimladder/trim.py``, ``benches/trim.py --range 1``)
+       and keeps the rule at 0.500 MHz (``doc/notes/trim-range1.md``).
+     - ``tests/test_trim.py``: the search at 1.00 and 0.500 MHz, and at
+       0.500 MHz a part whose code 31 has its edge at 1.154 f0 (-0.497 dB
+       ideal, -0.577 dB drooped at 0.49 MHz) trimmed to code 20, 0.5026 MHz.
+       The trim_r1 bench at tt, slow and fast: codes 13, 25 and 4, edges
+       0.4984, 0.5035 and 0.5050 MHz; code 31 at slow and code 0 at fast
+       lie 8.7 and 7.9 % beyond 0.500 MHz.
+   * - R18
+     - Section 9 more than doubles CI's simulation
+     - The rng = 1 rows repeat every bench and the I/Q bench runs 20 seeds
+       of two ladders; at 2.3 times the load CI would come to about 37 min.
+     - Major
+     - One ngspice session a trim search (R20), KLU, the predicted start
+       and the shorter im3 records (R26) came first; the I/Q seeds run at
+       one code and an op and two AC sweeps each; the range-1 benches are
+       the range-0 decks' bodies at rng = 1. The rng = 1 held-code grid
+       stays in CI while the whole is under 30 minutes on 8 cores.
+     - The CI runs of commit d8b05a3 in the README, with each bench's
+       core-minutes (``tools/bench_times.py``).
    * - R19
      - The drawn dac's unit fingers do not give 0.7 and 1.3
      - 52 reference and 36 fixed unit fingers give I_m = (36 + c)/52 I_u:

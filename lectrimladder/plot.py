@@ -111,22 +111,26 @@ def plot_ac_corners(path_png, sweeps, f_ideal, h_ideal, title=""):
     ax.semilogx(fi, g, "--", color="k", lw=1.0, label="ideal ladder")
     zoom.semilogx(fi, g, "--", color="k", lw=1.0)
 
-    # full span and passband
+    return _finish_ac(fig, ax, zoom, path_png, title, (100e3, 1.2e6), "frequency (Hz)", 7, 0.88)
+
+
+def _finish_ac(fig, ax, zoom, path_png, title, zoom_x, zoom_label, legend_size, top):
+    """Full span 10 kHz .. 10 MHz and a passband zoom with the -0.5 dB line, then save."""
     ax.set_xlim(10e3, 10e6)
     ax.set_ylim(-80, 5)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("gain against 10 kHz (dB)")
     ax.grid(True, which="both", lw=0.3)
-    ax.legend(loc="lower left", fontsize=7)
-    zoom.set_xlim(100e3, 1.2e6)
+    ax.legend(loc="lower left", fontsize=legend_size)
+    zoom.set_xlim(*zoom_x)
     zoom.set_ylim(-2.0, 0.8)
     zoom.axhline(-0.5, color="0.5", lw=0.8)
-    zoom.set_xlabel("frequency (Hz)")
+    zoom.set_xlabel(zoom_label)
     zoom.set_title("passband", fontsize=9)
     zoom.grid(True, which="both", lw=0.3)
     if title:
         fig.suptitle(title, fontsize=10)
-    fig.subplots_adjust(left=0.1, right=0.97, bottom=0.13, top=0.88 if title else 0.93)
+    fig.subplots_adjust(left=0.1, right=0.97, bottom=0.13, top=top if title else 0.93)
     fig.savefig(path_png, dpi=DPI)
     return path_png
 
@@ -212,24 +216,7 @@ def plot_ac_ranges(path_png, ranges, title=""):
             ax.semilogx(f, g, style_, color=color, lw=lw, label=label)
             zoom.plot(f / f0, g, style_, color=color, lw=lw)
 
-    # full span and passband
-    ax.set_xlim(10e3, 10e6)
-    ax.set_ylim(-80, 5)
-    ax.set_xlabel("frequency (Hz)")
-    ax.set_ylabel("gain against 10 kHz (dB)")
-    ax.grid(True, which="both", lw=0.3)
-    ax.legend(loc="lower left", fontsize=6)
-    zoom.set_xlim(0.0, 1.15)
-    zoom.set_ylim(-2.0, 0.8)
-    zoom.axhline(-0.5, color="0.5", lw=0.8)
-    zoom.set_xlabel("frequency / f0")
-    zoom.set_title("passband", fontsize=9)
-    zoom.grid(True, which="both", lw=0.3)
-    if title:
-        fig.suptitle(title, fontsize=10)
-    fig.subplots_adjust(left=0.1, right=0.97, bottom=0.13, top=0.84 if title else 0.93)
-    fig.savefig(path_png, dpi=DPI)
-    return path_png
+    return _finish_ac(fig, ax, zoom, path_png, title, (0.0, 1.15), "frequency / f0", 6, 0.84)
 
 
 def plot_histograms(path_png, panels, title=""):

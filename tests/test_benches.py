@@ -110,6 +110,16 @@ def test_im3_post_at_range_1_reads_tones_at_half_the_frequencies(tmp_path):
     assert run_post(tmp_path).stdout != p.stdout
 
 
+def test_im3_post_reads_only_the_codes_given(tmp_path):
+    """--codes 16: the deck recorded code 16 alone, whose figure is the worst."""
+    write_records(tmp_path, {16: 1e-4})
+    p = run_post(tmp_path, "--codes", "16")
+    assert p.returncode == 0, p.stderr
+    assert "im3_c0_dbc" not in p.stdout and abs(float(p.stdout.split("im3_dbc = ")[1]) + 60.0) < 0.2
+    assert run_post(tmp_path).returncode != 0
+    assert run_post(tmp_path, "--codes", "17").returncode != 0
+
+
 def test_trim_alters_the_code_pins_of_the_binary_code():
     assert trim.alter_code(0b01101) == ["alter vb4 dc=0", "alter vb3 dc=3.3", "alter vb2 dc=3.3",
                                         "alter vb1 dc=0", "alter vb0 dc=3.3"]

@@ -180,16 +180,19 @@ The buffer draws 2 x 15 uA.
 ## Results
 
 The figures below come from the whole `signoff run
-signoff/lectrimladder.toml` inside `.ci/run` on commit da1ed18, in a clean
-clone with ../shared beside it (the CI run below). Every figure that this
-file and the datasheet gave from the run of commit af1c192, before the runs
-were made cheaper, came out the same within 0.01 dB or 0.0001 MHz, except one
-IM3 reading near the simulator's floor (code 31 at slow, 0.33 dB; the table
-is in doc/notes/run-costs.md). Every leaf is its
+signoff/lectrimladder.toml` inside `.ci/run` on commit d8b05a3, in a clean
+clone with ../shared beside it (the CI run below). Every leaf is its
 extracted netlist (Magic, capacitance only), the ota in all eleven positions
 and the cmfb in all five; each run folder's cells.spice shows them. The
-verdict was SIGNOFF PASS: every binding row is met at every corner, and the
-stretch row edge_drift_temp_stretch is printed as missed. The corners are:
+verdict was SIGNOFF OPEN: every row of the specification is met at every
+corner, and so are the second range's rows and the mode change; of the I/Q
+pair's rows, iq_gain_mismatch is missed and listed in signoff/pending, and
+the stretch row edge_drift_temp_stretch is printed as missed. At rng = 0
+every nominal figure is as in the CI run of commit da1ed18 within 0.0001 MHz
+or 0.01 dB, but the start-up at slow, 11.04 against 11.06 us, which the
+bias cell's added devices move; over the mismatch seeds the ripple reads
+0.597 dB at most (seed 9) where it read 0.607 (seed 8), since those devices
+also take their own draws of the kit's mismatch. The corners are:
 
 - tt: tt, 3.3 V, 27 C.
 - slow: ss, 2.7 V, -40 C, with rppd, rsil and cap_cmim at wcs.
@@ -204,7 +207,7 @@ stretch row).
 | edge_trimmed | 0.98 to 1.02 MHz | 0.9919 MHz (0.9919 to 0.9981) | fast, 3.3 V, 27 C | extracted, all five leaves | met |
 | edge_held | 0.88 to 1.12 MHz | 0.9098 MHz (0.9098 to 1.0630) | fast, 105 C, 2.7 V | extracted, all five leaves | met |
 | ripple | at most 1.0 dB | 0.757 dB | fast | extracted, all five leaves | met |
-| ripple_mismatch (20 seeds) | at most 1.0 dB | 0.607 dB | tt, seed 8 | extracted, all five leaves | met |
+| ripple_mismatch (20 seeds) | at most 1.0 dB | 0.597 dB | tt, seed 9 | extracted, all five leaves | met |
 | attenuation | at least 40 dB | 50.46 dB | slow | extracted, all five leaves | met |
 | im3 (codes 0, 16, 31) | at most -40 dBc | -56.44 dBc (code 0) | fast | extracted, all five leaves | met |
 | noise | at most 300 uVrms | 210.6 uVrms | tt | extracted, all five leaves (.noise) | met |
@@ -215,7 +218,7 @@ stretch row).
 | function_pass | -7 to -5 dB | -6.171 dB | slow | extracted, all five leaves (transient) | met |
 | function_stop | at least 40 dB | 51.23 dB | slow | extracted, all five leaves (transient) | met |
 | cm_loop_stability | at least 45 deg | 84.0 deg | slow | extracted, all five leaves (AC) | met |
-| startup (codes 0, 16, 31) | at most 100 us | 11.06 us | slow | extracted, all five leaves (transient) | met |
+| startup (codes 0, 16, 31) | at most 100 us | 11.04 us | slow | extracted, all five leaves (transient) | met |
 | edge_drift_temp_stretch (stretch) | 0.94 to 1.06 MHz | 0.9148 MHz | fast, 105 C, 3.3 V | extracted, all five leaves | missed; gates nothing |
 | im3_stretch (stretch) | at most -46 dBc | -56.44 dBc | fast | extracted, all five leaves | met |
 
@@ -241,6 +244,69 @@ Over the 20 mismatch seeds at tt the code was 12 to 15. Every one of the 44
 runs took five or six probes, where the bisection of commit af1c192 took
 eight or nine; the three corners' codes, the seeds' range of codes and every
 row's figure came out as in that run.
+
+### Second range (rng = 1)
+
+The rows at rng = 1 are the project's own, in signoff/lectrimladder.toml
+beside the include. Each runs the range-0 bench's body at rng = 1 under its
+own name (BENCH_r1), in the same run:
+
+| row | limit | worst figure | where | view | status |
+|---|---|---|---|---|---|
+| edge_trimmed_r1 | 0.490 to 0.510 MHz | 0.5050 MHz (0.4984 to 0.5050) | fast, 3.3 V, 27 C | extracted, all five leaves | met |
+| edge_held_r1 | 0.44 to 0.56 MHz | 0.5575 MHz (0.4510 to 0.5575) | fast, -40 C, 3.6 V | extracted, all five leaves | met |
+| ripple_r1 (10 kHz to 0.45 MHz) | at most 1.0 dB | 0.739 dB | fast | extracted, all five leaves | met |
+| attenuation_r1 (1.0 to 2.5 MHz) | at least 40 dB | 50.09 dB | slow | extracted, all five leaves | met |
+| im3_r1 (150 and 165 kHz, codes 0, 16, 31) | at most -40 dBc | -48.81 dBc (code 0) | slow | extracted, all five leaves | met |
+| noise_r1 (1 kHz to 0.5 MHz) | at most 300 uVrms | 183.2 uVrms | tt | extracted, all five leaves (.noise) | met |
+| supply_current_r1 | at most 480 uA | 255.5 uA | tt | extracted, all five leaves (transient) | met |
+| cm_loop_stability_r1 | at least 45 deg | 84.3 deg | fast | extracted, all five leaves (AC) | met |
+| startup_r1 (codes 0, 16, 31) | at most 100 us | 15.97 us | slow | extracted, all five leaves (transient) | met |
+| model_edge_r1 | at most 3 % | 0.017 % | tt | model fitted at rng = 1 against extracted | met |
+| function_pass_r1 (50 kHz) | -7 to -5 dB | -6.175 dB | slow | extracted, all five leaves (transient) | met |
+| function_stop_r1 (1.5 MHz) | at least 40 dB | 51.35 dB | slow | extracted, all five leaves (transient) | met |
+
+The trim at rng = 1 runs at f0 = 0.500 MHz (probes at 0.51, 0.49 and
+0.500 MHz; design review R17). Probes without a frequency are at 0.500 MHz:
+
+| corner | foreseen start | probes | c* | code | untrimmed edge (code 16) |
+|---|---|---|---|---|---|
+| tt | 12 | 0 at 0.51: -31.90; 31 at 0.49: -0.246; 12: -1.542; 13: -0.611; 13 at 0.4961: -0.341 dB | 13 | 13 | 0.5240 MHz |
+| slow | 23 | 0 at 0.51: -56.00; 31 at 0.49: -0.405; 23: -1.406; 22: -2.380; 23 at 0.4968: -1.057; 24 at 0.4968: -0.509 dB | 23 | 25 | 0.4405 MHz |
+| fast | 3 | 0 at 0.51: -10.25; 31 at 0.49: +0.028; 3: -1.098; 2: -2.826; 3 at 0.4951: -0.590; 4 at 0.4953: +0.059 dB | 3 | 4 | 0.6337 MHz |
+
+k, the share of I_u at rng = 1, is 0.4224 at tt, 0.4205 at slow and 0.4238
+at fast on the extracted bias (range_ratio, signoff/bias.toml), set so that
+code 16's edge halves at tt (doc/notes/range-k.md).
+
+### I/Q pair
+
+The iq bench runs lectrimladder_iq (top/iq.sp) at code 13 and rng = 0, in
+the same run:
+
+| row | limit | worst figure | where | view | status |
+|---|---|---|---|---|---|
+| iq_gain_mismatch (10 kHz to edge/2, 20 seeds) | at most 0.25 dB | 0.2792 dB (0.0194 to 0.2792) | tt, seed 17 | extracted, all five leaves (AC) | missed; in signoff/pending |
+| iq_phase_mismatch (10 kHz to edge/2, 20 seeds) | at most 1.0 deg | 0.548 deg (0.021 to 0.548) | tt, seed 16 | extracted, all five leaves (AC) | met |
+| iq_crosstalk (0.5 MHz, input on I) | at least 60 dB | 117.04 dB | slow | extracted, all five leaves (AC) | met |
+
+Up to 0.9 of the edge the seeds read 0.035 to 0.316 dB and 0.20 to
+1.79 deg. The pair draws 634.7 uA at tt (624.2 at slow, 645.4 at fast, from
+the operating point). The gain row is missed: sigma(G_I - G_Q) at 10 kHz is
+about 0.12 dB, from each ota's own copies of pc2 and nb. Three attempts on
+the schematic are in doc/notes/iq-gain-mismatch.md; the third, both
+families at four times the area, met the row there (0.198 dB at most) and
+is not drawn yet.
+
+### Mode change
+
+The modechange bench runs the macro under a 50 kHz tone and changes rng from
+0 to 1 and back, then the code from 0 to 31, each pin through 10 kOhm with a
+10 ns edge, 120 us apart. Row mode_change, at most 100 us until every
+integrating node's common mode is within 20 mV of vcm and the tone within
+1 % of its settled reading: 20.5 us at every corner, met. The common modes
+return in 0.24 to 0.54 us; the tone's figure is the length of its one-period
+window (20 us), so it reads the same at every corner.
 
 ### Model
 
@@ -451,7 +517,9 @@ and extracts capacitance.
 - bias: MN0, MN1 and MN2 interleaved in one row, and the PMOS family MP0,
   MP1, MPR, MP2 and MPU in another, with dummies at both ends. Each master
   keeps its copies' finger width (doc/notes/bias-mirror-fingers.md). RX1, RX2
-  and RY are straight rppd bodies.
+  and RY are straight rppd bodies. The range switch's split cascode
+  MP1CA/MP1CB, its switches MSA/MSB and the inverter MIP/MIN stand as single
+  devices in the upper row.
 - buffer: each follower in its own n-well with its bulk on its source, the
   two wells mirror-symmetric; the tails interleaved ABBA in a shared well at
   vdd.
@@ -461,7 +529,7 @@ and extracts capacitance.
 | ota | 146.07 x 18.69 um | 2729 um2 | 250 fF |
 | cmfb | 21.80 x 48.52 um | 1058 um2 | 140 fF |
 | dac | 148.62 x 58.53 um | 8699 um2 | 560 fF |
-| bias | 137.97 x 40.76 um | 5624 um2 | 228 fF |
+| bias | 140.50 x 40.76 um | 5727 um2 | 267 fF |
 | buffer | 29.10 x 36.27 um | 1055 um2 | 81 fF |
 
 Sizes are the scripts' own print; areas and wiring are signoff's figures in
@@ -574,8 +642,9 @@ tools/drift.py` fits the model over temperature for variants of the ota
 signoff/pending lists what is open, with its reason, and CI prints it: the
 three missed margin targets (last passband peak, supply sensitivity, code
 range) and the stretch row edge_drift_temp_stretch, each after three or more
-recorded attempts, and the specification's later work, the second cutoff
-range (pin rng) and the matched I/Q pair, not built yet.
+recorded attempts, and the I/Q pair's gain mismatch row, whose best attempt
+(both the otas' bias copies at four times the area) met it on the schematic
+and is not drawn yet (doc/notes/iq-gain-mismatch.md).
 
 Outside that list, on this tree:
 
@@ -586,7 +655,11 @@ Outside that list, on this tree:
   and im3 over the 20 seeds were rerun (see Crossings and Mismatch). The
   crossings' other benches, startup and cmloop over the seeds, `make
   im3-record` and `make model-records` last ran on commits 321587f and
-  cb235ef.
+  cb235ef, before the range switch was added to the bias cell; none of
+  them was rerun at rng = 1, and the range-1 rows have no mismatch seeds
+  (the trim's ripple over seeds is a row at rng = 0 only).
+- The I/Q pair is simulated at rng = 0 only, and its crosstalk from Q into
+  I is not run (the pair is symmetric in its netlist).
 
 doc/design_review.rst is the project's design review table. doc/notes/ holds
 a note for each design failure, with its cause and fix.

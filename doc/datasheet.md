@@ -5,7 +5,10 @@ filter for the zero-IF baseband of a sub-GHz IoT receiver on IHP SG13G2. Its
 passband edge is 1.00 MHz after a production trim, its passband ripple is
 nominally 0.5 dB, and its stopband lies 50 dB down from 1.48 times the edge.
 The filter runs from 2.7 to 3.6 V over -40 to 105 C and draws 345 uA at
-3.3 V.
+3.3 V. A static pin, rng, selects a second range with a 0.500 MHz edge after
+trim (256 uA). The I/Q pair lectrimladder_iq (top/iq.sp) holds two filter
+cores on one bias and one dac, so one code and one rng set both channels;
+it draws 635 uA.
 
 Eleven identical translinear-loop transconductors and cap_cmim pairs realise
 the equal-terminated LC ladder, so the DC gain is -6 dB. Each transconductor
@@ -23,8 +26,10 @@ flow (OpenROAD or other) is part of it.
 
 Every figure names its run and its view:
 
-- **signoff run**: `signoff run signoff/lectrimladder.toml` inside
-  `.ci/run` on commit da1ed18, in a clean clone, which ended SIGNOFF PASS.
+- **signoff run**: `signoff run signoff/lectrimladder.toml` on commit
+  db00670 (the circuits of the CI run of commit d8b05a3 in the README).
+  Every row is met but one: iq_gain_mismatch, listed in signoff/pending, so
+  the verdict is SIGNOFF OPEN.
   Every leaf (ota, cmfb, dac, bias, buffer) is its extracted netlist (Magic,
   capacitance only), the ota in all eleven positions and the cmfb in all
   five. Only the wiring between the cells keeps an estimate.
@@ -45,6 +50,7 @@ typ is tt, and min and max run over the three corners.
 | vcm | out | input common-mode level, 1.02 V at tt (1.15 V at slow, 0.87 V at fast); high impedance, so buffer it before you load it |
 | iref | in | reference current of 10 uA, pushed in from vdd by a PMOS mirror (the input stack needs about 1.6 V) |
 | d4..d0 | in | trim code at vdd or vss levels, d4 the MSB; static |
+| rng | in | range at vdd or vss level, static: vss gives the 1.00 MHz range, vdd the 0.500 MHz range; a gate only. Trim again after a change of range: each range has its own code |
 | vdd | supply | 2.7 to 3.6 V |
 | vss | supply | ground |
 
@@ -71,7 +77,7 @@ Code trimmed at 3.3 V, 27 C unless the conditions say code 16. Source
 | passband edge, trimmed code held | 3.3 V, -40 and 105 C | 0.9148 | | 1.0595 | 0.94 to 1.06 (stretch, missed) | MHz | signoff run, trim bench, extracted |
 | untrimmed edge | code 16, 3.3 V, 27 C | 0.8733 | 1.0445 | 1.2689 | | MHz | signoff run, trim bench, extracted |
 | passband ripple, 10 kHz to 0.9 MHz | after trim, corner's own supply and temperature | 0.527 | 0.527 | 0.757 | at most 1.0 | dB | signoff run, trim bench, extracted |
-| passband ripple, 20 mismatch seeds | tt, after trim | 0.511 | | 0.607 | at most 1.0 | dB | signoff run, trim bench, extracted |
+| passband ripple, 20 mismatch seeds | tt, after trim | 0.513 | | 0.597 | at most 1.0 | dB | signoff run, trim bench, extracted |
 | attenuation, 2.0 to 5.0 MHz | after trim | 50.46 | 50.48 | 50.48 | at least 40 | dB | signoff run, trim bench, extracted |
 | gain at 100 kHz | code 16, transient | -6.171 | -6.138 | -6.122 | -7 to -5 | dB | signoff run, func bench, extracted |
 | rejection at 3 MHz | code 16, transient | 51.23 | 53.64 | 58.74 | at least 40 | dB | signoff run, func bench, extracted |
@@ -79,7 +85,7 @@ Code trimmed at 3.3 V, 27 C unless the conditions say code 16. Source
 | output noise, 1 kHz to 1 MHz | tt, code 16, .noise | | 210.6 | | at most 300 | uVrms | signoff run, noise bench, extracted |
 | supply current | tt, 3.3 V, code 16, with iref | | 344.8 | | at most 480 | uA | signoff run, supply bench, extracted |
 | common-mode loop phase margin | least of five loops | 84.04 | 84.37 | 87.84 | at least 45 | deg | signoff run, cmloop bench, extracted |
-| start-up, 10 us supply ramp | codes 0, 16, 31, nodes within 20 mV of vcm | 6.12 | 8.26 | 11.06 | at most 100 | us | signoff run, startup bench, extracted |
+| start-up, 10 us supply ramp | codes 0, 16, 31, nodes within 20 mV of vcm | 6.12 | 8.25 | 11.04 | at most 100 | us | signoff run, startup bench, extracted |
 | model's edge against the transistors | code 16 | 0.036 | 0.039 | 0.077 | at most 3 | % | signoff run, model bench, model and extracted |
 
 IM3 by code at codes 0, 16 and 31 (signoff run): tt -56.92, -63.75 and
@@ -93,6 +99,93 @@ elliptic prototype with a 1.00 MHz edge). Each curve is the trim bench's
 sweep of the chosen code (signoff run, extracted).
 
 ![Ripple over the mismatch seeds](ripple_seeds.png)
+
+## Second range (rng = vdd)
+
+At rng = vdd the bias cell hands the dac k = 0.42 of its unit current
+(MP1's cascode is split 8.5u to 11.5u, and MSB dumps the larger share), so
+every ota's I_C2 and every cmfb tail scale by k while I_C1, and with it the
+linear range V_L = I_C1 R_eq, stay. The edge follows I_C2 to the power 0.80
+over that step; k is set so that code 16's edge halves at tt (1.0445 to
+0.5240 MHz, doc/notes/range-k.md). The bias cell reads k as 0.4224 (tt),
+0.4205 (slow) and 0.4238 (fast) on its extracted layout (signoff run of
+signoff/bias.toml, bias cell bench). The
+trim runs as at rng = 0 with f0 = 0.500 MHz: probes at 0.51, 0.49 and
+0.500 MHz, the walk at f0 over the root of the step, reference at 10 kHz.
+Rows of the project's own, at the corners and conditions of the table above:
+
+| parameter | conditions | min | typ | max | limit | unit | run, view |
+|---|---|---|---|---|---|---|---|
+| passband edge (-0.5 dB) after trim | 3.3 V, 27 C, each process corner | 0.4984 | 0.4984 | 0.5050 | 0.490 to 0.510 | MHz | signoff run, trim_r1 bench, extracted |
+| passband edge, trimmed code held | 2.7 and 3.6 V, -40 and 105 C | 0.4510 | | 0.5575 | 0.44 to 0.56 | MHz | signoff run, trim_r1 bench, extracted |
+| untrimmed edge | code 16, 3.3 V, 27 C | 0.4405 | 0.5240 | 0.6337 | | MHz | signoff run, trim_r1 bench, extracted |
+| passband ripple, 10 kHz to 0.45 MHz | after trim, corner's own supply and temperature | 0.511 | 0.511 | 0.739 | at most 1.0 | dB | signoff run, trim_r1 bench, extracted |
+| attenuation, 1.0 to 2.5 MHz | after trim | 50.09 | 50.12 | 50.15 | at least 40 | dB | signoff run, trim_r1 bench, extracted |
+| gain at 50 kHz | code 16, transient | -6.175 | -6.150 | -6.135 | -7 to -5 | dB | signoff run, func_r1 bench, extracted |
+| rejection at 1.5 MHz | code 16, transient | 51.35 | 53.41 | 57.03 | at least 40 | dB | signoff run, func_r1 bench, extracted |
+| IM3, 150 and 165 kHz, 50 mV each | worst of codes 0, 16, 31 | -50.78 | -49.89 | -48.81 | at most -40 | dBc | signoff run, im3_r1 bench, extracted |
+| output noise, 1 kHz to 0.5 MHz | tt, code 16, .noise | | 183.2 | | at most 300 | uVrms | signoff run, noise_r1 bench, extracted |
+| supply current | tt, 3.3 V, code 16, with iref | | 255.5 | | at most 480 | uA | signoff run, supply_r1 bench, extracted |
+| common-mode loop phase margin | least of five loops | 84.34 | 84.70 | 84.87 | at least 45 | deg | signoff run, cmloop_r1 bench, extracted |
+| start-up, 10 us supply ramp | codes 0, 16, 31, nodes within 20 mV of vcm | 7.70 | 11.09 | 15.97 | at most 100 | us | signoff run, startup_r1 bench, extracted |
+| model's edge against the transistors | code 16, model fitted at rng = 1 | 0.011 | 0.017 | 0.017 | at most 3 | % | signoff run, model_r1 bench, model and extracted |
+
+Min and max run over tt, slow and fast (and, for the held edge, over the
+supply and temperature grid at each). The trim at rng = 1 took codes 13
+(tt), 25 (slow) and 4 (fast) in 5 or 6 probes; at 3.3 V and 27 C code 31 at
+slow and code 0 at fast lie 8.7 and 7.9 % beyond 0.500 MHz, more spare than
+at rng = 0. The last passband peak after trim runs from -0.094 to +0.262 dB
+over the corners and grid. IM3 by code at codes 0, 16 and 31 (signoff run):
+tt -49.89, -52.75 and -54.85 dBc, slow -48.81, -52.73 and -55.27 dBc, fast
+-50.78, -52.89 and -54.63 dBc; it lies about 7 dB above rng = 0's at the
+same fraction of the edge.
+
+![AC response of both ranges after trim](ac_ranges.png)
+
+The AC response of both ranges after trim at 3.3 V, 27 C, against the ideal
+ladders with 1.00 and 0.500 MHz edges; on the right the passbands against
+f/f0 (signoff run, trim and trim_r1 benches, extracted).
+
+## Changing the pins while running
+
+Under a 50 kHz tone, rng goes from vss to vdd and back, then the code from 0
+to 31, each pin through 10 kOhm from a 10 ns edge, 120 us apart (modechange
+bench). After each change every integrating node's common mode is back
+within 20 mV of vcm in 0.24 to 0.54 us (n1 peaks near 28 mV). The tone is
+read over windows of one period (20 us) stepped by 0.5 us, so its settling
+reads 20.5 us at most, the window's own length; the row holds it under
+100 us at every corner (signoff run, extracted). The tone's phase at 50 kHz
+is -12.9 deg at rng = 0 and -26.1 deg at rng = 1 (tt), as the doubled group
+delay gives.
+
+## I/Q pair (lectrimladder_iq)
+
+Two ladders, each with its own buffer and five cmfbs, on one bias and one
+dac. Errors of iref, the bias mirrors and the dac are common to I and Q; the
+ladders' own mismatch is not. The iq bench runs the pair at code 13, rng =
+0, 1 kOhm per side and 2 pF per output side: an AC sweep with the input on I
+(I's response, and Q's output for the crosstalk), then one with the input
+on Q. Measurements: lectrimladder/measure.py, iq_mismatch and crosstalk_db.
+
+| parameter | conditions | min | typ | max | limit | unit | run, view |
+|---|---|---|---|---|---|---|---|
+| gain mismatch \|G_I - G_Q\|, 10 kHz to edge/2 | 20 mismatch seeds, tt | 0.0194 | | 0.2792 | at most 0.25 (missed, seed 17) | dB | signoff run, iq bench, extracted |
+| phase mismatch, 10 kHz to edge/2 | 20 mismatch seeds, tt | 0.0208 | | 0.548 | at most 1.0 | deg | signoff run, iq bench, extracted |
+| gain mismatch, 10 kHz to 0.9 edge | 20 mismatch seeds, tt | 0.0354 | | 0.3161 | | dB | signoff run, iq bench, extracted |
+| phase mismatch, 10 kHz to 0.9 edge | 20 mismatch seeds, tt | 0.204 | | 1.792 | | deg | signoff run, iq bench, extracted |
+| crosstalk, Q output below I output at 0.5 MHz, input on I | nominal, each corner | 117.04 | 117.31 | 117.31 | at least 60 | dB | signoff run, iq bench, extracted |
+| edge of I at code 13 | nominal, each corner | 0.8685 | 0.9981 | 1.1300 | | MHz | signoff run, iq bench, extracted |
+| supply current of the pair | nominal, each corner's supply; operating point | 624.2 | 634.7 | 645.4 | | uA | signoff run, iq bench, extracted |
+
+The gain mismatch is mostly the DC gain: G_I - G_Q at 10 kHz has a sigma of
+about 0.12 dB over the seeds, set by each ota's own copies of pc2 (MT, its
+I_C2) and of nb (MS1/MS2, its I_C1). Doubling the length of both families
+at the same W/L met the row on the schematic (0.198 dB at most), but it is
+not drawn; the row stays open (doc/notes/iq-gain-mismatch.md). The
+crosstalk is what the extracted cells' own asymmetry leaves: a
+differential signal in I puts no differential signal on the shared lines.
+
+![I/Q mismatch over the seeds](iq_seeds.png)
 
 ## Trimming the edge
 
@@ -300,7 +393,7 @@ the same CI run):
 | ota | 146.07 x 18.69 um | 2729 um^2 |
 | cmfb | 21.80 x 48.52 um | 1058 um^2 |
 | dac | 148.62 x 58.53 um | 8699 um^2 |
-| bias | 137.97 x 40.76 um | 5624 um^2 |
+| bias | 140.50 x 40.76 um | 5727 um^2 |
 | buffer | 29.10 x 36.27 um | 1055 um^2 |
 
 The ladder's cap_cmim (56.4 pF in all) and the wiring between the cells are
