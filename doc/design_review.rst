@@ -242,8 +242,12 @@ extracted) and the CI run of commit d8b05a3, which carry the same circuits.
        one code and an op and two AC sweeps each; the range-1 benches are
        the range-0 decks' bodies at rng = 1. The rng = 1 held-code grid
        stays in CI while the whole is under 30 minutes on 8 cores.
-     - The CI runs of commit d8b05a3 in the README, with each bench's
-       core-minutes (``tools/bench_times.py``).
+     - CI of commit d8b05a3 in a clean clone with ../shared beside it:
+       31 min 36 s and 180.6 core-minutes, over both bounds. Commit 9e4912a
+       moves the rng = 1 held-code grid and IM3 at rng = 1 at codes 0 and
+       31 to ``make outside-ci`` and lists both in ``signoff/pending``
+       with their last figures (0.4510 to 0.5575 MHz, -48.81 dBc, both
+       met). CI of commit 9e4912a was not finished when this was written.
    * - R19
      - The drawn dac's unit fingers do not give 0.7 and 1.3
      - 52 reference and 36 fixed unit fingers give I_m = (36 + c)/52 I_u:

@@ -181,7 +181,8 @@ The buffer draws 2 x 15 uA.
 
 The figures below come from the whole `signoff run
 signoff/lectrimladder.toml` inside `.ci/run` on commit d8b05a3, in a clean
-clone with ../shared beside it (the CI run below). Every leaf is its
+clone with ../shared beside it (the CI run below), with every row of the
+second range in CI. Every leaf is its
 extracted netlist (Magic, capacitance only), the ota in all eleven positions
 and the cmfb in all five; each run folder's cells.spice shows them. The
 verdict was SIGNOFF OPEN: every row of the specification is met at every
@@ -254,10 +255,10 @@ own name (BENCH_r1), in the same run:
 | row | limit | worst figure | where | view | status |
 |---|---|---|---|---|---|
 | edge_trimmed_r1 | 0.490 to 0.510 MHz | 0.5050 MHz (0.4984 to 0.5050) | fast, 3.3 V, 27 C | extracted, all five leaves | met |
-| edge_held_r1 | 0.44 to 0.56 MHz | 0.5575 MHz (0.4510 to 0.5575) | fast, -40 C, 3.6 V | extracted, all five leaves | met |
+| edge_held_r1 | 0.44 to 0.56 MHz | 0.5575 MHz (0.4510 to 0.5575) | fast, -40 C, 3.6 V | extracted, all five leaves | met; outside CI since commit 9e4912a (make outside-ci) |
 | ripple_r1 (10 kHz to 0.45 MHz) | at most 1.0 dB | 0.739 dB | fast | extracted, all five leaves | met |
 | attenuation_r1 (1.0 to 2.5 MHz) | at least 40 dB | 50.09 dB | slow | extracted, all five leaves | met |
-| im3_r1 (150 and 165 kHz, codes 0, 16, 31) | at most -40 dBc | -48.81 dBc (code 0) | slow | extracted, all five leaves | met |
+| im3_r1 (150 and 165 kHz, codes 0, 16, 31) | at most -40 dBc | -48.81 dBc (code 0) | slow | extracted, all five leaves | met; since commit 9e4912a CI runs code 16 and make outside-ci codes 0 and 31 |
 | noise_r1 (1 kHz to 0.5 MHz) | at most 300 uVrms | 183.2 uVrms | tt | extracted, all five leaves (.noise) | met |
 | supply_current_r1 | at most 480 uA | 255.5 uA | tt | extracted, all five leaves (transient) | met |
 | cm_loop_stability_r1 | at least 45 deg | 84.3 deg | fast | extracted, all five leaves (AC) | met |
@@ -578,6 +579,21 @@ build/venv-layout over the klayout module of /opt/eda/bin/python3) and runs
 `make test`. It passes with an empty HOME. OpenVAF (`openvaf`) and ngspice
 are the machine's.
 
+**CI of this change.** In a clean clone of commit d8b05a3 with ../shared
+beside it and an empty HOME, CI passed (exit 0) with every leaf's
+configuration at SIGNOFF PASS and signoff/lectrimladder.toml at SIGNOFF OPEN
+(iq_gain_mismatch, listed in signoff/pending), in 31 min 36 s and 180.6
+core-minutes (user 178 min 35 s, sys 1 min 58 s): over the 30 minutes of
+design review R18 and the 180 core-minutes of a 2-core machine. Its spec
+check took 1603 s and the cmfb fault 165 s. Commit 9e4912a therefore moves
+the rng = 1 held-code grid (12 trim runs) and IM3 at rng = 1 at codes 0 and
+31 to `make outside-ci` and lists both in signoff/pending. CI on commit
+9e4912a was started and its figures are not in this file: it had not
+finished when this change was closed, and CI with nothing beside the clone
+was not run on this change.
+
+The runs below are those of the earlier change.
+
 In a clean clone of commit da1ed18 with ../shared beside it and an empty
 HOME, CI passed in 13 min 21 s on 8 cores with nothing else running, and took
 79.4 core-minutes (user 78 min 24 s, sys 59 s, as `time` prints them), against
@@ -626,6 +642,7 @@ it in 12 min 16 s and 71.9 core-minutes (user 71 min 16 s, sys 40 s).
 | `make fault-model` | the model bench at tt with and without tests/faults/ota_r1_half.patch |
 | `make crossings` | each leaf's bench and the macro's at the five crossings (signoff/crossings/crossings.toml), outside CI |
 | `make mismatch` | startup, cmloop and im3 over the 20 mismatch seeds at tt, outside CI |
+| `make outside-ci` | the rng = 1 held-code grid (edge_held_r1) and IM3 at rng = 1 at codes 0, 16 and 31 at tt, slow and fast, outside CI (design review R18) |
 | `make plots`, `make layout-png` | the datasheet's curves from the last whole signoff run, and the layout pictures |
 | `make gmid`, `make blocks` | the gm/ID tables, and the ota and dac block benches at three corners |
 
