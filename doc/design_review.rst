@@ -247,7 +247,8 @@ extracted) and the CI run of commit d8b05a3, which carry the same circuits.
        moves the rng = 1 held-code grid and IM3 at rng = 1 at codes 0 and
        31 to ``make outside-ci`` and lists both in ``signoff/pending``
        with their last figures (0.4510 to 0.5575 MHz, -48.81 dBc, both
-       met). CI of commit 9e4912a was not finished when this was written.
+       met). CI of commit f0f829f (the code of 9e4912a) in a clean clone
+       with ../shared beside it: 23 min 6 s and 132.3 core-minutes.
    * - R19
      - The drawn dac's unit fingers do not give 0.7 and 1.3
      - 52 reference and 36 fixed unit fingers give I_m = (36 + c)/52 I_u:

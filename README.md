@@ -258,7 +258,7 @@ own name (BENCH_r1), in the same run:
 | edge_held_r1 | 0.44 to 0.56 MHz | 0.5575 MHz (0.4510 to 0.5575) | fast, -40 C, 3.6 V | extracted, all five leaves | met; outside CI since commit 9e4912a (make outside-ci) |
 | ripple_r1 (10 kHz to 0.45 MHz) | at most 1.0 dB | 0.739 dB | fast | extracted, all five leaves | met |
 | attenuation_r1 (1.0 to 2.5 MHz) | at least 40 dB | 50.09 dB | slow | extracted, all five leaves | met |
-| im3_r1 (150 and 165 kHz, codes 0, 16, 31) | at most -40 dBc | -48.81 dBc (code 0) | slow | extracted, all five leaves | met; since commit 9e4912a CI runs code 16 and make outside-ci codes 0 and 31 |
+| im3_r1 (150 and 165 kHz, codes 0, 16, 31) | at most -40 dBc | -48.81 dBc (code 0) | slow | extracted, all five leaves | met; since commit 9e4912a CI runs code 16 (-52.89 dBc worst, fast, CI of f0f829f) and make outside-ci codes 0 and 31 |
 | noise_r1 (1 kHz to 0.5 MHz) | at most 300 uVrms | 183.2 uVrms | tt | extracted, all five leaves (.noise) | met |
 | supply_current_r1 | at most 480 uA | 255.5 uA | tt | extracted, all five leaves (transient) | met |
 | cm_loop_stability_r1 | at least 45 deg | 84.3 deg | fast | extracted, all five leaves (AC) | met |
@@ -587,10 +587,37 @@ core-minutes (user 178 min 35 s, sys 1 min 58 s): over the 30 minutes of
 design review R18 and the 180 core-minutes of a 2-core machine. Its spec
 check took 1603 s and the cmfb fault 165 s. Commit 9e4912a therefore moves
 the rng = 1 held-code grid (12 trim runs) and IM3 at rng = 1 at codes 0 and
-31 to `make outside-ci` and lists both in signoff/pending. CI on commit
-9e4912a was started and its figures are not in this file: it had not
-finished when this change was closed, and CI with nothing beside the clone
-was not run on this change.
+31 to `make outside-ci` and lists both in signoff/pending.
+
+In a clean clone of commit f0f829f (the code of commit 9e4912a and these
+docs' first form) with ../shared beside it and an empty HOME, on 8 cores
+with nothing else running, CI passed (exit 0) in 23 min 6 s and 132.3
+core-minutes (user 130 min 45 s, sys 1 min 31 s), against 30 minutes and
+180 core-minutes. Every leaf's configuration ended SIGNOFF PASS and
+signoff/lectrimladder.toml SIGNOFF OPEN, its one open item the listed
+iq_gain_mismatch. Its spec check took 1126 s and the cmfb fault 129 s. Its
+benches (`python3 tools/bench_times.py` on that run's folder):
+
+| bench | runs | core-minutes | bench | runs | core-minutes |
+|---|---|---|---|---|---|
+| trim | 44 | 37.0 | trim_r1 | 6 | 5.7 |
+| func | 3 | 9.5 | func_r1 | 3 | 9.0 |
+| im3 | 3 | 9.9 | im3_r1 (code 16) | 3 | 3.3 |
+| startup | 3 | 8.8 | startup_r1 | 3 | 8.5 |
+| cmloop | 3 | 2.1 | cmloop_r1 | 3 | 2.1 |
+| model | 3 | 1.3 | model_r1 | 3 | 1.2 |
+| supply | 1 | 0.7 | supply_r1 | 1 | 0.7 |
+| noise | 1 | 0.2 | noise_r1 | 1 | 0.2 |
+| iq | 23 | 11.9 | modechange | 3 | 9.5 |
+
+All benches: 121.6 core-minutes. The rest is the layouts, pytest, the five
+leaves' own configurations and the planted faults' reruns.
+
+In a clean clone of the same commit with nothing beside it and an empty
+HOME, where the lock check has nothing to compare, CI passed (exit 0) in
+23 min 21 s and 135.5 core-minutes (user 133 min 59 s, sys 1 min 29 s), with
+the same verdicts: every leaf SIGNOFF PASS, signoff/lectrimladder.toml
+SIGNOFF OPEN on the listed iq_gain_mismatch.
 
 The runs below are those of the earlier change.
 
