@@ -160,6 +160,7 @@ layout-png: $(LAYOUT_CELLS:%=doc/%_layout.png)
 # long cells are cut into strips stacked one under the other
 STRIPS_buffer := 1
 STRIPS_dac := 1
+STRIPS_cmfb := 1
 doc/%_layout.png: build/layout/%.gds layout/png.py | $(LAYOUT_PY)
 	$(LAYOUT_PY) layout/png.py $* $(or $(STRIPS_$*),2)
 

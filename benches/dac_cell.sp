@@ -32,15 +32,15 @@ RC0 c0 d0 10k
 XDUT d4 d3 d2 d1 d0 iu ncas pc2 nc2 vdd 0 dac
 
 * I_m, read from a copy of the master diode with its drain held at pc2
-XMQ q pc2 vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMQ q pc2 vdd vdd sg13_hv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 EQ qh 0 pc2 0 1
 VQ qh q 0
 
 * ladder loads, each kind lumped in one device of its finger size
-* 11 ota tails of 40u/2u, 5 cmfbs' two 10u/2u tails and 20u/2u start-up copy,
+* 11 ota tails of 80u/4u, 5 cmfbs' two 20u/4u tails and 40u/4u start-up copy,
 * 22 fixed sinks of 1.875u/4u. Tail and sink drains sit where the ladder's do.
-XLT t pc2 vdd vdd sg13_hv_pmos w=440u l=2u ng=44 as=86.6p ad=83.6p ps=477.3u pd=456.7u $ 11 x 40u
-XLC t pc2 vdd vdd sg13_hv_pmos w=200u l=2u ng=20 as=41p ad=38p ps=228.2u pd=207.6u $ 5 x (2 x 10u + 20u)
+XLT t pc2 vdd vdd sg13_hv_pmos w=880u l=4u ng=88 as=170.2p ad=167.2p ps=934.04u pd=913.44u $ 11 x 80u
+XLC t pc2 vdd vdd sg13_hv_pmos w=400u l=4u ng=40 as=79p ad=76p ps=435.8u pd=415.2u $ 5 x (2 x 20u + 40u)
 VT t 0 {vdd-1}
 XLS s nc2 0 0 sg13_hv_nmos w=41.25u l=4u ng=22 as=8.4p ad=7.838p ps=53.96u pd=49.61u $ 22 x 1.875u
 VS s 0 1

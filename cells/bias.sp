@@ -3,20 +3,21 @@
 
 * A master's fingers are as wide as its copies': the models' narrow-width
 * effect turned 1.665u fingers of MN0 into 6% more I_C1 in the otas' 10u
-* sinks (doc/notes/bias-mirror-fingers.md). MN0 lies in three one-finger
-* islands around MN1 and MN2; MP0's fingers end the island of MP1 and MPR.
+* sinks (doc/notes/bias-mirror-fingers.md). MN0 lies in three two-finger
+* islands around MN1 and MN2 (six fingers since L=8u, doc/notes/iq-gain-mismatch.md);
+* MP0's fingers end the island of MP1 and MPR.
 * Their as/ad/ps/pd are as drawn.
 
 * input stack
 * iref enters a cascode diode over the master, so the master's drain and
 * every cascoded copy's sit at one V_GS whatever the supply.
 XMNC0 iref iref nb vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ 0.5 A/m, the density of MN1C
-XMN0 nb nb vss vss sg13_hv_nmos w=33.33u l=4u ng=3 as=11.33p ad=11.33p ps=68.7u pd=68.7u $ 10 uA at 0.30 A/m; 11.11u fingers, the sinks' are 10u
+XMN0 nb nb vss vss sg13_hv_nmos w=66.67u l=8u ng=6 as=22.66p ad=12.67p ps=137.4u pd=68.94u $ 10 uA at 0.15 A/m, L=8u as the sinks'; 11.11u fingers, the sinks' are 10u
 
 * PMOS master branch
-XMN1 m1 nb vss vss sg13_hv_nmos w=15u l=4u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u $ 4.5 uA copy
+XMN1 m1 nb vss vss sg13_hv_nmos w=30u l=8u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u $ 4.5 uA copy, L=8u as the nb family's
 XMN1C pb iref m1 vss sg13_hv_nmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ MNC0's density, so m1 sits at nb
-XMP0 pb pb vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=3.8p ad=6.8p ps=20.76u pd=41.36u $ 0.225 A/m at L=2u, the pc2 and pb family; 10u fingers as the copies'
+XMP0 pb pb vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=3.8p ad=6.8p ps=20.76u pd=41.36u $ 0.225 A/m at L=2u, the pb family (pc2's is at L=4u); 10u fingers as the copies'
 
 * dac unit current and its range
 * MP1's current divides between two cascodes by their widths. MP1CA always
@@ -39,7 +40,7 @@ XMNA ncas ncas vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * pcas line
 XMPL a a vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ the ota's level-shift density at 2 uA
 XMPC pcas pcas a vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1u/6u put pcas too low (doc/notes/pcas-level.md)
-XMN2 pcas nb vss vss sg13_hv_nmos w=6.67u l=4u ng=1 as=2.268p ad=2.268p ps=14.02u pd=14.02u $ 2 uA
+XMN2 pcas nb vss vss sg13_hv_nmos w=13.33u l=8u ng=2 as=4.532p ad=2.533p ps=28.02u pd=14.09u $ 2 uA, L=8u as the nb family's
 
 * vcm replica of the ota's input side
 * vcm is the V_GS of an M1 replica over I R_x. Every ota's pair sources, and

@@ -41,10 +41,10 @@ XMW0  pc2  d0   y0  vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XMD0  vdd  pc2  y0  vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * master
-XMP   pc2  pc2  vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ I_m at 0.225 A/m, the two 10u fingers of an ota tail
+XMP   pc2  pc2  vdd vdd sg13_hv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ I_m at 0.113 A/m, L=4u as the pc2 family's (doc/notes/iq-gain-mismatch.md); an ota tail's four 10u fingers
 
 * nc2 line
-XMPN  nc2  pc2  vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ one master finger, I_m/2
+XMPN  nc2  pc2  vdd vdd sg13_hv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ two master fingers at L=4u, I_m/2
 XMN2  nc2  nc2  vss vss sg13_hv_nmos w=7.5u l=4u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u $ 0.30 A/m; an ota's 1.875u/4u fixed sink copies I_m/8
 
 .ends dac

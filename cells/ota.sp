@@ -8,9 +8,11 @@ XM1 x1 inp s1 vss sg13_hv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=
 XM2 x2 inn s2 vss sg13_hv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 * R1: 36.9 kOhm, one straight body; R_eq = 2/gm + n R1 = 60 k (doc/notes/body-effect-req.md)
 XR1 s1 s2 vss rppd w=1u l=142u b=0
-* MS1/MS2: 6 uA at 0.30 A/m, V_DS,sat 0.15 V, what is left under the pair at slow and cold
-XMS1 s1 nb vss vss sg13_hv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMS2 s2 nb vss vss sg13_hv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* MS1/MS2: 6 uA at 0.15 A/m in 40u/8u, the 20u/4u W/L (V_DS,sat 0.15 V, what is
+* left under the pair at slow and cold) at four times the area for I_C1's match
+* (doc/notes/iq-gain-mismatch.md)
+XMS1 s1 nb vss vss sg13_hv_nmos w=40u l=8u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMS2 s2 nb vss vss sg13_hv_nmos w=40u l=8u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * translinear loop
 * Lo and Hung, "A Wide Tuning Range Gm-C Continuous-Time Analog Filter", Section II
@@ -22,8 +24,9 @@ XM6 x2 x2 vls vdd sg13_hv_pmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=
 * M3/M4: 4.5 uA in 45u/0.5u, M5's density, so the tail sits at vls
 XM3 y1 x1 t vdd sg13_hv_pmos w=45u l=0.5u ng=5 as=9.9p ad=9.9p ps=56.2u pd=56.2u
 XM4 y2 x2 t vdd sg13_hv_pmos w=45u l=0.5u ng=5 as=9.9p ad=9.9p ps=56.2u pd=56.2u
-* MT: two copies of the dac's 20u/2u master, I_C2 = 2 I_m
-XMT t pc2 vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* MT: two copies of the dac's 40u/4u master, I_C2 = 2 I_m; L=4u, four times
+* the 40u/2u area at its W/L, halves its share of G_I - G_Q (doc/notes/iq-gain-mismatch.md)
+XMT t pc2 vdd vdd sg13_hv_pmos w=80u l=4u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
 
 * output cascodes
 * MC3/MC4: 10u/0.5u for a small capacitance on y1

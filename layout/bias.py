@@ -15,9 +15,9 @@ OUTPUT = os.path.join(ROOT, "build", "layout", "bias.gds")
 
 # Each array is a row of islands, each a sequence of fingers of one size,
 # bottoms aligned. A device may lie in several islands; in an island a drain
-# column lies between two fingers of its own device. MN0's fingers stand
-# around MN1 and MN2, and MP0's two end the island of MP1 and MPR.
-MIRROR = [["MN0"], ["MN1"], ["MN0"], ["MN2"], ["MN0"]]
+# column lies between two fingers of its own device. MN0's fingers stand in
+# pairs around MN1 and MN2, and MP0's two end the island of MP1 and MPR.
+MIRROR = [["MN0", "MN0"], ["MN1", "MN1"], ["MN0", "MN0"], ["MN2", "MN2"], ["MN0", "MN0"]]
 FAMILY = [["MP2"], ["MP0", "MP1", "MP1", "MPR", "MPR", "MP0"], ["MPU"]]
 
 # rows from the bottom: the mirror array alone, then the PMOS family and the

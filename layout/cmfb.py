@@ -20,13 +20,15 @@ WELL = 0.62            # NWell and thick oxide margins (NW.c1, NW.d1, NW.e1)
 
 # rows, bottom to top: a device or "dummy:NAME" (NAME's size, tied to the bulk).
 # Every device has its source on the left, so matched ones are copies, not
-# mirror images, and no implant tilt tells them apart.
+# mirror images, and no implant tilt tells them apart. MSU and MPD stand
+# beside the pairs: with the tails at L = 4u (doc/notes/iq-gain-mismatch.md)
+# the top row alone would set the cell's width.
 ROWS = [
     ("n", ["dummy:MD", "MD", "MDD", "dummy:MDD"]),
     ("n", ["dummy:MKD", "MKD", "MKM", "dummy:MKM"]),
     ("p", ["dummy:MPP", "MPP", "MSP", "MSR", "MSN", "MPN", "dummy:MPN"]),
-    ("p", ["dummy:MA1", "MA1", "MB1", "MB2", "MA2", "dummy:MA2"]),
-    ("p", ["dummy:MTA", "MTA", "MTB", "dummy:MTB", "MSU", "MPD"]),
+    ("p", ["dummy:MA1", "MA1", "MB1", "MB2", "MA2", "dummy:MA2", "MSU", "MPD"]),
+    ("p", ["dummy:MTA", "MTA", "MTB", "dummy:MTB"]),
 ]
 PORT_NETS = ["np", "nn", "vcm", "cmc", "pc2", "vsu"]
 SYMMETRIC = {"ta": -2.0, "np": -1.0, "vcm": 0.0, "nn": 1.0, "tb": 2.0}   # Metal3 columns, um from the middle

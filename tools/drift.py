@@ -41,7 +41,7 @@ def wider_range(text):
     The PTAT share 2nU_T/V_L falls from about 19 to 13 %. Junction areas are left as drawn.
     """
     text = _swap(text, R1_LINE, "XR1 s1 s2 vss rppd w=1u l=213u b=0")
-    text = _swap(text, "XMT t pc2 vdd vdd sg13_hv_pmos w=40u l=2u ng=4", "XMT t pc2 vdd vdd sg13_hv_pmos w=60u l=2u ng=6")
+    text = _swap(text, "XMT t pc2 vdd vdd sg13_hv_pmos w=80u l=4u ng=8", "XMT t pc2 vdd vdd sg13_hv_pmos w=120u l=4u ng=12")
     for dev in ("XM3 y1 x1 t", "XM4 y2 x2 t"):
         text = _swap(text, f"{dev} vdd sg13_hv_pmos w=45u l=0.5u ng=5", f"{dev} vdd sg13_hv_pmos w=67.5u l=0.5u ng=5")
     for dev in ("XMF1 z1", "XMF2 z2"):

@@ -39,8 +39,8 @@ RC0 c0 d0 10k
 XDUT d4 d3 d2 d1 d0 iu ncas pc2 nc2 vddd 0 dac
 
 * loads, two ota tails on pc2 and a sink copy on nc2
-XT1 t1 pc2 vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XT2 t2 pc2 vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XT1 t1 pc2 vdd vdd sg13_hv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XT2 t2 pc2 vdd vdd sg13_hv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 RT1 t1 m1 10k
 RT2 t2 m2 10k
 VT1 m1 0 {vdd/2}

@@ -9,9 +9,9 @@ XBIAS iref nb iu ncas pcas pb vcm vsu 0 vdd 0 bias
 XDIU iu iu 0 0 sg13_hv_nmos w=52u l=4u ng=52 as=10.18p ad=9.88p ps=74.36u pd=71.76u
 
 * dac lines from its master diodes
-XDPC pc2 pc2 vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=3.4p ad=3.8p ps=22.72u pd=20.76u
+XDPC pc2 pc2 vdd vdd sg13_hv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 IPC pc2 0 {im}
-XPNC nc2 pc2 vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XPNC nc2 pc2 vdd vdd sg13_hv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XDNC nc2 nc2 0 0 sg13_hv_nmos w=7.5u l=4u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
 
 * ota, inputs and outputs held at a copy of vcm

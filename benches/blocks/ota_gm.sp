@@ -11,13 +11,13 @@ XBIAS iref nb iu ncas pcas pb vcm vsu 0 vdd 0 bias
 XDIU iu iu 0 0 sg13_hv_nmos w=52u l=4u ng=52 as=10.18p ad=9.88p ps=74.36u pd=71.76u
 
 * pc2, the dac's master at I_m times the code's factor
-XDPC pc2 pc2 vdd vdd sg13_hv_pmos w=20u l=2u ng=2
+XDPC pc2 pc2 vdd vdd sg13_hv_pmos w=40u l=4u ng=4
 IPC pc2 0 {im*icode}
 
 * nc2 and cmc, I_m/2 each into 7.5u/4u diodes
-XPNC nc2 pc2 vdd vdd sg13_hv_pmos w=10u l=2u ng=1
+XPNC nc2 pc2 vdd vdd sg13_hv_pmos w=20u l=4u ng=2
 XDNC nc2 nc2 0 0 sg13_hv_nmos w=7.5u l=4u ng=1
-XPCM cmc pc2 vdd vdd sg13_hv_pmos w=10u l=2u ng=1
+XPCM cmc pc2 vdd vdd sg13_hv_pmos w=20u l=4u ng=2
 XDCM cmc cmc 0 0 sg13_hv_nmos w=7.5u l=4u ng=1
 
 * inputs about a copy of vcm

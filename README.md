@@ -123,7 +123,7 @@ macro joins every cf_k to its co_k, and benches/cmloop.sp opens them.
 | outp, outn | out | cascoded output currents, +Gm from inp to outp |
 | cmc | in | gate of the controlled output sinks, from the node's cmfb |
 | nb | in | NMOS sink line from bias (L=4u at 0.30 A/m), the I_C1 sinks |
-| pc2 | in | PMOS tail line from the dac (L=2u, 20u carries I_m) |
+| pc2 | in | PMOS tail line from the dac (L=4u, 40u carries I_m) |
 | nc2 | in | NMOS line from the dac that follows the code (L=4u, 7.5u carries I_m/2) |
 | ncas | in | NMOS cascode gate line from bias |
 | pcas | in | PMOS cascode gate line from bias |
@@ -136,7 +136,7 @@ macro joins every cf_k to its co_k, and benches/cmloop.sp opens them.
 | np, nn | inout | the integrating node's two sides, sensed by gates; the start-up leg sources into them |
 | vcm | in | common-mode level from bias |
 | cmc | out | output diode's gate, to the otas' controlled sinks |
-| pc2 | in | the dac's PMOS line (20u/2u carries I_m) |
+| pc2 | in | the dac's PMOS line (40u/4u carries I_m) |
 | vsu | in | start-up reference from bias |
 | vdd, vss | supply | supply and ground |
 
@@ -510,12 +510,14 @@ and extracts capacitance.
   not exactly common-centroid. The I_C1 sinks and the output sinks are
   matched in their own rows, and R1 is one straight rppd body.
 - cmfb: one row a device family, every device with its source on the left,
-  dummies at the row ends.
+  dummies at the row ends; the start-up copy MSU and MPD sit beside the
+  pairs, so that the tails' row at L = 4u does not set the width alone.
 - dac: the 119 unit fingers of MREF, MF and MS4..MS0 (52, 36, 16, 8, 4, 2,
   1) in one common-centroid array folded into four rows, with a dummy at
   both ends of every row. The cascodes and the switch and dump pairs sit in
   two rows above in the same bit order.
-- bias: MN0, MN1 and MN2 interleaved in one row, and the PMOS family MP0,
+- bias: MN0, MN1 and MN2 interleaved in one row (MN0's six fingers in three
+  pairs around MN1's and MN2's), and the PMOS family MP0,
   MP1, MPR, MP2 and MPU in another, with dummies at both ends. Each master
   keeps its copies' finger width (doc/notes/bias-mirror-fingers.md). RX1, RX2
   and RY are straight rppd bodies. The range switch's split cascode
@@ -527,14 +529,14 @@ and extracts capacitance.
 
 | cell | size | area | extracted wiring |
 |---|---|---|---|
-| ota | 146.07 x 18.69 um | 2729 um2 | 250 fF |
-| cmfb | 21.80 x 48.52 um | 1058 um2 | 140 fF |
-| dac | 148.62 x 58.53 um | 8699 um2 | 560 fF |
-| bias | 140.50 x 40.76 um | 5727 um2 | 267 fF |
+| ota | 219.00 x 18.69 um | 4092 um2 | 380 fF |
+| cmfb | 40.76 x 50.98 um | 2078 um2 | 181 fF |
+| dac | 148.62 x 58.53 um | 8699 um2 | 579 fF |
+| bias | 138.21 x 40.76 um | 5633 um2 | 351 fF |
 | buffer | 29.10 x 36.27 um | 1055 um2 | 81 fF |
 
 Sizes are the scripts' own print; areas and wiring are signoff's figures in
-the CI run. The ladder's 56.4 pF of cap_cmim and its wiring between the cells
+the CI run. The ladder's 55.7 pF of cap_cmim and its wiring between the cells
 are not drawn, and top/ladder.sp keeps an estimate of 10 fF a pin for that
 wiring.
 

@@ -390,13 +390,13 @@ the same CI run):
 
 | cell | size | area |
 |---|---|---|
-| ota | 146.07 x 18.69 um | 2729 um^2 |
-| cmfb | 21.80 x 48.52 um | 1058 um^2 |
+| ota | 219.00 x 18.69 um | 4092 um^2 |
+| cmfb | 40.76 x 50.98 um | 2078 um^2 |
 | dac | 148.62 x 58.53 um | 8699 um^2 |
-| bias | 140.50 x 40.76 um | 5727 um^2 |
+| bias | 138.21 x 40.76 um | 5633 um^2 |
 | buffer | 29.10 x 36.27 um | 1055 um^2 |
 
-The ladder's cap_cmim (56.4 pF in all) and the wiring between the cells are
+The ladder's cap_cmim (55.7 pF in all) and the wiring between the cells are
 not drawn.
 
 ![ota layout](ota_layout.png)

@@ -99,13 +99,43 @@ three, and the only one with no seed over.
   mismatch, signoff/ota.toml's rows, the model's refit (I_C1 0.7 % higher),
   and the README's and datasheet's area tables.
 
-A cheaper form of 3 is not run yet: the masters (the dac's MP and MPN, the
-bias's MN0, MN1, MN2) and the cmfb's tails need not follow, since a ratio
-error between a master at the old length and the copies at the new one is
-common to I and Q and the trim takes it out; only the ota's MT and MS1/MS2
-then grow (the ota to about 4092 um2), and the cmfb and bias keep their
-layouts.
+The cheaper form of 3, run on the schematic from a copy of commit 72fc07f:
+only the ota's MT (80u/4u) and MS1/MS2 (40u/8u) grow, and the masters (the
+dac's MP and MPN, the bias's MN0, MN1, MN2) and the cmfb's tails keep L = 2u
+and 4u. The iq row read 0.0152 to 0.203 dB over the 20 seeds, as 3 does, but
+a copy at twice its master's length does not copy it at the same W/L: the
+untrimmed edge at tt fell to 0.9565 MHz (1.0544 with 3), the trim took code
+19, and at slow codes 0..31 no longer bracketed 0.98..1.02 MHz (code 31
+-0.593 dB at 0.98 MHz). The trim's span cannot absorb that, so the cheaper
+form was dropped (`signoff sim signoff/lectrimladder.toml iq --corner tt
+--samples 20 --schematic` and `... trim --corner tt,slow,fast --samples 0
+--at vdd=3.3 --at temp=27 --schematic`).
 
-Status: iq_gain_mismatch stays unmet in the product (0.2792 dB, seed 17,
-extracted, the signoff run of commit db00670) and is listed in
-signoff/pending with that figure until 3, or its cheaper form, is drawn.
+3 at slow and fast on the schematic, the same trim runs, brackets at both
+ranges: rng = 0 codes 13, 26 and 2 at tt, slow and fast (edges 1.0072,
+1.0049, 1.0002 MHz; untrimmed 1.0544, 0.8808, 1.2817), rng = 1 codes 13, 24
+and 3 (0.5012, 0.4991, 0.4973 MHz).
+
+## Drawn
+
+3 is drawn as listed above, with one change in the bias: MN0's six fingers
+lie in three two-finger islands around MN1 and MN2 (MN0 MN0, MN1 MN1, MN0
+MN0, MN2 MN2, MN0 MN0), so a drain column lies between two fingers of MN0
+itself; the bias is 138.21 x 40.76 um. The ota is 219.00 x 18.69 um and the
+cmfb, with its start-up copy MSU and MPD moved beside the pairs so that the
+longer tails do not set its width alone, 40.76 x 50.98 um (2078 um2; 60.08 x
+48.52 um with the old rows); the dac keeps its outline. The block benches'
+fixtures (the masters and loads in benches/*_cell.sp and benches/blocks/)
+follow the families' new sizes: with the old 20u/2u master in
+benches/blocks/ota_gm.sp and node_caps.sp, the ota read 6 % low.
+
+The first signoff run of the drawn form, on the ladder of the old ota, met
+every row (iq_gain_mismatch among them) but moved the untrimmed edge at tt
+from 1.0445 to 1.0268 MHz, the trim's code at slow to 28, and the last
+passband peak at slow, cold to -0.49 dB: the ota's loading and lag had
+moved. `make ladder` on the drawn cells reads Gm 25.13 uS (25.30), a lag of
+0.40 deg at 1 MHz (0.49; the s1/s2 nodes' larger diffusion), Cout 42.1 fF
+(30.3; the longer cell's output tracks) and cmfb Cin 53.6 fF (49.0), and
+regenerates top/ladder.sp: 55.7 pF of cap_cmim (56.4) and the leads'
+tau 0.724 ns (0.888). Figures of the drawn form are in the README and the
+datasheet, each naming its run.
