@@ -202,17 +202,19 @@ extracted) and the CI run of commit d8b05a3, which carry the same circuits.
        0.25 dB and the phase at most 1.0 deg, from 10 kHz to half the edge,
        over 20 seeds at tt at one code (13); both printed to 0.9 of the
        edge. ``lectrimladder.measure.iq_mismatch`` reads both figures.
-       The gain row is missed: the estimate of about 0.18 dB for the worst
-       seed took 0.36 % per ota, and the extracted pair shows sigma(G_I -
-       G_Q) about 0.12 dB at 10 kHz. Its cause is each ota's own copies
-       of pc2 (MT, I_C2) and nb (MS1/MS2, I_C1); three attempts on the
-       schematic are recorded in ``doc/notes/iq-gain-mismatch.md``, and
-       the third (both families at four times the area) meets it there,
-       not drawn yet. The row stays in ``signoff/pending``.
-     - iq bench, 20 seeds at tt, extracted: gain 0.0194 to 0.2792 dB
-       (seed 17 over), phase 0.0208 to 0.5478 deg; to 0.9 of the edge
-       the gain reads up to 0.3161 dB and the phase up to 1.792 deg.
-       Crosstalk 117.0 dB at least (slow). ``tests/test_measure.py``:
+       The first drawn pair missed the gain row (0.2792 dB, seed 17,
+       signoff run of commit db00670): the estimate of about 0.18 dB for
+       the worst seed took 0.36 % per ota, and the extracted pair showed
+       sigma(G_I - G_Q) about 0.12 dB at 10 kHz, from each ota's own
+       copies of pc2 (MT, I_C2) and nb (MS1/MS2, I_C1). Of three attempts
+       on the schematic (``doc/notes/iq-gain-mismatch.md``) the third,
+       both families, masters and copies, at four times the area with the
+       same W/L, is drawn in commit eb862e6, with top/ladder.sp
+       regenerated on the drawn cells.
+     - iq bench, 20 seeds at tt, extracted (CI run of commit eb862e6):
+       gain 0.0088 to 0.1585 dB (seed 13), phase 0.0125 to 0.4424 deg;
+       to 0.9 of the edge the gain reads up to 0.1621 dB and the phase up
+       to 1.486 deg. Crosstalk 124.4 dB at least (slow). ``tests/test_measure.py``:
        known mismatches in both orders, a mismatch peaking inside and
        just past the band, crosstalk, and a missing, garbled or off-grid
        record failing ``benches/iq_post.py``.
@@ -229,9 +231,10 @@ extracted) and the CI run of commit d8b05a3, which carry the same circuits.
      - ``tests/test_trim.py``: the search at 1.00 and 0.500 MHz, and at
        0.500 MHz a part whose code 31 has its edge at 1.154 f0 (-0.497 dB
        ideal, -0.577 dB drooped at 0.49 MHz) trimmed to code 20, 0.5026 MHz.
-       The trim_r1 bench at tt, slow and fast: codes 13, 25 and 4, edges
-       0.4984, 0.5035 and 0.5050 MHz; code 31 at slow and code 0 at fast
-       lie 8.7 and 7.9 % beyond 0.500 MHz.
+       The trim_r1 bench at tt, slow and fast (CI run of commit eb862e6):
+       codes 13, 25 and 4, edges 0.4982, 0.5033 and 0.5045 MHz. In the
+       signoff run of commit db00670 code 31 at slow and code 0 at fast
+       lay 8.7 and 7.9 % beyond 0.500 MHz.
    * - R18
      - Section 9 more than doubles CI's simulation
      - The rng = 1 rows repeat every bench and the I/Q bench runs 20 seeds
@@ -249,6 +252,10 @@ extracted) and the CI run of commit d8b05a3, which carry the same circuits.
        with their last figures (0.4510 to 0.5575 MHz, -48.81 dBc, both
        met). CI of commit f0f829f (the code of 9e4912a) in a clean clone
        with ../shared beside it: 23 min 6 s and 132.3 core-minutes.
+       CI of commit eb862e6 (the bias copies at four times the area for
+       R16's row) in a clean clone with ../shared beside it: 27 min 10 s
+       and 164.2 core-minutes; ``make outside-ci`` on that tree met both
+       rows that it holds (0.4513 to 0.5561 MHz, -48.95 dBc).
    * - R19
      - The drawn dac's unit fingers do not give 0.7 and 1.3
      - 52 reference and 36 fixed unit fingers give I_m = (36 + c)/52 I_u:

@@ -180,20 +180,18 @@ The buffer draws 2 x 15 uA.
 ## Results
 
 The figures below come from the whole `signoff run
-signoff/lectrimladder.toml` inside `.ci/run` on commit d8b05a3, in a clean
-clone with ../shared beside it (the CI run below), with every row of the
-second range in CI. Every leaf is its
+signoff/lectrimladder.toml` inside `.ci/run` on commit eb862e6, in a clean
+clone with ../shared beside it (the CI run below). Every leaf is its
 extracted netlist (Magic, capacitance only), the ota in all eleven positions
 and the cmfb in all five; each run folder's cells.spice shows them. The
-verdict was SIGNOFF OPEN: every row of the specification is met at every
-corner, and so are the second range's rows and the mode change; of the I/Q
-pair's rows, iq_gain_mismatch is missed and listed in signoff/pending, and
-the stretch row edge_drift_temp_stretch is printed as missed. At rng = 0
-every nominal figure is as in the CI run of commit da1ed18 within 0.0001 MHz
-or 0.01 dB, but the start-up at slow, 11.04 against 11.06 us, which the
-bias cell's added devices move; over the mismatch seeds the ripple reads
-0.597 dB at most (seed 9) where it read 0.607 (seed 8), since those devices
-also take their own draws of the kit's mismatch. The corners are:
+verdict was SIGNOFF PASS: every row of the specification is met at every
+corner, and so are the second range's rows, the I/Q pair's rows and the mode
+change; the stretch row edge_drift_temp_stretch is printed as missed.
+Commit eb862e6 drew the otas' bias copies, and their masters with them, at
+four times the area for the I/Q gain match (doc/notes/iq-gain-mismatch.md)
+and regenerated top/ladder.sp on the drawn cells; every figure below is of
+that tree, and the figures of earlier commits named elsewhere in this README
+are of the smaller copies. The corners are:
 
 - tt: tt, 3.3 V, 27 C.
 - slow: ss, 2.7 V, -40 C, with rppd, rsil and cap_cmim at wcs.
@@ -205,28 +203,28 @@ stretch row).
 
 | row | limit | worst figure | where | view | status |
 |---|---|---|---|---|---|
-| edge_trimmed | 0.98 to 1.02 MHz | 0.9919 MHz (0.9919 to 0.9981) | fast, 3.3 V, 27 C | extracted, all five leaves | met |
-| edge_held | 0.88 to 1.12 MHz | 0.9098 MHz (0.9098 to 1.0630) | fast, 105 C, 2.7 V | extracted, all five leaves | met |
-| ripple | at most 1.0 dB | 0.757 dB | fast | extracted, all five leaves | met |
-| ripple_mismatch (20 seeds) | at most 1.0 dB | 0.597 dB | tt, seed 9 | extracted, all five leaves | met |
-| attenuation | at least 40 dB | 50.46 dB | slow | extracted, all five leaves | met |
-| im3 (codes 0, 16, 31) | at most -40 dBc | -56.44 dBc (code 0) | fast | extracted, all five leaves | met |
+| edge_trimmed | 0.98 to 1.02 MHz | 1.0100 MHz (0.9958 to 1.0100) | fast, 3.3 V, 27 C | extracted, all five leaves | met |
+| edge_held | 0.88 to 1.12 MHz | 1.0796 MHz (0.9277 to 1.0796) | fast, -40 C, 3.6 V | extracted, all five leaves | met |
+| ripple | at most 1.0 dB | 0.698 dB | fast | extracted, all five leaves | met |
+| ripple_mismatch (20 seeds) | at most 1.0 dB | 0.585 dB | tt, seed 17 | extracted, all five leaves | met |
+| attenuation | at least 40 dB | 50.47 dB | slow | extracted, all five leaves | met |
+| im3 (codes 0, 16, 31) | at most -40 dBc | -56.54 dBc (code 0) | fast | extracted, all five leaves | met |
 | noise | at most 300 uVrms | 210.6 uVrms | tt | extracted, all five leaves (.noise) | met |
-| supply_current | at most 480 uA | 344.8 uA | tt | extracted, all five leaves (transient) | met |
-| model_edge | at most 3 % | 0.077 % | fast | model against extracted, all five leaves | met |
-| function_pass_typical | -7 to -5 dB | -6.138 dB | tt | extracted, all five leaves (transient) | met |
-| function_stop_typical | at least 40 dB | 53.64 dB | tt | extracted, all five leaves (transient) | met |
-| function_pass | -7 to -5 dB | -6.171 dB | slow | extracted, all five leaves (transient) | met |
+| supply_current | at most 480 uA | 346.0 uA | tt | extracted, all five leaves (transient) | met |
+| model_edge | at most 3 % | 0.138 % | fast | model against extracted, all five leaves | met |
+| function_pass_typical | -7 to -5 dB | -6.139 dB | tt | extracted, all five leaves (transient) | met |
+| function_stop_typical | at least 40 dB | 53.67 dB | tt | extracted, all five leaves (transient) | met |
+| function_pass | -7 to -5 dB | -6.172 dB | slow | extracted, all five leaves (transient) | met |
 | function_stop | at least 40 dB | 51.23 dB | slow | extracted, all five leaves (transient) | met |
-| cm_loop_stability | at least 45 deg | 84.0 deg | slow | extracted, all five leaves (AC) | met |
-| startup (codes 0, 16, 31) | at most 100 us | 11.04 us | slow | extracted, all five leaves (transient) | met |
-| edge_drift_temp_stretch (stretch) | 0.94 to 1.06 MHz | 0.9148 MHz | fast, 105 C, 3.3 V | extracted, all five leaves | missed; gates nothing |
-| im3_stretch (stretch) | at most -46 dBc | -56.44 dBc | fast | extracted, all five leaves | met |
+| cm_loop_stability | at least 45 deg | 84.3 deg | slow | extracted, all five leaves (AC) | met |
+| startup (codes 0, 16, 31) | at most 100 us | 13.34 us | slow | extracted, all five leaves (transient) | met |
+| edge_drift_temp_stretch (stretch) | 0.94 to 1.06 MHz | 1.0766 MHz (0.9324 to 1.0766) | fast, -40 C, 3.3 V | extracted, all five leaves | missed; gates nothing |
+| im3_stretch (stretch) | at most -46 dBc | -56.54 dBc | fast | extracted, all five leaves | met |
 
-IM3 by code, same run: tt -56.92, -63.75 and -73.93 dBc at codes 0, 16 and
-31; slow -57.23, -66.70 and -95.01 dBc; fast -56.44, -61.37 and -67.31 dBc.
+IM3 by code, same run: tt -57.02, -63.82 and -73.90 dBc at codes 0, 16 and
+31; slow -57.33, -66.68 and -91.96 dBc; fast -56.54, -61.47 and -67.42 dBc.
 Each reading is the record's last 33.3 us period; the same reading over the
-period that ends 10 us earlier moved by 0.053 dB at most (code 0, slow).
+period that ends 10 us earlier moved by 0.051 dB at most (code 0, slow).
 
 The trim in the same run probes the gain against 10 kHz as a tester does
 (doc/datasheet.md, "Production trim"). Every run of the trim bench, at each
@@ -237,14 +235,12 @@ code, frequency and reading; those without a frequency are at 1.00 MHz.
 
 | corner | foreseen start | probes | c* | code | untrimmed edge (code 16) | last passband peak after trim |
 |---|---|---|---|---|---|---|
-| tt | 12 | 0 at 1.02: -28.14; 31 at 0.98: -0.362; 12: -1.225; 11: -2.302; 12 at 0.9921: -0.837; 13 at 0.9923: -0.324 dB | 12 | 13 | 1.0445 MHz | -0.111 to +0.064 dB |
-| slow | 24 | 0 at 1.02: -80.33; 31 at 0.98: -0.451; 24: -1.568; 25: -0.991; 25 at 0.9938: -0.772; 26 at 0.9939: -0.484 dB | 25 | 26 | 0.8733 MHz | -0.327 to -0.181 dB |
-| fast | 2 | 0 at 1.02: -6.635; 31 at 0.98: +0.016; 2: -0.870; 1: -2.345; 2 at 0.9900: -0.415 dB | 2 | 2 | 1.2689 MHz | +0.108 to +0.296 dB |
+| tt | 12 | 0 at 1.02: -28.03; 31 at 0.98: -0.389; 12: -1.276; 11: -2.326; 12 at 0.9921: -0.898; 13 at 0.9923: -0.400 dB | 12 | 13 | 1.0419 MHz | -0.205 to +0.002 dB |
+| slow | 24 | 0 at 1.02: -89.23; 31 at 0.98: -0.512; 24: -1.588; 25: -1.035; 25 at 0.9938: -0.825; 26 at 0.9939: -0.552 dB | 26 | 27 | 0.8707 MHz | -0.426 to -0.243 dB |
+| fast | 2 | 0 at 1.02: -6.662; 31 at 0.98: -0.006; 2: -0.957; 1: -2.414; 2 at 0.9900: -0.506; 3 at 0.9903: +0.001 dB | 3 | 3 | 1.2655 MHz | +0.011 to +0.231 dB |
 
-Over the 20 mismatch seeds at tt the code was 12 to 15. Every one of the 44
-runs took five or six probes, where the bisection of commit af1c192 took
-eight or nine; the three corners' codes, the seeds' range of codes and every
-row's figure came out as in that run.
+Over the 20 mismatch seeds at tt the code was 12 to 16 (13 for eleven of
+them). Every one of the 44 runs took six probes or fewer.
 
 ### Second range (rng = 1)
 
@@ -254,17 +250,17 @@ own name (BENCH_r1), in the same run:
 
 | row | limit | worst figure | where | view | status |
 |---|---|---|---|---|---|
-| edge_trimmed_r1 | 0.490 to 0.510 MHz | 0.5050 MHz (0.4984 to 0.5050) | fast, 3.3 V, 27 C | extracted, all five leaves | met |
-| edge_held_r1 | 0.44 to 0.56 MHz | 0.5575 MHz (0.4510 to 0.5575) | fast, -40 C, 3.6 V | extracted, all five leaves | met; outside CI since commit 9e4912a (make outside-ci) |
-| ripple_r1 (10 kHz to 0.45 MHz) | at most 1.0 dB | 0.739 dB | fast | extracted, all five leaves | met |
+| edge_trimmed_r1 | 0.490 to 0.510 MHz | 0.5045 MHz (0.4982 to 0.5045) | fast, 3.3 V, 27 C | extracted, all five leaves | met |
+| edge_held_r1 | 0.44 to 0.56 MHz | 0.5561 MHz (0.4513 to 0.5561) | fast, -40 C, 3.6 V | extracted, all five leaves; `make outside-ci` on the tree of commit eb862e6 | met; outside CI since commit 9e4912a |
+| ripple_r1 (10 kHz to 0.45 MHz) | at most 1.0 dB | 0.708 dB | fast | extracted, all five leaves | met |
 | attenuation_r1 (1.0 to 2.5 MHz) | at least 40 dB | 50.09 dB | slow | extracted, all five leaves | met |
-| im3_r1 (150 and 165 kHz, codes 0, 16, 31) | at most -40 dBc | -48.81 dBc (code 0) | slow | extracted, all five leaves | met; since commit 9e4912a CI runs code 16 (-52.89 dBc worst, fast, CI of f0f829f) and make outside-ci codes 0 and 31 |
-| noise_r1 (1 kHz to 0.5 MHz) | at most 300 uVrms | 183.2 uVrms | tt | extracted, all five leaves (.noise) | met |
-| supply_current_r1 | at most 480 uA | 255.5 uA | tt | extracted, all five leaves (transient) | met |
+| im3_r1 (150 and 165 kHz, code 16) | at most -40 dBc | -52.85 dBc | tt | extracted, all five leaves | met; codes 0 and 31 run in `make outside-ci` since commit 9e4912a: -48.95 dBc worst (code 0, slow; on the tree of commit eb862e6), met |
+| noise_r1 (1 kHz to 0.5 MHz) | at most 300 uVrms | 183.3 uVrms | tt | extracted, all five leaves (.noise) | met |
+| supply_current_r1 | at most 480 uA | 256.6 uA | tt | extracted, all five leaves (transient) | met |
 | cm_loop_stability_r1 | at least 45 deg | 84.3 deg | fast | extracted, all five leaves (AC) | met |
-| startup_r1 (codes 0, 16, 31) | at most 100 us | 15.97 us | slow | extracted, all five leaves (transient) | met |
-| model_edge_r1 | at most 3 % | 0.017 % | tt | model fitted at rng = 1 against extracted | met |
-| function_pass_r1 (50 kHz) | -7 to -5 dB | -6.175 dB | slow | extracted, all five leaves (transient) | met |
+| startup_r1 (codes 0, 16, 31) | at most 100 us | 20.56 us | slow | extracted, all five leaves (transient) | met |
+| model_edge_r1 | at most 3 % | 0.014 % | fast | model fitted at rng = 1 against extracted | met |
+| function_pass_r1 (50 kHz) | -7 to -5 dB | -6.176 dB | slow | extracted, all five leaves (transient) | met |
 | function_stop_r1 (1.5 MHz) | at least 40 dB | 51.35 dB | slow | extracted, all five leaves (transient) | met |
 
 The trim at rng = 1 runs at f0 = 0.500 MHz (probes at 0.51, 0.49 and
@@ -272,9 +268,9 @@ The trim at rng = 1 runs at f0 = 0.500 MHz (probes at 0.51, 0.49 and
 
 | corner | foreseen start | probes | c* | code | untrimmed edge (code 16) |
 |---|---|---|---|---|---|
-| tt | 12 | 0 at 0.51: -31.90; 31 at 0.49: -0.246; 12: -1.542; 13: -0.611; 13 at 0.4961: -0.341 dB | 13 | 13 | 0.5240 MHz |
-| slow | 23 | 0 at 0.51: -56.00; 31 at 0.49: -0.405; 23: -1.406; 22: -2.380; 23 at 0.4968: -1.057; 24 at 0.4968: -0.509 dB | 23 | 25 | 0.4405 MHz |
-| fast | 3 | 0 at 0.51: -10.25; 31 at 0.49: +0.028; 3: -1.098; 2: -2.826; 3 at 0.4951: -0.590; 4 at 0.4953: +0.059 dB | 3 | 4 | 0.6337 MHz |
+| tt | 12 | 0 at 0.51: -31.80; 31 at 0.49: -0.257; 12: -1.535; 13: -0.627; 13 at 0.4961: -0.365 dB | 13 | 13 | 0.5237 MHz |
+| slow | 23 | 0 at 0.51: -56.31; 31 at 0.49: -0.435; 23: -1.374; 22: -2.317; 23 at 0.4968: -1.039; 24 at 0.4968: -0.516 dB | 23 | 25 | 0.4405 MHz |
+| fast | 3 | 0 at 0.51: -10.24; 31 at 0.49: +0.017; 3: -1.136; 2: -2.850; 3 at 0.4951: -0.631; 4 at 0.4953: +0.015 dB | 3 | 4 | 0.6327 MHz |
 
 k, the share of I_u at rng = 1, is 0.4224 at tt, 0.4205 at slow and 0.4238
 at fast on the extracted bias (range_ratio, signoff/bias.toml), set so that
@@ -287,17 +283,19 @@ the same run:
 
 | row | limit | worst figure | where | view | status |
 |---|---|---|---|---|---|
-| iq_gain_mismatch (10 kHz to edge/2, 20 seeds) | at most 0.25 dB | 0.2792 dB (0.0194 to 0.2792) | tt, seed 17 | extracted, all five leaves (AC) | missed; in signoff/pending |
-| iq_phase_mismatch (10 kHz to edge/2, 20 seeds) | at most 1.0 deg | 0.548 deg (0.021 to 0.548) | tt, seed 16 | extracted, all five leaves (AC) | met |
-| iq_crosstalk (0.5 MHz, input on I) | at least 60 dB | 117.04 dB | slow | extracted, all five leaves (AC) | met |
+| iq_gain_mismatch (10 kHz to edge/2, 20 seeds) | at most 0.25 dB | 0.1585 dB (0.0088 to 0.1585) | tt, seed 13 | extracted, all five leaves (AC) | met |
+| iq_phase_mismatch (10 kHz to edge/2, 20 seeds) | at most 1.0 deg | 0.442 deg (0.013 to 0.442) | tt, seed 6 | extracted, all five leaves (AC) | met |
+| iq_crosstalk (0.5 MHz, input on I) | at least 60 dB | 124.38 dB | slow | extracted, all five leaves (AC) | met |
 
-Up to 0.9 of the edge the seeds read 0.035 to 0.316 dB and 0.20 to
-1.79 deg. The pair draws 634.7 uA at tt (624.2 at slow, 645.4 at fast, from
-the operating point). The gain row is missed: sigma(G_I - G_Q) at 10 kHz is
-about 0.12 dB, from each ota's own copies of pc2 and nb. Three attempts on
-the schematic are in doc/notes/iq-gain-mismatch.md; the third, both
-families at four times the area, met the row there (0.198 dB at most) and
-is not drawn yet.
+Up to 0.9 of the edge the seeds read 0.009 to 0.162 dB and 0.02 to
+1.49 deg. The pair draws 637.1 uA at tt (627.6 at slow, 647.0 at fast, from
+the operating point). Before commit eb862e6 the gain row was missed, at
+0.2792 dB (seed 17, signoff run of commit db00670): sigma(G_I - G_Q) at
+10 kHz was about 0.12 dB, from each ota's own copies of pc2 (MT, I_C2) and
+nb (MS1/MS2, I_C1). Both families, masters and copies, now have four times
+the area at the same W/L (doc/notes/iq-gain-mismatch.md: three attempts on
+the schematic, the third drawn, and a cheaper form that moved the trim's
+centre).
 
 ### Mode change
 
@@ -305,9 +303,12 @@ The modechange bench runs the macro under a 50 kHz tone and changes rng from
 0 to 1 and back, then the code from 0 to 31, each pin through 10 kOhm with a
 10 ns edge, 120 us apart. Row mode_change, at most 100 us until every
 integrating node's common mode is within 20 mV of vcm and the tone within
-1 % of its settled reading: 20.5 us at every corner, met. The common modes
-return in 0.24 to 0.54 us; the tone's figure is the length of its one-period
-window (20 us), so it reads the same at every corner.
+1 % of its settled reading: 21.0 us at tt and slow, 21.5 us at fast, met.
+No integrating node's common mode leaves 20 mV of vcm after any change (it
+did by up to 8 mV for 0.24 to 0.54 us before commit eb862e6); the figure is
+the tone's, the length of its one-period window (20 us) plus one to three
+0.5 us steps after the rng changes, and 0 after the code change, whose
+passband gain moves by under 1 %.
 
 ### Model
 
@@ -318,9 +319,9 @@ the transistor macro (same run):
 
 | corner | Gm | g3 | lag tau | edge, model | edge, transistors | error |
 |---|---|---|---|---|---|---|
-| tt | 25.30 uS | -10.2 uA/V^3 | 1.366 ns | 1.0449 MHz | 1.0445 MHz | +0.039 % |
-| slow | 24.32 uS | -6.83 uA/V^3 | 1.144 ns | 0.9069 MHz | 0.9066 MHz | +0.036 % |
-| fast | 25.68 uS | -13.8 uA/V^3 | 1.672 ns | 1.1860 MHz | 1.1851 MHz | +0.077 % |
+| tt | 25.16 uS | -10.0 uA/V^3 | 1.113 ns | 1.0426 MHz | 1.0419 MHz | +0.063 % |
+| slow | 24.16 uS | -6.81 uA/V^3 | 0.855 ns | 0.9013 MHz | 0.9006 MHz | +0.077 % |
+| fast | 25.57 uS | -13.6 uA/V^3 | 1.453 ns | 1.1856 MHz | 1.1840 MHz | +0.138 % |
 
 ### The leaves' own configurations
 
@@ -330,25 +331,27 @@ SIGNOFF PASS in the same CI run:
 
 | configuration | row | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| signoff/ota.toml | gm_formula: Gm at code 16 over I_C2/(I_C1 (n R_ref + 2 n U_T/I_C1)) | 0.86 to 1.00 | 0.919 | 0.914 | 0.907 |
-| signoff/cmfb.toml | cm_error: held common-mode error of one node | at most 10 mV | 0.18 mV | 1.17 mV | 5.33 mV |
-| signoff/dac.toml | code0: I_m at code 0 over (36/52) I_u | 0.975 to 1.015 | 0.9954 | 0.9837 | 1.0062 |
-| signoff/dac.toml | code31: I_m at code 31 over (67/52) I_u | 0.975 to 1.015 | 0.9952 | 0.9837 | 1.0058 |
+| signoff/ota.toml | gm_formula: Gm at code 16 over I_C2/(I_C1 (n R_ref + 2 n U_T/I_C1)) | 0.86 to 1.00 | 0.918 | 0.913 | 0.907 |
+| signoff/cmfb.toml | cm_error: held common-mode error of one node | at most 10 mV | 0.18 mV | 1.58 mV | 4.97 mV |
+| signoff/dac.toml | code0: I_m at code 0 over (36/52) I_u | 0.975 to 1.015 | 0.9954 | 0.9838 | 1.0062 |
+| signoff/dac.toml | code31: I_m at code 31 over (67/52) I_u | 0.975 to 1.015 | 0.9953 | 0.9837 | 1.0058 |
 | signoff/dac.toml | step_min: least step of I_m | at least 0.5 LSB | 1.0000 | 1.0000 | 0.9999 |
-| signoff/bias.toml | iu: the dac's unit current from the host's 10 uA | 4.45 to 4.62 uA | 4.567 | 4.539 | 4.583 |
+| signoff/bias.toml | iu: the dac's unit current from the host's 10 uA | 4.45 to 4.62 uA | 4.574 | 4.549 | 4.588 |
 | signoff/bias.toml | vcm: drop I R_x under the M1 replica over a bench twin's | 0.98 to 1.02 | 1.0000 | 1.0000 | 1.0000 |
+| signoff/bias.toml | range_ratio: I_u at rng = 1 over I_u at rng = 0 | 0.41 to 0.435 | 0.4224 | 0.4205 | 0.4238 |
 | signoff/buffer.toml | gain from n5 at 100 kHz into 2 pF | at least -0.02 dB | -0.0119 | -0.0140 | -0.0126 |
-| signoff/buffer.toml | offset with both inputs at vcm | at most 1 mV | 4e-8 | 6e-8 | 1.2e-7 |
+| signoff/buffer.toml | offset with both inputs at vcm | at most 1 mV | 2e-9 | 4e-8 | 3e-8 |
 
 The planted slips that these rows catch, same run:
 
 | fault | what it is | caught by | figures (tt, slow, fast) |
 |---|---|---|---|
 | tests/faults/ota_layout_r1_short.patch | R1 drawn 20 % short | gm_formula | 1.052 to 1.082 |
-| tests/faults/ota_r1_half.patch | R1 entered at its half-circuit value (71u) in cells/ota.sp | gm_formula | 1.394 to 1.510 |
-| tests/faults/cmfb_layout_gates_swapped.patch | one pair's gates exchanged in the drawn wiring | cm_error | 4.6 to 72.5 mV, over the limit at slow and fast |
+| tests/faults/ota_r1_half.patch | R1 entered at its half-circuit value (71u) in cells/ota.sp | gm_formula | 1.396 to 1.513 |
+| tests/faults/cmfb_layout_gates_swapped.patch | one pair's gates exchanged in the drawn wiring | cm_error | 5.0 to 63.2 mV, over the limit at slow and fast |
 | tests/faults/dac_layout_bits_exchanged.patch | MS1's middle pair and MS0's finger take each other's drains | step_min (LVS fails too) | -0.996 LSB |
-| tests/faults/cmfb_sense_swapped.patch | the cmfb's sense polarity swapped, drawn into its layout | startup, in signoff/lectrimladder.toml | caught |
+| tests/faults/cmfb_sense_swapped.patch | the cmfb's sense polarity swapped, drawn into its layout | startup, in signoff/lectrimladder.toml | 110 us, over the limit at every corner |
+| tests/faults/bias_range_inverted.patch | the range switch's gates swapped, so rng = 1 keeps the full unit current | range_ratio, in signoff/bias.toml | 2.360 to 2.378 |
 
 The circuit fault on R1 moves the model with the transistors, so model_edge
 cannot catch it (`make fault-model`, model bench at tt, code 16, on a
@@ -367,11 +370,11 @@ run (trim bench, extracted, all five leaves).
 
 | target | figure | status |
 |---|---|---|
-| ripple at most 0.8 dB | 0.781 dB at fast, 105 C, 2.7 V | met |
-| last passband peak from -0.3 to +0.3 dB | -0.327 dB at slow, -40 C, 3.6 V; +0.296 dB at fast, 105 C, 2.7 V (+0.303 dB at the crossing x_ss_bcs, 105 C, 2.7 V) | missed at slow, cold, and at that crossing (doc/notes/lead-tracking.md) |
-| held edge within 0.904 to 1.096 MHz | 0.9098 to 1.0630 MHz | met |
-| edge moving at most 1 % from 2.7 to 3.6 V at a held code | 1.12 % at slow, -40 C; 0.77 to 0.99 % elsewhere | missed at slow, cold (doc/notes/supply-sensitivity.md) |
-| codes 0 and 31 at least 6 % beyond 1.00 MHz | code 0 at fast 0.9498 MHz (5.0 %); code 31 at slow 1.0532 MHz (5.3 %), model (`make model-records` on commit cb235ef) | missed (doc/notes/range-recentring.md) |
+| ripple at most 0.8 dB | 0.714 dB at fast, 105 C, 2.7 V | met |
+| last passband peak from -0.3 to +0.3 dB | -0.426 dB at slow, -40 C, 3.6 V; +0.231 dB at fast, 105 C, 2.7 V (+0.303 dB at the crossing x_ss_bcs, 105 C, 2.7 V, on commit da1ed18) | missed at slow, cold (doc/notes/lead-tracking.md) |
+| held edge within 0.904 to 1.096 MHz | 0.9277 to 1.0796 MHz | met |
+| edge moving at most 1 % from 2.7 to 3.6 V at a held code | 1.03 % at slow, -40 C and 1.001 % at fast, -40 C; 0.78 to 0.94 % elsewhere | missed at -40 C (doc/notes/supply-sensitivity.md) |
+| codes 0 and 31 at least 6 % beyond 1.00 MHz | code 0 at fast 0.9498 MHz (5.0 %); code 31 at slow 1.0532 MHz (5.3 %), model (`make model-records` on commit cb235ef, before eb862e6; not rerun) | missed (doc/notes/range-recentring.md) |
 
 The three misses are listed in signoff/pending with their figures. The host's
 reference (benches/hostref.sp) moves 0.5 % between 2.7 and 3.6 V, part of
@@ -484,7 +487,7 @@ from `.noise` (benches/noise.sp, extracted, all five leaves, CI run). The
 figure counts the noise of the bench's 1 kOhm source resistors. The datasheet
 gives the spectrum and the contributions by block and by device.
 
-**Supply current:** 344.8 uA at 3.3 V, tt, code 16, from a transient
+**Supply current:** 346.0 uA at 3.3 V, tt, code 16, from a transient
 (benches/supply.sp, CI run). It is the current of the macro's vdd pin and
 the 10 uA of iref, not the host mirror's own branch.
 
@@ -581,7 +584,38 @@ build/venv-layout over the klayout module of /opt/eda/bin/python3) and runs
 `make test`. It passes with an empty HOME. OpenVAF (`openvaf`) and ngspice
 are the machine's.
 
-**CI of this change.** In a clean clone of commit d8b05a3 with ../shared
+**CI of this change.** In a clean clone of commit eb862e6 (the bias
+copies at four times the area, and top/ladder.sp regenerated) with
+../shared beside it and an empty HOME, on 8 cores with nothing else
+running, CI passed (exit 0) in 27 min 10 s and 164.2 core-minutes (user
+162 min 45 s, sys 1 min 30 s), against 30 minutes and 180 core-minutes.
+Every configuration ended SIGNOFF PASS. Its spec check took 1341 s and the
+cmfb fault 146 s. Its benches (`python3 tools/bench_times.py` on that run's
+folder):
+
+| bench | runs | core-minutes | bench | runs | core-minutes |
+|---|---|---|---|---|---|
+| trim | 44 | 49.7 | trim_r1 | 6 | 6.6 |
+| func | 3 | 11.8 | func_r1 | 3 | 11.9 |
+| im3 | 3 | 12.5 | im3_r1 (code 16) | 3 | 3.9 |
+| startup | 3 | 11.1 | startup_r1 | 3 | 10.6 |
+| cmloop | 3 | 2.5 | cmloop_r1 | 3 | 2.5 |
+| model | 3 | 1.8 | model_r1 | 3 | 1.6 |
+| supply | 1 | 1.0 | supply_r1 | 1 | 0.8 |
+| noise | 1 | 0.3 | noise_r1 | 1 | 0.3 |
+| iq | 23 | 16.5 | modechange | 3 | 9.0 |
+
+All benches: 154.5 core-minutes, 33 more than on commit f0f829f. The
+extraction gives one device a finger, and the resize added 8 fingers to
+each ota, 4 to each cmfb and 5 to the bias: about 10 % more devices in
+the macro, and 30 % more time in the trim's AC sweeps. What is left of the
+180 core-minutes, about 16, is the budget that plan section 12 counts
+against the drawn macro's runs.
+
+The runs below are those of the second range's change (commit d8b05a3 and
+after).
+
+In a clean clone of commit d8b05a3 with ../shared
 beside it and an empty HOME, CI passed (exit 0) with every leaf's
 configuration at SIGNOFF PASS and signoff/lectrimladder.toml at SIGNOFF OPEN
 (iq_gain_mismatch, listed in signoff/pending), in 31 min 36 s and 180.6
@@ -688,9 +722,8 @@ tools/drift.py` fits the model over temperature for variants of the ota
 signoff/pending lists what is open, with its reason, and CI prints it: the
 three missed margin targets (last passband peak, supply sensitivity, code
 range) and the stretch row edge_drift_temp_stretch, each after three or more
-recorded attempts, and the I/Q pair's gain mismatch row, whose best attempt
-(both the otas' bias copies at four times the area) met it on the schematic
-and is not drawn yet (doc/notes/iq-gain-mismatch.md).
+recorded attempts, and the two rng = 1 items that run in `make outside-ci`
+for CI's budget (the held-code grid and IM3 at codes 0 and 31).
 
 Outside that list, on this tree:
 
@@ -701,9 +734,10 @@ Outside that list, on this tree:
   and im3 over the 20 seeds were rerun (see Crossings and Mismatch). The
   crossings' other benches, startup and cmloop over the seeds, `make
   im3-record` and `make model-records` last ran on commits 321587f and
-  cb235ef, before the range switch was added to the bias cell; none of
-  them was rerun at rng = 1, and the range-1 rows have no mismatch seeds
-  (the trim's ripple over seeds is a row at rng = 0 only).
+  cb235ef, before the range switch was added to the bias cell and before
+  commit eb862e6 resized the bias copies; none of them was rerun at rng = 1
+  or on eb862e6, and the range-1 rows have no mismatch seeds (the trim's
+  ripple over seeds is a row at rng = 0 only).
 - The I/Q pair is simulated at rng = 0 only, and its crosstalk from Q into
   I is not run (the pair is symmetric in its netlist).
 
