@@ -344,3 +344,24 @@ extracted) and the CI run of commit d8b05a3, which carry the same circuits.
        five or six probes where the bisection took eight or nine.
        ``tests/test_trim.py`` holds the search from predictions one to nine
        codes off and beyond codes 0 and 31 to the bisection's answer.
+   * - R25
+     - The drawn caps cannot pass LVS against the generated ladder
+     - top/ladder.sp had one square a side (n1p 61.961 um); LVS merges
+       parallel caps only of equal w and l and holds sizes to 1 %, so
+       unit arrays would match nothing; CW1p..CW5n are ideal caps, which
+       LVS refuses.
+     - Major
+     - ``tools/gen_ladder.py`` writes each node side as drawn: 20 um unit
+       squares and at most one smaller square on the 0.005 um grid, each
+       sized with its perimeter capacitance (40 aF/um) beside its area;
+       the floating pairs' orientation is set once in its table (C2's
+       bottom plate on n3, C4's on n5) and stands in the netlist for the
+       layout to read. The CW lines stay until the macro is drawn and
+       extracted (issue 15), since without them no wiring is counted.
+     - ``tests/test_gen_ladder.py``: every node side within the smallest
+       square's capacitance (2.4 fF) of its prototype value, p and n
+       alike, at most one smaller square, and the floating pairs'
+       orientation. The trim and model benches at tt, slow and fast, 3.3 V,
+       27 C on the unit ladder read the edges of the single squares
+       within 0.0004 MHz (codes 13, 27, 3). The macro's LVS is not built
+       yet.

@@ -25,9 +25,17 @@ RSIL_SHARE = 0.58
 # Routing between the cells, not drawn: about 100 um of Metal2/Metal3 per pin
 # at 0.1 fF/um. The wiring inside the cells comes from their extraction.
 WIRE_F_PER_PIN = 10e-15
-# cap_cmim, typical: 1.5 fF/um^2 of area, 40 aF/um of perimeter
+# cap_cmim, typical: 1.5 fF/um^2 of area, 40 aF/um of perimeter (the kit's
+# cmim_core: CJ and CJSW)
 CMIM_AREA = 1.5e-15
 CMIM_PERIM = 40e-18
+# Drawn cap_cmim (design review R25): each node side is repeated unit squares
+# and at most one smaller square, as the layout draws them, since LVS merges
+# parallel caps only of equal size. One unit for every array keeps the
+# nodes' ratios, which the trim cannot take out (plan section 10).
+UNIT_UM = 20.0           # 0.6 pF: an array of 3 x 3 units or fewer a side
+GRID_UM = 0.005          # drawn sides sit on the layout grid
+MIN_SIDE_UM = 1.2        # smallest square the kit allows (MIM.a 1.14 um, MIM.f 1.3 um2)
 # rppd, typical at w = 1 um: 260 Ohm/sq, about 40 Ohm of heads
 RPPD_SQ = 260.0
 RPPD_HEADS = 40.0
@@ -51,6 +59,9 @@ OTAS = [
 ]
 # grounded prototype element of each node, and the floating ones
 GROUNDED = {1: "c1", 2: "l2", 3: "c3", 4: "l4", 5: "c5"}
+# floating pairs (name, i, j): the lead and the top plate on node i, the
+# bottom plate on node j; set here once, and the layout reads it from the
+# netlist (C2's bottom plate on n3, C4's on n5)
 FLOATING = [("c2", 1, 3), ("c4", 3, 5)]
 
 
@@ -80,6 +91,46 @@ def cmim_side(c):
     """Side (um) of a square cap_cmim: CMIM_AREA a^2 + 4 CMIM_PERIM a = c."""
     a, b = CMIM_AREA, 4 * CMIM_PERIM
     return (-b + math.sqrt(b * b + 4 * a * c)) / (2 * a)
+
+
+def cmim_cap(side):
+    """Capacitance of a square cap_cmim of this side (um), area and perimeter."""
+    return CMIM_AREA * side * side + 4 * CMIM_PERIM * side
+
+
+def cmim_units(c):
+    """Squares (sides in um) drawing c: units of UNIT_UM and at most one smaller.
+
+    The smaller square's side is rounded to the grid; a rest under the
+    smallest legal square is left out. Either way the drawn sum is within
+    cmim_resolution() of c.
+    """
+    n = int(c // cmim_cap(UNIT_UM))
+    sides = [UNIT_UM] * n
+    rest = round(cmim_side(c - n * cmim_cap(UNIT_UM)) / GRID_UM) * GRID_UM
+    if rest >= MIN_SIDE_UM:
+        sides.append(rest)
+    return sides
+
+
+def cmim_resolution():
+    """Largest error of cmim_units: the smallest square, or half a grid step on a unit."""
+    return max(cmim_cap(MIN_SIDE_UM), cmim_cap(UNIT_UM + GRID_UM / 2) - cmim_cap(UNIT_UM))
+
+
+def cmim_lines(name, top, bottom, c):
+    """Instance lines of cap c from top (PLUS) to bottom (MINUS), and the drawn sum."""
+    sides = cmim_units(c)
+    lines = [f"XC{name}_{i + 1} {top} {bottom} cap_cmim w={a:.3f}u l={a:.3f}u" for i, a in enumerate(sides)]
+    return lines, sum(cmim_cap(a) for a in sides)
+
+
+def describe(sides):
+    """'9 units and one 12.345 um square' for a header line."""
+    n = sides.count(UNIT_UM)
+    rest = [a for a in sides if a != UNIT_UM]
+    text = f"{n} unit{'s' if n != 1 else ''} of {UNIT_UM:g} um"
+    return text + (f" and one {rest[0]:.3f} um square" if rest else "")
 
 
 def lead(name, node, cap_plate, r):
@@ -131,6 +182,7 @@ def main():
 
     # size the grounded caps, less each node's loading (doc/notes/ladder-synthesis.md)
     total_mim = 0.0
+    total_um2 = 0.0
     for k in range(1, 6):
         drivers = sum(1 for _, _, o in OTAS if o[0] == f"n{k}p")
         readers = sum(1 for _, i, _ in OTAS if f"n{k}p" in i)
@@ -139,31 +191,37 @@ def main():
                + (fig["cbuf"] if k == 5 else 0.0) + pins * WIRE_F_PER_PIN)
         target = caps[GROUNDED[k]]
         mim = target - par                 # C_mim = g_k Gm/omega_p - C_par
-        a = cmim_side(mim)
-        total_mim += 2 * mim
+        drawn = cmim_lines("", "", "", mim)[1]
+        total_mim += 2 * drawn
+        total_um2 += 2 * sum(a * a for a in cmim_units(mim))
         lines.append(f"* n{k}: {GROUNDED[k]} = {target*1e12:.4f} pF per side; {drivers} ota outputs, "
                      f"{readers} ota inputs, cmfb{' and buffer' if k == 5 else ''}, wires: "
                      f"{par*1e15:.1f} fF ({100*par/target:.1f} %); cap_cmim {mim*1e12:.4f} pF")
-        r = tau * target / mim ** 2        # R = tau C_t / C_mim^2: the parasitics get no lead
+        lines.append(f"*   drawn {drawn*1e12:.4f} pF: {describe(cmim_units(mim))}, top plate on the lead")
+        r = tau * target / drawn ** 2      # R = tau C_t / C_mim^2: the parasitics get no lead
         lines.append(f"*   lead {r:.0f} Ohm")
         for s in "pn":
             lines += lead(f"{k}{s}", f"n{k}{s}", f"m{k}{s}", r)
-            lines.append(f"XC{k}{s} m{k}{s} vss cap_cmim w={a:.3f}u l={a:.3f}u")
+            lines += cmim_lines(f"{k}{s}", f"m{k}{s}", "vss", mim)[0]
+            # the wiring estimate stays until the macro is drawn and extracted (design review R25)
             lines.append(f"CW{k}{s} n{k}{s} vss {pins * WIRE_F_PER_PIN:.4g}  $ routing between cells, {pins} pins")
 
     # Floating caps keep their prototype values, because the parasitics all go
     # to ground.
     for name, i, j in FLOATING:
         c = caps[name]
-        a = cmim_side(c)
-        total_mim += 2 * c
+        drawn = cmim_lines("", "", "", c)[1]
+        total_mim += 2 * drawn
+        total_um2 += 2 * sum(a * a for a in cmim_units(c))
         lines.append(f"* {name.upper()}: floating n{i}-n{j}, {c*1e12:.4f} pF per side")
-        r = tau / c                        # R = tau / C
+        lines.append(f"*   drawn {drawn*1e12:.4f} pF: {describe(cmim_units(c))}, "
+                     f"top plate on n{i}'s lead, bottom plate on n{j}")
+        r = tau / drawn                    # R = tau / C
         lines.append(f"*   lead {r:.0f} Ohm")
         for s in "pn":
             lines += lead(f"{name}{s}", f"n{i}{s}", f"m{name}{s}", r)
-            lines.append(f"XC{name}{s} m{name}{s} n{j}{s} cap_cmim w={a:.3f}u l={a:.3f}u")
-    lines.append(f"* total cap_cmim: {total_mim*1e12:.1f} pF ({total_mim/CMIM_AREA*1e-12*1e12:.0f} um^2)")
+            lines += cmim_lines(f"{name}{s}", f"m{name}{s}", f"n{j}{s}", c)[0]
+    lines.append(f"* total cap_cmim: {total_mim*1e12:.1f} pF, {total_um2:.0f} um^2 of plate")
     lines.append(".ends ladder")
 
     # write the netlist

@@ -448,8 +448,9 @@ and 31. Each seed's figure is its slowest code:
 
 The worst is 8.34 us (seed 1) against the 100 us row. These are the first
 start-up figures under mismatch with no void seed: the bench now feeds iref
-from the host's mirror and runs at reltol 1e-5 with a 50 ns step
-(doc/notes/mismatch-startup.md, design review R21).
+from the host's mirror and runs at reltol 1e-5 with a 50 ns step and a
+0.1 fF shunt on every node (cshunt=1e-16; doc/notes/mismatch-startup.md,
+design review R21).
 
 cmloop in the same run meets the 45 deg row at every seed, the least of the
 five loops' margins from 83.81 deg (seed 10) to 85.00 deg:
@@ -541,7 +542,10 @@ and extracts capacitance.
 Sizes are the scripts' own print; areas and wiring are signoff's figures in
 the CI run. The ladder's 55.7 pF of cap_cmim and its wiring between the cells
 are not drawn, and top/ladder.sp keeps an estimate of 10 fF a pin for that
-wiring.
+wiring. tools/gen_ladder.py already writes each node's caps as the macro
+will draw them: 20 um unit squares and at most one smaller square a side,
+sized with their perimeter capacitance, the floating pairs with C2's bottom
+plate on n3 and C4's on n5 (design review R25; tests/test_gen_ladder.py).
 
 ![ota layout](doc/ota_layout.png)
 
@@ -611,6 +615,12 @@ each ota, 4 to each cmfb and 5 to the bias: about 10 % more devices in
 the macro, and 30 % more time in the trim's AC sweeps. What is left of the
 180 core-minutes, about 16, is the budget that plan section 12 counts
 against the drawn macro's runs.
+
+In a clean clone of commit bbabef0 (these docs on the code of eb862e6) with
+nothing beside it and an empty HOME, where the lock check has nothing to
+compare, CI passed (exit 0) in 24 min 25 s and 148.9 core-minutes (user
+147 min 12 s, sys 1 min 38 s), every configuration at SIGNOFF PASS. The two
+runs differ by 14 core-minutes on the same code: the machine's own spread.
 
 The runs below are those of the second range's change (commit d8b05a3 and
 after).

@@ -36,8 +36,8 @@ edge, the loops' own turn-on during the ramp, which the solver could not
 follow at a tolerance of 1e-4. Nothing was found in the circuit to mend: the
 runs that pass settle in 7.0 to 8.4 us at every code, as the nominal part.
 
-Fix: the startup bench runs at reltol 1e-5, with a 50 ns step and a 0.1 aF
-shunt on every node (benches/startup.sp). With them, `make mismatch` on
+Fix: the startup bench runs at reltol 1e-5, with a 50 ns step and a 0.1 fF
+shunt on every node (cshunt=1e-16, benches/startup.cir). With them, `make mismatch` on
 commit 321587f (extracted leaves) settled all 20 seeds at every code, the
 worst code of each seed in 8.11 to 8.34 us; the README gives each seed's
 figure.
