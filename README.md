@@ -622,6 +622,17 @@ compare, CI passed (exit 0) in 24 min 25 s and 148.9 core-minutes (user
 147 min 12 s, sys 1 min 38 s), every configuration at SIGNOFF PASS. The two
 runs differ by 14 core-minutes on the same code: the machine's own spread.
 
+In a clean clone of commit 9f780ad (the ladder's caps written as 20 um
+units, design review R25) with ../shared beside it and an empty HOME, CI
+passed (exit 0) in 24 min 7 s and 146.2 core-minutes (user 144 min 38 s,
+sys 1 min 34 s), every configuration at SIGNOFF PASS; its benches took
+134.5 core-minutes. Every nominal row's figure is that of commit eb862e6
+within 0.0004 MHz, 0.003 dB, 0.003 deg and 0.03 us. The seeds' figures moved more,
+because each unit cap takes its own draw of the kit's mismatch and so the
+draws fall to other devices: iq_gain_mismatch 0.0102 to 0.1213 dB (seed
+11), iq_phase_mismatch 0.0176 to 0.3723 deg, ripple_mismatch 0.587 dB
+(seed 17). The tables above keep eb862e6's figures.
+
 The runs below are those of the second range's change (commit d8b05a3 and
 after).
 
