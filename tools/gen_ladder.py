@@ -118,15 +118,13 @@ def cmim_resolution():
     return max(cmim_cap(MIN_SIDE_UM), cmim_cap(UNIT_UM + GRID_UM / 2) - cmim_cap(UNIT_UM))
 
 
-def cmim_lines(name, top, bottom, c):
-    """Instance lines of cap c from top (PLUS) to bottom (MINUS), and the drawn sum."""
-    sides = cmim_units(c)
-    lines = [f"XC{name}_{i + 1} {top} {bottom} cap_cmim w={a:.3f}u l={a:.3f}u" for i, a in enumerate(sides)]
-    return lines, sum(cmim_cap(a) for a in sides)
+def cmim_lines(name, top, bottom, sides):
+    """Instance lines of the squares from top (PLUS) to bottom (MINUS)."""
+    return [f"XC{name}_{i + 1} {top} {bottom} cap_cmim w={a:.3f}u l={a:.3f}u" for i, a in enumerate(sides)]
 
 
 def describe(sides):
-    """'9 units and one 12.345 um square' for a header line."""
+    """'9 units of 20 um and one 13.090 um square' for a header line."""
     n = sides.count(UNIT_UM)
     rest = [a for a in sides if a != UNIT_UM]
     text = f"{n} unit{'s' if n != 1 else ''} of {UNIT_UM:g} um"
@@ -191,18 +189,19 @@ def main():
                + (fig["cbuf"] if k == 5 else 0.0) + pins * WIRE_F_PER_PIN)
         target = caps[GROUNDED[k]]
         mim = target - par                 # C_mim = g_k Gm/omega_p - C_par
-        drawn = cmim_lines("", "", "", mim)[1]
+        sides = cmim_units(mim)
+        drawn = sum(cmim_cap(a) for a in sides)
         total_mim += 2 * drawn
-        total_um2 += 2 * sum(a * a for a in cmim_units(mim))
+        total_um2 += 2 * sum(a * a for a in sides)
         lines.append(f"* n{k}: {GROUNDED[k]} = {target*1e12:.4f} pF per side; {drivers} ota outputs, "
                      f"{readers} ota inputs, cmfb{' and buffer' if k == 5 else ''}, wires: "
                      f"{par*1e15:.1f} fF ({100*par/target:.1f} %); cap_cmim {mim*1e12:.4f} pF")
-        lines.append(f"*   drawn {drawn*1e12:.4f} pF: {describe(cmim_units(mim))}, top plate on the lead")
+        lines.append(f"*   drawn {drawn*1e12:.4f} pF: {describe(sides)}, top plate on the lead")
         r = tau * target / drawn ** 2      # R = tau C_t / C_mim^2: the parasitics get no lead
         lines.append(f"*   lead {r:.0f} Ohm")
         for s in "pn":
             lines += lead(f"{k}{s}", f"n{k}{s}", f"m{k}{s}", r)
-            lines += cmim_lines(f"{k}{s}", f"m{k}{s}", "vss", mim)[0]
+            lines += cmim_lines(f"{k}{s}", f"m{k}{s}", "vss", sides)
             # the wiring estimate stays until the macro is drawn and extracted (design review R25)
             lines.append(f"CW{k}{s} n{k}{s} vss {pins * WIRE_F_PER_PIN:.4g}  $ routing between cells, {pins} pins")
 
@@ -210,17 +209,18 @@ def main():
     # to ground.
     for name, i, j in FLOATING:
         c = caps[name]
-        drawn = cmim_lines("", "", "", c)[1]
+        sides = cmim_units(c)
+        drawn = sum(cmim_cap(a) for a in sides)
         total_mim += 2 * drawn
-        total_um2 += 2 * sum(a * a for a in cmim_units(c))
+        total_um2 += 2 * sum(a * a for a in sides)
         lines.append(f"* {name.upper()}: floating n{i}-n{j}, {c*1e12:.4f} pF per side")
-        lines.append(f"*   drawn {drawn*1e12:.4f} pF: {describe(cmim_units(c))}, "
+        lines.append(f"*   drawn {drawn*1e12:.4f} pF: {describe(sides)}, "
                      f"top plate on n{i}'s lead, bottom plate on n{j}")
         r = tau / drawn                    # R = tau / C
         lines.append(f"*   lead {r:.0f} Ohm")
         for s in "pn":
             lines += lead(f"{name}{s}", f"n{i}{s}", f"m{name}{s}", r)
-            lines += cmim_lines(f"{name}{s}", f"m{name}{s}", f"n{j}{s}", c)[0]
+            lines += cmim_lines(f"{name}{s}", f"m{name}{s}", f"n{j}{s}", sides)
     lines.append(f"* total cap_cmim: {total_mim*1e12:.1f} pF, {total_um2:.0f} um^2 of plate")
     lines.append(".ends ladder")
 
