@@ -139,3 +139,11 @@ moved. `make ladder` on the drawn cells reads Gm 25.13 uS (25.30), a lag of
 regenerates top/ladder.sp: 55.7 pF of cap_cmim (56.4) and the leads'
 tau 0.724 ns (0.888). Figures of the drawn form are in the README and the
 datasheet, each naming its run.
+
+What the drawn form costs (CI run of commit eb862e6, extracted, all five
+leaves): iq_gain_mismatch 0.1585 dB at most, met; start-up at slow 13.34 us
+(11.04 before; the pc2 gates are four times larger); the last passband peak
+at slow, -40 C, 3.6 V -0.426 dB (-0.327 before), further outside the
+margin_last_peak target, since the leads follow the smaller lag at the same
+share (doc/notes/lead-tracking.md); and 33 core-minutes more in CI (154.5
+for the benches), since the extraction gives one device a finger.

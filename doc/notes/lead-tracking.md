@@ -53,3 +53,10 @@ Still missed: the last peak at slow, -40 C, 3.6 V, -0.327 dB against the
 -0.3 dB target, on the extracted ota and cmfb. Closing it needs a
 lead that follows the MOS corner rather than the passives'. The whole-run
 figures are in the README.
+
+Commit eb862e6 (the otas' bias copies at four times the area,
+doc/notes/iq-gain-mismatch.md) lowered the ota's lag at 1 MHz from 0.49 to
+0.40 deg, and the regenerated leads follow it at LEAD_SHARE 0.65: the last
+peak at slow, -40 C, 3.6 V reads -0.426 dB (CI run of eb862e6), and
++0.231 dB at fast, 105 C, 2.7 V. LEAD_SHARE was not retuned; the target
+stays missed in signoff/pending.
