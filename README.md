@@ -633,6 +633,11 @@ draws fall to other devices: iq_gain_mismatch 0.0102 to 0.1213 dB (seed
 11), iq_phase_mismatch 0.0176 to 0.3723 deg, ripple_mismatch 0.587 dB
 (seed 17). The tables above keep eb862e6's figures.
 
+CI of commit 96c452f (the same ladder netlist from a tidied generator) in a
+clean clone with ../shared beside it: exit 0, every configuration SIGNOFF
+PASS, 25 min 38 s and 154.8 core-minutes (user 153 min 7 s, sys 1 min 44 s;
+benches 144.2).
+
 The runs below are those of the second range's change (commit d8b05a3 and
 after).
 
