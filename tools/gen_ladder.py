@@ -33,7 +33,7 @@ CMIM_PERIM = 40e-18
 # and at most one smaller square, as the layout draws them, since LVS merges
 # parallel caps only of equal size. One unit for every array keeps the
 # nodes' ratios, which the trim cannot take out (plan section 10).
-UNIT_UM = 20.0           # 0.6 pF: an array of 3 x 3 units or fewer a side
+UNIT_UM = 20.0           # 0.6 pF: 1 to 12 units a side, whole arrays of 4 to 26
 GRID_UM = 0.005          # drawn sides sit on the layout grid
 MIN_SIDE_UM = 1.2        # smallest square the kit allows (MIM.a 1.14 um, MIM.f 1.3 um2)
 # rppd, typical at w = 1 um: 260 Ohm/sq, about 40 Ohm of heads
