@@ -637,6 +637,9 @@ CI of commit 96c452f (the same ladder netlist from a tidied generator) in a
 clean clone with ../shared beside it: exit 0, every configuration SIGNOFF
 PASS, 25 min 38 s and 154.8 core-minutes (user 153 min 7 s, sys 1 min 44 s;
 benches 144.2).
+In a clean clone of commit 11a7085 (docs on that code) with nothing beside
+it: exit 0, every configuration SIGNOFF PASS, 25 min 52 s and 154.2
+core-minutes (user 152 min 37 s, sys 1 min 37 s).
 
 The runs below are those of the second range's change (commit d8b05a3 and
 after).
