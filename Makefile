@@ -4,7 +4,7 @@ VENV ?= build/venv
 PY := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/lectrimladder.toml
-BENCHES := func trim im3 noise supply cmloop startup model func_r1 trim_r1 im3_r1 noise_r1 supply_r1 cmloop_r1 startup_r1 model_r1 iq modechange
+BENCHES := func trim im3 noise supply cmloop startup model func_r1 trim_r1 im3_r1 noise_r1 supply_r1 cmloop_r1 startup_r1 model_r1 modechange
 OPENVAF ?= openvaf
 MODEL_OSDI := build/model/ota_gmc.osdi
 
@@ -33,6 +33,7 @@ signoff: venv $(MODEL_OSDI)
 # held supply and temperature grid are left to `make test`.
 typical: venv layout $(MODEL_OSDI)
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --at vdd=3.3 --at temp=27 --out build/signoff/typical
+	signoff sim signoff/lectrimladder_iq.toml iq --corner tt --samples 0 --out build/signoff/typical_iq
 
 # The rows that CI leaves out for its 30 minutes (design review R18): the
 # rng = 1 code held over the supply and temperature grid, and IM3 at rng = 1
@@ -50,11 +51,13 @@ plots: venv layout
 	  --out build/blocks/noise_parts.tt.schematic > /dev/null
 	$(PY) tools/datasheet_plots.py
 
-# Regenerate top/ladder.sp from the extracted leaves' loading at tt.
+# Regenerate top/ladder.sp from the extracted leaves' loading at tt and the
+# drawn macro's wiring: draw, extract, regenerate, until no cap moves by more
+# than half a percent (tools/cap_passes.py prints each pass).
 ladder: venv layout
 	signoff extract $(CONFIG)
 	$(PY) tools/spicerun.py benches/blocks/node_caps.sp --corner tt --extracted > /dev/null
-	$(PY) tools/gen_ladder.py
+	$(PY) tools/cap_passes.py
 
 gmid: venv
 	$(PY) tools/spicerun.py benches/blocks/gmid.sp --corner tt > /dev/null
@@ -137,10 +140,12 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 LAYOUT_VENV := build/venv-layout
 LAYOUT_PY := $(LAYOUT_VENV)/bin/python
-LAYOUT_CELLS := $(filter-out png kit,$(basename $(notdir $(wildcard layout/*.py))))
+LAYOUT_CELLS := $(filter-out png kit caps lectrimladder,$(basename $(notdir $(wildcard layout/*.py))))
+LEAF_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+MACROS := lectrimladder lectrimladder_iq
 .PHONY: layout layout-venv layout-png
 
-layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+layout: $(LEAF_GDS) $(MACROS:%=build/layout/%.gds)
 
 layout-venv: $(LAYOUT_PY)
 $(LAYOUT_PY):
@@ -155,12 +160,22 @@ build/layout/%.gds: layout/%.py layout/kit.py cells/%.sp | $(LAYOUT_PY)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$$tmp $(LAYOUT_PY) $<; \
 	rc=$$?; rm -rf $$tmp; exit $$rc
 
+# The macro (and its LEF beside it) from the five leaves' GDS and the caps of
+# top/ladder.sp, so a leaf's fault reaches the macro that the rows simulate.
+$(MACROS:%=build/layout/%.gds): build/layout/%.gds: layout/lectrimladder.py layout/caps.py layout/kit.py \
+  top/lectrimladder.sp top/iq.sp top/ladder.sp $(LEAF_GDS) | $(LAYOUT_PY)
+	@tmp=$$(mktemp -d); \
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$$tmp $(LAYOUT_PY) layout/lectrimladder.py $*; \
+	rc=$$?; rm -rf $$tmp; exit $$rc
+
 # Layout pictures for the datasheet.
-layout-png: $(LAYOUT_CELLS:%=doc/%_layout.png)
+layout-png: $(LAYOUT_CELLS:%=doc/%_layout.png) $(MACROS:%=doc/%_layout.png)
 # long cells are cut into strips stacked one under the other
 STRIPS_buffer := 1
 STRIPS_dac := 1
 STRIPS_cmfb := 1
+STRIPS_lectrimladder := 1
+STRIPS_lectrimladder_iq := 1
 doc/%_layout.png: build/layout/%.gds layout/png.py | $(LAYOUT_PY)
 	$(LAYOUT_PY) layout/png.py $* $(or $(STRIPS_$*),2)
 

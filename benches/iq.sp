@@ -42,15 +42,15 @@ XLQN qoutn 0 cap_cmim w=36.46u l=36.46u
 
 * operating-point guess, as in benches/nodeset.sp, for both ladders
 .nodeset v(vcm)={5*vdd/12}
-+ v(xdut.xladderi.n1p)={5*vdd/12} v(xdut.xladderi.n1n)={5*vdd/12}
-+ v(xdut.xladderi.n2p)={5*vdd/12} v(xdut.xladderi.n2n)={5*vdd/12}
-+ v(xdut.xladderi.n3p)={5*vdd/12} v(xdut.xladderi.n3n)={5*vdd/12}
-+ v(xdut.xladderi.n4p)={5*vdd/12} v(xdut.xladderi.n4n)={5*vdd/12}
++ v(xdut.in1p)={5*vdd/12} v(xdut.in1n)={5*vdd/12}
++ v(xdut.in2p)={5*vdd/12} v(xdut.in2n)={5*vdd/12}
++ v(xdut.in3p)={5*vdd/12} v(xdut.in3n)={5*vdd/12}
++ v(xdut.in4p)={5*vdd/12} v(xdut.in4n)={5*vdd/12}
 + v(xdut.in5p)={5*vdd/12} v(xdut.in5n)={5*vdd/12}
-+ v(xdut.xladderq.n1p)={5*vdd/12} v(xdut.xladderq.n1n)={5*vdd/12}
-+ v(xdut.xladderq.n2p)={5*vdd/12} v(xdut.xladderq.n2n)={5*vdd/12}
-+ v(xdut.xladderq.n3p)={5*vdd/12} v(xdut.xladderq.n3n)={5*vdd/12}
-+ v(xdut.xladderq.n4p)={5*vdd/12} v(xdut.xladderq.n4n)={5*vdd/12}
++ v(xdut.qn1p)={5*vdd/12} v(xdut.qn1n)={5*vdd/12}
++ v(xdut.qn2p)={5*vdd/12} v(xdut.qn2n)={5*vdd/12}
++ v(xdut.qn3p)={5*vdd/12} v(xdut.qn3n)={5*vdd/12}
++ v(xdut.qn4p)={5*vdd/12} v(xdut.qn4n)={5*vdd/12}
 + v(xdut.qn5p)={5*vdd/12} v(xdut.qn5n)={5*vdd/12}
 .option keepopinfo
 .options klu

@@ -51,17 +51,17 @@ XLN outn 0 cap_cmim w=36.46u l=36.46u
 .control
 set num_threads=1
 save outp outn vcm rng d0
-save xdut.xcore.xladder.n1p xdut.xcore.xladder.n1n xdut.xcore.xladder.n2p xdut.xcore.xladder.n2n
-save xdut.xcore.xladder.n3p xdut.xcore.xladder.n3n xdut.xcore.xladder.n4p xdut.xcore.xladder.n4n
-save xdut.xcore.n5p xdut.xcore.n5n
+save xdut.n1p xdut.n1n xdut.n2p xdut.n2n
+save xdut.n3p xdut.n3n xdut.n4p xdut.n4n
+save xdut.n5p xdut.n5n
 tran 50n $&tstop 0 50n
 * record: time, tone, each integrating node's common mode less vcm, the pins
 let vo = v(outp) - v(outn)
-let e1 = (v(xdut.xcore.xladder.n1p) + v(xdut.xcore.xladder.n1n))/2 - v(vcm)
-let e2 = (v(xdut.xcore.xladder.n2p) + v(xdut.xcore.xladder.n2n))/2 - v(vcm)
-let e3 = (v(xdut.xcore.xladder.n3p) + v(xdut.xcore.xladder.n3n))/2 - v(vcm)
-let e4 = (v(xdut.xcore.xladder.n4p) + v(xdut.xcore.xladder.n4n))/2 - v(vcm)
-let e5 = (v(xdut.xcore.n5p) + v(xdut.xcore.n5n))/2 - v(vcm)
+let e1 = (v(xdut.n1p) + v(xdut.n1n))/2 - v(vcm)
+let e2 = (v(xdut.n2p) + v(xdut.n2n))/2 - v(vcm)
+let e3 = (v(xdut.n3p) + v(xdut.n3n))/2 - v(vcm)
+let e4 = (v(xdut.n4p) + v(xdut.n4n))/2 - v(vcm)
+let e5 = (v(xdut.n5p) + v(xdut.n5n))/2 - v(vcm)
 let prng = v(rng)
 let pd0 = v(d0)
 set wr_singlescale

@@ -7,9 +7,11 @@ from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from lectrimladder import measure, modelrun  # noqa: E402
+from lectrimladder import drawn, measure, modelrun, wiring  # noqa: E402
 
 CODE = 16
+# the blocks that the model's block runs instantiate (modelrun.BLOCK_DECK)
+BLOCKS = ("ota", "cmfb", "dac", "bias", "buffer")
 
 
 # outside signoff: tools/spicerun.py's header, and the cells in a file of their own
@@ -44,20 +46,46 @@ def main():
             if not os.environ.get(key):
                 sys.exit(f"model: {key} is not set (run under signoff, or with --standalone CORNER)")
         workdir, header, netlist = (os.environ[k] for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    cells = f".include {netlist}"
+
+    # check the macro: the drawn one under signoff, the schematic standalone
+    try:
+        if a.standalone:
+            macro = f"{cells}\n.include {os.path.join(ROOT, drawn.SCHEMATIC)}"
+            print(f"model: {drawn.MACRO} from {drawn.SCHEMATIC}, the schematic (standalone, not the drawn macro)",
+                  flush=True)
+        else:
+            macro = cells
+            ref = drawn.reference()
+            print("model: " + drawn.check(netlist, ref).summary(ref), flush=True)
+
+        # the blocks of the fit, each extracted or schematic
+        views = drawn.views(netlist, BLOCKS)
+    except drawn.NetlistError as e:
+        sys.exit(f"model: {e}")
+    missing = [name for name, view in views.items() if view is None]
+    if missing:
+        sys.exit(f"model: {drawn.show(netlist)} holds no {', '.join(missing)}: list them in the bench's cell "
+                 f"beside {drawn.MACRO}")
+    print(f"model: blocks from {drawn.show(netlist)}: " + ", ".join(f"{n} {v}" for n, v in views.items()), flush=True)
     if not os.path.isfile(modelrun.OSDI):
         sys.exit(f"model: {modelrun.OSDI} is not built (make {os.path.relpath(modelrun.OSDI, ROOT)})")
-    cells = f".include {netlist}"
 
     # fit the model, then the filter on it
     def on_model():
         p = modelrun.ota_params(workdir, header, cells, CODE, rng=a.range)
-        print(f"model: fitted at code {CODE}, range {a.range}", flush=True)
+        p["wiring"] = wiring.from_ladder() if a.standalone else wiring.from_netlist(netlist)
+        print("model: wiring beyond the cells, per side, from " +
+              ("top/ladder.sp's header (standalone)" if a.standalone else "the extracted macro") + ": " +
+              ", ".join(f"{node} {farads * 1e15:.1f} fF" for node, farads in p["wiring"].items()), flush=True)
+        print(f"model: fitted at code {CODE}, range {a.range}, on the {views['ota']} ota: "
+              f"Cout {p['cout'] * 1e15:.1f} fF, Gm {p['gm'] * 1e6:.2f} uS", flush=True)
         return p, modelrun.model_sweep(workdir, header, p)
 
     # the transistor macro alongside
     try:
         with ThreadPoolExecutor(2) as pool:
-            transistor = pool.submit(modelrun.transistor_sweep, workdir, header, cells, CODE, rng=a.range)
+            transistor = pool.submit(modelrun.transistor_sweep, workdir, header, macro, CODE, rng=a.range)
             fitted = pool.submit(on_model)
             p, (f_m, h_m) = fitted.result()
             f_t, h_t = transistor.result()

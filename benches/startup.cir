@@ -54,16 +54,16 @@ foreach code 0 16 31
     alterparam b0=1
   end
   reset
-  save vcm xdut.xcore.xladder.n1p xdut.xcore.xladder.n1n xdut.xcore.xladder.n2p xdut.xcore.xladder.n2n
-  save xdut.xcore.xladder.n3p xdut.xcore.xladder.n3n xdut.xcore.xladder.n4p xdut.xcore.xladder.n4n
-  save xdut.xcore.n5p xdut.xcore.n5n
+  save vcm xdut.n1p xdut.n1n xdut.n2p xdut.n2n
+  save xdut.n3p xdut.n3n xdut.n4p xdut.n4n
+  save xdut.n5p xdut.n5n
   tran 20n 110u 0 50n
   * worst node's common-mode error against vcm
-  let e1 = abs((v(xdut.xcore.xladder.n1p)+v(xdut.xcore.xladder.n1n))/2 - v(vcm))
-  let e2 = abs((v(xdut.xcore.xladder.n2p)+v(xdut.xcore.xladder.n2n))/2 - v(vcm))
-  let e3 = abs((v(xdut.xcore.xladder.n3p)+v(xdut.xcore.xladder.n3n))/2 - v(vcm))
-  let e4 = abs((v(xdut.xcore.xladder.n4p)+v(xdut.xcore.xladder.n4n))/2 - v(vcm))
-  let e5 = abs((v(xdut.xcore.n5p)+v(xdut.xcore.n5n))/2 - v(vcm))
+  let e1 = abs((v(xdut.n1p)+v(xdut.n1n))/2 - v(vcm))
+  let e2 = abs((v(xdut.n2p)+v(xdut.n2n))/2 - v(vcm))
+  let e3 = abs((v(xdut.n3p)+v(xdut.n3n))/2 - v(vcm))
+  let e4 = abs((v(xdut.n4p)+v(xdut.n4n))/2 - v(vcm))
+  let e5 = abs((v(xdut.n5p)+v(xdut.n5n))/2 - v(vcm))
   let ea = e1 gt e2
   let em = ea*e1 + (1-ea)*e2
   let ea = em gt e3

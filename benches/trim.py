@@ -9,7 +9,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from lectrimladder import measure  # noqa: E402
+from lectrimladder import drawn, measure  # noqa: E402
 from lectrimladder.modelrun import CM_CHECK, OP_CM_LIMIT_V, ngspice_errors, run_deck  # noqa: E402
 from lectrimladder.trim import (BISECT_DB, TARGET_HZ, TARGETS_HZ, TrimError, predicted_start,  # noqa: E402
                                 row_ends, trim_search)
@@ -27,7 +27,9 @@ KEEP_OP = ".option keepopinfo"
 # time, with the same sweep to 2e-7 (doc/notes/run-costs.md); never for .noise.
 SOLVER = ".options klu"
 
-# one AC sweep of the macro in the rows' fixture, and the operating-point check
+# One AC sweep of the macro in the rows' harness, and the operating-point
+# check. The macro comes from the cells' lines alone: $SIGNOFF_NETLIST under
+# signoff (design review R24).
 DECK = """trim sweep: macro AC response at code {code}, range {rng} (run's own supply and temperature)
 .include {header}
 {cells}
@@ -35,7 +37,8 @@ DECK = """trim sweep: macro AC response at code {code}, range {rng} (run's own s
 .param rng={rng}
 VSP sp mp dc 0 ac 0.5
 VSN sn mp dc 0 ac -0.5
-.include {root}/benches/fixture.sp
+.include {root}/benches/harness.sp
+.include {root}/benches/nodeset.sp
 {keep_op}
 {solver}
 .control
@@ -60,7 +63,8 @@ SESSION_DECK = """trim search: the macro at the trim point 3.3 V, 27 C, range {r
 .param rng={rng}
 VSP sp mp dc 0 ac 0.5
 VSN sn mp dc 0 ac -0.5
-.include {root}/benches/fixture.sp
+.include {root}/benches/harness.sp
+.include {root}/benches/nodeset.sp
 {keep_op}
 {solver}
 .end
@@ -97,12 +101,12 @@ MARK = "trim_session_done"
 TRIM_POINT = f".temp {TRIM_TEMP:g}\n.param vdd={TRIM_VDD:g}"
 
 
-# code pins b4..b0 of benches/fixture.sp
+# code pins b4..b0 of benches/harness.sp
 def code_params(code):
     return ".param " + " ".join(f"b{bit}={(code >> bit) & 1}" for bit in range(4, -1, -1))
 
 
-# The code pins' sources VB4..VB0 of benches/fixture.sp, set in place: no
+# The code pins' sources VB4..VB0 of benches/harness.sp, set in place: no
 # reset, so no new parse of the netlist.
 def alter_code(code):
     return [f"alter vb{bit} dc={TRIM_VDD * ((code >> bit) & 1):g}" for bit in range(4, -1, -1)]
@@ -293,7 +297,8 @@ class Session:
         self.err.close()
 
 
-# outside signoff: tools/spicerun.py's header, which includes the cells
+# outside signoff: tools/spicerun.py's header, which includes the leaves, and
+# the schematic macro
 def standalone(corner, workdir):
     sys.path.insert(0, os.path.join(ROOT, "tools"))
     import spicerun  # noqa: E402
@@ -303,7 +308,7 @@ def standalone(corner, workdir):
     with open(os.path.join(workdir, "header.sp"), "w") as f:
         f.write(text)
     spicerun.write_spiceinit(workdir)
-    return os.path.join(workdir, "header.sp"), "", c["vdd"], c["temp"]
+    return os.path.join(workdir, "header.sp"), f".include {os.path.join(ROOT, drawn.SCHEMATIC)}", c["vdd"], c["temp"]
 
 
 def arguments(argv=None):
@@ -324,14 +329,24 @@ def main():
         run = f"trim.{a.standalone}" + (f".rng{a.rng}" if a.rng else "")
         workdir = os.path.join(ROOT, "build", "blocks", run)
         header, cells, vdd, temp = standalone(a.standalone, workdir)
+        print(f"trim: {drawn.MACRO} from {drawn.SCHEMATIC}, the schematic (standalone, not the drawn macro)",
+              flush=True)
     else:
         for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
             if not os.environ.get(key):
                 sys.exit(f"trim: {key} is not set (run under signoff, or with --standalone CORNER)")
         workdir = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]
-        cells = ".include " + os.environ["SIGNOFF_NETLIST"]
         vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+
+        # check that the netlist holds the drawn macro
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        try:
+            ref = drawn.reference()
+            print("trim: " + drawn.check(netlist, ref).summary(ref), flush=True)
+        except drawn.NetlistError as e:
+            sys.exit(f"trim: {e}")
+        cells = f".include {netlist}"
 
     try:
         # This run's own search by probes at the trim point, in one ngspice

@@ -353,15 +353,74 @@ extracted) and the CI run of commit d8b05a3, which carry the same circuits.
      - Major
      - ``tools/gen_ladder.py`` writes each node side as drawn: 20 um unit
        squares and at most one smaller square on the 0.005 um grid, each
-       sized with its perimeter capacitance (40 aF/um) beside its area;
-       the floating pairs' orientation is set once in its table (C2's
-       bottom plate on n3, C4's on n5) and stands in the netlist for the
-       layout to read. The CW lines stay until the macro is drawn and
-       extracted (issue 15), since without them no wiring is counted.
-     - ``tests/test_gen_ladder.py``: every node side within the smallest
-       square's capacitance (2.4 fF) of its prototype value, p and n
-       alike, at most one smaller square, and the floating pairs'
-       orientation. The trim and model benches at tt, slow and fast, 3.3 V,
-       27 C on the unit ladder read the edges of the single squares
-       within 0.0004 MHz (codes 13, 27, 3). The macro's LVS is not built
-       yet.
+       sized with its perimeter capacitance (40 aF/um) beside its area,
+       and lead lengths on the grid; the floating pairs' orientation is
+       set once in its table (C2's bottom plate on n3, C4's on n5) and
+       stands in the netlist for ``layout/caps.py`` to read. No CW line is
+       written: ``--drawn`` takes each node's wiring beyond the cells from
+       the extracted macro (``lectrimladder/wiring.py``, the differential
+       weight of each capacitor), and ``tools/cap_passes.py`` draws,
+       extracts and regenerates until no cap moves by more than 0.5 %.
+     - LVS of lectrimladder and lectrimladder_iq in
+       signoff/lectrimladder_layout.toml, @CI@: matched (100 cap_cmim, 14
+       rsil, 14 rppd a core). ``tests/test_gen_ladder.py``: every node
+       side within the smallest square's capacitance (2.4 fF) of its
+       target, p and n alike. ``make ladder`` from the estimate-sized
+       ladder: @PASSES@.
+   * - R24
+     - The command benches would not simulate the drawn macro
+     - trim, model and cmloop wrote decks that included $SIGNOFF_NETLIST
+       and top/lectrimladder.sp, so a flat extracted macro would be
+       defined twice, and they probed v(xdut.xcore.xladder.n1p).
+     - Major
+     - The macro's integrating nodes n1p..n5n and lines cmc1..cmc5 are
+       nets of lectrimladder itself (top/core.sp is gone), so a probe
+       names them alike on the schematic and on the flat extraction
+       (``lectrimladder/probes.py``). The command benches include
+       ``benches/harness.sp`` and take the macro from $SIGNOFF_NETLIST
+       alone; ``lectrimladder/drawn.py`` refuses any run whose netlist
+       does not define the macro once, flat, with the drawn cap units and
+       no CW line. ``benches/cmloop.py`` opens each loop at the otas'
+       controlled sinks on cmc_k, found by cells/ota.sp's XMK1 size and
+       counted (6, 4, 4, 4, 4).
+     - @CI@: every trim, model and cmloop run's log names the drawn,
+       extracted macro; the model bench's names the extracted ota it
+       fitted (Cout 42.0 fF); cm_loop_stability @CMLOOP@.
+       ``tests/test_drawn.py`` (30 cases) holds the check and the loop
+       opening on flat, hierarchical, CW, short and miscounted netlists.
+   * - R27
+     - Planted faults would not reach the drawn macro
+     - The cmfb sense-swap fault rebuilt only build/layout/cmfb.gds, so
+       the flat macro kept the good cmfb; under a layout fault signoff
+       names only nets labelled in the top cell.
+     - Major
+     - In the Makefile the macros' GDS depend on the five leaves' GDS,
+       and every fault of signoff/lectrimladder.toml builds
+       build/layout/lectrimladder.gds. n1p..n5n and cmc1..cmc5 are
+       labelled on Metal5 in the macro's top cell (in1p.., qn1p.. in the
+       pair's). The macro's own layout fault,
+       ``tests/faults/macro_g34_crossed.patch``, crosses g_34's two output
+       rows onto the other side's n4 track.
+     - @CI@: cmfb_sense_swapped caught by startup (@FAULTCMFB@);
+       macro_g34_crossed caught by function_pass_typical (@FAULTG34@),
+       and LVS refuses it.
+   * - R23
+     - Power-down that sinks iref still draws the host's 10 uA, and a
+       slip of one master cannot be caught
+     - See the plan's section 11.1.
+     - Major
+     - Not built yet: the pd pin, its series switch at iref and the gate
+       pulls come with the power-down work, with the rows pd_current and
+       pd_exit and a planted pd slip (pb pulled to vss).
+     - Not run yet.
+   * - R28
+     - IM3 climbs 25 dB from 0.1 to 0.95 of the edge, and the mechanism is
+       named but not traced
+     - ``make im3-record`` on commit cb235ef: -36.2 (tt) and -30.1 dBc
+       (fast) at 0.95 of the edge.
+     - Major
+     - Not built yet: the linear-range work first traces on the model
+       which otas' cubic terms set IM3 near the edge and how it moves with
+       V_L and the code, then changes the circuit, held by a row im3_edge
+       at 0.9 of the trimmed edge.
+     - Not run yet.

@@ -22,6 +22,12 @@ NWELL = (31, 0)
 THICKOX = (44, 0)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
 PIN = 2
 TEXT = 25
 
@@ -168,7 +174,8 @@ def column(cell, spec, x, ys, width, margin, least, grid=GRID):
 
 
 # least spacing of each metal (um), for the wiring check
-SPACING = {METAL1: 0.18, METAL2: 0.21, METAL3: 0.21, METAL4: 0.21}
+SPACING = {METAL1: 0.18, METAL2: 0.21, METAL3: 0.21, METAL4: 0.21, METAL5: 0.21, TOPMETAL1: 1.64,
+           TOPMETAL2: 2.0}
 
 
 class Drawing:

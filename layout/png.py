@@ -12,6 +12,8 @@ LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.t
 # wells, diffusion, poly, contacts, Metal1 to Metal4, the poly resistor, pins
 SHOWN = [(31, 0), (1, 0), (14, 0), (5, 0), (128, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0),
          (49, 0), (50, 0), (50, 2)]
+# the macros: wells, diffusion, poly, Metal3 to TopMetal2, MIM, pins
+SHOWN_MACRO = [(31, 0), (1, 0), (5, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0), (134, 0), (67, 2), (134, 2)]
 WIDTH, HEIGHT = 1100, 800
 GAP = 3.0
 
@@ -32,7 +34,8 @@ def main(cell, strips):
     layout = db.Layout()
     layout.dbu = source.dbu
     out = layout.create_cell(top.name)
-    for spec in SHOWN:
+    shown = SHOWN_MACRO if cell.startswith("lectrimladder") else SHOWN
+    for spec in shown:
         index = source.find_layer(*spec)
         if index is None:
             continue
@@ -58,7 +61,7 @@ def main(cell, strips):
     while not it.at_end():
         node = it.current()
         info = layout.get_info(node.layer_index()) if node.layer_index() >= 0 else None
-        node.visible = info is not None and (info.layer, info.datatype) in SHOWN
+        node.visible = info is not None and (info.layer, info.datatype) in shown
         it.next()
     frame = out.dbbox().enlarged(0.5, 0.5)
     view.zoom_box(frame)

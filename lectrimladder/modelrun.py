@@ -7,21 +7,16 @@ import subprocess
 import numpy as np
 
 from lectrimladder import measure, model
+from lectrimladder.probes import NODES, PROBES, SIDES
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OSDI = os.path.join(ROOT, "build", "model", "ota_gmc.osdi")
 # limit on the sum of the five nodes' |cm - vcm| in the transistor macro
 OP_CM_LIMIT_V = 0.1
-# every node's common mode at vcm, read back as op_cm_error_sum_v
-# every node's common mode against vcm, read from an operating point
-CM_CHECK = """let e1 = abs((v(xdut.xcore.xladder.n1p)+v(xdut.xcore.xladder.n1n))/2 - v(vcm))
-let e2 = abs((v(xdut.xcore.xladder.n2p)+v(xdut.xcore.xladder.n2n))/2 - v(vcm))
-let e3 = abs((v(xdut.xcore.xladder.n3p)+v(xdut.xcore.xladder.n3n))/2 - v(vcm))
-let e4 = abs((v(xdut.xcore.xladder.n4p)+v(xdut.xcore.xladder.n4n))/2 - v(vcm))
-let e5 = abs((v(xdut.xcore.n5p)+v(xdut.xcore.n5n))/2 - v(vcm))
-let ecm = maximum(e1) + maximum(e2) + maximum(e3) + maximum(e4) + maximum(e5)
-echo "op_cm_error_sum_v = $&ecm"
-""".rstrip()
+# every node's common mode against vcm, read from an operating point as op_cm_error_sum_v
+CM_CHECK = "\n".join(
+    [f"let e{k} = abs((v({PROBES[SIDES[k][0]]})+v({PROBES[SIDES[k][1]]}))/2 - v(vcm))" for k in NODES]
+    + ["let ecm = " + " + ".join(f"maximum(e{k})" for k in NODES), 'echo "op_cm_error_sum_v = $&ecm"'])
 OP_CHECK = "op\n" + CM_CHECK
 # AC sweep of the filter, as the trim bench's
 SWEEP = "ac dec 200 1e4 6e6"
@@ -214,7 +209,7 @@ def ota_params(workdir, header, cells, code, tag=None, rng=0):
     return p
 
 
-# differential source through 1 kOhm per side, as benches/fixture.sp
+# differential source through 1 kOhm per side, as benches/harness.sp
 AC_SOURCE = """VSP sp 0 dc 0 ac 0.5
 VSN sn 0 dc 0 ac -0.5
 RSP sp inp 1k
@@ -242,10 +237,12 @@ CNN nn vss {ccm:.6e}
 {source}
 
 * ladder, bias and cmfb ports tied to vss
-XLADDER inp inn n5p n5n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ladder
+XLADDER inp inn n1p n1n n2p n2n n3p n3n n4p n4n n5p n5n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ladder
 * buffer input
 CBP n5p 0 {cbuf:.6e}
 CBN n5n 0 {cbuf:.6e}
+* each node's wiring beyond the cells, with its top plates', from the drawn macro
+{wiring}
 
 .control
 set num_threads=1
@@ -264,8 +261,14 @@ def model_ladder_deck(header, p, control, title="AC response", source=AC_SOURCE)
     for k in ("ccm", "cbuf"):
         if not (k in p and np.isfinite(p[k]) and p[k] >= 0):
             raise ValueError(f"load capacitance {k} missing or invalid: {p.get(k)!r}")
+    nodes = [f"n{k}{s}" for k in range(1, 6) for s in "pn"]
+    wires = p.get("wiring") or {}
+    if sorted(wires) != sorted(nodes) or not all(np.isfinite(v) and v >= 0 for v in wires.values()):
+        raise ValueError(f"the wiring of the ten node sides is missing or invalid: {wires!r}")
+    wiring = "\n".join(f"CW{node} {node} 0 {wires[node]:.6e}" for node in nodes)
     return MODEL_LADDER_DECK.format(title=title, header=header, model_card=model.model_card("ota_fit", p),
-                                    ccm=p["ccm"], cbuf=p["cbuf"], root=ROOT, source=source, control=control)
+                                    ccm=p["ccm"], cbuf=p["cbuf"], wiring=wiring, root=ROOT, source=source,
+                                    control=control)
 
 
 def model_sweep(workdir, header, p, tag="model_ladder"):
@@ -275,7 +278,8 @@ def model_sweep(workdir, header, p, tag="model_ladder"):
     return measure.read_ac(os.path.join(workdir, f"{tag}.txt"))
 
 
-# the macro in the rows' fixture, one AC sweep after an operating-point check
+# The macro in the rows' harness, one AC sweep after an operating-point
+# check. The macro comes from the cells' lines alone (design review R24).
 TRANSISTOR_DECK = """model reference: macro AC response at code {code}, range {rng}
 .include {header}
 {cells}
@@ -283,7 +287,8 @@ TRANSISTOR_DECK = """model reference: macro AC response at code {code}, range {r
 .param rng={rng}
 VSP sp mp dc 0 ac 0.5
 VSN sn mp dc 0 ac -0.5
-.include {root}/benches/fixture.sp
+.include {root}/benches/harness.sp
+.include {root}/benches/nodeset.sp
 .control
 set num_threads=1
 {op_check}
@@ -296,7 +301,10 @@ wrdata {tag}.txt h
 
 
 def transistor_sweep(workdir, header, cells, code, tag=None, rng=0):
-    """(f, H) of the transistor macro at one code and range, at the header's corner."""
+    """(f, H) of the transistor macro at one code and range, at the header's corner.
+
+    cells: the deck lines that bring in lectrimladder and what it instantiates.
+    """
     check_range(rng)
     tag = tag or f"macro_c{code:02d}"
     out = run_deck(workdir, tag, TRANSISTOR_DECK.format(

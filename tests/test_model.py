@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-from lectrimladder import measure, model, modelrun
+from lectrimladder import measure, model, modelrun, wiring
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
@@ -306,7 +306,7 @@ def test_model_ladder_holds_the_design_edge(tmp_path, osdi):
     # The figures that tools/gen_ladder.py sized top/ladder.sp from (tt, code
     # 16): on them the model's edge is the design edge, 1.047 MHz.
     p = {"gm": 25.13e-6, "g3": 0.0, "tau": np.tan(np.radians(0.40)) / (2 * np.pi * 1e6), "go": 6.18e-9,
-         "cin": 23.5e-15, "cout": 42.1e-15, "ccm": 53.6e-15, "cbuf": 6.0e-15}
+         "cin": 23.5e-15, "cout": 42.1e-15, "ccm": 53.6e-15, "cbuf": 6.0e-15, "wiring": wiring.from_ladder()}
     header = tmp_path / "header.sp"
     header.write_text(spicerun.header("tt", 3.3, 27, 1, False, extracted=False, cells=False))
     spicerun.write_spiceinit(str(tmp_path), model=osdi)

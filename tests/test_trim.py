@@ -588,13 +588,13 @@ def test_bench_bracket_grid_holds_the_row_ends_of_range_1(bench):
 
 
 @pytest.mark.parametrize("rng", [0, 1])
-def test_bench_decks_set_the_range_before_the_fixture(bench, rng):
-    """Both decks define rng once, ahead of the fixture that drives the macro's rng pin from it."""
+def test_bench_decks_set_the_range_before_the_harness(bench, rng):
+    """Both decks define rng once, ahead of the harness that drives the macro's rng pin from it."""
     for deck in (bench.sweep_deck("header.sp", "", 13, rng, "meas_13.txt"),
                  bench.session_deck("header.sp", "", rng)):
         lines = deck.splitlines()
         assert [x for x in lines if x.startswith(".param rng")] == [f".param rng={rng}"]
-        assert lines.index(f".param rng={rng}") < lines.index(f".include {ROOT}/benches/fixture.sp")
+        assert lines.index(f".param rng={rng}") < lines.index(f".include {ROOT}/benches/harness.sp")
 
 
 def test_bench_range_option(bench):

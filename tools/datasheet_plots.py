@@ -157,15 +157,15 @@ def noise_parts():
     groups = defaultdict(float)
     for name, p in devices.items():
         path = name.split(".")[1:-1]
-        if "xladder" in path and len(path) > 3 and path[3].startswith("xg_"):
-            groups["ota " + path[3][1:]] += p
-        elif "xladder" in path and path[3].startswith("xcmfb"):
+        if "xladder" in path and len(path) > 2 and path[2].startswith("xg_"):
+            groups["ota " + path[2][1:]] += p
+        elif "xladder" in path and path[2].startswith("xcmfb"):
             groups["cmfbs (5)"] += p
         elif "xladder" in path:
             groups["lead resistors and cap_cmim"] += p
-        elif len(path) > 2 and path[2] in ("xbias", "xdac"):
+        elif len(path) > 1 and path[1] in ("xbias", "xdac"):
             groups["bias and dac"] += p
-        elif len(path) > 2 and path[2] == "xbuffer":
+        elif len(path) > 1 and path[1] == "xbuffer":
             groups["buffer"] += p
         else:
             groups["source and fixture"] += p

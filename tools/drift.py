@@ -10,7 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import spicerun  # noqa: E402
-from lectrimladder import measure, modelrun  # noqa: E402
+from lectrimladder import measure, modelrun, wiring  # noqa: E402
 
 # the codes that the trim chose at 3.3 V, 27 C on the extracted cells
 CODES = {"tt": 13, "slow": 26, "fast": 2}
@@ -74,6 +74,7 @@ def run_point(variant, corner, temp, base):
     cells = "\n".join(f".include {c}" for c in spicerun.cell_files(False) if not c.endswith("ota.sp"))
     cells += f"\n.include {os.path.join(base, variant, 'ota.sp')}"
     p = modelrun.ota_params(workdir, header, cells, CODES[corner])
+    p["wiring"] = wiring.from_ladder()
     f, h = modelrun.model_sweep(workdir, header, p)
     return p["gm"], measure.edge_hz(f, h)
 

@@ -22,9 +22,12 @@ LEAD_SHARE = 0.65
 # rsil (3100 ppm/K) share of each lead resistor at 27 C, the rest rppd
 # (170 ppm/K), so that the lead follows the lag's ~1900 ppm/K (doc/notes/lead-tracking.md).
 RSIL_SHARE = 0.58
-# Routing between the cells, not drawn: about 100 um of Metal2/Metal3 per pin
-# at 0.1 fF/um. The wiring inside the cells comes from their extraction.
+# Routing between the cells before the macro is drawn: about 100 um of
+# Metal2/Metal3 per pin at 0.1 fF/um. With --drawn each node's wiring comes from
+# the extracted macro instead. The wiring inside the cells comes from their
+# extraction either way.
 WIRE_F_PER_PIN = 10e-15
+EXTRACTED = os.path.join(ROOT, "build", "extracted")
 # cap_cmim, typical: 1.5 fF/um^2 of area, 40 aF/um of perimeter (the kit's
 # cmim_core: CJ and CJSW)
 CMIM_AREA = 1.5e-15
@@ -131,10 +134,29 @@ def describe(sides):
     return text + (f" and one {rest[0]:.3f} um square" if rest else "")
 
 
+def drawn_wiring():
+    """{node k: F} beyond its cells, per side in the differential mode: its wiring outside the leaves and
+    its top plates', from the extracted macro and leaves (signoff extract)."""
+    from lectrimladder import wiring
+    found = {}
+    for cell in ("lectrimladder", "ota", "cmfb", "buffer"):
+        path = os.path.join(EXTRACTED, f"{cell}.spice")
+        if not os.path.isfile(path):
+            raise SystemExit(f"gen_ladder: --drawn, but no {path}: run signoff extract first")
+        found[cell] = wiring.subcircuits(path)[cell]
+    extra = wiring.side_extra(found["lectrimladder"], {c: found[c] for c in ("ota", "cmfb", "buffer")})
+    return {k: wiring.node_extra(extra, k) for k in range(1, 6)}
+
+
+def on_grid(length):
+    """A drawn length on the layout grid."""
+    return round(length / GRID_UM) * GRID_UM
+
+
 def lead(name, node, cap_plate, r):
-    """Lead resistor from node to cap_plate: rsil then rppd, w = 1 um."""
-    sil = max((RSIL_SHARE * r - RSIL_HEADS) / RSIL_SQ, 0.5)
-    ppd = max(((1 - RSIL_SHARE) * r - RPPD_HEADS) / RPPD_SQ, 0.5)
+    """Lead resistor from node to cap_plate: rsil then rppd, w = 1 um, lengths on the layout grid."""
+    sil = on_grid(max((RSIL_SHARE * r - RSIL_HEADS) / RSIL_SQ, 0.5))
+    ppd = on_grid(max(((1 - RSIL_SHARE) * r - RPPD_HEADS) / RPPD_SQ, 0.5))
     return [f"XS{name} {node} l{name} vss rsil w=1u l={sil:.3f}u b=0",
             f"XR{name} l{name} {cap_plate} vss rppd w=1u l={ppd:.3f}u b=0"]
 
@@ -144,8 +166,12 @@ def main():
                                  "the cells' loading measured by benches/blocks/node_caps.sp.")
     ap.add_argument("log", nargs="?", default=os.path.join(ROOT, "build/blocks/node_caps.tt/run.log"),
                     help="node_caps run log (default build/blocks/node_caps.tt/run.log)")
-    log = ap.parse_args().log
+    ap.add_argument("--drawn", action="store_true",
+                    help="take each node's wiring and its top plates' from the extracted macro in build/extracted")
+    a = ap.parse_args()
+    log = a.log
     fig = read_figures(log)
+    wires = drawn_wiring() if a.drawn else None
     gm = fig["gmr"]
     proto = elliptic_prototype()
 
@@ -166,9 +192,11 @@ def main():
         f"* buffer Cin {fig['cbuf']*1e15:.1f} fF per side: benches/blocks/node_caps.sp, tt, {fig['view']}.",
         f"* Phase lead: tau = {tau*1e9:.3f} ns ({LEAD_SHARE:.2f} of the lag) in series with every cap_cmim (rsil {RSIL_SHARE:.2f}, rppd, w=1u).",
         f"* Node k per side: g_k Gm/omega_p (edge designed at {F_DESIGN/1e6:.3f} MHz untrimmed, code 16)",
-        "* less its cells' and wires' capacitance.",
-        ".subckt ladder inp inn n5p n5n vcm vsu cf1 co1 cf2 co2 cf3 co3 cf4 co4 cf5 co5",
-        "+ nb pc2 nc2 ncas pcas vdd vss",
+        "* less its cells' and wires' capacitance; wires " + (
+            "and top plates from the extracted macro (build/extracted/lectrimladder.spice)." if wires else
+            f"estimated at {WIRE_F_PER_PIN * 1e15:g} fF a pin."),
+        ".subckt ladder inp inn n1p n1n n2p n2n n3p n3n n4p n4n n5p n5n vcm vsu",
+        "+ cf1 co1 cf2 co2 cf3 co3 cf4 co4 cf5 co5 nb pc2 nc2 ncas pcas vdd vss",
     ]
 
     # place the otas and cmfbs
@@ -186,24 +214,23 @@ def main():
         readers = sum(1 for _, i, _ in OTAS if f"n{k}p" in i)
         pins = drivers + readers + 1 + (1 if k == 5 else 0)
         par = (drivers * fig["cout"] + readers * fig["cin"] + fig["ccm"]
-               + (fig["cbuf"] if k == 5 else 0.0) + pins * WIRE_F_PER_PIN)
+               + (fig["cbuf"] if k == 5 else 0.0) + (wires[k] if wires else pins * WIRE_F_PER_PIN))
         target = caps[GROUNDED[k]]
         mim = target - par                 # C_mim = g_k Gm/omega_p - C_par
         sides = cmim_units(mim)
         drawn = sum(cmim_cap(a) for a in sides)
         total_mim += 2 * drawn
         total_um2 += 2 * sum(a * a for a in sides)
+        beyond = wires[k] if wires else pins * WIRE_F_PER_PIN
         lines.append(f"* n{k}: {GROUNDED[k]} = {target*1e12:.4f} pF per side; {drivers} ota outputs, "
-                     f"{readers} ota inputs, cmfb{' and buffer' if k == 5 else ''}, wires: "
-                     f"{par*1e15:.1f} fF ({100*par/target:.1f} %); cap_cmim {mim*1e12:.4f} pF")
+                     f"{readers} ota inputs, cmfb{' and buffer' if k == 5 else ''}, beyond the cells "
+                     f"{beyond*1e15:.1f} fF: {par*1e15:.1f} fF ({100*par/target:.1f} %); cap_cmim {mim*1e12:.4f} pF")
         lines.append(f"*   drawn {drawn*1e12:.4f} pF: {describe(sides)}, top plate on the lead")
         r = tau * target / drawn ** 2      # R = tau C_t / C_mim^2: the parasitics get no lead
         lines.append(f"*   lead {r:.0f} Ohm")
         for s in "pn":
             lines += lead(f"{k}{s}", f"n{k}{s}", f"m{k}{s}", r)
             lines += cmim_lines(f"{k}{s}", f"m{k}{s}", "vss", sides)
-            # the wiring estimate stays until the macro is drawn and extracted (design review R25)
-            lines.append(f"CW{k}{s} n{k}{s} vss {pins * WIRE_F_PER_PIN:.4g}  $ routing between cells, {pins} pins")
 
     # Floating caps keep their prototype values, because the parasitics all go
     # to ground.

@@ -15,7 +15,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import model_records  # noqa: E402
 import spicerun  # noqa: E402
-from lectrimladder import measure, modelrun  # noqa: E402
+from lectrimladder import drawn, measure, modelrun, wiring  # noqa: E402
 from lectrimladder.plot import DPI, SIZE_IN  # noqa: E402
 from lectrimladder.trim import trim_search  # noqa: E402
 
@@ -68,6 +68,8 @@ def tone_hz(share, edge_hz):
 
 def trimmed(folders, bench, headers, cells, corner):
     """The trim's code at 3.3 V, 27 C, and that code's edge at the corner's own point."""
+    # the trim's decks take the macro from their cells: here the schematic top
+    cells = cells + f".include {os.path.join(ROOT, drawn.SCHEMATIC)}\n"
     with folders.lend() as folder:
         session = bench.Session(folder, headers[(corner, "trim")], cells)
         try:
@@ -95,6 +97,7 @@ def transistor_im3(folders, header, cells, code, f1, plan):
 def model_im3(folders, header, cells, point, code, tones, plan):
     with folders.lend() as folder:
         p = modelrun.ota_params(folder, header, cells, code)
+        p["wiring"] = wiring.from_ladder()
     return [model_records.run_im3(folders, header, p, point, code, f1, AMPLITUDE_V, plan)[0]["im3_dbc"]
             for f1 in tones]
 

@@ -18,7 +18,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import spicerun  # noqa: E402
-from lectrimladder import measure, model, modelrun  # noqa: E402
+from lectrimladder import measure, model, modelrun, wiring  # noqa: E402
 from lectrimladder.plot import DPI, SIZE_IN  # noqa: E402
 from lectrimladder.trim import LAST_CODE, ROW_HIGH_HZ, ROW_LOW_HZ, TARGET_HZ, dac_current  # noqa: E402
 
@@ -316,8 +316,7 @@ def two_tone_source(f1, f2, amplitude, options):
 
 
 # every ota input: the source side, the ladder's inner nodes and its output
-SWING_NODES = {"in": "in", "n1": "xladder.n1", "n2": "xladder.n2", "n3": "xladder.n3",
-               "n4": "xladder.n4", "n5": "n5"}
+SWING_NODES = {"in": "in", "n1": "n1", "n2": "n2", "n3": "n3", "n4": "n4", "n5": "n5"}
 
 
 def im3_control(tran, tag):
@@ -330,6 +329,7 @@ def im3_control(tran, tag):
 def run_edge(folders, header, cells, code):
     with folders.lend() as folder:
         p = modelrun.ota_params(folder, header, cells, code)
+        p["wiring"] = wiring.from_ladder()
         f, h = modelrun.model_sweep(folder, header, p)
     return p, measure.edge_hz(f, h)
 

@@ -11,7 +11,7 @@ set num_threads=1
 
 * operating point
 op
-print v(vcm) v(outp) v(outn) v(xdut.xcore.xladder.n1p) v(xdut.xcore.xladder.n1n) v(xdut.xcore.xladder.n2p) v(xdut.xcore.xladder.n3p) v(xdut.xcore.xladder.n4p) v(xdut.xcore.n5p) v(xdut.xcore.n5n) v(xdut.xcore.pc2) -i(VDD)
+print v(vcm) v(outp) v(outn) v(xdut.n1p) v(xdut.n1n) v(xdut.n2p) v(xdut.n3p) v(xdut.n4p) v(xdut.n5p) v(xdut.n5n) v(xdut.pc2) -i(VDD)
 
 * response
 ac dec 200 1e4 1e7

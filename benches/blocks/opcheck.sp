@@ -22,7 +22,7 @@ foreach code 0 16 31
   reset
   save all
   foreach g g_in g_s g_21 g_12 g_32 g_23 g_43 g_34 g_54 g_45 g_l
-    save @n.xdut.xcore.xladder.x{$g}.xm1.nsg13_hv_nmos[ids] @n.xdut.xcore.xladder.x{$g}.xmt.nsg13_hv_pmos[ids]
+    save @n.xdut.xladder.x{$g}.xm1.nsg13_hv_nmos[ids] @n.xdut.xladder.x{$g}.xmt.nsg13_hv_pmos[ids]
   end
   * A 30 us transient settles the macro, because an operating point alone is
   * not trusted here.
@@ -34,8 +34,8 @@ foreach code 0 16 31
   let lo2 = 1e9
   let hi2 = 0
   foreach g g_in g_s g_21 g_12 g_32 g_23 g_43 g_34 g_54 g_45 g_l
-    let ic1 = @n.xdut.xcore.xladder.x{$g}.xm1.nsg13_hv_nmos[ids]
-    let ic2 = @n.xdut.xcore.xladder.x{$g}.xmt.nsg13_hv_pmos[ids]
+    let ic1 = @n.xdut.xladder.x{$g}.xm1.nsg13_hv_nmos[ids]
+    let ic2 = @n.xdut.xladder.x{$g}.xmt.nsg13_hv_pmos[ids]
     let n = length(ic1)
     let a = ic1[n-1]*1e6
     let b = ic2[n-1]*1e6

@@ -1,0 +1,193 @@
+#!/usr/bin/env python3
+"""Common-mode loop bench of lectrimladder: each node's loop gain, opened in the drawn macro."""
+import argparse
+import math
+import os
+import re
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from lectrimladder import drawn  # noqa: E402
+from lectrimladder.modelrun import run_deck  # noqa: E402
+from lectrimladder.probes import NODES  # noqa: E402
+
+CODE = 16
+OPENED = f"{drawn.MACRO}_open"
+
+# The drawn macro holds no open loop, so the bench opens each one in a copy
+# of the loaded netlist (drawn.open_loops): the otas' controlled sinks of
+# node k take their gates from port co_k, and cmc_k, the cmfb's output, is a
+# port beside it.
+DECK = """cmloop: common-mode loop gain at code {code}, range {rng}
+.include {header}
+.include {opened_path}
+.param rng={rng}
+
+* supply, the host's reference and code {code}
+VDD vdd 0 {{vdd}}
+XREF iref vdd 0 hostref
+.include {root}/benches/hostref.sp
+{code_pins}
+RD4 c4 d4 10k
+RD3 c3 d3 10k
+RD2 c2 d2 10k
+RD1 c1 d1 10k
+RD0 c0 d0 10k
+
+* range pin through 10 kOhm
+VRNG cr 0 {{rng*vdd}}
+RRNG cr rng 10k
+
+* source at the macro's vcm
+EMP mp 0 vcm 0 1
+RSP mp inp 1k
+RSN mp inn 1k
+
+* macro with its cmc lines open
+* A zero-volt source in each opened line keeps the macro's operating point and
+* takes the AC injection between the cmfb's low-impedance diode and the sink gates.
+XDUT inp inn outp outn vcm iref d4 d3 d2 d1 d0 rng vdd 0 {loop_ports} {opened}
+{sources}
+
+* next stage, 2 pF per side
+XLP outp 0 cap_cmim w=36.46u l=36.46u
+XLN outn 0 cap_cmim w=36.46u l=36.46u
+
+* operating-point guess
+.include {root}/benches/nodeset.sp
+.options klu
+.control
+set num_threads=1
+let pms = vector({nodes})
+{loops}
+let pm_min_deg = minimum(pms)
+echo "pm_min_deg = $&pm_min_deg"
+.endc
+.end
+"""
+
+
+# node k's loop: the injection in VI_k alone, the gain around the loop and
+# its phase margin at unity; each measure under its own name, so that a
+# failed one cannot lend another node's value
+LOOP = """* node {k}
+{silence}
+alter VI{k} ac=1
+ac dec 40 1e3 1e9
+let t = -v({cmc})/v({co})
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac fu{k} when tdb=0 fall=1
+meas ac phu{k} find tph at=fu{k}
+meas ac t0{k} find tdb at=1e3
+let pm{k} = 180 + phu{k}
+echo "pm{k} = $&pm{k}"
+echo "cm loop {k}: dc gain $&t0{k} dB, unity at $&fu{k} Hz"
+let pms[{index}] = pm{k}"""
+
+
+def code_pins(code):
+    """The code pins' sources VB4..VB0 at code."""
+    return "\n".join(f"VB{bit} c{bit} 0 {{vdd}}" if (code >> bit) & 1 else f"VB{bit} c{bit} 0 0"
+                     for bit in range(4, -1, -1))
+
+
+def deck(header, opened_path, rng, code=CODE):
+    """The loop-gain deck on the opened macro in opened_path."""
+    ports = drawn.LOOP_PORTS
+    silence = "\n".join(f"alter VI{k} ac=0" for k in NODES)
+    loops = "\n".join(LOOP.format(k=k, cmc=ports[k][0], co=ports[k][1], silence=silence, index=i)
+                      for i, k in enumerate(NODES))
+    return DECK.format(
+        code=code, rng=rng, header=header, opened_path=opened_path, root=ROOT, code_pins=code_pins(code),
+        opened=OPENED, nodes=len(NODES), loops=loops,
+        loop_ports=" ".join(" ".join(ports[k]) for k in NODES),
+        sources="\n".join(f"VI{k} {ports[k][1]} {ports[k][0]} dc 0 ac 0" for k in NODES))
+
+
+def margins(text):
+    """{pm1 .. pm5, pm_min_deg} as the deck printed them, each once and finite."""
+    found = {}
+    for name in [f"pm{k}" for k in NODES] + ["pm_min_deg"]:
+        values = re.findall(rf"^{name} = (\S+)$", text, re.M)
+        if len(values) != 1:
+            raise RuntimeError(f"cmloop.sp printed {name} {len(values)} times, not once")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise RuntimeError(f"cmloop.sp printed {name} = {values[0]!r}, not a number") from None
+        if not math.isfinite(found[name]):
+            raise RuntimeError(f"cmloop.sp printed {name} = {values[0]}")
+    if re.search(r"(?im)^.*\bmeas\w*\b.*\bfailed\b", text):
+        raise RuntimeError("a measure of cmloop.sp failed, so a loop's figures rest on another's")
+    if found["pm_min_deg"] != min(found[f"pm{k}"] for k in NODES):
+        raise RuntimeError("cmloop.sp's pm_min_deg is not the least of pm1 .. pm5")
+    return found
+
+
+# outside signoff: tools/spicerun.py's header, the netlist given
+def standalone(corner, workdir):
+    sys.path.insert(0, os.path.join(ROOT, "tools"))
+    import spicerun  # noqa: E402
+    c = spicerun.CORNERS[corner]
+    os.makedirs(workdir, exist_ok=True)
+    header = os.path.join(workdir, "header.sp")
+    with open(header, "w") as f:
+        f.write(spicerun.header(corner, c["vdd"], c["temp"], 1, False, cells=False))
+    spicerun.write_spiceinit(workdir)
+    return header
+
+
+def arguments(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--standalone", metavar="CORNER", help="run outside signoff at tt, slow or fast")
+    ap.add_argument("--netlist", default=os.path.join(ROOT, "build", "extracted", f"{drawn.MACRO}.spice"),
+                    help="standalone: the drawn macro's extracted netlist (default: signoff extract's)")
+    ap.add_argument("--range", type=int, choices=(0, 1), default=0, dest="rng",
+                    help="the rng pin: 0 (1.00 MHz) or 1 (0.500 MHz)")
+    return ap.parse_args(argv)
+
+
+def main():
+    a = arguments()
+
+    # take the header, netlist and run folder
+    if a.standalone:
+        workdir = os.path.join(ROOT, "build", "blocks", f"cmloop.{a.standalone}" + (".r1" if a.rng else ""))
+        header, netlist = standalone(a.standalone, workdir), a.netlist
+    else:
+        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+            if not os.environ.get(key):
+                sys.exit(f"cmloop: {key} is not set (run under signoff, or with --standalone CORNER)")
+        workdir, header, netlist = (os.environ[k] for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    print(f"cmloop: range {a.rng}, code {CODE}", flush=True)
+
+    try:
+        # check the drawn macro, then open its loops in a copy
+        ref = drawn.reference()
+        macro = drawn.check(netlist, ref)
+        print("cmloop: " + macro.summary(ref), flush=True)
+        text, opened = drawn.open_loops(macro, ref, OPENED)
+        for k in NODES:
+            line, port = drawn.LOOP_PORTS[k]
+            print(f"cmloop: node {k}: {len(opened[k])} sinks of {ref.drivers[line]} otas opened from {line} "
+                  f"to {port} ({', '.join(opened[k])})", flush=True)
+        opened_path = os.path.join(workdir, f"{OPENED}.spice")
+        with open(opened_path, "w") as f:
+            f.write(text)
+
+        # run the loop gain of each node
+        print("cmloop: AC loop gain of each node", flush=True)
+        out = run_deck(workdir, "cmloop", deck(header, opened_path, a.rng))
+        figures = margins(out)
+    except (drawn.NetlistError, RuntimeError, ValueError, OSError) as e:
+        sys.exit(f"cmloop: {e}")
+    for line in re.findall(r"^cm loop \d.*$", out, re.M):
+        print(line)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,98 @@
+* lectrimladder, extracted by Magic
+.subckt lectrimladder inp inn outp outn vcm iref d4 d3 d2 d1 d0 rng vdd vss
+X0 nb nb vss vss sg13_hv_nmos ad=3.4p pd=20.68u as=3.4p ps=20.68u w=10u l=8u pre_layout=0
+X1 pc2 pc2 vdd vdd sg13_hv_pmos ad=12p pd=60u as=12p ps=60u w=40u l=4u pre_layout=0
+X2 vss n5p outp outp sg13_hv_pmos ad=3.4p pd=20.68u as=3.4p ps=20.68u w=10u l=1u pre_layout=0
+X3 vss n5n outn outn sg13_hv_pmos ad=3.4p pd=20.68u as=3.4p ps=20.68u w=10u l=1u pre_layout=0
+X4 n1p cmc1 vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X5 vss cmc1 n1n vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X6 vss vss vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X7 n1p nc2 vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=1.875u l=4u pre_layout=0
+X8 xladder_xg_in_x1 inp xladder_xg_in_s1 vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=6u l=0.5u pre_layout=0
+X9 n1p cmc1 vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X10 vss cmc1 n1n vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X11 vss vss vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X12 n1p nc2 vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=1.875u l=4u pre_layout=0
+X13 xladder_xg_s_x1 n1n xladder_xg_s_s1 vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=6u l=0.5u pre_layout=0
+X14 n1p cmc1 vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X15 vss cmc1 n1n vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X16 vss vss vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X17 n1p nc2 vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=1.875u l=4u pre_layout=0
+X18 xladder_xg_21_x1 n2n xladder_xg_21_s1 vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=6u l=0.5u pre_layout=0
+X19 n2p cmc2 vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=12.5u l=4u pre_layout=0
+X20 vss cmc2 n2n vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X21 vss vss vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X22 n2p nc2 vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=1.875u l=4u pre_layout=0
+X23 xladder_xg_12_x1 n1p xladder_xg_12_s1 vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=6u l=0.5u pre_layout=0
+X24 n2p cmc2 vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X25 vss cmc2 n2n vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X26 vss vss vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X27 n2p nc2 vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=1.875u l=4u pre_layout=0
+X28 xladder_xg_32_x1 n3n xladder_xg_32_s1 vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=6u l=0.5u pre_layout=0
+X29 n3p cmc3 vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X30 vss cmc3 n3n vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X31 vss vss vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X32 n3p nc2 vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=1.875u l=4u pre_layout=0
+X33 xladder_xg_23_x1 n2p xladder_xg_23_s1 vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=6u l=0.5u pre_layout=0
+X34 n3p cmc3 vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X35 vss cmc3 n3n vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X36 vss vss vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X37 n3p nc2 vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=1.875u l=4u pre_layout=0
+X38 xladder_xg_43_x1 n4n xladder_xg_43_s1 vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=6u l=0.5u pre_layout=0
+X39 n4p cmc4 vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X40 vss cmc4 n4n vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X41 vss vss vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X42 n4p nc2 vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=1.875u l=4u pre_layout=0
+X43 xladder_xg_34_x1 n3p xladder_xg_34_s1 vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=6u l=0.5u pre_layout=0
+X44 n4p cmc4 vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X45 vss cmc4 n4n vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X46 vss vss vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X47 n4p nc2 vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=1.875u l=4u pre_layout=0
+X48 xladder_xg_54_x1 n5n xladder_xg_54_s1 vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=6u l=0.5u pre_layout=0
+X49 n5p cmc5 vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X50 vss cmc5 n5n vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X51 vss vss vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X52 n5p nc2 vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=1.875u l=4u pre_layout=0
+X53 xladder_xg_45_x1 n4p xladder_xg_45_s1 vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=6u l=0.5u pre_layout=0
+X54 n5p cmc5 vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X55 vss cmc5 n5n vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X56 vss vss vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=13.125u l=4u pre_layout=0
+X57 n5p nc2 vss vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=1.875u l=4u pre_layout=0
+X58 xladder_xg_l_x1 n5n xladder_xg_l_s1 vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=6u l=0.5u pre_layout=0
+X59 cmc1 cmc1 vss vss sg13_hv_nmos ad=2.55p pd=15.68u as=2.55p ps=15.68u w=7.5u l=4u pre_layout=0
+X60 cmc2 cmc2 vss vss sg13_hv_nmos ad=2.55p pd=15.68u as=2.55p ps=15.68u w=7.5u l=4u pre_layout=0
+X61 cmc3 cmc3 vss vss sg13_hv_nmos ad=2.55p pd=15.68u as=2.55p ps=15.68u w=7.5u l=4u pre_layout=0
+X62 cmc4 cmc4 vss vss sg13_hv_nmos ad=2.55p pd=15.68u as=2.55p ps=15.68u w=7.5u l=4u pre_layout=0
+X63 cmc5 cmc5 vss vss sg13_hv_nmos ad=2.55p pd=15.68u as=2.55p ps=15.68u w=7.5u l=4u pre_layout=0
+X64 n1p m1p vss rsil w=1u l=10u
+X65 n1n m1n vss rsil w=1u l=10u
+X66 n2p m2p vss rsil w=1u l=10u
+X67 n2n m2n vss rsil w=1u l=10u
+X68 n3p m3p vss rsil w=1u l=10u
+X69 n3n m3n vss rsil w=1u l=10u
+X70 n4p m4p vss rsil w=1u l=10u
+X71 n4n m4n vss rsil w=1u l=10u
+X72 n5p m5p vss rsil w=1u l=10u
+X73 n5n m5n vss rsil w=1u l=10u
+X74 n1p mc2p vss rsil w=1u l=90u
+X75 n1n mc2n vss rsil w=1u l=90u
+X76 m1p vss cap_cmim w=20u l=20u
+X77 m1n vss cap_cmim w=20u l=20u
+X78 m2p vss cap_cmim w=20u l=20u
+X79 m2n vss cap_cmim w=20u l=20u
+X80 m3p vss cap_cmim w=20u l=20u
+X81 m3n vss cap_cmim w=20u l=20u
+X82 m4p vss cap_cmim w=20u l=20u
+X83 m4n vss cap_cmim w=20u l=20u
+X84 m5p vss cap_cmim w=20u l=20u
+X85 m5n vss cap_cmim w=20u l=20u
+X86 m1p vss cap_cmim w=13.09u l=13.09u
+X87 m1n vss cap_cmim w=13.09u l=13.09u
+X88 mc2p n3p cap_cmim w=20u l=20u
+X89 mc2n n3n cap_cmim w=20u l=20u
+Cw0 cmc1 vss 1.28083e-14
+Cw1 n1p vss 5.1e-14
+Cw2 n1n vss 5.1e-14
+Cw3 n1p n1n 2.2e-15
+Cw4 cmc2 nc2 6.24e-18
+.ends lectrimladder

@@ -26,13 +26,13 @@ flow (OpenROAD or other) is part of it.
 
 Every figure names its run and its view:
 
-- **signoff run**: `signoff run signoff/lectrimladder.toml` inside the CI
-  run of commit eb862e6 in the README. Every row is met, and the verdict is
-  SIGNOFF PASS. Figures of earlier commits, named where used, are of the
-  otas' smaller bias copies before eb862e6.
-  Every leaf (ota, cmfb, dac, bias, buffer) is its extracted netlist (Magic,
-  capacitance only), the ota in all eleven positions and the cmfb in all
-  five. Only the wiring between the cells keeps an estimate.
+- **signoff run**: `signoff run signoff/lectrimladder.toml` (and
+  signoff/lectrimladder_iq.toml for the pair) inside the CI run of @CI@ in
+  the README, on the whole drawn macro, extracted flat by Magic
+  (capacitance only): every leaf, the caps, their leads and the wiring
+  between them. Every row is met, and the verdict is SIGNOFF PASS. Figures
+  of earlier commits, named where used, are of the extracted leaves with an
+  estimate of the wiring between them.
 - **model**: the Verilog-A ota (model/ota_gmc.va), fitted per corner and
   code from block runs of the extracted ota (`make model-records`).
 - **schematic**: block runs on the cells' schematics, named where used.
@@ -396,9 +396,72 @@ each cap_cmim's series lead then over-corrects (doc/notes/model-fit.md).
 
 ## Layout
 
-Every leaf is drawn with the kit's PCells, DRC-clean in KLayout and
-LVS-matched in netgen (the signoff run of each leaf's own configuration in
-the same CI run):
+The macro is drawn whole (layout/lectrimladder.py) from the five drawn
+leaves: eleven otas in one column in the signal-flow graph's order, g_in at
+the top, each node's cmfb beside its otas on the left, the cap_cmim arrays
+on the right in node order, bias and dac at the head and the buffer at the
+foot. It is DRC-clean in the kit's KLayout deck and LVS-matched in netgen
+(signoff/lectrimladder_layout.toml, @CI@), and the rows above are judged
+on its flat extraction.
+
+| macro | size | area | LEF |
+|---|---|---|---|
+| lectrimladder | 528.24 x 395.22 um | 0.209 mm^2 | build/layout/lectrimladder.lef |
+| lectrimladder_iq | 1062.48 x 395.22 um | 0.420 mm^2 | build/layout/lectrimladder_iq.lef |
+
+`make layout` writes each macro's GDS and LEF (CLASS BLOCK, origin at the
+lower left). Every signal pin is a 0.4 um Metal5 pin at the top or bottom
+edge; vdd and vss are TopMetal2 pins, 28 x 4 um, at the top and bottom
+edge. Inside the macro, Metal1 to Metal4 and TopMetal1 are obstructed
+whole; Metal5 and TopMetal2 only where drawn, so a router may cross the
+macro on TopMetal2 between the supply strips. Pin centres of lectrimladder,
+in um from its lower left corner:
+
+| pin | layer | x | y |
+|---|---|---|---|
+| vdd | TopMetal2 | 14.00 | 393.22 |
+| iref | Metal5 | 119.89 | 394.82 |
+| vcm | Metal5 | 125.17 | 394.82 |
+| rng | Metal5 | 151.57 | 394.82 |
+| inp | Metal5 | 155.30 | 394.82 |
+| inn | Metal5 | 156.30 | 394.82 |
+| d4 | Metal5 | 248.07 | 394.82 |
+| d3 | Metal5 | 281.91 | 394.82 |
+| d2 | Metal5 | 299.19 | 394.82 |
+| d1 | Metal5 | 309.57 | 394.82 |
+| d0 | Metal5 | 311.67 | 394.82 |
+| outp | Metal5 | 145.31 | 0.40 |
+| outn | Metal5 | 160.29 | 0.40 |
+| vss | TopMetal2 | 214.00 | 2.00 |
+
+The pair has the same pins with the prefixes i and q on the signals of each
+core (iinp at x 155.30, qinp at x 907.18, qinn at x 906.18, ioutp 145.31,
+ioutn 160.29, qoutp 917.17, qoutn 902.19), and its shared pins at x 454.22
+(iref), 459.50 (vcm) and 582.40 to 646.00 (d4..d0); its LEF gives each.
+
+The supply rails are TopMetal2 strips, vdd on the outer side and vss on the
+inner, joined by bars at the foot and the head. The layout script computes
+the drop between each mirror master's supply tap (the dac's pc2 master, the
+bias's nb and pb masters) and every copy's, from the drawn widths, lengths
+and vias (the kit's extraction table) and each leaf's current, and stops
+the build over 0.2 mV. The drop is 0.044 mV on vdd and 0.039 mV on vss in
+the macro, and 0.114 and 0.106 mV in the pair. signoff extracts capacitance
+only, so no row simulates these drops.
+
+Each node's two sides are wired as mirror images, between vss shields, so
+that a common-mode signal does not become a differential one. The wiring
+beyond the cells, weighed as the differential signal sees it, differs
+between p and n by at most @PN@ (row pn_wiring, @CI@). The
+cap_cmim units are 20 um squares with one smaller square a side, sized for
+the drawn wiring, which adds 273 to 523 fF a node side beyond the cells
+(top/ladder.sp).
+
+![lectrimladder layout](lectrimladder_layout.png)
+
+![lectrimladder_iq layout](lectrimladder_iq_layout.png)
+
+The leaves, each drawn with the kit's PCells, DRC-clean and LVS-matched in
+its own configuration (the same CI run):
 
 | cell | size | area |
 |---|---|---|
@@ -407,9 +470,6 @@ the same CI run):
 | dac | 148.62 x 58.53 um | 8699 um^2 |
 | bias | 138.21 x 40.76 um | 5633 um^2 |
 | buffer | 29.10 x 36.27 um | 1055 um^2 |
-
-The ladder's cap_cmim (55.7 pF in all) and the wiring between the cells are
-not drawn.
 
 ![ota layout](ota_layout.png)
 

@@ -11,3 +11,16 @@ that the generator still writes them byte for byte.
 | garbled_line_301.ac | the first with one number garbled on line 301 | refused |
 | two_tone_im3_m50dbc.txt | 0.1 V tones at 300 and 330 kHz, products at -50 and -56 dBc, 70 us | IM3 -50.0 dBc |
 | two_tone_short.txt | the same record cut to 50 us, shorter than the 66.7 us window | refused |
+| drawn/cells/*.sp, drawn/top/*.sp | a small schematic macro: the ladder's eleven otas (three on node 1) with the sinks of cells/ota.sp, five cmfbs, 14 cap_cmim units | the reference of the drawn checks |
+| drawn/flat.spice | that macro drawn and extracted, flat, as signoff writes it | drawn; sinks 6, 4, 4, 4, 4 |
+| drawn/hierarchical.spice | the schematic macro, its blocks instantiated | refused |
+| drawn/cw_line.spice | the flat macro with the schematic's CW1p line | refused |
+| drawn/missing_unit.spice | the flat macro less one 20 um unit | refused |
+| drawn/twice.spice | the flat macro defined twice | refused |
+| drawn/sinks_five.spice | five sinks on cmc1 | loops not opened |
+| drawn/sink_size.spice | one sink on cmc2 of 12.5u/4u | loops not opened |
+| drawn/with_leaves.spice | the flat macro, an extracted ota and a schematic cmfb | ota extracted, cmfb schematic |
+| wiring/macro.spice | a flat macro's wiring capacitors (every node side and top plate to vss, n1p to n1n, n1p to its top plate, n3p to C2's top plate, n1p to an ota's inner net) with an ota, cmfb and buffer whose pins carry known wiring | n1p 177, n1n 174, n2p..n5p 144 (n3p 177), n2n..n5n 146 (n3n 176) fF beyond the cells |
+| wiring/no_n3n.spice | the same with no wiring on n3n | refused |
+| wiring/garbled.spice | the same with a wiring capacitor that has no value | refused |
+| wiring/no_leaves.spice | the macro alone | refused |
