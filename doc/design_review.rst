@@ -18,6 +18,10 @@ commit da1ed18. Rows R16 to R18 came from the third round's reading of the
 second range and the I/Q pair (plan sections 9.3 to 9.5); their runs are the
 ``signoff run signoff/lectrimladder.toml`` of commit db00670 (every leaf
 extracted) and the CI run of commit d8b05a3, which carry the same circuits.
+Rows R24, R25 and R27 came from the fourth round, on the macro drawn whole
+(plan section 10); their runs are the CI run of commit 9aece98, on the
+whole extracted macro. R23 and R28 came from the same round, on power-down
+and the linear range near the edge, and are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -362,11 +366,12 @@ extracted) and the CI run of commit d8b05a3, which carry the same circuits.
        weight of each capacitor), and ``tools/cap_passes.py`` draws,
        extracts and regenerates until no cap moves by more than 0.5 %.
      - LVS of lectrimladder and lectrimladder_iq in
-       signoff/lectrimladder_layout.toml, @CI@: matched (100 cap_cmim, 14
-       rsil, 14 rppd a core). ``tests/test_gen_ladder.py``: every node
+       signoff/lectrimladder_layout.toml, CI run of commit 9aece98: matched
+       (96 cap_cmim, 14 rsil, 14 rppd a core). ``tests/test_gen_ladder.py``: every node
        side within the smallest square's capacitance (2.4 fF) of its
        target, p and n alike. ``make ladder`` from the estimate-sized
-       ladder: @PASSES@.
+       ladder settled in three passes (-6.0 to -7.3 %, then at most
+       0.85 %, then at most 0.11 %).
    * - R24
      - The command benches would not simulate the drawn macro
      - trim, model and cmloop wrote decks that included $SIGNOFF_NETLIST
@@ -383,9 +388,10 @@ extracted) and the CI run of commit d8b05a3, which carry the same circuits.
        no CW line. ``benches/cmloop.py`` opens each loop at the otas'
        controlled sinks on cmc_k, found by cells/ota.sp's XMK1 size and
        counted (6, 4, 4, 4, 4).
-     - @CI@: every trim, model and cmloop run's log names the drawn,
-       extracted macro; the model bench's names the extracted ota it
-       fitted (Cout 42.0 fF); cm_loop_stability @CMLOOP@.
+     - CI run of commit 9aece98: every trim, model and cmloop run's log
+       names the drawn, extracted macro; the model bench's names the
+       extracted ota it fitted (Cout 42.0 fF at tt); cm_loop_stability
+       82.5 deg (slow).
        ``tests/test_drawn.py`` (30 cases) holds the check and the loop
        opening on flat, hierarchical, CW, short and miscounted netlists.
    * - R27
@@ -401,9 +407,11 @@ extracted) and the CI run of commit d8b05a3, which carry the same circuits.
        pair's). The macro's own layout fault,
        ``tests/faults/macro_g34_crossed.patch``, crosses g_34's two output
        rows onto the other side's n4 track.
-     - @CI@: cmfb_sense_swapped caught by startup (@FAULTCMFB@);
-       macro_g34_crossed caught by function_pass_typical (@FAULTG34@),
-       and LVS refuses it.
+     - CI run of commit 9aece98: cmfb_sense_swapped caught by startup
+       (110 us at every corner); macro_g34_crossed caught by noise
+       (26796 uVrms at tt), and LVS refuses it. Aimed first at
+       function_pass_typical, it went uncaught there (-6.62 dB on the drawn
+       macro, doc/notes/macro-fault-aim.md).
    * - R23
      - Power-down that sinks iref still draws the host's 10 uA, and a
        slip of one master cannot be caught

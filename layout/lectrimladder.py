@@ -7,8 +7,8 @@ import sys
 import gdstk
 
 import caps
-from kit import (Drawing, GRID, METAL3, METAL4, METAL5, ROOT, TOPMETAL1, TOPMETAL2, TOPVIA1, TOPVIA2, VIA3, VIA4,
-                 Kit, port, read_subckt, snap, write)
+from kit import (Drawing, METAL4, METAL5, ROOT, TOPMETAL1, TOPMETAL2, TOPVIA1, TOPVIA2, VIA3, VIA4, Kit, port,
+                 read_subckt, snap, write)
 
 LEAVES = ["ota", "cmfb", "dac", "bias", "buffer"]
 NAME = sys.argv[1] if len(sys.argv) > 1 else "lectrimladder"
@@ -300,9 +300,7 @@ def rail_drops(rails, ports, all_taps):
         copies = [k for k, t in enumerate(taps) if t[6] == "copy"]
         if not masters or not copies:
             raise SystemExit("lectrimladder.py: the %s rail has no master or no copy tap" % net)
-        worst, m0, c0 = max((abs(volts[leaf[c]] - volts[leaf[m]]), m, c) for m in masters for c in copies)
-        if os.environ.get("DEBUG_RAIL"):
-            print(net, taps[m0], taps[c0], volts[leaf[m0]], volts[leaf[c0]], volts[m0], volts[c0])
+        worst = max(abs(volts[leaf[c]] - volts[leaf[m]]) for m in masters for c in copies)
         report[net] = worst
         print("lectrimladder layout: %s rail, worst master-to-copy drop %.3f mV over %d copies (limit %.1f mV)"
               % (net, worst * 1e3, len(copies), DROP_LIMIT * 1e3))

@@ -19,6 +19,7 @@ from lectrimladder.plot import (plot_ac_corners, plot_ac_ranges, plot_bars, plot
 from lectrimladder.prototype import ideal_response  # noqa: E402
 
 RUN = os.path.join(ROOT, "build", "signoff", "lectrimladder", "spec")
+RUN_IQ = os.path.join(ROOT, "build", "signoff", "lectrimladder_iq", "spec")
 DOC = os.path.join(ROOT, "doc")
 # the trim point's run folder of each corner
 TRIM_POINT = {"tt": "tt", "slow": "slow_temp_27_vdd_3.3", "fast": "fast_temp_27_vdd_3.3"}
@@ -29,12 +30,12 @@ ROLES = [("M1/M2, input pair", r"xm[12]$"), ("R1, degeneration", r"xr1$"),
          ("MC/MN, cascodes", r"xm[cn][34]$"), ("MF/MK, output sinks", r"xm[fk][12]$")]
 
 
-def values(row):
+def values(row, run=RUN):
     """{where: value} of one row of the signoff run's values.csv."""
-    with open(os.path.join(RUN, "values.csv")) as f:
+    with open(os.path.join(run, "values.csv")) as f:
         out = {r["where"]: float(r["value"]) for r in csv.DictReader(f) if r["row"] == row}
     if not out:
-        raise SystemExit(f"datasheet_plots: no row {row} in {RUN}/values.csv")
+        raise SystemExit(f"datasheet_plots: no row {row} in {run}/values.csv")
     return out
 
 
@@ -59,7 +60,7 @@ def ac_corners():
         sweeps.append((f"{corner}, code {code}: edge {measure.edge_hz(f, h)/1e6:.4f} MHz", f, h))
     fi = np.logspace(4, 7, 600)
     plot_ac_corners(os.path.join(DOC, "ac_corners.png"), sweeps, fi, ideal_response(fi),
-                    title="After trim, 3.3 V, 27 C, extracted leaves (signoff run, trim bench)")
+                    title="After trim, 3.3 V, 27 C, extracted, whole macro (signoff run, trim bench)")
 
 
 def trimmed_sweeps(bench):
@@ -83,17 +84,17 @@ def ac_ranges():
               for f0, bench in ((1.0e6, "trim"), (0.5e6, "trim_r1"))]
     plot_ac_ranges(os.path.join(DOC, "ac_ranges.png"), ranges,
                    title="After trim, rng = 0 (solid) and rng = 1 (dashed), 3.3 V, 27 C\n"
-                         "extracted leaves (signoff run, trim and trim_r1 benches)")
+                         "extracted, whole macro (signoff run, trim and trim_r1 benches)")
 
 
 def iq_seeds():
     """Histograms of the I/Q gain and phase mismatch over the 20 seeds."""
-    gain, phase = values("iq_gain_mismatch"), values("iq_phase_mismatch")
+    gain, phase = values("iq_gain_mismatch", RUN_IQ), values("iq_phase_mismatch", RUN_IQ)
     plot_histograms(os.path.join(DOC, "iq_seeds.png"),
                     [(list(gain.values()), "|G_I - G_Q|, 10 kHz .. edge/2 (dB)", 0.25),
                      (list(phase.values()), "|phase_I - phase_Q|, 10 kHz .. edge/2 (deg)", 1.0)],
                     title=f"I/Q pair over {len(gain)} mismatch seeds, tt, code 13\n"
-                          "extracted leaves (signoff run, iq bench)")
+                          "extracted, whole pair (signoff run, iq bench)")
 
 
 def ripple_seeds():
@@ -101,7 +102,7 @@ def ripple_seeds():
     seeds = sorted(v, key=lambda w: int(w.split()[-1]))
     plot_bars(os.path.join(DOC, "ripple_seeds.png"), [w.replace("tt sample", "seed") for w in seeds],
               [v[w] for w in seeds], "ripple, 10 kHz .. 0.9 MHz (dB)", limit=1.0,
-              title="Ripple after trim over 20 mismatch seeds, tt, extracted leaves (signoff run)")
+              title="Ripple after trim over 20 mismatch seeds, tt, extracted, whole macro (signoff run)")
 
 
 def noise():
@@ -205,7 +206,7 @@ def im3_spectrum():
     plot_spectrum(os.path.join(DOC, "im3_spectrum.png"), f, db,
                   marks=[(270e3, "IM3"), (360e3, "IM3")], f_max=1.2e6, floor_db=-160,
                   title=f"Two tones of 50 mV at 300 and 330 kHz, tt, code 16: IM3 {im3:.1f} dBc\n"
-                        "extracted leaves (signoff run, im3 bench)")
+                        "extracted, whole macro (signoff run, im3 bench)")
 
 
 def edge_temp():
@@ -222,7 +223,7 @@ def edge_temp():
             if len(pts) >= 2:
                 series.append((f"{corner}, {vdd} V", [t for t, _ in pts], [e for _, e in pts], f"C{k}", fmt))
     plot_lines(os.path.join(DOC, "edge_temp.png"), series, "temperature (C)", "edge, -0.5 dB (MHz)",
-               title="Edge with the 27 C code held (band: 6 % stretch row)\nextracted leaves (signoff run, trim bench)",
+               title="Edge with the 27 C code held (band: 6 % stretch row)\nextracted, whole macro (signoff run, trim bench)",
                band=(0.94, 1.06))
 
 

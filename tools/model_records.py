@@ -33,8 +33,8 @@ SHORT_VIEW = "model fitted on the extracted leaves"
 TRIM_VDD, TRIM_TEMP = 3.3, 27
 CODE = 16
 
-# two tones, as benches/im3.sp
-IM3_DECK = os.path.join(ROOT, "benches", "im3.sp")
+# two tones, as benches/im3.cir (the body of benches/im3.sp)
+IM3_DECK = os.path.join(ROOT, "benches", "im3.cir")
 SPACING_HZ = 30e3
 GRID_HZ, PERIODS = 30e3, 2
 AMPLITUDE_V = 0.05
@@ -296,14 +296,18 @@ def write_inputs():
 
 
 def im3_plan():
-    """The .options and tran lines of benches/im3.sp, which the model's records copy."""
+    """The .options line of benches/im3.cir and its tran at rng = 0 (s = 1), which the model's records copy."""
     with open(IM3_DECK) as f:
         text = f.read()
     options = re.search(r"^\.options\s.*$", text, re.M)
-    tran = re.search(r"^tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", text, re.M)
-    if not (options and tran):
-        raise SystemExit(f"model_records: no .options or tran line in {IM3_DECK}")
-    return options.group(0), tran.group(0)
+    step = re.search(r"^let tstep = (\S+)\*s\s*$", text, re.M)
+    stop = re.search(r"^let tstop = (\S+)\*s\s*$", text, re.M)
+    if not (options and step and stop):
+        raise SystemExit(f"model_records: no .options line or tstep and tstop in {IM3_DECK}")
+    # the bench reads one period of the grid after its settling; the records read PERIODS
+    step, stop = float(step.group(1)), float(stop.group(1))
+    stop += (PERIODS - 1) / GRID_HZ
+    return options.group(0), f"tran {step:g} {stop:.6g} 0 {step:g}"
 
 
 def two_tone_source(f1, f2, amplitude, options):

@@ -167,18 +167,18 @@ The buffer draws 2 x 15 uA.
 ## Results
 
 The figures below come from the whole `signoff run
-signoff/lectrimladder.toml` inside `.ci/run` on commit eb862e6, in a clean
-clone with ../shared beside it (the CI run below). Every leaf is its
-extracted netlist (Magic, capacitance only), the ota in all eleven positions
-and the cmfb in all five; each run folder's cells.spice shows them. The
-verdict was SIGNOFF PASS: every row of the specification is met at every
-corner, and so are the second range's rows, the I/Q pair's rows and the mode
-change; the stretch row edge_drift_temp_stretch is printed as missed.
-Commit eb862e6 drew the otas' bias copies, and their masters with them, at
-four times the area for the I/Q gain match (doc/notes/iq-gain-mismatch.md)
-and regenerated top/ladder.sp on the drawn cells; every figure below is of
-that tree, and the figures of earlier commits named elsewhere in this README
-are of the smaller copies. The corners are:
+signoff/lectrimladder.toml` (and signoff/lectrimladder_iq.toml for the pair)
+inside `.ci/run` on commit 9aece98, in a clean clone with ../shared beside
+it (the CI run below). Every bench simulates the whole drawn macro as
+signoff extracts it, flat (Magic, capacitance only): the five leaves, the
+caps and their leads, and the wiring between them; each run folder's
+cells.spice shows it, and every trim, model and cmloop run's log names the
+drawn, extracted macro that it loaded. The verdict was SIGNOFF PASS on every
+configuration: every row of the specification is met at every corner, and
+so are the second range's rows, the I/Q pair's rows and the mode change;
+the stretch row edge_drift_temp_stretch is printed as missed. Figures of
+earlier commits named elsewhere in this README are of the extracted leaves
+with an estimate of the wiring between them. The corners are:
 
 - tt: tt, 3.3 V, 27 C.
 - slow: ss, 2.7 V, -40 C, with rppd, rsil and cap_cmim at wcs.
@@ -190,28 +190,28 @@ stretch row).
 
 | row | limit | worst figure | where | view | status |
 |---|---|---|---|---|---|
-| edge_trimmed | 0.98 to 1.02 MHz | 1.0100 MHz (0.9958 to 1.0100) | fast, 3.3 V, 27 C | extracted, all five leaves | met |
-| edge_held | 0.88 to 1.12 MHz | 1.0796 MHz (0.9277 to 1.0796) | fast, -40 C, 3.6 V | extracted, all five leaves | met |
-| ripple | at most 1.0 dB | 0.698 dB | fast | extracted, all five leaves | met |
-| ripple_mismatch (20 seeds) | at most 1.0 dB | 0.585 dB | tt, seed 17 | extracted, all five leaves | met |
-| attenuation | at least 40 dB | 50.47 dB | slow | extracted, all five leaves | met |
-| im3 (codes 0, 16, 31) | at most -40 dBc | -56.54 dBc (code 0) | fast | extracted, all five leaves | met |
-| noise | at most 300 uVrms | 210.6 uVrms | tt | extracted, all five leaves (.noise) | met |
-| supply_current | at most 480 uA | 346.0 uA | tt | extracted, all five leaves (transient) | met |
-| model_edge | at most 3 % | 0.138 % | fast | model against extracted, all five leaves | met |
-| function_pass_typical | -7 to -5 dB | -6.139 dB | tt | extracted, all five leaves (transient) | met |
-| function_stop_typical | at least 40 dB | 53.67 dB | tt | extracted, all five leaves (transient) | met |
-| function_pass | -7 to -5 dB | -6.172 dB | slow | extracted, all five leaves (transient) | met |
-| function_stop | at least 40 dB | 51.23 dB | slow | extracted, all five leaves (transient) | met |
-| cm_loop_stability | at least 45 deg | 84.3 deg | slow | extracted, all five leaves (AC) | met |
-| startup (codes 0, 16, 31) | at most 100 us | 13.34 us | slow | extracted, all five leaves (transient) | met |
-| edge_drift_temp_stretch (stretch) | 0.94 to 1.06 MHz | 1.0766 MHz (0.9324 to 1.0766) | fast, -40 C, 3.3 V | extracted, all five leaves | missed; gates nothing |
-| im3_stretch (stretch) | at most -46 dBc | -56.54 dBc | fast | extracted, all five leaves | met |
+| edge_trimmed | 0.98 to 1.02 MHz | 0.9952 MHz (0.9952 to 1.0042) | slow, 3.3 V, 27 C | extracted, whole macro | met |
+| edge_held | 0.88 to 1.12 MHz | 0.9229 MHz (0.9229 to 1.0729) | fast, 105 C, 2.7 V | extracted, whole macro | met |
+| ripple | at most 1.0 dB | 0.707 dB | fast | extracted, whole macro | met |
+| ripple_mismatch (20 seeds) | at most 1.0 dB | 0.599 dB | tt, seed 16 | extracted, whole macro | met |
+| attenuation | at least 40 dB | 50.32 dB | slow | extracted, whole macro | met |
+| im3 (codes 0, 16, 31) | at most -40 dBc | -56.53 dBc (code 0) | fast | extracted, whole macro | met |
+| noise | at most 300 uVrms | 210.7 uVrms | tt | extracted, whole macro (.noise) | met |
+| supply_current | at most 480 uA | 346.0 uA | tt | extracted, whole macro (transient) | met |
+| model_edge | at most 3 % | 0.383 % | fast | model against extracted, whole macro | met |
+| function_pass_typical | -7 to -5 dB | -6.138 dB | tt | extracted, whole macro (transient) | met |
+| function_stop_typical | at least 40 dB | 53.59 dB | tt | extracted, whole macro (transient) | met |
+| function_pass | -7 to -5 dB | -6.170 dB | slow | extracted, whole macro (transient) | met |
+| function_stop | at least 40 dB | 51.10 dB | slow | extracted, whole macro (transient) | met |
+| cm_loop_stability | at least 45 deg | 82.5 deg | slow | extracted, whole macro (AC, loops opened at the sinks) | met |
+| startup (codes 0, 16, 31) | at most 100 us | 13.17 us | slow | extracted, whole macro (transient) | met |
+| edge_drift_temp_stretch (stretch) | 0.94 to 1.06 MHz | 0.9283 MHz (0.9283 to 1.0696) | fast, 105 C, 3.3 V | extracted, whole macro | missed; gates nothing |
+| im3_stretch (stretch) | at most -46 dBc | -56.53 dBc | fast | extracted, whole macro | met |
 
-IM3 by code, same run: tt -57.02, -63.82 and -73.90 dBc at codes 0, 16 and
-31; slow -57.33, -66.68 and -91.96 dBc; fast -56.54, -61.47 and -67.42 dBc.
+IM3 by code, same run: tt -57.01, -63.83 and -73.90 dBc at codes 0, 16 and
+31; slow -57.37, -66.69 and -91.94 dBc; fast -56.53, -61.47 and -67.23 dBc.
 Each reading is the record's last 33.3 us period; the same reading over the
-period that ends 10 us earlier moved by 0.051 dB at most (code 0, slow).
+period that ends 10 us earlier moved by 0.048 dB at most (code 0, slow).
 
 The trim in the same run probes the gain against 10 kHz as a tester does
 (doc/datasheet.md, "Production trim"). Every run of the trim bench, at each
@@ -222,12 +222,15 @@ code, frequency and reading; those without a frequency are at 1.00 MHz.
 
 | corner | foreseen start | probes | c* | code | untrimmed edge (code 16) | last passband peak after trim |
 |---|---|---|---|---|---|---|
-| tt | 12 | 0 at 1.02: -28.03; 31 at 0.98: -0.389; 12: -1.276; 11: -2.326; 12 at 0.9921: -0.898; 13 at 0.9923: -0.400 dB | 12 | 13 | 1.0419 MHz | -0.205 to +0.002 dB |
-| slow | 24 | 0 at 1.02: -89.23; 31 at 0.98: -0.512; 24: -1.588; 25: -1.035; 25 at 0.9938: -0.825; 26 at 0.9939: -0.552 dB | 26 | 27 | 0.8707 MHz | -0.426 to -0.243 dB |
-| fast | 2 | 0 at 1.02: -6.662; 31 at 0.98: -0.006; 2: -0.957; 1: -2.414; 2 at 0.9900: -0.506; 3 at 0.9903: +0.001 dB | 3 | 3 | 1.2655 MHz | +0.011 to +0.231 dB |
+| tt | 12 | 0 at 1.02: -28.14; 31 at 0.98: -0.385; 12: -1.297; 11: -2.361; 12 at 0.9921: -0.912; 13 at 0.9923: -0.401 dB | 12 | 13 | 1.0419 MHz | -0.103 dB at 3.3 V, 27 C |
+| slow | 24 | 0 at 1.02: -76.32; 31 at 0.98: -0.523; 24: -1.361; 23: -2.064; 24 at 0.9937: -1.083; 25 at 0.9938: -0.697 dB | 24 | 26 | 0.8756 MHz | -0.405 dB at -40 C, 3.6 V (worst) |
+| fast | 2 | 0 at 1.02: -7.384; 31 at 0.98: -0.002; 2: -1.316; 1: -2.961; 2 at 0.9900: -0.769; 3 at 0.9903: -0.095 dB | 2 | 3 | 1.2571 MHz | +0.234 dB at 105 C, 2.7 V (worst) |
 
-Over the 20 mismatch seeds at tt the code was 12 to 16 (13 for eleven of
-them). Every one of the 44 runs took six probes or fewer.
+Over the 20 mismatch seeds at tt the code was 12 to 15 (13 for eight of
+them, 14 for seven). Every one of the 44 runs took six probes or fewer. The
+drawn wiring left the codes where the estimate had them (13, 27 and 3 on
+commit eb862e6; slow now takes 26): tools/gen_ladder.py sized the caps for
+it.
 
 ### Second range (rng = 1)
 
@@ -237,27 +240,27 @@ own name (BENCH_r1), in the same run:
 
 | row | limit | worst figure | where | view | status |
 |---|---|---|---|---|---|
-| edge_trimmed_r1 | 0.490 to 0.510 MHz | 0.5045 MHz (0.4982 to 0.5045) | fast, 3.3 V, 27 C | extracted, all five leaves | met |
-| edge_held_r1 | 0.44 to 0.56 MHz | 0.5561 MHz (0.4513 to 0.5561) | fast, -40 C, 3.6 V | extracted, all five leaves; `make outside-ci` on the tree of commit eb862e6 | met; outside CI since commit 9e4912a |
-| ripple_r1 (10 kHz to 0.45 MHz) | at most 1.0 dB | 0.708 dB | fast | extracted, all five leaves | met |
-| attenuation_r1 (1.0 to 2.5 MHz) | at least 40 dB | 50.09 dB | slow | extracted, all five leaves | met |
-| im3_r1 (150 and 165 kHz, code 16) | at most -40 dBc | -52.85 dBc | tt | extracted, all five leaves | met; codes 0 and 31 run in `make outside-ci` since commit 9e4912a: -48.95 dBc worst (code 0, slow; on the tree of commit eb862e6), met |
-| noise_r1 (1 kHz to 0.5 MHz) | at most 300 uVrms | 183.3 uVrms | tt | extracted, all five leaves (.noise) | met |
-| supply_current_r1 | at most 480 uA | 256.6 uA | tt | extracted, all five leaves (transient) | met |
-| cm_loop_stability_r1 | at least 45 deg | 84.3 deg | fast | extracted, all five leaves (AC) | met |
-| startup_r1 (codes 0, 16, 31) | at most 100 us | 20.56 us | slow | extracted, all five leaves (transient) | met |
-| model_edge_r1 | at most 3 % | 0.014 % | fast | model fitted at rng = 1 against extracted | met |
-| function_pass_r1 (50 kHz) | -7 to -5 dB | -6.176 dB | slow | extracted, all five leaves (transient) | met |
-| function_stop_r1 (1.5 MHz) | at least 40 dB | 51.35 dB | slow | extracted, all five leaves (transient) | met |
+| edge_trimmed_r1 | 0.490 to 0.510 MHz | 0.4980 MHz (0.4980 to 0.5012) | tt, 3.3 V, 27 C | extracted, whole macro | met |
+| edge_held_r1 | 0.44 to 0.56 MHz | 0.5528 MHz (0.4496 to 0.5528) | fast, -40 C, 3.6 V | extracted, whole macro; `make outside-ci` on the tree of commit 9aece98 | met; outside CI since commit 9e4912a |
+| ripple_r1 (10 kHz to 0.45 MHz) | at most 1.0 dB | 0.702 dB | fast | extracted, whole macro | met |
+| attenuation_r1 (1.0 to 2.5 MHz) | at least 40 dB | 49.94 dB | slow | extracted, whole macro | met |
+| im3_r1 (150 and 165 kHz, code 16) | at most -40 dBc | -52.85 dBc | slow | extracted, whole macro | met; codes 0 and 31 run in `make outside-ci` since commit 9e4912a: -48.99 dBc worst (code 0, slow; on the tree of commit 9aece98), met |
+| noise_r1 (1 kHz to 0.5 MHz) | at most 300 uVrms | 183.4 uVrms | tt | extracted, whole macro (.noise) | met |
+| supply_current_r1 | at most 480 uA | 256.6 uA | tt | extracted, whole macro (transient) | met |
+| cm_loop_stability_r1 | at least 45 deg | 81.9 deg | fast | extracted, whole macro (AC, loops opened at the sinks) | met |
+| startup_r1 (codes 0, 16, 31) | at most 100 us | 20.15 us | slow | extracted, whole macro (transient) | met |
+| model_edge_r1 | at most 3 % | 0.118 % | slow | model fitted at rng = 1 against extracted, whole macro | met |
+| function_pass_r1 (50 kHz) | -7 to -5 dB | -6.174 dB | slow | extracted, whole macro (transient) | met |
+| function_stop_r1 (1.5 MHz) | at least 40 dB | 51.23 dB | slow | extracted, whole macro (transient) | met |
 
 The trim at rng = 1 runs at f0 = 0.500 MHz (probes at 0.51, 0.49 and
 0.500 MHz; design review R17). Probes without a frequency are at 0.500 MHz:
 
 | corner | foreseen start | probes | c* | code | untrimmed edge (code 16) |
 |---|---|---|---|---|---|
-| tt | 12 | 0 at 0.51: -31.80; 31 at 0.49: -0.257; 12: -1.535; 13: -0.627; 13 at 0.4961: -0.365 dB | 13 | 13 | 0.5237 MHz |
-| slow | 23 | 0 at 0.51: -56.31; 31 at 0.49: -0.435; 23: -1.374; 22: -2.317; 23 at 0.4968: -1.039; 24 at 0.4968: -0.516 dB | 23 | 25 | 0.4405 MHz |
-| fast | 3 | 0 at 0.51: -10.24; 31 at 0.49: +0.017; 3: -1.136; 2: -2.850; 3 at 0.4951: -0.631; 4 at 0.4953: +0.015 dB | 3 | 4 | 0.6327 MHz |
+| tt | 12 | 0 at 0.51: -31.92; 31 at 0.49: -0.256; 12: -1.567; 13: -0.643; 13 at 0.4961: -0.375 dB | 13 | 13 | 0.5235 MHz |
+| slow | 23 | 0 at 0.51: -56.59; 31 at 0.49: -0.448; 23: -1.769; 24: -0.572; 24 at 0.4968: -0.396 dB | 24 | 24 | 0.4426 MHz |
+| fast | 3 | 0 at 0.51: -10.98; 31 at 0.49: +0.022; 3: -1.542; 4: -0.386; 4 at 0.4953: -0.106 dB | 4 | 4 | 0.6286 MHz |
 
 k, the share of I_u at rng = 1, is 0.4224 at tt, 0.4205 at slow and 0.4238
 at fast on the extracted bias (range_ratio, signoff/bias.toml), set so that
@@ -265,24 +268,27 @@ code 16's edge halves at tt (doc/notes/range-k.md).
 
 ### I/Q pair
 
-The iq bench runs lectrimladder_iq (top/iq.sp) at code 13 and rng = 0, in
-the same run:
+The iq bench runs lectrimladder_iq (top/iq.sp), drawn whole and extracted
+flat, at code 13 and rng = 0, in signoff/lectrimladder_iq.toml of the same
+CI run:
 
 | row | limit | worst figure | where | view | status |
 |---|---|---|---|---|---|
-| iq_gain_mismatch (10 kHz to edge/2, 20 seeds) | at most 0.25 dB | 0.1585 dB (0.0088 to 0.1585) | tt, seed 13 | extracted, all five leaves (AC) | met |
-| iq_phase_mismatch (10 kHz to edge/2, 20 seeds) | at most 1.0 deg | 0.442 deg (0.013 to 0.442) | tt, seed 6 | extracted, all five leaves (AC) | met |
-| iq_crosstalk (0.5 MHz, input on I) | at least 60 dB | 124.38 dB | slow | extracted, all five leaves (AC) | met |
+| iq_gain_mismatch (10 kHz to edge/2, 20 seeds) | at most 0.25 dB | 0.1234 dB (0.008 to 0.1234) | tt, seed 18 | extracted, whole pair (AC) | met |
+| iq_phase_mismatch (10 kHz to edge/2, 20 seeds) | at most 1.0 deg | 0.208 deg (0.012 to 0.208) | tt, seed 2 | extracted, whole pair (AC) | met |
+| iq_crosstalk (0.5 MHz, input on I) | at least 60 dB | 101.75 dB | slow | extracted, whole pair (AC) | met |
 
-Up to 0.9 of the edge the seeds read 0.009 to 0.162 dB and 0.02 to
-1.49 deg. The pair draws 637.1 uA at tt (627.6 at slow, 647.0 at fast, from
-the operating point). Before commit eb862e6 the gain row was missed, at
-0.2792 dB (seed 17, signoff run of commit db00670): sigma(G_I - G_Q) at
-10 kHz was about 0.12 dB, from each ota's own copies of pc2 (MT, I_C2) and
-nb (MS1/MS2, I_C1). Both families, masters and copies, now have four times
-the area at the same W/L (doc/notes/iq-gain-mismatch.md: three attempts on
-the schematic, the third drawn, and a cheaper form that moved the trim's
-centre).
+Up to 0.9 of the edge the seeds read at most 0.151 dB and 0.966 deg. The
+pair draws 637.1 uA at tt (from the operating point). The crosstalk read
+124.38 dB at least on the extracted leaves with estimated wiring (commit
+eb862e6); the drawn pair's two cores share the bias and dac lines, its
+rails and the substrate, and read 101.75 dB. Before commit eb862e6 the gain
+row was missed, at 0.2792 dB (seed 17, signoff run of commit db00670):
+sigma(G_I - G_Q) at 10 kHz was about 0.12 dB, from each ota's own copies of
+pc2 (MT, I_C2) and nb (MS1/MS2, I_C1). Both families, masters and copies,
+now have four times the area at the same W/L (doc/notes/iq-gain-mismatch.md:
+three attempts on the schematic, the third drawn, and a cheaper form that
+moved the trim's centre).
 
 ### Mode change
 
@@ -290,31 +296,36 @@ The modechange bench runs the macro under a 50 kHz tone and changes rng from
 0 to 1 and back, then the code from 0 to 31, each pin through 10 kOhm with a
 10 ns edge, 120 us apart. Row mode_change, at most 100 us until every
 integrating node's common mode is within 20 mV of vcm and the tone within
-1 % of its settled reading: 21.0 us at tt and slow, 21.5 us at fast, met.
-No integrating node's common mode leaves 20 mV of vcm after any change (it
-did by up to 8 mV for 0.24 to 0.54 us before commit eb862e6); the figure is
-the tone's, the length of its one-period window (20 us) plus one to three
-0.5 us steps after the rng changes, and 0 after the code change, whose
-passband gain moves by under 1 %.
+1 % of its settled reading: 21.0 us at tt and slow, 21.5 us at fast, met
+(same run, extracted, whole macro). The figure is the tone's, the length of
+its one-period window (20 us) plus one to three 0.5 us steps after the rng
+changes; no integrating node's common mode leaves 20 mV of vcm.
 
 ### Model
 
 The model bench fits model/ota_gmc.va at the run's corner and code 16 from
 block runs of the extracted ota (a DC sweep for Gm, g3 and go, an AC run for
-cin, cout and the lag), then sweeps the ladder on eleven model otas against
-the transistor macro (same run):
+cin, cout and the lag), then sweeps the ladder on eleven model otas, each
+node side carrying the drawn wiring beyond its cells from the same run's
+extracted macro (273 to 523 fF, lectrimladder/wiring.py), against the
+extracted macro (same run):
 
 | corner | Gm | g3 | lag tau | edge, model | edge, transistors | error |
 |---|---|---|---|---|---|---|
-| tt | 25.16 uS | -10.0 uA/V^3 | 1.113 ns | 1.0426 MHz | 1.0419 MHz | +0.063 % |
-| slow | 24.16 uS | -6.81 uA/V^3 | 0.855 ns | 0.9013 MHz | 0.9006 MHz | +0.077 % |
-| fast | 25.57 uS | -13.6 uA/V^3 | 1.453 ns | 1.1856 MHz | 1.1840 MHz | +0.138 % |
+| tt | 25.16 uS | -10.0 uA/V^3 | 1.113 ns | 1.0447 MHz | 1.0419 MHz | +0.275 % |
+| slow | 24.16 uS | -6.81 uA/V^3 | 0.855 ns | 0.9091 MHz | 0.9062 MHz | +0.318 % |
+| fast | 25.57 uS | -13.6 uA/V^3 | 1.453 ns | 1.1809 MHz | 1.1764 MHz | +0.383 % |
+
+Without the drawn wiring the model read the edge 6.3 % high, and with each
+wiring capacitor counted once 2.2 % (doc/notes/model-wiring.md).
 
 ### The leaves' own configurations
 
 Each drawn leaf has a configuration of kind analog with its own rows on the
-extracted cell alone, at the specification's three corners. Each ended
-SIGNOFF PASS in the same CI run:
+extracted cell alone, at the specification's three corners, and the two
+macros have signoff/lectrimladder_layout.toml (DRC, LVS, LEF and the row
+pn_wiring, in "The macro and the I/Q pair" below). Each ended SIGNOFF PASS
+in the same CI run:
 
 | configuration | row | limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -337,7 +348,8 @@ The planted slips that these rows catch, same run:
 | tests/faults/ota_r1_half.patch | R1 entered at its half-circuit value (71u) in cells/ota.sp | gm_formula | 1.396 to 1.513 |
 | tests/faults/cmfb_layout_gates_swapped.patch | one pair's gates exchanged in the drawn wiring | cm_error | 5.0 to 63.2 mV, over the limit at slow and fast |
 | tests/faults/dac_layout_bits_exchanged.patch | MS1's middle pair and MS0's finger take each other's drains | step_min (LVS fails too) | -0.996 LSB |
-| tests/faults/cmfb_sense_swapped.patch | the cmfb's sense polarity swapped, drawn into its layout | startup, in signoff/lectrimladder.toml | 110 us, over the limit at every corner |
+| tests/faults/cmfb_sense_swapped.patch | the cmfb's sense polarity swapped, drawn into its layout and so into the macro | startup, in signoff/lectrimladder.toml | 110 us, over the limit at every corner |
+| tests/faults/macro_g34_crossed.patch | g_34's two output rows wired to the other side's n4 track in the macro (LVS fails too) | noise, in signoff/lectrimladder.toml | 26796 uVrms at tt (the row holds at tt alone) |
 | tests/faults/bias_range_inverted.patch | the range switch's gates swapped, so rng = 1 keeps the full unit current | range_ratio, in signoff/bias.toml | 2.360 to 2.378 |
 
 The circuit fault on R1 moves the model with the transistors, so model_edge
@@ -353,34 +365,42 @@ patched copy and on the tree of commit 576b269, extracted ota and cmfb):
 
 The design holds these targets, tighter than the rows, at every corner and
 every supply-temperature point of the trim bench. Figures are from the same
-run (trim bench, extracted, all five leaves).
+run (trim bench, extracted, whole macro).
 
 | target | figure | status |
 |---|---|---|
-| ripple at most 0.8 dB | 0.714 dB at fast, 105 C, 2.7 V | met |
-| last passband peak from -0.3 to +0.3 dB | -0.426 dB at slow, -40 C, 3.6 V; +0.231 dB at fast, 105 C, 2.7 V (+0.303 dB at the crossing x_ss_bcs, 105 C, 2.7 V, on commit da1ed18) | missed at slow, cold (doc/notes/lead-tracking.md) |
-| held edge within 0.904 to 1.096 MHz | 0.9277 to 1.0796 MHz | met |
-| edge moving at most 1 % from 2.7 to 3.6 V at a held code | 1.03 % at slow, -40 C and 1.001 % at fast, -40 C; 0.78 to 0.94 % elsewhere | missed at -40 C (doc/notes/supply-sensitivity.md) |
-| codes 0 and 31 at least 6 % beyond 1.00 MHz | code 0 at fast 0.9498 MHz (5.0 %); code 31 at slow 1.0532 MHz (5.3 %), model (`make model-records` on commit cb235ef, before eb862e6; not rerun) | missed (doc/notes/range-recentring.md) |
+| ripple at most 0.8 dB | 0.722 dB at fast, 105 C, 2.7 V | met |
+| last passband peak from -0.3 to +0.3 dB | -0.405 dB at slow, -40 C, 3.6 V; +0.234 dB at fast, 105 C, 2.7 V | missed at slow, cold (doc/notes/lead-tracking.md) |
+| held edge within 0.904 to 1.096 MHz | 0.9229 to 1.0729 MHz | met |
+| edge moving at most 1 % from 2.7 to 3.6 V at a held code | 1.087 % at slow, -40 C; 0.78 to 0.95 % elsewhere | missed at slow, -40 C (doc/notes/supply-sensitivity.md) |
+| codes 0 and 31 at least 6 % beyond 1.00 MHz | code 0 at fast 0.9435 MHz (5.65 %); code 31 at slow 1.0580 MHz (5.80 %), model (`make model-records` on the tree of commit 9aece98) | missed (doc/notes/range-recentring.md) |
 
-The three misses are listed in signoff/pending with their figures. The host's
+The misses are listed in signoff/pending with their figures. The host's
 reference (benches/hostref.sp) moves 0.5 % between 2.7 and 3.6 V, part of
 the supply figure.
 
 ### Crossings
 
-`make crossings` runs each leaf's own bench, the dac's and buffer's block
-benches and the macro's benches through `signoff sim` at five more corners
-(signoff/crossings/crossings.toml, which adds them to the project's
-configuration), outside CI. The run of 2026-12-24 on commit 321587f
-simulated every leaf extracted, except opcheck, which probes the ota's
-devices by name and so runs on the schematic. Every row that these benches
-print was met at every crossing. The crossings' trim runs of that run were
-stopped unfinished; they ran whole on commit da1ed18 (`signoff sim
-signoff/crossings/crossings.toml trim --samples 0` at the five crossings,
-extracted leaves, the rows' supply and temperature grid at each) and met
-every binding row, as the trim rows of the table below show. The stretch
-row edge_drift_temp_stretch missed at three points, as at fast.
+`make crossings` runs each leaf's own bench and the macro's benches through
+`signoff sim` at five more corners (signoff/crossings/crossings.toml, which
+adds them to the project's configuration), outside CI. The run on the tree
+of commit 9aece98 simulated the whole extracted macro (the leaves' benches
+their extracted leaf), except opcheck, which probes the ota's devices by
+name and so runs on the schematic. Every row that these benches printed
+was met at every crossing, with two misses of the run itself:
+
+- func at x_ff_wcs was stopped unfinished after 14.5 minutes of one core
+  (about 3.5 at the other corners), to leave room for CI; its rows have no
+  figure there.
+- The trim runs (`signoff sim signoff/crossings/crossings.toml trim
+  --samples 0` at the five crossings, after the make target was stopped)
+  met every binding row but at one point: at x_ss_bcs, -40 C, 2.7 V the
+  held code's sweep stopped with no operating point ("Transient op failed,
+  timestep too small", then source stepping failed), so edge_held has no
+  value there. Not traced in this change (doc/notes/op-convergence.md holds
+  the earlier case at slow, cold).
+
+The stretch row edge_drift_temp_stretch missed at three points, as at fast.
 
 | crossing | MOS | rppd, rsil, cap_cmim | vdd | temp |
 |---|---|---|---|---|
@@ -392,86 +412,79 @@ row edge_drift_temp_stretch missed at three points, as at fast.
 
 | bench (row) | x_ss_cold_lowv | x_ff_hot_lowv | x_ss_cold_highv | x_ss_bcs | x_ff_wcs |
 |---|---|---|---|---|---|
-| ota_cell, gm_ratio (gm_formula, 0.86 to 1.00) | 0.914 | 0.901 | 0.926 | 0.905 | 0.932 |
-| cmfb_cell, cm_error (at most 10 mV) | 1.17 mV | 5.50 mV | 1.50 mV | 2.72 mV | 1.21 mV |
-| dac_cell, code 0 and 31 over the drawn ratios (0.975 to 1.015) | 0.9837, 0.9837 | 1.0052, 1.0051 | 0.9847, 0.9845 | 0.9934, 0.9933 | 0.9976, 0.9974 |
+| ota_cell, gm_ratio (gm_formula, 0.86 to 1.00) | 0.913 | 0.900 | 0.925 | 0.905 | 0.931 |
+| cmfb_cell, cm_error (at most 10 mV) | 1.58 mV | 5.14 mV | 1.86 mV | 2.33 mV | 1.55 mV |
+| dac_cell, code 0 and 31 over the drawn ratios (0.975 to 1.015) | 0.9838, 0.9837 | 1.0052, 1.0051 | 0.9847, 0.9845 | 0.9934, 0.9934 | 0.9976, 0.9975 |
 | dac_cell, least step (at least 0.5 LSB) | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
-| bias_cell, iu (4.45 to 4.62 uA) | 4.539 | 4.555 | 4.572 | 4.561 | 4.574 |
-| bias_cell, vcm drop ratio (0.98 to 1.02) and vcm | 1.000, 1.153 V | 1.000, 0.867 V | 1.000, 1.158 V | 1.000, 1.044 V | 1.000, 0.998 V |
+| bias_cell, iu (4.45 to 4.62 uA) | 4.549 | 4.561 | 4.581 | 4.568 | 4.581 |
+| bias_cell, vcm drop ratio (0.98 to 1.02) and vcm | 1.000, 1.154 V | 1.000, 0.868 V | 1.000, 1.159 V | 1.000, 1.044 V | 1.000, 0.998 V |
 | buffer_cell, gain at 100 kHz (at least -0.02 dB) | -0.0140 | -0.0142 | -0.0108 | -0.0120 | -0.0118 |
-| buffer_cell, offset (at most 1 mV) | 1.2e-7 mV | 6.4e-8 mV | 3.5e-8 mV | 1.3e-8 mV | 2.1e-8 mV |
-| opcheck, I_C1 of the eleven otas, code 16 (uA, schematic) | 5.864 | 5.928 to 5.929 | 5.912 to 5.913 | 5.896 to 5.898 | 5.958 |
-| opcheck, I_C2 at codes 0, 16, 31 (uA, schematic) | 6.18, 8.93, 11.50 | 6.34, 9.16, 11.79 | 6.23, 9.00, 11.60 | 6.28, 9.06, 11.67 | 6.32, 9.12, 11.75 |
-| func, pass gain (-7 to -5 dB) | -6.171 dB | -6.125 dB | -6.160 dB | -6.115 dB | -6.167 dB |
-| func, 3 MHz rejection (at least 40 dB) | 51.23 dB | 58.23 dB | 51.35 dB | 64.86 dB | 51.07 dB |
-| cmloop, least phase margin (at least 45 deg) | 84.0 deg | 87.8 deg | 83.9 deg | 86.1 deg | 83.9 deg |
-| startup, settling (at most 100 us) | 11.06 us | 7.43 us | 9.29 us | 8.62 us | 7.80 us |
-| trim, edge after trim at 3.3 V, 27 C (0.98 to 1.02 MHz), code | 0.9945 MHz, 26 | 0.9919 MHz, 2 | 0.9945 MHz, 26 | 0.9995 MHz, 3 | 0.9979 MHz, 25 |
-| trim, edge with the code held, 2.7 and 3.6 V, -40 and 105 C (0.88 to 1.12 MHz) | 0.9350 to 1.0360 | 0.9098 to 1.0630 | 0.9350 to 1.0360 | 0.9190 to 1.0686 | 0.9385 to 1.0421 |
-| trim, ripple at the crossing (at most 1.0 dB) | 0.640 dB | 0.781 dB | 0.646 dB | 0.524 dB | 0.622 dB |
-| trim, attenuation at the crossing (at least 40 dB) | 50.46 dB | 50.48 dB | 50.46 dB | 50.45 dB | 50.53 dB |
-| trim, last passband peak over the grid | -0.327 to -0.181 dB | +0.108 to +0.296 dB | -0.327 to -0.181 dB | +0.118 to +0.303 dB | -0.327 to -0.176 dB |
-
-The dac's and the buffer's block benches (benches/blocks/dac.sp, buffer.sp)
-also probe devices by name and failed on the extracted leaves; the leaves'
-own benches above took their place in `make crossings`.
+| buffer_cell, offset (at most 1 mV) | 2.7e-9 mV | 7.8e-8 mV | 2.6e-8 mV | 8.1e-8 mV | 4.1e-8 mV |
+| opcheck, I_C1 of the eleven otas, code 16 (uA, schematic) | 5.919 to 5.920 | 5.965 to 5.966 | 5.965 | 5.951 to 5.952 | 5.991 |
+| opcheck, I_C2 at codes 0, 16, 31 (uA, schematic) | 6.20, 8.95, 11.53 | 6.35, 9.17, 11.81 | 6.25, 9.02, 11.62 | 6.28, 9.07, 11.69 | 6.33, 9.14, 11.77 |
+| func, pass gain (-7 to -5 dB) | -6.170 dB | -6.127 dB | -6.159 dB | -6.116 dB | stopped, no figure |
+| func, 3 MHz rejection (at least 40 dB) | 51.09 dB | 58.16 dB | 51.22 dB | 64.23 dB | stopped, no figure |
+| cmloop, least phase margin (at least 45 deg) | 82.5 deg | 85.9 deg | 82.5 deg | 84.1 deg | 82.5 deg |
+| startup, settling (at most 100 us) | 13.17 us | 9.07 us | 11.22 us | 10.50 us | 9.34 us |
+| trim, edge after trim at 3.3 V, 27 C (0.98 to 1.02 MHz), code | 0.9952 MHz, 26 | 1.0042 MHz, 3 | 0.9952 MHz, 26 | 0.9902 MHz, 3 | 0.9997 MHz, 25 |
+| trim, edge with the code held, 2.7 and 3.6 V, -40 and 105 C, and 3.3 V at -40 and 105 C (0.88 to 1.12 MHz) | 0.9389 to 1.0327 | 0.9229 to 1.0729 | 0.9389 to 1.0327 | 0.9113 to 1.0568, no value at -40 C, 2.7 V | 0.9424 to 1.0403 |
+| trim, ripple at the crossing (at most 1.0 dB) | 0.673 dB | 0.722 dB | 0.676 dB | 0.511 dB | 0.647 dB |
+| trim, attenuation at the crossing (at least 40 dB) | 50.32 dB | 50.58 dB | 50.32 dB | 50.54 dB | 50.39 dB |
+| trim, last passband peak over the grid | -0.405 to -0.233 dB | +0.022 to +0.234 dB | -0.405 to -0.233 dB | +0.032 to +0.234 dB | -0.407 to -0.221 dB |
 
 ### Mismatch
 
 `make mismatch` runs startup, cmloop and im3 through `signoff sim --samples
-20` at tt, outside CI, on the extracted leaves (the kit's mismatch models,
-seeds 1 to 20). ripple_mismatch runs in CI (see Results).
+20` at tt, outside CI, on the whole extracted macro (the kit's mismatch
+models, seeds 1 to 20). ripple_mismatch runs in CI (see Results), and so do
+the I/Q rows.
 
-The run of 2026-12-24 on commit 321587f settled every seed at codes 0, 16
+The run on the tree of commit 9aece98 settled every seed at codes 0, 16
 and 31. Each seed's figure is its slowest code:
 
 | seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| startup (us) | 8.34 | 8.24 | 8.30 | 8.12 | 8.28 | 8.19 | 8.11 | 8.21 | 8.16 | 8.27 |
+| startup (us) | 9.89 | 10.05 | 10.13 | 9.92 | 9.93 | 10.05 | 9.90 | 10.00 | 9.96 | 9.98 |
 
 | seed | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| startup (us) | 8.15 | 8.31 | 8.20 | 8.21 | 8.22 | 8.20 | 8.21 | 8.13 | 8.22 | 8.20 |
+| startup (us) | 9.97 | 10.04 | 9.95 | 9.95 | 9.90 | 9.92 | 10.13 | 9.88 | 9.95 | 9.98 |
 
-The worst is 8.34 us (seed 1) against the 100 us row. These are the first
-start-up figures under mismatch with no void seed: the bench now feeds iref
-from the host's mirror and runs at reltol 1e-5 with a 50 ns step and a
-0.1 fF shunt on every node (cshunt=1e-16; doc/notes/mismatch-startup.md,
-design review R21).
+The worst is 10.13 us against the 100 us row. The bench feeds iref from the
+host's mirror and runs at reltol 1e-5 with a 50 ns step and a 0.1 fF shunt
+on every node (cshunt=1e-16; doc/notes/mismatch-startup.md, design review
+R21).
 
 cmloop in the same run meets the 45 deg row at every seed, the least of the
-five loops' margins from 83.81 deg (seed 10) to 85.00 deg:
+five loops' margins from 82.24 to 83.05 deg, each loop opened at its otas'
+controlled sinks in the seed's own extracted netlist:
 
 | seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| least phase margin (deg) | 84.49 | 84.29 | 83.92 | 84.32 | 84.32 | 84.82 | 84.48 | 84.78 | 84.16 | 83.81 |
+| least phase margin (deg) | 82.27 | 82.39 | 82.89 | 82.81 | 82.86 | 82.84 | 82.63 | 82.56 | 82.46 | 82.92 |
 
 | seed | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| least phase margin (deg) | 84.68 | 85.00 | 84.78 | 84.51 | 83.96 | 84.66 | 84.30 | 84.62 | 84.32 | 84.38 |
+| least phase margin (deg) | 82.57 | 83.05 | 82.24 | 82.71 | 82.56 | 82.87 | 82.39 | 82.76 | 82.54 | 82.78 |
 
-im3 over the 20 seeds ran on commit da1ed18, with the 60 us records, as
-make mismatch's im3 step (`signoff sim signoff/lectrimladder.toml im3
---corner tt --samples 20`, extracted leaves). Every seed met the row. Each
-seed's figure is its worst code, which was code 0 at every seed:
+im3 in the same run met the row at every seed. Each seed's figure is its
+worst code, which was code 0 at every seed:
 
 | seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| im3 (dBc) | -56.89 | -56.92 | -56.38 | -57.53 | -56.77 | -56.73 | -57.06 | -56.98 | -57.07 | -57.05 |
+| im3 (dBc) | -57.40 | -56.59 | -56.60 | -57.04 | -56.89 | -56.76 | -57.40 | -56.68 | -56.88 | -56.85 |
 
 | seed | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| im3 (dBc) | -57.13 | -56.46 | -57.05 | -57.25 | -57.32 | -56.93 | -57.31 | -57.22 | -57.23 | -57.26 |
+| im3 (dBc) | -57.26 | -56.69 | -57.17 | -57.12 | -57.15 | -57.22 | -56.24 | -57.44 | -57.35 | -57.15 |
 
-The worst is -56.38 dBc (seed 3) against the -40 dBc row. Codes 16 and 31
-read -62.97 to -64.67 and -71.80 to -76.42 dBc, and every record's settling
-reading was 0.019 dB or less. startup and cmloop were not rerun on this
-tree; the tables above are from commit 321587f.
+The worst is -56.24 dBc (seed 17) against the -40 dBc row. Codes 16 and 31
+read -64.58 to -62.76 and -76.24 to -71.54 dBc.
 
 ### Noise and supply
 
-**Noise:** 210.6 uVrms from 1 kHz to 1 MHz, differential, at tt, code 16,
-from `.noise` (benches/noise.sp, extracted, all five leaves, CI run). The
+**Noise:** 210.7 uVrms from 1 kHz to 1 MHz, differential, at tt, code 16,
+from `.noise` (benches/noise.sp, extracted, whole macro, CI run). The
 figure counts the noise of the bench's 1 kOhm source resistors. The datasheet
 gives the spectrum and the contributions by block and by device.
 
@@ -482,8 +495,9 @@ the 10 uA of iref, not the host mirror's own branch.
 ![AC response after trim at the three corners](doc/ac_corners.png)
 
 The AC plot is the trim bench's sweep of the chosen code at 3.3 V, 27 C at
-each corner (CI run, extracted, all five leaves), drawn by `make plots`
-against scipy's elliptic response with a 1.00 MHz edge.
+each corner (CI run, extracted, whole macro), drawn by tools/datasheet_plots.py
+from that run's folder against scipy's elliptic response with a 1.00 MHz
+edge.
 
 ## Layout
 
@@ -527,12 +541,81 @@ and extracts capacitance.
 | buffer | 29.10 x 36.27 um | 1055 um2 | 81 fF |
 
 Sizes are the scripts' own print; areas and wiring are signoff's figures in
-the CI run. The ladder's 55.7 pF of cap_cmim and its wiring between the cells
-are not drawn, and top/ladder.sp keeps an estimate of 10 fF a pin for that
-wiring. tools/gen_ladder.py already writes each node's caps as the macro
-will draw them: 20 um unit squares and at most one smaller square a side,
-sized with their perimeter capacitance, the floating pairs with C2's bottom
-plate on n3 and C4's on n5 (design review R25; tests/test_gen_ladder.py).
+the CI run.
+
+### The macro and the I/Q pair
+
+layout/lectrimladder.py draws the macro whole from the five leaves' GDS (the
+Makefile remakes it whenever a leaf's GDS changes, so a planted leaf slip
+reaches the macro that the rows simulate), and with the argument
+lectrimladder_iq the I/Q pair from the same core cell: the ladder and its
+buffer, placed twice and mirrored, the two cap blocks meeting in the middle
+under one bias and one dac. It is no router: each net has one place in a
+table, and every wire is a straight segment.
+
+- The eleven otas stand in one column in the signal-flow graph's order, g_in
+  at the top. Every ota pin is a Metal4 row of its own across the cell, so
+  each row meets its Metal5 trunk (nb, pc2, nc2, ncas, pcas, cmc_k) or node
+  track with one Via4; each trunk stands at its pin's end of the cell, so no
+  extended row runs beside the output rows.
+- The node tracks run on Metal5 over the column as p/n pairs between vss
+  shields, [vss, n_kp, n_kn, vss], all of one length. Every Metal4 branch of
+  a node (to its cmfb, its caps, the otas' inputs, the buffer) is a pair
+  between two vss branches too, and each ota input comes down from its stub
+  on a Metal5 jog into the free band under the ota, in place of an extended
+  row over the ota's inside.
+- Each cmfb stands beside its node's otas on the left; bias and dac at the
+  column's head, the buffer at its foot with its inputs astride the n5
+  tracks.
+- layout/caps.py draws one array a node (and one a floating pair), in node
+  order beside the column: 20 um unit cap_cmim squares, p and n interleaved
+  so that a half turn exchanges them, each side's lead (rsil then rppd) and
+  pads mirror images of the other's, the top plates fed by TopMetal2 combs,
+  vss walls round every array. The floating pairs keep C2's bottom plate on
+  n3 and C4's on n5, as top/ladder.sp gives them.
+- TopMetal2 strips, each under the 30 um that needs slits, carry vdd on the
+  outer side and vss on the inner, joined by bars at the foot and the head.
+  The script computes the drop between each mirror master's supply tap and
+  every copy's from the drawn widths, lengths and vias (the kit's extraction
+  table: TopMetal2 11 mOhm a square, Via4 9 Ohm) and each leaf's current,
+  and stops the build past 0.2 mV; signoff extracts capacitance only.
+- Every pin is labelled on metal at the macro's edge (Metal5 signals at the
+  top and bottom, TopMetal2 supplies), and n1p..n5n and cmc1..cmc5 on Metal5
+  in the top cell (in1p.. and qn1p.. in the pair's), so signoff names them
+  under a layout fault. The script writes the LEF beside the GDS.
+
+| macro | size | area | vdd drop | vss drop |
+|---|---|---|---|---|
+| lectrimladder | 528.24 x 395.22 um | 0.209 mm2 | 0.044 mV | 0.039 mV |
+| lectrimladder_iq | 1062.48 x 395.22 um | 0.420 mm2 | 0.114 mV | 0.106 mV |
+
+The cap block is 238.24 x 273.66 um. The plan's estimate of the macro was
+0.11 mm2 and of the pair 0.20 mm2: the cmfb column, the free bands between
+the otas for the shielded pairs, and the cap block's walls and channels
+take the rest.
+
+The ladder's caps are sized for the drawn wiring: tools/gen_ladder.py
+--drawn takes each node side's capacitance beyond its cells from the
+extracted macro (lectrimladder/wiring.py: each wiring capacitor counted 0
+times within one side, twice to the same node's other side, once to
+anything else, less the leaves' own pin wiring, doc/notes/model-wiring.md),
+and `make ladder` (tools/cap_passes.py) draws, extracts and regenerates
+until no cap moves by more than 0.5 %. From the per-pin estimate of the
+schematic (10 fF a pin) it took three passes: the first moved every grounded
+cap by -6.0 to -7.3 %, the second by at most 0.85 % (n2), the third by at
+most 0.11 % (n4). The wiring beyond the cells is 273 (n2) to 523 fF (n3) a
+side, 8.8 to 13.8 % of a node.
+
+signoff/lectrimladder_layout.toml checks both macros' DRC, LVS and LEF, and
+holds the row pn_wiring: the largest difference between a node's p and n
+capacitance beyond the cells, over their mean, at most 0.5 % (plan section
+10). It read 0.268 % (n1; n2 to n5 0.07 to 0.18 %) in the CI run of commit 9aece98; the
+first drawn macro read 18.9 %, and doc/notes/macro-wiring-balance.md keeps
+the four attempts between.
+
+![lectrimladder layout](doc/lectrimladder_layout.png)
+
+![lectrimladder_iq layout](doc/lectrimladder_iq_layout.png)
 
 ![ota layout](doc/ota_layout.png)
 
@@ -575,7 +658,39 @@ build/venv-layout over the klayout module of /opt/eda/bin/python3) and runs
 `make test`. It passes with an empty HOME. OpenVAF (`openvaf`) and ngspice
 are the machine's.
 
-**CI of this change.** In a clean clone of commit eb862e6 (the bias
+**CI of this change.** In a clean clone of commit 9aece98 (the macro and
+the I/Q pair drawn whole, every bench on the flat extracted macro) with
+../shared beside it and an empty HOME, on 8 cores with nothing else
+running, CI passed (exit 0) in 28 min 59 s and 171.9 core-minutes (user
+170 min 6 s, sys 1 min 47 s), against 30 minutes and 180 core-minutes.
+Every configuration ended SIGNOFF PASS. The spec check of
+signoff/lectrimladder.toml took 1334 s and its two faults 146 s. Its
+benches (`python3 tools/bench_times.py` on that run's folders):
+
+| bench | runs | core-minutes | bench | runs | core-minutes |
+|---|---|---|---|---|---|
+| trim | 44 | 49.8 | trim_r1 | 6 | 5.8 |
+| func | 3 | 14.0 | func_r1 | 3 | 10.9 |
+| im3 | 3 | 11.5 | im3_r1 (code 16) | 3 | 5.0 |
+| startup | 3 | 9.5 | startup_r1 | 3 | 9.6 |
+| cmloop | 3 | 2.5 | cmloop_r1 | 3 | 2.4 |
+| model | 3 | 1.4 | model_r1 | 3 | 1.5 |
+| supply | 1 | 0.7 | supply_r1 | 1 | 1.0 |
+| noise | 1 | 0.2 | noise_r1 | 1 | 0.2 |
+| iq (signoff/lectrimladder_iq.toml) | 23 | 11.0 | modechange | 3 | 22.1 |
+
+All benches: 159.1 core-minutes. The drawn macro's own checks (DRC, LVS,
+LEF and pn_wiring of both macros in signoff/lectrimladder_layout.toml) took
+under a minute of the wall time, and its planted slip one noise run. The
+largest change against commit eb862e6 (154.5) is modechange, 22.1
+core-minutes where it took 9.0: its 380 us transient takes 2.5 times as
+long on the flat macro; why was not traced. About 8 core-minutes of the 180 are left, for
+power-down and the near-edge row (plan section 12), which must leave CI as
+recorded make targets where they do not fit.
+
+The runs below are those of the earlier changes.
+
+**CI of commit eb862e6.** In a clean clone of commit eb862e6 (the bias
 copies at four times the area, and top/ladder.sp regenerated) with
 ../shared beside it and an empty HOME, on 8 cores with nothing else
 running, CI passed (exit 0) in 27 min 10 s and 164.2 core-minutes (user
@@ -713,16 +828,16 @@ it in 12 min 16 s and 71.9 core-minutes (user 71 min 16 s, sys 40 s).
 
 | target | what it does |
 |---|---|
-| `make layout` | draws build/layout/CELL.gds for the five leaves |
+| `make layout` | draws build/layout/CELL.gds for the five leaves, and the macro and the I/Q pair with their LEF beside their GDS |
 | `make model` | compiles model/ota_gmc.va with OpenVAF to build/model/ota_gmc.osdi |
-| `make ladder` | extracts every leaf, reruns benches/blocks/node_caps.sp on them at tt and regenerates top/ladder.sp |
+| `make ladder` | extracts every leaf, reruns benches/blocks/node_caps.sp on them at tt, then draws the macro, extracts it and regenerates top/ladder.sp until no cap moves by more than 0.5 % (tools/cap_passes.py) |
 | `make model-records` | the edge at 32 codes per corner and IM3 against frequency and amplitude, on the model (about 80 s on 4 workers), outside CI |
 | `make im3-record` | IM3 against tone frequency on the transistors and on the model, at each corner at its trimmed code (design review R22), outside CI |
 | `make fault-model` | the model bench at tt with and without tests/faults/ota_r1_half.patch |
 | `make crossings` | each leaf's bench and the macro's at the five crossings (signoff/crossings/crossings.toml), outside CI |
 | `make mismatch` | startup, cmloop and im3 over the 20 mismatch seeds at tt, outside CI |
 | `make outside-ci` | the rng = 1 held-code grid (edge_held_r1) and IM3 at rng = 1 at codes 0, 16 and 31 at tt, slow and fast, outside CI (design review R18) |
-| `make plots`, `make layout-png` | the datasheet's curves from the last whole signoff run, and the layout pictures |
+| `make plots`, `make layout-png` | the datasheet's curves from the last whole signoff run, and the layout pictures (the leaves' and the two macros') |
 | `make gmid`, `make blocks` | the gm/ID tables, and the ota and dac block benches at three corners |
 
 `python3 tools/spicerun.py DECK --corner C [--extracted]` runs any deck
@@ -739,23 +854,32 @@ signoff/pending lists what is open, with its reason, and CI prints it: the
 three missed margin targets (last passband peak, supply sensitivity, code
 range) and the stretch row edge_drift_temp_stretch, each after three or more
 recorded attempts, and the two rng = 1 items that run in `make outside-ci`
-for CI's budget (the held-code grid and IM3 at codes 0 and 31).
+for CI's budget (the held-code grid and IM3 at codes 0 and 31), with their
+last figures from that target on the tree of commit 9aece98.
 
 Outside that list, on this tree:
 
 - IM3 near the edge passes -40 dBc at tt and fast (-36.2 and -30.1 dBc with
-  the lower tone at 0.95 of the edge, `make im3-record`), where no row
-  holds it (doc/notes/im3-near-edge.md).
-- On the cheaper benches of commit da1ed18, only the crossings' trim runs
-  and im3 over the 20 seeds were rerun (see Crossings and Mismatch). The
-  crossings' other benches, startup and cmloop over the seeds, `make
-  im3-record` and `make model-records` last ran on commits 321587f and
-  cb235ef, before the range switch was added to the bias cell and before
-  commit eb862e6 resized the bias copies; none of them was rerun at rng = 1
-  or on eb862e6, and the range-1 rows have no mismatch seeds (the trim's
-  ripple over seeds is a row at rng = 0 only).
+  the lower tone at 0.95 of the edge, `make im3-record` on commit cb235ef,
+  not rerun on the drawn macro), where no row holds it
+  (doc/notes/im3-near-edge.md).
+- Power-down (design review R23) is not built.
+- At the crossing x_ss_bcs, -40 C, 2.7 V the held code's trim sweep found
+  no operating point, and func at x_ff_wcs was stopped unfinished (see
+  Crossings); neither was traced.
+- The noise split by block and device in the datasheet is from commit
+  eb862e6 (`make plots`, extracted leaves): the flat macro's devices carry
+  no block names to group by.
 - The I/Q pair is simulated at rng = 0 only, and its crosstalk from Q into
-  I is not run (the pair is symmetric in its netlist).
+  I is not run (the pair is drawn mirrored, with one bias and dac between
+  its cores).
+- The range-1 rows have no mismatch seeds (the trim's ripple over seeds is a
+  row at rng = 0 only).
+- modechange takes 2.5 times its former core-minutes on the flat macro,
+  which was not traced; CI has about 8 of its 180 core-minutes left.
+- layout/caps.py keeps its own wiring check beside layout/kit.py's Drawing:
+  the two differ in their rule (corner distance against overlap) and in
+  their spacing table, and were not merged.
 
 doc/design_review.rst is the project's design review table. doc/notes/ holds
 a note for each design failure, with its cause and fix.

@@ -27,8 +27,8 @@ flow (OpenROAD or other) is part of it.
 Every figure names its run and its view:
 
 - **signoff run**: `signoff run signoff/lectrimladder.toml` (and
-  signoff/lectrimladder_iq.toml for the pair) inside the CI run of @CI@ in
-  the README, on the whole drawn macro, extracted flat by Magic
+  signoff/lectrimladder_iq.toml for the pair) inside the CI run of commit 9aece98
+  in the README, on the whole drawn macro, extracted flat by Magic
   (capacitance only): every leaf, the caps, their leads and the wiring
   between them. Every row is met, and the verdict is SIGNOFF PASS. Figures
   of earlier commits, named where used, are of the extracted leaves with an
@@ -72,25 +72,25 @@ Code trimmed at 3.3 V, 27 C unless the conditions say code 16. Source
 
 | parameter | conditions | min | typ | max | limit | unit | run, view |
 |---|---|---|---|---|---|---|---|
-| passband edge (-0.5 dB) after trim | 3.3 V, 27 C, each process corner | 0.9958 | 0.9958 | 1.0100 | 0.98 to 1.02 | MHz | signoff run, trim bench, extracted |
-| passband edge, trimmed code held | 2.7 and 3.6 V, -40 and 105 C | 0.9277 | | 1.0796 | 0.88 to 1.12 | MHz | signoff run, trim bench, extracted |
-| passband edge, trimmed code held | 3.3 V, -40 and 105 C | 0.9324 | | 1.0766 | 0.94 to 1.06 (stretch, missed) | MHz | signoff run, trim bench, extracted |
-| untrimmed edge | code 16, 3.3 V, 27 C | 0.8707 | 1.0419 | 1.2655 | | MHz | signoff run, trim bench, extracted |
-| passband ripple, 10 kHz to 0.9 MHz | after trim, corner's own supply and temperature | 0.559 | 0.559 | 0.698 | at most 1.0 | dB | signoff run, trim bench, extracted |
-| passband ripple, 20 mismatch seeds | tt, after trim | 0.523 | | 0.585 | at most 1.0 | dB | signoff run, trim bench, extracted |
-| attenuation, 2.0 to 5.0 MHz | after trim | 50.47 | 50.49 | 50.51 | at least 40 | dB | signoff run, trim bench, extracted |
-| gain at 100 kHz | code 16, transient | -6.172 | -6.139 | -6.123 | -7 to -5 | dB | signoff run, func bench, extracted |
-| rejection at 3 MHz | code 16, transient | 51.23 | 53.67 | 58.89 | at least 40 | dB | signoff run, func bench, extracted |
-| IM3, 300 and 330 kHz, 50 mV each | worst of codes 0, 16, 31 | -57.33 | -57.02 | -56.54 | at most -40 (stretch -46) | dBc | signoff run, im3 bench, extracted |
-| output noise, 1 kHz to 1 MHz | tt, code 16, .noise | | 210.6 | | at most 300 | uVrms | signoff run, noise bench, extracted |
+| passband edge (-0.5 dB) after trim | 3.3 V, 27 C, each process corner | 0.9952 | 0.9957 | 1.0042 | 0.98 to 1.02 | MHz | signoff run, trim bench, extracted |
+| passband edge, trimmed code held | 2.7 and 3.6 V, -40 and 105 C | 0.9229 | | 1.0729 | 0.88 to 1.12 | MHz | signoff run, trim bench, extracted |
+| passband edge, trimmed code held | 3.3 V, -40 and 105 C | 0.9283 | | 1.0696 | 0.94 to 1.06 (stretch, missed) | MHz | signoff run, trim bench, extracted |
+| untrimmed edge | code 16, 3.3 V, 27 C | 0.8756 | 1.0419 | 1.2571 | | MHz | signoff run, trim bench, extracted |
+| passband ripple, 10 kHz to 0.9 MHz | after trim, corner's own supply and temperature | 0.553 | 0.553 | 0.707 | at most 1.0 | dB | signoff run, trim bench, extracted |
+| passband ripple, 20 mismatch seeds | tt, after trim | 0.517 | | 0.599 | at most 1.0 | dB | signoff run, trim bench, extracted |
+| attenuation, 2.0 to 5.0 MHz | after trim | 50.32 | 50.44 | 50.58 | at least 40 | dB | signoff run, trim bench, extracted |
+| gain at 100 kHz | code 16, transient | -6.170 | -6.138 | -6.123 | -7 to -5 | dB | signoff run, func bench, extracted |
+| rejection at 3 MHz | code 16, transient | 51.09 | 53.59 | 58.67 | at least 40 | dB | signoff run, func bench, extracted |
+| IM3, 300 and 330 kHz, 50 mV each | worst of codes 0, 16, 31 | -57.37 | -57.01 | -56.53 | at most -40 (stretch -46) | dBc | signoff run, im3 bench, extracted |
+| output noise, 1 kHz to 1 MHz | tt, code 16, .noise | | 210.7 | | at most 300 | uVrms | signoff run, noise bench, extracted |
 | supply current | tt, 3.3 V, code 16, with iref | | 346.0 | | at most 480 | uA | signoff run, supply bench, extracted |
-| common-mode loop phase margin | least of five loops | 84.27 | 84.63 | 88.11 | at least 45 | deg | signoff run, cmloop bench, extracted |
-| start-up, 10 us supply ramp | codes 0, 16, 31, nodes within 20 mV of vcm | 7.82 | 10.12 | 13.34 | at most 100 | us | signoff run, startup bench, extracted |
-| model's edge against the transistors | code 16 | 0.063 | 0.063 | 0.138 | at most 3 | % | signoff run, model bench, model and extracted |
+| common-mode loop phase margin | least of five loops | 82.54 | 82.66 | 85.88 | at least 45 | deg | signoff run, cmloop bench, extracted |
+| start-up, 10 us supply ramp | codes 0, 16, 31, nodes within 20 mV of vcm | 7.75 | 9.97 | 13.17 | at most 100 | us | signoff run, startup bench, extracted |
+| model's edge against the transistors | code 16 | 0.275 | 0.275 | 0.383 | at most 3 | % | signoff run, model bench, model and extracted |
 
-IM3 by code at codes 0, 16 and 31 (signoff run): tt -57.02, -63.82 and
--73.90 dBc, slow -57.33, -66.68 and -91.96 dBc, fast -56.54, -61.47 and
--67.42 dBc.
+IM3 by code at codes 0, 16 and 31 (signoff run): tt -57.01, -63.83 and
+-73.90 dBc, slow -57.37, -66.69 and -91.94 dBc, fast -56.53, -61.47 and
+-67.23 dBc.
 
 ![AC response after trim at the three corners](ac_corners.png)
 
@@ -108,7 +108,7 @@ every ota's I_C2 and every cmfb tail scale by k while I_C1, and with it the
 linear range V_L = I_C1 R_eq, stay. The edge follows I_C2 to the power 0.80
 over that step; k is set so that code 16's edge halves at tt (1.0445 to
 0.5240 MHz in the signoff run of commit db00670, doc/notes/range-k.md;
-1.0419 to 0.5237 MHz on commit eb862e6). The bias cell reads k as 0.4224 (tt),
+1.0419 to 0.5235 MHz in the signoff run). The bias cell reads k as 0.4224 (tt),
 0.4205 (slow) and 0.4238 (fast) on its extracted layout (signoff run of
 signoff/bias.toml, bias cell bench). The
 trim runs as at rng = 0 with f0 = 0.500 MHz: probes at 0.51, 0.49 and
@@ -117,31 +117,31 @@ Rows of the project's own, at the corners and conditions of the table above:
 
 | parameter | conditions | min | typ | max | limit | unit | run, view |
 |---|---|---|---|---|---|---|---|
-| passband edge (-0.5 dB) after trim | 3.3 V, 27 C, each process corner | 0.4982 | 0.4982 | 0.5045 | 0.490 to 0.510 | MHz | signoff run, trim_r1 bench, extracted |
-| passband edge, trimmed code held | 2.7 and 3.6 V, -40 and 105 C | 0.4513 | | 0.5561 | 0.44 to 0.56 | MHz | make outside-ci on the tree of commit eb862e6, trim_r1 bench, extracted |
-| untrimmed edge | code 16, 3.3 V, 27 C | 0.4405 | 0.5237 | 0.6327 | | MHz | signoff run, trim_r1 bench, extracted |
-| passband ripple, 10 kHz to 0.45 MHz | after trim, corner's own supply and temperature | 0.505 | 0.505 | 0.708 | at most 1.0 | dB | signoff run, trim_r1 bench, extracted |
-| attenuation, 1.0 to 2.5 MHz | after trim | 50.09 | 50.12 | 50.16 | at least 40 | dB | signoff run, trim_r1 bench, extracted |
-| gain at 50 kHz | code 16, transient | -6.176 | -6.150 | -6.134 | -7 to -5 | dB | signoff run, func_r1 bench, extracted |
-| rejection at 1.5 MHz | code 16, transient | 51.35 | 53.43 | 57.12 | at least 40 | dB | signoff run, func_r1 bench, extracted |
-| IM3, 150 and 165 kHz, 50 mV each | code 16 | -52.98 | -52.85 | -52.85 | at most -40 | dBc | signoff run, im3_r1 bench, extracted |
-| IM3, 150 and 165 kHz, 50 mV each | worst of codes 0, 16, 31 | -50.87 | -50.00 | -48.95 | at most -40 | dBc | make outside-ci on the tree of commit eb862e6, im3_r1_ends bench, extracted |
-| output noise, 1 kHz to 0.5 MHz | tt, code 16, .noise | | 183.3 | | at most 300 | uVrms | signoff run, noise_r1 bench, extracted |
+| passband edge (-0.5 dB) after trim | 3.3 V, 27 C, each process corner | 0.4980 | 0.4980 | 0.5012 | 0.490 to 0.510 | MHz | signoff run, trim_r1 bench, extracted |
+| passband edge, trimmed code held | 2.7 and 3.6 V, -40 and 105 C | 0.4496 | | 0.5528 | 0.44 to 0.56 | MHz | make outside-ci on the tree of commit 9aece98, trim_r1 bench, extracted |
+| untrimmed edge | code 16, 3.3 V, 27 C | 0.4426 | 0.5235 | 0.6286 | | MHz | signoff run, trim_r1 bench, extracted |
+| passband ripple, 10 kHz to 0.45 MHz | after trim, corner's own supply and temperature | 0.504 | 0.504 | 0.702 | at most 1.0 | dB | signoff run, trim_r1 bench, extracted |
+| attenuation, 1.0 to 2.5 MHz | after trim | 49.94 | 50.07 | 50.23 | at least 40 | dB | signoff run, trim_r1 bench, extracted |
+| gain at 50 kHz | code 16, transient | -6.174 | -6.149 | -6.135 | -7 to -5 | dB | signoff run, func_r1 bench, extracted |
+| rejection at 1.5 MHz | code 16, transient | 51.23 | 53.36 | 56.95 | at least 40 | dB | signoff run, func_r1 bench, extracted |
+| IM3, 150 and 165 kHz, 50 mV each | code 16 | -52.99 | -52.86 | -52.85 | at most -40 | dBc | signoff run, im3_r1 bench, extracted |
+| IM3, 150 and 165 kHz, 50 mV each | worst of codes 0, 16, 31 | -50.85 | -50.00 | -48.99 | at most -40 | dBc | make outside-ci on the tree of commit 9aece98, im3_r1_ends bench, extracted |
+| output noise, 1 kHz to 0.5 MHz | tt, code 16, .noise | | 183.4 | | at most 300 | uVrms | signoff run, noise_r1 bench, extracted |
 | supply current | tt, 3.3 V, code 16, with iref | | 256.6 | | at most 480 | uA | signoff run, supply_r1 bench, extracted |
-| common-mode loop phase margin | least of five loops | 84.31 | 84.59 | 84.76 | at least 45 | deg | signoff run, cmloop_r1 bench, extracted |
-| start-up, 10 us supply ramp | codes 0, 16, 31, nodes within 20 mV of vcm | 10.74 | 13.62 | 20.56 | at most 100 | us | signoff run, startup_r1 bench, extracted |
-| model's edge against the transistors | code 16, model fitted at rng = 1 | 0.005 | 0.005 | 0.014 | at most 3 | % | signoff run, model_r1 bench, model and extracted |
+| common-mode loop phase margin | least of five loops | 81.94 | 82.48 | 82.75 | at least 45 | deg | signoff run, cmloop_r1 bench, extracted |
+| start-up, 10 us supply ramp | codes 0, 16, 31, nodes within 20 mV of vcm | 10.54 | 13.37 | 20.15 | at most 100 | us | signoff run, startup_r1 bench, extracted |
+| model's edge against the transistors | code 16, model fitted at rng = 1 | 0.105 | 0.105 | 0.118 | at most 3 | % | signoff run, model_r1 bench, model and extracted |
 
 Min and max run over tt, slow and fast (and, for the held edge, over the
 supply and temperature grid at each). The trim at rng = 1 took codes 13
-(tt), 25 (slow) and 4 (fast) in 5 or 6 probes; at 3.3 V and 27 C code 31 at
+(tt), 24 (slow) and 4 (fast) in 5 probes; at 3.3 V and 27 C code 31 at
 slow and code 0 at fast lay 8.7 and 7.9 % beyond 0.500 MHz in the signoff
 run of commit db00670, more spare than at rng = 0. The last passband peak
-after trim runs from -0.145 to +0.229 dB over the corners and the supply
-and temperature grid (`make outside-ci`). IM3 at code 16 (signoff
-run): tt -52.85, slow -52.85, fast -52.98 dBc. By code at codes 0, 16 and
-31 (`make outside-ci`): tt -50.00, -52.85 and -54.96 dBc, slow -48.95,
--52.85 and -55.40 dBc, fast -50.87, -52.98 and -54.73 dBc; it lies about
+after trim runs from -0.130 to +0.235 dB over the corners and
+the supply and temperature grid (`make outside-ci`). IM3 at code 16
+(signoff run): tt -52.86, slow -52.85, fast -52.99 dBc. By code at codes 0,
+16 and 31 (`make outside-ci`): tt -50.00, -52.86 and -54.97 dBc, slow -48.99,
+-52.85 and -55.42 dBc, fast -50.85, -52.99 and -54.73 dBc; it lies about
 7 dB above rng = 0's at the same fraction of the edge.
 
 ![AC response of both ranges after trim](ac_ranges.png)
@@ -155,14 +155,13 @@ f/f0 (signoff run, trim and trim_r1 benches, extracted).
 Under a 50 kHz tone, rng goes from vss to vdd and back, then the code from 0
 to 31, each pin through 10 kOhm from a 10 ns edge, 120 us apart (modechange
 bench). No integrating node's common mode leaves 20 mV of vcm after any
-change (before commit eb862e6, n1 peaked near 28 mV and came back in 0.24
-to 0.54 us). The tone is read over windows of one period (20 us) stepped by
+change. The tone is read over windows of one period (20 us) stepped by
 0.5 us, so its settling reads at least the window's own length: 21.0 us at
-tt and slow and 21.5 us at fast after the rng changes, and 0 after the code
-change, whose passband gain moves by under 1 %; the row holds it under
-100 us at every corner (signoff run, extracted). The tone's phase at 50 kHz
-is -12.9 deg at rng = 0 and -26.1 deg at rng = 1 (tt), as the doubled group
-delay gives.
+tt and slow and 21.5 us at fast after rng rises, 20.5 us after it falls,
+and 0 after the code change, whose passband gain moves by under 1 %; the
+row holds it under 100 us at every corner (signoff run, extracted). The
+tone's phase at 50 kHz is -12.9 deg at rng = 0 and -26.1 deg at rng = 1
+(tt), as the doubled group delay gives.
 
 ## I/Q pair (lectrimladder_iq)
 
@@ -175,22 +174,24 @@ on Q. Measurements: lectrimladder/measure.py, iq_mismatch and crosstalk_db.
 
 | parameter | conditions | min | typ | max | limit | unit | run, view |
 |---|---|---|---|---|---|---|---|
-| gain mismatch \|G_I - G_Q\|, 10 kHz to edge/2 | 20 mismatch seeds, tt | 0.0088 | | 0.1585 | at most 0.25 | dB | signoff run, iq bench, extracted |
-| phase mismatch, 10 kHz to edge/2 | 20 mismatch seeds, tt | 0.0125 | | 0.442 | at most 1.0 | deg | signoff run, iq bench, extracted |
-| gain mismatch, 10 kHz to 0.9 edge | 20 mismatch seeds, tt | 0.0091 | | 0.1621 | | dB | signoff run, iq bench, extracted |
-| phase mismatch, 10 kHz to 0.9 edge | 20 mismatch seeds, tt | 0.025 | | 1.486 | | deg | signoff run, iq bench, extracted |
-| crosstalk, Q output below I output at 0.5 MHz, input on I | nominal, each corner | 124.38 | 128.38 | 128.78 | at least 60 | dB | signoff run, iq bench, extracted |
-| edge of I at code 13 | nominal, each corner | 0.8643 | 0.9958 | 1.1291 | | MHz | signoff run, iq bench, extracted |
+| gain mismatch \|G_I - G_Q\|, 10 kHz to edge/2 | 20 mismatch seeds, tt | 0.008 | | 0.1234 | at most 0.25 | dB | signoff run, iq bench, extracted |
+| phase mismatch, 10 kHz to edge/2 | 20 mismatch seeds, tt | 0.012 | | 0.208 | at most 1.0 | deg | signoff run, iq bench, extracted |
+| gain mismatch, 10 kHz to 0.9 edge | 20 mismatch seeds, tt | 0.024 | | 0.151 | | dB | signoff run, iq bench, extracted |
+| phase mismatch, 10 kHz to 0.9 edge | 20 mismatch seeds, tt | 0.022 | | 0.966 | | deg | signoff run, iq bench, extracted |
+| crosstalk, Q output below I output at 0.5 MHz, input on I | nominal, each corner | 101.75 | 102.75 | 103.15 | at least 60 | dB | signoff run, iq bench, extracted |
+| edge of I at code 13 | nominal, each corner | 0.8683 | 0.9957 | 1.1215 | | MHz | signoff run, iq bench, extracted |
 | supply current of the pair | nominal, each corner's supply; operating point | 627.6 | 637.1 | 647.0 | | uA | signoff run, iq bench, extracted |
 
 The gain mismatch is mostly the DC gain, set by each ota's own copies of
 pc2 (MT, its I_C2) and of nb (MS1/MS2, its I_C1): the masters are shared by
 I and Q and cancel, the copies do not. Both families, masters and copies,
 have four times the area of commit db00670's at the same W/L (MT 80u/4u,
-MS1/MS2 40u/8u), which took the worst seed from 0.2792 to 0.1585 dB
-(doc/notes/iq-gain-mismatch.md). The crosstalk is what the extracted
-cells' own asymmetry leaves: a differential signal in I puts no
-differential signal on the shared lines.
+MS1/MS2 40u/8u), which took the worst seed from 0.2792 to 0.1585 dB on
+the extracted leaves (doc/notes/iq-gain-mismatch.md); the drawn pair reads
+0.1234 dB. The crosstalk is what the drawn pair's asymmetry leaves: a
+differential signal in I puts no differential signal on the shared lines,
+rails and substrate. It read 124.38 dB at least on the extracted leaves
+with estimated wiring (commit eb862e6), and 101.75 dB on the drawn pair.
 
 ![I/Q mismatch over the seeds](iq_seeds.png)
 
@@ -242,49 +243,50 @@ frequency and reading:
 
 | corner | foreseen start | probes | c* | code | edge after trim |
 |---|---|---|---|---|---|
-| tt | 12 | 0 at 1.02: -28.03; 31 at 0.98: -0.389; 12: -1.276; 11: -2.326; 12 at 0.9921: -0.898; 13 at 0.9923: -0.400 dB | 12 | 13 | 0.9958 MHz |
-| slow | 24 | 0 at 1.02: -89.23; 31 at 0.98: -0.512; 24: -1.588; 25: -1.035; 25 at 0.9938: -0.825; 26 at 0.9939: -0.552 dB | 26 | 27 | 1.0012 MHz |
-| fast | 2 | 0 at 1.02: -6.662; 31 at 0.98: -0.006; 2: -0.957; 1: -2.414; 2 at 0.9900: -0.506; 3 at 0.9903: +0.001 dB | 3 | 3 | 1.0100 MHz |
+| tt | 12 | 0 at 1.02: -28.14; 31 at 0.98: -0.385; 12: -1.297; 11: -2.361; 12 at 0.9921: -0.912; 13 at 0.9923: -0.401 dB | 12 | 13 | 0.9957 MHz |
+| slow | 24 | 0 at 1.02: -76.32; 31 at 0.98: -0.523; 24: -1.361; 23: -2.064; 24 at 0.9937: -1.083; 25 at 0.9938: -0.697 dB | 24 | 26 | 0.9952 MHz |
+| fast | 2 | 0 at 1.02: -7.384; 31 at 0.98: -0.002; 2: -1.316; 1: -2.961; 2 at 0.9900: -0.769; 3 at 0.9903: -0.095 dB | 2 | 3 | 1.0042 MHz |
 
 Probes without a frequency are at 1.00 MHz. The bracket's sweeps put the
--1.5 dB points of codes 0 and 31 at 0.8008 and 1.2907 MHz (tt), 0.6740 and
-1.0824 MHz (slow), and 0.9660 and 1.5635 MHz (fast). The 20 mismatch seeds
-at tt ended on codes 12 to 16, each in six probes. At slow code 31 reads
--0.512 dB at 0.98 MHz, in its own last passband valley; as R15's rule
+-1.5 dB points of codes 0 and 31 at 0.8005 and 1.2903 MHz (tt), 0.6770 and
+1.0873 MHz (slow), and 0.9602 and 1.5538 MHz (fast). The 20 mismatch seeds
+at tt ended on codes 12 to 15, each in six probes. At slow code 31 reads
+-0.523 dB at 0.98 MHz, in its own last passband valley; as R15's rule
 has it, that reading decides nothing while a lower code meets the target.
 
 ### Calibration table
 
 The edge at every code at 3.3 V, 27 C (model, fitted at each code on the
-extracted leaves; `make model-records` on commit cb235ef, before commit
-eb862e6 resized the bias copies and regenerated the ladder; not rerun since,
-generated by tools/model_records.py). The model's edge agrees with the transistors'
-within 0.08 % at code 16, and it picks the same codes as the trim above.
+extracted leaves, each node side with the drawn wiring that top/ladder.sp
+was sized for; `make model-records` on the tree of commit 9aece98,
+generated by tools/model_records.py). The model's edge agrees with the
+transistors' within 0.4 % at code 16, and it picks the same codes as the
+trim above.
 
 | code | tt | slow | fast | | code | tt | slow | fast |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 0.7842 | 0.6581 | 0.9498 | | 16 | 1.0449 | 0.8740 | 1.2692 |
-| 1 | 0.8015 | 0.6726 | 0.9711 | | 17 | 1.0601 | 0.8866 | 1.2878 |
-| 2 | 0.8189 | 0.6871 | 0.9919 | | 18 | 1.0757 | 0.8987 | 1.3066 |
-| 3 | 0.8362 | 0.7009 | 1.0125 | | 19 | 1.0908 | 0.9110 | 1.3257 |
-| 4 | 0.8527 | 0.7148 | 1.0331 | | 20 | 1.1054 | 0.9233 | 1.3436 |
-| 5 | 0.8693 | 0.7289 | 1.0540 | | 21 | 1.1201 | 0.9357 | 1.3617 |
-| 6 | 0.8863 | 0.7425 | 1.0741 | | 22 | 1.1348 | 0.9480 | 1.3797 |
-| 7 | 0.9024 | 0.7561 | 1.0941 | | 23 | 1.1495 | 0.9602 | 1.3978 |
-| 8 | 0.9189 | 0.7698 | 1.1147 | | 24 | 1.1641 | 0.9720 | 1.4158 |
-| 9 | 0.9350 | 0.7829 | 1.1340 | | 25 | 1.1787 | 0.9837 | 1.4338 |
-| 10 | 0.9512 | 0.7964 | 1.1544 | | 26 | 1.1932 | 0.9954 | 1.4517 |
-| 11 | 0.9670 | 0.8095 | 1.1733 | | 27 | 1.2075 | 1.0070 | 1.4695 |
-| 12 | 0.9832 | 0.8224 | 1.1931 | | 28 | 1.2217 | 1.0186 | 1.4871 |
-| 13 | 0.9985 | 0.8360 | 1.2122 | | 29 | 1.2358 | 1.0302 | 1.5045 |
-| 14 | 1.0143 | 0.8483 | 1.2311 | | 30 | 1.2497 | 1.0417 | 1.5218 |
-| 15 | 1.0299 | 0.8610 | 1.2508 | | 31 | 1.2635 | 1.0532 | 1.5389 |
+| 0 | 0.7844 | 0.6619 | 0.9435 | | 16 | 1.0450 | 0.8785 | 1.2611 |
+| 1 | 0.8018 | 0.6763 | 0.9646 | | 17 | 1.0603 | 0.8910 | 1.2804 |
+| 2 | 0.8191 | 0.6906 | 0.9855 | | 18 | 1.0758 | 0.9037 | 1.2985 |
+| 3 | 0.8364 | 0.7049 | 1.0065 | | 19 | 1.0909 | 0.9166 | 1.3166 |
+| 4 | 0.8530 | 0.7193 | 1.0270 | | 20 | 1.1055 | 0.9286 | 1.3349 |
+| 5 | 0.8695 | 0.7328 | 1.0470 | | 21 | 1.1201 | 0.9406 | 1.3533 |
+| 6 | 0.8865 | 0.7467 | 1.0674 | | 22 | 1.1348 | 0.9526 | 1.3718 |
+| 7 | 0.9027 | 0.7605 | 1.0875 | | 23 | 1.1495 | 0.9646 | 1.3895 |
+| 8 | 0.9191 | 0.7739 | 1.1072 | | 24 | 1.1642 | 0.9766 | 1.4071 |
+| 9 | 0.9353 | 0.7875 | 1.1274 | | 25 | 1.1788 | 0.9885 | 1.4247 |
+| 10 | 0.9513 | 0.8007 | 1.1465 | | 26 | 1.1932 | 1.0003 | 1.4422 |
+| 11 | 0.9672 | 0.8139 | 1.1663 | | 27 | 1.2076 | 1.0120 | 1.4596 |
+| 12 | 0.9833 | 0.8273 | 1.1853 | | 28 | 1.2218 | 1.0236 | 1.4770 |
+| 13 | 0.9986 | 0.8400 | 1.2045 | | 29 | 1.2358 | 1.0351 | 1.4943 |
+| 14 | 1.0144 | 0.8531 | 1.2239 | | 30 | 1.2497 | 1.0466 | 1.5115 |
+| 15 | 1.0300 | 0.8661 | 1.2423 | | 31 | 1.2635 | 1.0580 | 1.5286 |
 
-The untrimmed spread at code 16 is 0.874 to 1.269 MHz at 3.3 V, 27 C (-16.4 %
-to +21.5 % about typical), and 0.907 to 1.186 MHz with each corner at its
+The untrimmed spread at code 16 is 0.879 to 1.261 MHz at 3.3 V, 27 C (-15.9 %
+to +20.7 % about typical), and 0.909 to 1.181 MHz with each corner at its
 own supply and temperature (model). The edge moves with I_C2 to the power
-0.756 to 0.776, so a step is 2.2 % at code 0 and 1.1 % at code 31. Codes 0
-and 31 reach 5.0 % beyond 1.00 MHz at fast and 5.3 % at slow.
+0.754 to 0.776, so a step is 2.2 % at code 0 and 1.1 % at code 31. Codes 0
+and 31 reach 5.65 % beyond 1.00 MHz at fast and 5.80 % at slow.
 
 ![Edge against code](edge_code.png)
 
@@ -295,8 +297,8 @@ and 31 reach 5.0 % beyond 1.00 MHz at fast and 5.3 % at slow.
 The edge falls with temperature by about 0.1 %/K, because the input pair's
 2 n U_T/I_C1 is a fifth of R_eq and rises with T, and rppd adds 170 ppm/K. It
 stays inside the 12 % row everywhere and misses the 6 % stretch row at fast
-(1.0766 MHz at -40 C and 0.9324 MHz at 105 C, 3.3 V, signoff run); doc/notes/temperature-drift.md records
-the attempts.
+(1.0696 MHz at -40 C and 0.9283 MHz at 105 C, 3.3 V, signoff run);
+doc/notes/temperature-drift.md records the attempts.
 
 ## Noise
 
@@ -304,10 +306,12 @@ the attempts.
 
 ![Output noise by block](noise_parts.png)
 
-The output noise is 210.6 uVrms from 1 kHz to 1 MHz at tt, code 16 (signoff
+The output noise is 210.7 uVrms from 1 kHz to 1 MHz at tt, code 16 (signoff
 run, noise bench, extracted). The otas that drive the inductor nodes n2 and
 n4 (g_12, g_32, g_34, g_54) contribute 13 % each, the rest 6 to 7 % each,
-and the buffer 1 % (`make plots`, noise_parts, extracted). Inside the otas
+and the buffer 1 % (`make plots` on commit eb862e6, noise_parts, extracted
+leaves; the flat macro's devices carry no block names to group by, so that
+split was not redrawn). Inside the otas
 the noise comes from (same bench on the schematic, share of the output noise
 power):
 
@@ -357,19 +361,20 @@ in noise or current; that was not tried in this change (design review R22).
 
 ![IM3 against tone frequency, model](im3_freq.png)
 
-On the model alone, at tt and code 16 (untrimmed), IM3 stays near -64.3 dBc
-for tones up to 360 kHz and rises to -53.5 dBc for tones at 870 and 900 kHz
-(`make model-records` on commit cb235ef).
+On the model alone, at tt and code 16 (untrimmed), IM3 stays near -64.4 dBc
+for tones up to 360 kHz and rises to -53.6 dBc for tones at 870 and 900 kHz
+(`make model-records` on the tree of commit 9aece98).
 
 ![IM3 against tone amplitude](im3_amp.png)
 
 IM3 rises 2.0 dB per dB of tone amplitude, from -92.3 dBc at 10 mV to
--52.2 dBc at 100 mV per tone (model, tt, code 16, `make model-records`). At
+-52.3 dBc at 100 mV per tone (model, tt, code 16, `make model-records`). At
 140 and 200 mV the input ota swings beyond the model's fitted range, so those
 points are extrapolated. At the specification's 50 mV, the model reads
--57.2, -64.3 and -75.6 dBc at codes 0, 16 and 31 at tt (commit cb235ef),
-against -57.02, -63.82 and -73.90 dBc on the transistors (signoff run of
-commit eb862e6; -56.92, -63.75 and -73.93 on commit db00670).
+-57.3, -64.4 and -75.5 dBc at codes 0, 16 and 31 at tt (tree of commit
+9aece98),
+against -57.01, -63.83 and -73.90 dBc on the transistors (signoff run;
+-57.02, -63.82 and -73.90 on commit eb862e6).
 
 ## Behavioural model
 
@@ -387,12 +392,15 @@ shows how) for records too long for transistors. Parameters at code 16
 | cin, per side | 23.5 | 23.1 | 24.4 | fF |
 | cout, per side | 42.0 | 42.6 | 41.9 | fF |
 | excess-phase lag tau | 1.113 | 0.855 | 1.453 | ns |
-| filter edge, model | 1.0426 | 0.9013 | 1.1856 | MHz |
-| filter edge, transistors | 1.0419 | 0.9006 | 1.1840 | MHz |
+| filter edge, model | 1.0447 | 0.9091 | 1.1809 | MHz |
+| filter edge, transistors | 1.0419 | 0.9062 | 1.1764 | MHz |
 
-The ota's Cout grew from 30.3 fF with commit eb862e6: the longer cell's
-output tracks. The lag matters most: a model without it reads the edge 24 % low, because
-each cap_cmim's series lead then over-corrects (doc/notes/model-fit.md).
+The model's filter carries each node side's drawn wiring beyond its cells
+(273 to 523 fF), taken in each run from that run's extracted macro
+(lectrimladder/wiring.py); without it the model read the edge 6.3 % high
+(doc/notes/model-wiring.md). The lag matters most: a model without it reads
+the edge 24 % low, because each cap_cmim's series lead then over-corrects
+(doc/notes/model-fit.md).
 
 ## Layout
 
@@ -401,7 +409,7 @@ leaves: eleven otas in one column in the signal-flow graph's order, g_in at
 the top, each node's cmfb beside its otas on the left, the cap_cmim arrays
 on the right in node order, bias and dac at the head and the buffer at the
 foot. It is DRC-clean in the kit's KLayout deck and LVS-matched in netgen
-(signoff/lectrimladder_layout.toml, @CI@), and the rows above are judged
+(signoff/lectrimladder_layout.toml, CI run of commit 9aece98), and the rows above are judged
 on its flat extraction.
 
 | macro | size | area | LEF |
@@ -451,7 +459,8 @@ only, so no row simulates these drops.
 Each node's two sides are wired as mirror images, between vss shields, so
 that a common-mode signal does not become a differential one. The wiring
 beyond the cells, weighed as the differential signal sees it, differs
-between p and n by at most @PN@ (row pn_wiring, @CI@). The
+between p and n by at most 0.27 % (n1; row pn_wiring, CI run of commit
+9aece98). The
 cap_cmim units are 20 um squares with one smaller square a side, sized for
 the drawn wiring, which adds 273 to 523 fF a node side beyond the cells
 (top/ladder.sp).
