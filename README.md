@@ -292,12 +292,13 @@ moved the trim's centre).
 
 ### Mode change
 
-The modechange bench runs the macro under a 50 kHz tone and changes rng from
+The modechange bench left CI after the CI run of commit 7d4aaa0 (below) and
+runs in `make outside-ci`. It runs the macro under a 50 kHz tone and changes rng from
 0 to 1 and back, then the code from 0 to 31, each pin through 10 kOhm with a
 10 ns edge, 120 us apart. Row mode_change, at most 100 us until every
 integrating node's common mode is within 20 mV of vcm and the tone within
 1 % of its settled reading: 21.0 us at tt and slow, 21.5 us at fast, met
-(same run, extracted, whole macro). The figure is the tone's, the length of
+(CI run of commit 9aece98, extracted, whole macro). The figure is the tone's, the length of
 its one-period window (20 us) plus one to three 0.5 us steps after the rng
 changes; no integrating node's common mode leaves 20 mV of vcm.
 
@@ -658,7 +659,21 @@ build/venv-layout over the klayout module of /opt/eda/bin/python3) and runs
 `make test`. It passes with an empty HOME. OpenVAF (`openvaf`) and ngspice
 are the machine's.
 
-**CI of this change.** In a clean clone of commit 9aece98 (the macro and
+**CI of this change.** In a clean clone of commit 7d4aaa0 (the docs on
+the code of 9aece98) with nothing beside it and an empty HOME, on 8 cores
+with nothing else running, CI passed (exit 0) with every configuration at
+SIGNOFF PASS, but in 31 min 33 s and 184.4 core-minutes (user 182 min 42 s,
+sys 1 min 42 s): over 30 minutes and 180 core-minutes. Its spec check took
+1433 s and the two faults 169 s; its benches 157.2 core-minutes for
+signoff/lectrimladder.toml (trim 52.5, modechange 24.6, func 14.8). The two
+runs below differ by 12.5 core-minutes on the same code, the machine's own
+spread. So the next commit moves the modechange bench and its row
+mode_change to `make outside-ci` (signoff/outside/lectrimladder_outside.toml)
+and lists it in signoff/pending with its last figure, as plan section 12
+orders: about 22 to 25 core-minutes and 2 minutes less. CI was not run on
+that commit before this stop.
+
+**CI of commit 9aece98.** In a clean clone of commit 9aece98 (the macro and
 the I/Q pair drawn whole, every bench on the flat extracted macro) with
 ../shared beside it and an empty HOME, on 8 cores with nothing else
 running, CI passed (exit 0) in 28 min 59 s and 171.9 core-minutes (user
@@ -836,7 +851,7 @@ it in 12 min 16 s and 71.9 core-minutes (user 71 min 16 s, sys 40 s).
 | `make fault-model` | the model bench at tt with and without tests/faults/ota_r1_half.patch |
 | `make crossings` | each leaf's bench and the macro's at the five crossings (signoff/crossings/crossings.toml), outside CI |
 | `make mismatch` | startup, cmloop and im3 over the 20 mismatch seeds at tt, outside CI |
-| `make outside-ci` | the rng = 1 held-code grid (edge_held_r1) and IM3 at rng = 1 at codes 0, 16 and 31 at tt, slow and fast, outside CI (design review R18) |
+| `make outside-ci` | the rng = 1 held-code grid (edge_held_r1), IM3 at rng = 1 at codes 0, 16 and 31 and the mode change at tt, slow and fast, outside CI (design review R18) |
 | `make plots`, `make layout-png` | the datasheet's curves from the last whole signoff run, and the layout pictures (the leaves' and the two macros') |
 | `make gmid`, `make blocks` | the gm/ID tables, and the ota and dac block benches at three corners |
 
@@ -853,9 +868,11 @@ tools/drift.py` fits the model over temperature for variants of the ota
 signoff/pending lists what is open, with its reason, and CI prints it: the
 three missed margin targets (last passband peak, supply sensitivity, code
 range) and the stretch row edge_drift_temp_stretch, each after three or more
-recorded attempts, and the two rng = 1 items that run in `make outside-ci`
-for CI's budget (the held-code grid and IM3 at codes 0 and 31), with their
-last figures from that target on the tree of commit 9aece98.
+recorded attempts, and the three items that run in `make outside-ci` for
+CI's budget (the rng = 1 held-code grid, IM3 at rng = 1 at codes 0 and 31,
+and the mode change), with their last figures (the first two from that
+target on the tree of commit 9aece98, the mode change from the CI run of
+commit 9aece98).
 
 Outside that list, on this tree:
 

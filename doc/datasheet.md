@@ -159,7 +159,8 @@ change. The tone is read over windows of one period (20 us) stepped by
 0.5 us, so its settling reads at least the window's own length: 21.0 us at
 tt and slow and 21.5 us at fast after rng rises, 20.5 us after it falls,
 and 0 after the code change, whose passband gain moves by under 1 %; the
-row holds it under 100 us at every corner (signoff run, extracted). The
+row holds it under 100 us at every corner (signoff run, extracted; the
+bench runs in `make outside-ci` since, for CI's budget). The
 tone's phase at 50 kHz is -12.9 deg at rng = 0 and -26.1 deg at rng = 1
 (tt), as the doubled group delay gives.
 
