@@ -59,23 +59,21 @@ XLN outn 0 cap_cmim w=36.46u l=36.46u
 .options klu
 .control
 set num_threads=1
-let pms = vector({nodes})
-{loops}
-let pm_min_deg = minimum(pms)
-echo "pm_min_deg = $&pm_min_deg"
+{control}
 .endc
 .end
 """
 
 
-# node k's loop: the injection in VI_k alone, the gain around the loop and
-# its phase margin at unity; each measure under its own name, so that a
-# failed one cannot lend another node's value
-LOOP = """* node {k}
+# loop k, opened between its source side (the driver) and its load side: the
+# injection in VI_k alone, the gain around the loop and its phase margin at
+# unity; each measure under its own name, so that a failed one cannot lend
+# another loop's value
+LOOP = """* loop {k}
 {silence}
 alter VI{k} ac=1
 ac dec 40 1e3 1e9
-let t = -v({cmc})/v({co})
+let t = -v({source})/v({load})
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac fu{k} when tdb=0 fall=1
@@ -87,6 +85,20 @@ echo "cm loop {k}: dc gain $&t0{k} dB, unity at $&fu{k} Hz"
 let pms[{index}] = pm{k}"""
 
 
+def breaks(ports):
+    """The sources that open each loop of ports {k: (source side, load side)}: VI_k from the load side to the source side."""
+    return "\n".join(f"VI{k} {load} {source} dc 0 ac 0" for k, (source, load) in ports.items())
+
+
+def control(ports):
+    """The .control lines that measure each loop of ports and print pm_k and pm_min_deg."""
+    silence = "\n".join(f"alter VI{k} ac=0" for k in ports)
+    loops = [LOOP.format(k=k, source=source, load=load, silence=silence, index=i)
+             for i, (k, (source, load)) in enumerate(ports.items())]
+    return "\n".join([f"let pms = vector({len(ports)})", *loops,
+                      "let pm_min_deg = minimum(pms)", 'echo "pm_min_deg = $&pm_min_deg"'])
+
+
 def code_pins(code):
     """The code pins' sources VB4..VB0 at code."""
     return "\n".join(f"VB{bit} c{bit} 0 {{vdd}}" if (code >> bit) & 1 else f"VB{bit} c{bit} 0 0"
@@ -96,20 +108,16 @@ def code_pins(code):
 def deck(header, opened_path, rng, code=CODE):
     """The loop-gain deck on the opened macro in opened_path."""
     ports = drawn.LOOP_PORTS
-    silence = "\n".join(f"alter VI{k} ac=0" for k in NODES)
-    loops = "\n".join(LOOP.format(k=k, cmc=ports[k][0], co=ports[k][1], silence=silence, index=i)
-                      for i, k in enumerate(NODES))
     return DECK.format(
         code=code, rng=rng, header=header, opened_path=opened_path, root=ROOT, code_pins=code_pins(code),
-        opened=OPENED, nodes=len(NODES), loops=loops,
-        loop_ports=" ".join(" ".join(ports[k]) for k in NODES),
-        sources="\n".join(f"VI{k} {ports[k][1]} {ports[k][0]} dc 0 ac 0" for k in NODES))
+        opened=OPENED, loop_ports=" ".join(" ".join(ports[k]) for k in NODES),
+        sources=breaks(ports), control=control(ports))
 
 
-def margins(text):
-    """{pm1 .. pm5, pm_min_deg} as the deck printed them, each once and finite."""
+def margins(text, loops=NODES):
+    """{pm_k of each loop, pm_min_deg} as the deck printed them, each once and finite."""
     found = {}
-    for name in [f"pm{k}" for k in NODES] + ["pm_min_deg"]:
+    for name in [f"pm{k}" for k in loops] + ["pm_min_deg"]:
         values = re.findall(rf"^{name} = (\S+)$", text, re.M)
         if len(values) != 1:
             raise RuntimeError(f"cmloop.sp printed {name} {len(values)} times, not once")
@@ -121,8 +129,8 @@ def margins(text):
             raise RuntimeError(f"cmloop.sp printed {name} = {values[0]}")
     if re.search(r"(?im)^.*\bmeas\w*\b.*\bfailed\b", text):
         raise RuntimeError("a measure of cmloop.sp failed, so a loop's figures rest on another's")
-    if found["pm_min_deg"] != min(found[f"pm{k}"] for k in NODES):
-        raise RuntimeError("cmloop.sp's pm_min_deg is not the least of pm1 .. pm5")
+    if found["pm_min_deg"] != min(found[f"pm{k}"] for k in loops):
+        raise RuntimeError("cmloop.sp's pm_min_deg is not the least of the loops' margins")
     return found
 
 

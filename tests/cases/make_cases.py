@@ -201,6 +201,25 @@ def wiring_cases():
     }
 
 
+# ---- a loop of known gain (tests/test_cmloop.py) ----------------------------
+
+# Opened between src, a driver with the output resistance rs of a diode, and
+# load, the gates cl: T = g1 g2 r1/(1 + s r1 c1) rs/(1 + s rs (cs + cl)).
+KNOWN_LOOP = """* known_loop: a two-pole loop of known gain, for the tests
+.subckt known_loop src load g1=1 g2=1 r1=1 c1=1 rs=1 cs=1 cl=1
+* the load: gates and the amplifier behind them
+CL load 0 {cl}
+G1 mid 0 load 0 {g1}
+R1 mid 0 {r1}
+C1 mid 0 {c1}
+* the driver into its diode
+G2 0 src mid 0 {g2}
+RS src 0 {rs}
+CS src 0 {cs}
+.ends known_loop
+"""
+
+
 def cases():
     """{file name: text}."""
     ideal = ac_text(SWEEP_HZ, ideal_response(SWEEP_HZ, 1.0e6))
@@ -214,6 +233,7 @@ def cases():
         "two_tone_short.txt": two_tone_text(50e-6),
         **drawn_cases(),
         **wiring_cases(),
+        "cmloop/known_loop.sp": KNOWN_LOOP,
     }
 
 

@@ -24,3 +24,4 @@ that the generator still writes them byte for byte.
 | wiring/no_n3n.spice | the same with no wiring on n3n | refused |
 | wiring/garbled.spice | the same with a wiring capacitor that has no value | refused |
 | wiring/no_leaves.spice | the macro alone | refused |
+| cmloop/known_loop.sp | a two-pole loop, opened between a driver of output resistance rs and a load of gates cl, its values given by the test | T = g1 g2 r1/(1 + s r1 c1) rs/(1 + s rs (cs + cl)) |
