@@ -46,7 +46,8 @@ RSN mp inn 1k
 
 * macro with its cmc lines open
 * A zero-volt source in each opened line keeps the macro's operating point and
-* takes the AC injection between the cmfb's low-impedance diode and the sink gates.
+* takes the voltage injection between the cmfb's diode and the sink gates; a
+* zero-ampere source beside it takes the current injection.
 XDUT inp inn outp outn vcm iref d4 d3 d2 d1 d0 rng vdd 0 {loop_ports} {opened}
 {sources}
 
@@ -65,15 +66,25 @@ set num_threads=1
 """
 
 
-# loop k, opened between its source side (the driver) and its load side: the
-# injection in VI_k alone, the gain around the loop and its phase margin at
-# unity; each measure under its own name, so that a failed one cannot lend
-# another loop's value
-LOOP = """* loop {k}
+# Loop k is opened between its source side (the driver) and its load side.
+# A voltage injection alone reads Tv = G + Zs/Zl, and the cmfb's diode (Zs) is
+# not small beside the sinks' gates (Zl) near unity, so the loop is read twice:
+# the voltage in VI_k, then a current in II_k into the load side, and
+# T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook's double injection). Each measure
+# has its own name, so that a failed one cannot lend another loop's value.
+LOOP = """* loop {k}, voltage injection
 {silence}
 alter VI{k} ac=1
 ac dec 40 1e3 1e9
-let t = -v({source})/v({load})
+let tv = -v({source})/v({load})
+set vplot = "$curplot"
+
+* loop {k}, current injection
+alter VI{k} ac=0
+alter II{k} ac=1
+ac dec 40 1e3 1e9
+let ti = i(VI{k})/(1 - i(VI{k}))
+let t = ({{$vplot}}.tv*ti - 1)/({{$vplot}}.tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac fu{k} when tdb=0 fall=1
@@ -86,13 +97,18 @@ let pms[{index}] = pm{k}"""
 
 
 def breaks(ports):
-    """The sources that open each loop of ports {k: (source side, load side)}: VI_k from the load side to the source side."""
-    return "\n".join(f"VI{k} {load} {source} dc 0 ac 0" for k, (source, load) in ports.items())
+    """The sources that open each loop of ports {k: (source side, load side)}.
+
+    VI_k runs from the load side to the source side; II_k (ac 1) pushes into
+    the load side, so i(VI_k) is the part that flows into the driver.
+    """
+    return "\n".join(f"VI{k} {load} {source} dc 0 ac 0\nII{k} 0 {load} dc 0 ac 0"
+                     for k, (source, load) in ports.items())
 
 
 def control(ports):
     """The .control lines that measure each loop of ports and print pm_k and pm_min_deg."""
-    silence = "\n".join(f"alter VI{k} ac=0" for k in ports)
+    silence = "\n".join(f"alter VI{k} ac=0\nalter II{k} ac=0" for k in ports)
     loops = [LOOP.format(k=k, source=source, load=load, silence=silence, index=i)
              for i, (k, (source, load)) in enumerate(ports.items())]
     return "\n".join([f"let pms = vector({len(ports)})", *loops,

@@ -81,8 +81,6 @@ def test_the_case_is_one_that_a_voltage_injection_misreads(name):
     assert read - true > 20
 
 
-@pytest.mark.xfail(strict=True, reason="a listed miss: the bench injects a voltage alone and reads 87.92 deg "
-                                       "for 63.64 (diode_into_gates) and 84.75 for 33.95 (weak_driver)")
 @pytest.mark.parametrize("name", LOOPS)
 def test_the_bench_reads_the_known_loop_margin(name, tmp_path):
     bench = load_bench()

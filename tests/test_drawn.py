@@ -196,9 +196,11 @@ def test_cmloop_deck_opens_each_loop_through_a_source(cmloop):
     assert xdut == ["XDUT inp inn outp outn vcm iref d4 d3 d2 d1 d0 rng vdd 0 "
                     "cmc1 co1 cmc2 co2 cmc3 co3 cmc4 co4 cmc5 co5 lectrimladder_open"]
     for k in NODES:
-        assert f"VI{k} co{k} cmc{k} dc 0 ac 0" in lines
-        assert f"let t = -v(cmc{k})/v(co{k})" in lines
+        assert f"VI{k} co{k} cmc{k} dc 0 ac 0" in lines and f"II{k} 0 co{k} dc 0 ac 0" in lines
+        assert f"let tv = -v(cmc{k})/v(co{k})" in lines and f"let ti = i(VI{k})/(1 - i(VI{k}))" in lines
         assert f'echo "pm{k} = $&pm{k}"' in lines
+    assert lines.count("let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)") == len(NODES)
+    assert lines.count("ac dec 40 1e3 1e9") == 2 * len(NODES)
     assert f".include {ROOT}/benches/nodeset.sp" in lines
     assert [line for line in lines if line.startswith("VB")] == [
         "VB4 c4 0 {vdd}", "VB3 c3 0 0", "VB2 c2 0 0", "VB1 c1 0 0", "VB0 c0 0 0"]
