@@ -81,8 +81,12 @@ and the linear range near the edge, and are not built yet.
      - Major
      - The fixed sinks copy the dac's nc2.
      - ``benches/startup.sp`` settles at codes 0, 16 and 31 at every corner
-       (worst 9.78 us at slow, code 0); ``benches/cmloop.sp`` gives at
-       least 83.9 deg of phase margin (slow).
+       (worst 9.78 us at slow, code 0). ``benches/cmloop.py``, with both
+       a voltage and a current injection at each loop, gives at least
+       63.36 deg of phase margin (fast; 64.63 at slow, 63.75 at tt), in
+       ``signoff sim`` on the tree of commit f505944, whole extracted
+       macro. Commit 576b269's bench read a voltage injection alone and
+       its figure is withdrawn (doc/notes/cmloop-injection.md).
    * - R6
      - The ladder can start dead
      - With every node at vss the pairs are off and the sinks hold the nodes
@@ -390,8 +394,11 @@ and the linear range near the edge, and are not built yet.
        counted (6, 4, 4, 4, 4).
      - CI run of commit 9aece98: every trim, model and cmloop run's log
        names the drawn, extracted macro; the model bench's names the
-       extracted ota it fitted (Cout 42.0 fF at tt); cm_loop_stability
-       82.5 deg (slow).
+       extracted ota it fitted (Cout 42.0 fF at tt). cm_loop_stability
+       reads 63.36 deg at least (fast) with both injections at each
+       loop's break (``signoff sim`` on the tree of commit f505944); that
+       CI run's figure, a voltage injection alone, is withdrawn
+       (doc/notes/cmloop-injection.md).
        ``tests/test_drawn.py`` (30 cases) holds the check and the loop
        opening on flat, hierarchical, CW, short and miscounted netlists.
    * - R27

@@ -203,10 +203,19 @@ stretch row).
 | function_stop_typical | at least 40 dB | 53.59 dB | tt | extracted, whole macro (transient) | met |
 | function_pass | -7 to -5 dB | -6.170 dB | slow | extracted, whole macro (transient) | met |
 | function_stop | at least 40 dB | 51.10 dB | slow | extracted, whole macro (transient) | met |
-| cm_loop_stability | at least 45 deg | 82.5 deg | slow | extracted, whole macro (AC, loops opened at the sinks) | met |
+| cm_loop_stability | at least 45 deg | 63.36 deg (63.36 to 64.63) | fast | extracted, whole macro (AC, both injections where each loop is opened at the sinks; `signoff sim` on the tree of commit f505944) | met |
 | startup (codes 0, 16, 31) | at most 100 us | 13.17 us | slow | extracted, whole macro (transient) | met |
 | edge_drift_temp_stretch (stretch) | 0.94 to 1.06 MHz | 0.9283 MHz (0.9283 to 1.0696) | fast, 105 C, 3.3 V | extracted, whole macro | missed; gates nothing |
 | im3_stretch (stretch) | at most -46 dBc | -56.53 dBc | fast | extracted, whole macro | met |
+
+The common-mode loops' margins in the table come from `signoff sim
+signoff/lectrimladder.toml cmloop --corner C` (and cmloop_r1) at tt, slow
+and fast on the tree of commit f505944, the same extracted macro. That
+commit made the bench read each loop with both a voltage and a current
+injection; the CI run of commit 9aece98 read it with a voltage injection
+alone, which overstated the least margin by about 19 deg
+(doc/notes/cmloop-injection.md). The least loop is loop 4 at tt (63.75 deg,
+unity at 2.11 MHz) and loop 1 at slow and fast (64.63 and 63.36 deg).
 
 IM3 by code, same run: tt -57.01, -63.83 and -73.90 dBc at codes 0, 16 and
 31; slow -57.37, -66.69 and -91.94 dBc; fast -56.53, -61.47 and -67.23 dBc.
@@ -247,7 +256,7 @@ own name (BENCH_r1), in the same run:
 | im3_r1 (150 and 165 kHz, code 16) | at most -40 dBc | -52.85 dBc | slow | extracted, whole macro | met; codes 0 and 31 run in `make outside-ci` since commit 9e4912a: -48.99 dBc worst (code 0, slow; on the tree of commit 9aece98), met |
 | noise_r1 (1 kHz to 0.5 MHz) | at most 300 uVrms | 183.4 uVrms | tt | extracted, whole macro (.noise) | met |
 | supply_current_r1 | at most 480 uA | 256.6 uA | tt | extracted, whole macro (transient) | met |
-| cm_loop_stability_r1 | at least 45 deg | 81.9 deg | fast | extracted, whole macro (AC, loops opened at the sinks) | met |
+| cm_loop_stability_r1 | at least 45 deg | 62.97 deg (62.97 to 65.59) | fast | extracted, whole macro (AC, both injections where each loop is opened at the sinks; `signoff sim` on the tree of commit f505944) | met |
 | startup_r1 (codes 0, 16, 31) | at most 100 us | 20.15 us | slow | extracted, whole macro (transient) | met |
 | model_edge_r1 | at most 3 % | 0.118 % | slow | model fitted at rng = 1 against extracted, whole macro | met |
 | function_pass_r1 (50 kHz) | -7 to -5 dB | -6.174 dB | slow | extracted, whole macro (transient) | met |
@@ -403,6 +412,12 @@ was met at every crossing, with two misses of the run itself:
 
 The stretch row edge_drift_temp_stretch missed at three points, as at fast.
 
+The cmloop row of the table is not from that run. Its figures then were a
+voltage injection alone, about 20 deg high, and are withdrawn
+(doc/notes/cmloop-injection.md). The row gives `signoff sim
+signoff/crossings/crossings.toml cmloop --corner C --samples 0` at the five
+crossings on the tree of commit f505944, with both injections.
+
 | crossing | MOS | rppd, rsil, cap_cmim | vdd | temp |
 |---|---|---|---|---|
 | x_ss_cold_lowv | ss | wcs | 2.7 V | -40 C |
@@ -425,7 +440,7 @@ The stretch row edge_drift_temp_stretch missed at three points, as at fast.
 | opcheck, I_C2 at codes 0, 16, 31 (uA, schematic) | 6.20, 8.95, 11.53 | 6.35, 9.17, 11.81 | 6.25, 9.02, 11.62 | 6.28, 9.07, 11.69 | 6.33, 9.14, 11.77 |
 | func, pass gain (-7 to -5 dB) | -6.170 dB | -6.127 dB | -6.159 dB | -6.116 dB | stopped, no figure |
 | func, 3 MHz rejection (at least 40 dB) | 51.09 dB | 58.16 dB | 51.22 dB | 64.23 dB | stopped, no figure |
-| cmloop, least phase margin (at least 45 deg) | 82.5 deg | 85.9 deg | 82.5 deg | 84.1 deg | 82.5 deg |
+| cmloop, least phase margin (at least 45 deg), both injections, on the tree of commit f505944 | 64.63 deg | 63.42 deg | 64.75 deg | 63.12 deg | 64.82 deg |
 | startup, settling (at most 100 us) | 13.17 us | 9.07 us | 11.22 us | 10.50 us | 9.34 us |
 | trim, edge after trim at 3.3 V, 27 C (0.98 to 1.02 MHz), code | 0.9952 MHz, 26 | 1.0042 MHz, 3 | 0.9952 MHz, 26 | 0.9902 MHz, 3 | 0.9997 MHz, 25 |
 | trim, edge with the code held, 2.7 and 3.6 V, -40 and 105 C, and 3.3 V at -40 and 105 C (0.88 to 1.12 MHz) | 0.9389 to 1.0327 | 0.9229 to 1.0729 | 0.9389 to 1.0327 | 0.9113 to 1.0568, no value at -40 C, 2.7 V | 0.9424 to 1.0403 |
@@ -456,17 +471,22 @@ host's mirror and runs at reltol 1e-5 with a 50 ns step and a 0.1 fF shunt
 on every node (cshunt=1e-16; doc/notes/mismatch-startup.md, design review
 R21).
 
-cmloop in the same run meets the 45 deg row at every seed, the least of the
-five loops' margins from 82.24 to 83.05 deg, each loop opened at its otas'
-controlled sinks in the seed's own extracted netlist:
+cmloop's figures from that run are withdrawn: the bench then read each loop
+with a voltage injection alone, about 20 deg high
+(doc/notes/cmloop-injection.md). With both injections, `signoff sim
+signoff/lectrimladder.toml cmloop --corner tt --samples 20` (the cmloop part
+of `make mismatch`) on the tree of commit f505944 meets the 45 deg row at
+every seed, the least of the five loops' margins from 63.21 to 64.13 deg,
+each loop opened at its otas' controlled sinks in the seed's own extracted
+netlist:
 
 | seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| least phase margin (deg) | 82.27 | 82.39 | 82.89 | 82.81 | 82.86 | 82.84 | 82.63 | 82.56 | 82.46 | 82.92 |
+| least phase margin (deg) | 63.21 | 63.49 | 63.53 | 63.88 | 63.76 | 63.46 | 63.45 | 63.50 | 63.65 | 63.87 |
 
 | seed | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| least phase margin (deg) | 82.57 | 83.05 | 82.24 | 82.71 | 82.56 | 82.87 | 82.39 | 82.76 | 82.54 | 82.78 |
+| least phase margin (deg) | 63.76 | 63.87 | 63.35 | 63.59 | 63.44 | 64.13 | 63.62 | 63.85 | 63.51 | 63.63 |
 
 im3 in the same run met the row at every seed. Each seed's figure is its
 worst code, which was code 0 at every seed:
@@ -659,7 +679,19 @@ build/venv-layout over the klayout module of /opt/eda/bin/python3) and runs
 `make test`. It passes with an empty HOME. OpenVAF (`openvaf`) and ngspice
 are the machine's.
 
-**CI of this change.** In a clean clone of commit 7d4aaa0 (the docs on
+**CI of this change.** Commit f505944 reads each common-mode loop with
+both a voltage and a current injection, one more AC analysis a loop
+(doc/notes/cmloop-injection.md). One cmloop run at tt took 108
+core-seconds against 74 before (`signoff sim`, 8 idle cores), so the six
+cmloop and cmloop_r1 runs of CI add about 3.5 core-minutes. The last whole
+CI run before it, of commit c7a6539 (modechange moved to `make
+outside-ci`) in a clean clone with ../shared beside it and an empty HOME,
+passed (exit 0) with every configuration at SIGNOFF PASS in 26 min 14 s and
+164.2 core-minutes (user 162 min 43 s, sys 1 min 26 s), against 30 minutes
+and 180 core-minutes. The CI run of the commit that carries this paragraph
+is not quoted here.
+
+**CI of commit 7d4aaa0.** In a clean clone of commit 7d4aaa0 (the docs on
 the code of 9aece98) with nothing beside it and an empty HOME, on 8 cores
 with nothing else running, CI passed (exit 0) with every configuration at
 SIGNOFF PASS, but in 31 min 33 s and 184.4 core-minutes (user 182 min 42 s,

@@ -33,6 +33,11 @@ Every figure names its run and its view:
   between them. Every row is met, and the verdict is SIGNOFF PASS. Figures
   of earlier commits, named where used, are of the extracted leaves with an
   estimate of the wiring between them.
+- **signoff sim of commit f505944**: `signoff sim
+  signoff/lectrimladder.toml BENCH --corner C` on the tree of commit
+  f505944, on the same extracted macro. It gives the common-mode loops'
+  margins, which that commit corrected (doc/notes/cmloop-injection.md), and
+  the held edge at tt, 105 C.
 - **model**: the Verilog-A ota (model/ota_gmc.va), fitted per corner and
   code from block runs of the extracted ota (`make model-records`).
 - **schematic**: block runs on the cells' schematics, named where used.
@@ -84,7 +89,7 @@ Code trimmed at 3.3 V, 27 C unless the conditions say code 16. Source
 | IM3, 300 and 330 kHz, 50 mV each | worst of codes 0, 16, 31 | -57.37 | -57.01 | -56.53 | at most -40 (stretch -46) | dBc | signoff run, im3 bench, extracted |
 | output noise, 1 kHz to 1 MHz | tt, code 16, .noise | | 210.7 | | at most 300 | uVrms | signoff run, noise bench, extracted |
 | supply current | tt, 3.3 V, code 16, with iref | | 346.0 | | at most 480 | uA | signoff run, supply bench, extracted |
-| common-mode loop phase margin | least of five loops | 82.54 | 82.66 | 85.88 | at least 45 | deg | signoff run, cmloop bench, extracted |
+| common-mode loop phase margin | least of five loops, both injections | 63.36 | 63.75 | 64.63 | at least 45 | deg | signoff sim of commit f505944, cmloop bench, extracted |
 | start-up, 10 us supply ramp | codes 0, 16, 31, nodes within 20 mV of vcm | 7.75 | 9.97 | 13.17 | at most 100 | us | signoff run, startup bench, extracted |
 | model's edge against the transistors | code 16 | 0.275 | 0.275 | 0.383 | at most 3 | % | signoff run, model bench, model and extracted |
 
@@ -128,7 +133,7 @@ Rows of the project's own, at the corners and conditions of the table above:
 | IM3, 150 and 165 kHz, 50 mV each | worst of codes 0, 16, 31 | -50.85 | -50.00 | -48.99 | at most -40 | dBc | make outside-ci on the tree of commit 9aece98, im3_r1_ends bench, extracted |
 | output noise, 1 kHz to 0.5 MHz | tt, code 16, .noise | | 183.4 | | at most 300 | uVrms | signoff run, noise_r1 bench, extracted |
 | supply current | tt, 3.3 V, code 16, with iref | | 256.6 | | at most 480 | uA | signoff run, supply_r1 bench, extracted |
-| common-mode loop phase margin | least of five loops | 81.94 | 82.48 | 82.75 | at least 45 | deg | signoff run, cmloop_r1 bench, extracted |
+| common-mode loop phase margin | least of five loops, both injections | 62.97 | 64.84 | 65.59 | at least 45 | deg | signoff sim of commit f505944, cmloop_r1 bench, extracted |
 | start-up, 10 us supply ramp | codes 0, 16, 31, nodes within 20 mV of vcm | 10.54 | 13.37 | 20.15 | at most 100 | us | signoff run, startup_r1 bench, extracted |
 | model's edge against the transistors | code 16, model fitted at rng = 1 | 0.105 | 0.105 | 0.118 | at most 3 | % | signoff run, model_r1 bench, model and extracted |
 
@@ -297,8 +302,10 @@ and 31 reach 5.65 % beyond 1.00 MHz at fast and 5.80 % at slow.
 
 The edge falls with temperature by about 0.1 %/K, because the input pair's
 2 n U_T/I_C1 is a fifth of R_eq and rises with T, and rppd adds 170 ppm/K. It
-stays inside the 12 % row everywhere and misses the 6 % stretch row at fast
-(1.0696 MHz at -40 C and 0.9283 MHz at 105 C, 3.3 V, signoff run);
+stays inside the 12 % row everywhere and misses the 6 % stretch row at tt
+and at fast: at tt, 0.9321 MHz at 105 C, 3.3 V with code 13 held (signoff
+sim of commit f505944, trim bench, extracted), and at fast 1.0696 MHz at
+-40 C and 0.9283 MHz at 105 C, 3.3 V (signoff run).
 doc/notes/temperature-drift.md records the attempts.
 
 ## Noise

@@ -157,6 +157,10 @@ from the CI run of commit af1c192 (extracted, all five leaves in both):
 | common-mode phase margin, least | 84.0 deg | 84.04 deg |
 | start-up, slowest | 11.06 us | 11.06 us |
 
+The common-mode margins in this table are the bench's voltage-injection
+readings of that time, which overstate the loops' own
+(doc/notes/cmloop-injection.md).
+
 Only code 31's IM3 at slow moved by more than 0.01 dB. Its products lie
 near -95 dBc, 38 dB under the row's worst reading, where the integration's
 own error counts; the row reads code 0.

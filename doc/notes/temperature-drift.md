@@ -56,3 +56,8 @@ common-mode loop stayed met. It cost:
 The change was not taken into the product, because a binding row (startup)
 failed with it. The stretch row stays printed as missed at 0.9173 MHz (fast,
 105 C), and signoff/pending lists it with the three attempts.
+
+On the whole extracted macro the row misses at tt as well as at fast: at tt
+the held code 13 reads 0.9321 MHz at 105 C, 3.3 V (signoff sim of the trim
+bench on the tree of commit f505944), as the model's -6.64 % at tt above
+foretold.
