@@ -14,6 +14,12 @@ from lectrimladder.probes import NODES  # noqa: E402
 
 CODE = 16
 OPENED = f"{drawn.MACRO}_open"
+# The operating point is the same in every AC analysis but ngspice solves it
+# again for each, through gmin stepping (about 10 s at tt). A first pass
+# solves it once from benches/nodeset.sp and writes every node's voltage; the
+# AC pass starts Newton there, which converges at once to the same point.
+OP_PASS = """op
+wrnodev cmloop_op.ic"""
 
 # The drawn macro holds no open loop, so the bench opens each one in a copy
 # of the loaded netlist (drawn.open_loops): the otas' controlled sinks of
@@ -56,7 +62,7 @@ XLP outp 0 cap_cmim w=36.46u l=36.46u
 XLN outn 0 cap_cmim w=36.46u l=36.46u
 
 * operating-point guess
-.include {root}/benches/nodeset.sp
+.include {guess}
 .options klu
 .control
 set num_threads=1
@@ -121,13 +127,28 @@ def code_pins(code):
                      for bit in range(4, -1, -1))
 
 
-def deck(header, opened_path, rng, code=CODE):
-    """The loop-gain deck on the opened macro in opened_path."""
+def deck(header, opened_path, rng, guess=None, code=CODE):
+    """The deck on the opened macro in opened_path: the operating-point pass, or with guess the loop gains."""
     ports = drawn.LOOP_PORTS
     return DECK.format(
         code=code, rng=rng, header=header, opened_path=opened_path, root=ROOT, code_pins=code_pins(code),
-        opened=OPENED, loop_ports=" ".join(" ".join(ports[k]) for k in NODES),
-        sources=breaks(ports), control=control(ports))
+        opened=OPENED, loop_ports=" ".join(" ".join(ports[k]) for k in NODES), sources=breaks(ports),
+        guess=guess or f"{ROOT}/benches/nodeset.sp", control=control(ports) if guess else OP_PASS)
+
+
+def nodeset(text):
+    """.nodeset lines from the .ic lines that wrnodev writes; every line read, and one node at least."""
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        found = re.fullmatch(r"\.ic (v\([^()\s]+\)) = ([-+]?\d[\d.]*(?:e[-+]?\d+)?)", line.strip(), re.I)
+        if not found:
+            raise RuntimeError(f"cmloop_op.ic: cannot read {line.strip()!r}")
+        lines.append(f".nodeset {found.group(1)} = {found.group(2)}")
+    if not lines:
+        raise RuntimeError("cmloop_op.ic holds no node voltage")
+    return "\n".join(lines) + "\n"
 
 
 def margins(text, loops=NODES):
@@ -201,9 +222,19 @@ def main():
         with open(opened_path, "w") as f:
             f.write(text)
 
+        # solve the operating point once
+        print("cmloop: operating point", flush=True)
+        run_deck(workdir, "cmloop_op", deck(header, opened_path, a.rng), outputs=["cmloop_op.ic"])
+        with open(os.path.join(workdir, "cmloop_op.ic")) as f:
+            guess = nodeset(f.read())
+        guess_path = os.path.join(workdir, "cmloop_op.nodeset")
+        with open(guess_path, "w") as f:
+            f.write(guess)
+        print(f"cmloop: {guess.count(chr(10))} node voltages as the AC pass's guess", flush=True)
+
         # run the loop gain of each node
         print("cmloop: AC loop gain of each node", flush=True)
-        out = run_deck(workdir, "cmloop", deck(header, opened_path, a.rng))
+        out = run_deck(workdir, "cmloop", deck(header, opened_path, a.rng, guess_path))
         figures = margins(out)
     except (drawn.NetlistError, RuntimeError, ValueError, OSError) as e:
         sys.exit(f"cmloop: {e}")

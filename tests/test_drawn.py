@@ -189,7 +189,7 @@ def cmloop():
 
 
 def test_cmloop_deck_opens_each_loop_through_a_source(cmloop):
-    deck = cmloop.deck("header.spice", "opened.spice", 1)
+    deck = cmloop.deck("header.spice", "opened.spice", 1, "cmloop_op.nodeset")
     lines = deck.splitlines()
     assert lines[0].startswith("cmloop: ") and ".param rng=1" in lines
     xdut = [line for line in lines if line.startswith("XDUT ")]
@@ -201,9 +201,44 @@ def test_cmloop_deck_opens_each_loop_through_a_source(cmloop):
         assert f'echo "pm{k} = $&pm{k}"' in lines
     assert lines.count("let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)") == len(NODES)
     assert lines.count("ac dec 40 1e3 1e9") == 2 * len(NODES)
-    assert f".include {ROOT}/benches/nodeset.sp" in lines
+    assert ".include cmloop_op.nodeset" in lines and f".include {ROOT}/benches/nodeset.sp" not in lines
     assert [line for line in lines if line.startswith("VB")] == [
         "VB4 c4 0 {vdd}", "VB3 c3 0 0", "VB2 c2 0 0", "VB1 c1 0 0", "VB0 c0 0 0"]
+
+
+def test_cmloop_operating_point_pass_writes_the_node_voltages(cmloop):
+    lines = cmloop.deck("header.spice", "opened.spice", 0).splitlines()
+    assert f".include {ROOT}/benches/nodeset.sp" in lines and "wrnodev cmloop_op.ic" in lines
+    assert not [line for line in lines if line.startswith(("ac ", "alter "))]
+    assert lines.index(".control") < lines.index("op") < lines.index("wrnodev cmloop_op.ic") < lines.index(".endc")
+
+
+WRNODEV = """* Intermediate Transient Solution
+* Circuit: cmloop: common-mode loop gain at code 16, range 0
+* Recorded at simulation time: 0
+.ic v(vdd) = 3.3
+.ic v(xref.g) = 0.995812
+.ic v(xdut.n1p) = 1.01904
+.ic v(xdut.x12.#n) = -1.5e-05
+"""
+
+
+def test_cmloop_guess_is_every_node_voltage(cmloop):
+    assert cmloop.nodeset(WRNODEV).splitlines() == [
+        ".nodeset v(vdd) = 3.3", ".nodeset v(xref.g) = 0.995812", ".nodeset v(xdut.n1p) = 1.01904",
+        ".nodeset v(xdut.x12.#n) = -1.5e-05"]
+
+
+@pytest.mark.parametrize("text", [
+    "",                                                          # nothing written
+    "* Intermediate Transient Solution\n",                       # no node
+    WRNODEV.replace("= 1.01904", "= 1.01x04"),                   # a garbled value
+    WRNODEV.replace(".ic v(vdd) = 3.3", ".ic v(vdd) ="),          # a value missing
+    WRNODEV + "i(vdd) = 1e-3\n",                                 # a line of another kind
+])
+def test_cmloop_refuses_a_garbled_guess(cmloop, text):
+    with pytest.raises(RuntimeError):
+        cmloop.nodeset(text)
 
 
 def printed(margins):
