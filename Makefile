@@ -4,7 +4,7 @@ VENV ?= build/venv
 PY := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/lectrimladder.toml
-BENCHES := func trim im3 noise supply cmloop startup model func_r1 trim_r1 im3_r1 noise_r1 supply_r1 cmloop_r1 startup_r1 model_r1
+BENCHES := func trim im3 noise supply cmloop startup model trim_r1 noise_r1 supply_r1 cmloop_r1 model_r1
 OPENVAF ?= openvaf
 MODEL_OSDI := build/model/ota_gmc.osdi
 
@@ -29,19 +29,21 @@ signoff: venv $(MODEL_OSDI)
 
 # The main job: every bench once at typical, 3.3 V and 27 C, side by side
 # with one run folder a worker, and its results table
-# (build/signoff/typical/spec/table.md). The mismatch seeds and the
+# (build/signoff/typical/spec/table.md); func_r1 and startup_r1 from the
+# outside configuration. The mismatch seeds and the
 # held supply and temperature grid are left to `make test`.
 typical: venv layout $(MODEL_OSDI)
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --at vdd=3.3 --at temp=27 --out build/signoff/typical
 	signoff sim signoff/lectrimladder_iq.toml iq --corner tt --samples 0 --out build/signoff/typical_iq
+	signoff sim $(OUTSIDE) func_r1 startup_r1 --corner tt --samples 0 --out build/signoff/typical_outside
 
 # The rows that CI leaves out for its 30 minutes and 180 core-minutes (design
 # review R18, plan section 12): the rng = 1 code held over the supply and
-# temperature grid, IM3 at rng = 1 at codes 0 and 31, and the mode change, at
-# the three corners. Tables in build/signoff/outside/spec/table.md.
+# temperature grid, IM3 at rng = 1 at codes 0, 16 and 31, the mode change,
+# and start-up and the transient function at rng = 1, at the three corners. Tables in build/signoff/outside/spec/table.md.
 OUTSIDE := signoff/outside/lectrimladder_outside.toml
 outside-ci: venv layout $(MODEL_OSDI)
-	signoff sim $(OUTSIDE) trim_r1 im3_r1_ends modechange --corner tt,slow,fast --samples 0 --out build/signoff/outside
+	signoff sim $(OUTSIDE) trim_r1 im3_r1_ends modechange func_r1 startup_r1 --corner tt,slow,fast --samples 0 --out build/signoff/outside
 
 # The datasheet's plots from the last whole signoff run of $(CONFIG), and the
 # output noise by device at tt (noise_parts, extracted and schematic).

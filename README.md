@@ -681,15 +681,37 @@ are the machine's.
 
 **CI of this change.** Commit f505944 reads each common-mode loop with
 both a voltage and a current injection, one more AC analysis a loop
-(doc/notes/cmloop-injection.md). One cmloop run at tt took 108
-core-seconds against 74 before (`signoff sim`, 8 idle cores), so the six
-cmloop and cmloop_r1 runs of CI add about 3.5 core-minutes. The last whole
-CI run before it, of commit c7a6539 (modechange moved to `make
-outside-ci`) in a clean clone with ../shared beside it and an empty HOME,
+(doc/notes/cmloop-injection.md). In a clean clone of commit 3514797 (that
+code with its docs) with ../shared beside it and an empty HOME, on 8 cores
+with nothing else running, CI passed (exit 0) with every configuration at
+SIGNOFF PASS, but in 33 min 58 s and 207.6 core-minutes (user 205 min 31 s,
+sys 2 min 9 s): over 30 minutes and 180 core-minutes. Its spec check took
+1427 s and the two faults 236 s. Its benches (`python3 tools/bench_times.py`
+on that run's folder):
+
+| bench | runs | core-minutes | bench | runs | core-minutes |
+|---|---|---|---|---|---|
+| trim | 44 | 67.6 | trim_r1 | 6 | 7.3 |
+| func | 3 | 18.0 | func_r1 | 3 | 13.9 |
+| im3 | 3 | 15.2 | im3_r1 (code 16) | 3 | 6.2 |
+| startup | 3 | 13.3 | startup_r1 | 3 | 11.6 |
+| cmloop | 3 | 6.2 | cmloop_r1 | 3 | 6.3 |
+| model | 3 | 2.2 | model_r1 | 3 | 2.0 |
+| supply | 1 | 1.1 | supply_r1 | 1 | 1.2 |
+| noise | 1 | 0.3 | noise_r1 | 1 | 0.3 |
+
+All benches: 172.7 core-minutes. cmloop and cmloop_r1 took 7.6 more than
+in the CI run of commit 9aece98; every other bench took 1.2 to 1.6 times as
+long on the same circuits (trim 67.6 against 49.8), so this machine ran
+slower than that run's. Commit 21e14c4 then solves the cmloop bench's
+operating point once, where each of its ten AC analyses had solved it
+again: one run at tt takes 34 core-seconds of `signoff sim` where it took
+108 (and 74 with a voltage injection alone), with the same margins.
+
+**CI of commit c7a6539.** In a clean clone of commit c7a6539 (modechange
+moved to `make outside-ci`) with ../shared beside it and an empty HOME, CI
 passed (exit 0) with every configuration at SIGNOFF PASS in 26 min 14 s and
-164.2 core-minutes (user 162 min 43 s, sys 1 min 26 s), against 30 minutes
-and 180 core-minutes. The CI run of the commit that carries this paragraph
-is not quoted here.
+164.2 core-minutes (user 162 min 43 s, sys 1 min 26 s).
 
 **CI of commit 7d4aaa0.** In a clean clone of commit 7d4aaa0 (the docs on
 the code of 9aece98) with nothing beside it and an empty HOME, on 8 cores

@@ -46,5 +46,16 @@ c7a6539 and then of f505944):
 Every loop still meets the 45 deg row. Loops 1 and 4 are the weakest: node
 1 has the most sinks (six), and loop 4 the highest unity-gain frequency.
 
-Cost: one more AC analysis a loop. The tt run took 108 core-seconds against
-74 before (signoff sim, 8 idle cores, one thread).
+Cost: one more AC analysis a loop, and ngspice solves the operating point
+again for each AC analysis, through gmin stepping (about 10 s at tt). The
+tt run took 108 core-seconds of `signoff sim` against 74 before, and the CI
+run of commit 3514797 spent 12.5 core-minutes on the six cmloop and
+cmloop_r1 runs, where the CI run of commit 9aece98 spent 4.9.
+
+Fix of the cost (commit 21e14c4): a first pass solves the operating point
+once from benches/nodeset.sp and writes every node's voltage (ngspice's
+wrnodev); the AC pass takes them as its nodeset, and each of its ten
+analyses converges at once to the same point. The tt run took 34
+core-seconds, and all six runs (cmloop and cmloop_r1 at tt, slow and fast)
+read the same margins to the printed digits as on the tree of commit
+f505944.
