@@ -263,7 +263,13 @@ and the linear range near the edge, and are not built yet.
        CI of commit eb862e6 (the bias copies at four times the area for
        R16's row) in a clean clone with ../shared beside it: 27 min 10 s
        and 164.2 core-minutes; ``make outside-ci`` on that tree met both
-       rows that it holds (0.4513 to 0.5561 MHz, -48.95 dBc).
+       rows that it holds (0.4513 to 0.5561 MHz, -48.95 dBc). CI of
+       commit 3514797 with ../shared beside it: 33 min 58 s and 207.6
+       core-minutes, every bench 1.2 to 1.6 times as long as in the CI
+       run of commit 9aece98. Commit ca33e6b moves start-up, the
+       transient function and IM3 at code 16 at rng = 1 to ``make
+       outside-ci`` and lists them in ``signoff/pending`` with their
+       last figures.
    * - R19
      - The drawn dac's unit fingers do not give 0.7 and 1.3
      - 52 reference and 36 fixed unit fingers give I_m = (36 + c)/52 I_u:

@@ -202,7 +202,7 @@ stretch row).
 | function_pass_typical | -7 to -5 dB | -6.138 dB | tt | extracted, whole macro (transient) | met |
 | function_stop_typical | at least 40 dB | 53.59 dB | tt | extracted, whole macro (transient) | met |
 | function_pass | -7 to -5 dB | -6.170 dB | slow | extracted, whole macro (transient) | met |
-| function_stop | at least 40 dB | 51.10 dB | slow | extracted, whole macro (transient) | met |
+| function_stop | at least 40 dB | 51.09 dB | slow | extracted, whole macro (transient) | met |
 | cm_loop_stability | at least 45 deg | 63.36 deg (63.36 to 64.63) | fast | extracted, whole macro (AC, both injections where each loop is opened at the sinks; `signoff sim` on the tree of commit f505944) | met |
 | startup (codes 0, 16, 31) | at most 100 us | 13.17 us | slow | extracted, whole macro (transient) | met |
 | edge_drift_temp_stretch (stretch) | 0.94 to 1.06 MHz | 0.9283 MHz (0.9283 to 1.0696) | fast, 105 C, 3.3 V | extracted, whole macro | missed; gates nothing |
@@ -215,7 +215,9 @@ commit made the bench read each loop with both a voltage and a current
 injection; the CI run of commit 9aece98 read it with a voltage injection
 alone, which overstated the least margin by about 19 deg
 (doc/notes/cmloop-injection.md). The least loop is loop 4 at tt (63.75 deg,
-unity at 2.11 MHz) and loop 1 at slow and fast (64.63 and 63.36 deg).
+unity at 2.11 MHz) and loop 1 at slow and fast (64.63 and 63.36 deg). The
+CI run of commit 3514797 read the same three margins, and every other row
+of this table as above.
 
 IM3 by code, same run: tt -57.01, -63.83 and -73.90 dBc at codes 0, 16 and
 31; slow -57.37, -66.69 and -91.94 dBc; fast -56.53, -61.47 and -67.23 dBc.
@@ -244,8 +246,12 @@ it.
 ### Second range (rng = 1)
 
 The rows at rng = 1 are the project's own, in signoff/lectrimladder.toml
-beside the include. Each runs the range-0 bench's body at rng = 1 under its
-own name (BENCH_r1), in the same run:
+beside the include, or in signoff/outside/lectrimladder_outside.toml for
+those that run in `make outside-ci`. Each runs the range-0 bench's body at
+rng = 1 under its own name (BENCH_r1). The figures are from the CI run of
+commit 9aece98 unless the row names another run. The CI run of commit
+3514797 read the same figure for every row here, cm_loop_stability_r1's
+with both injections:
 
 | row | limit | worst figure | where | view | status |
 |---|---|---|---|---|---|
@@ -253,14 +259,14 @@ own name (BENCH_r1), in the same run:
 | edge_held_r1 | 0.44 to 0.56 MHz | 0.5528 MHz (0.4496 to 0.5528) | fast, -40 C, 3.6 V | extracted, whole macro; `make outside-ci` on the tree of commit 9aece98 | met; outside CI since commit 9e4912a |
 | ripple_r1 (10 kHz to 0.45 MHz) | at most 1.0 dB | 0.702 dB | fast | extracted, whole macro | met |
 | attenuation_r1 (1.0 to 2.5 MHz) | at least 40 dB | 49.94 dB | slow | extracted, whole macro | met |
-| im3_r1 (150 and 165 kHz, code 16) | at most -40 dBc | -52.85 dBc | slow | extracted, whole macro | met; codes 0 and 31 run in `make outside-ci` since commit 9e4912a: -48.99 dBc worst (code 0, slow; on the tree of commit 9aece98), met |
+| im3_r1 (150 and 165 kHz, code 16) | at most -40 dBc | -52.85 dBc | slow | extracted, whole macro | met; outside CI since commit ca33e6b, as im3_r1_ends' code-16 figure; codes 0 and 31 run in `make outside-ci` since commit 9e4912a: -48.99 dBc worst (code 0, slow; on the tree of commit 9aece98), met |
 | noise_r1 (1 kHz to 0.5 MHz) | at most 300 uVrms | 183.4 uVrms | tt | extracted, whole macro (.noise) | met |
 | supply_current_r1 | at most 480 uA | 256.6 uA | tt | extracted, whole macro (transient) | met |
 | cm_loop_stability_r1 | at least 45 deg | 62.97 deg (62.97 to 65.59) | fast | extracted, whole macro (AC, both injections where each loop is opened at the sinks; `signoff sim` on the tree of commit f505944) | met |
-| startup_r1 (codes 0, 16, 31) | at most 100 us | 20.15 us | slow | extracted, whole macro (transient) | met |
+| startup_r1 (codes 0, 16, 31) | at most 100 us | 20.15 us | slow | extracted, whole macro (transient) | met; outside CI since commit ca33e6b |
 | model_edge_r1 | at most 3 % | 0.118 % | slow | model fitted at rng = 1 against extracted, whole macro | met |
-| function_pass_r1 (50 kHz) | -7 to -5 dB | -6.174 dB | slow | extracted, whole macro (transient) | met |
-| function_stop_r1 (1.5 MHz) | at least 40 dB | 51.23 dB | slow | extracted, whole macro (transient) | met |
+| function_pass_r1 (50 kHz) | -7 to -5 dB | -6.174 dB | slow | extracted, whole macro (transient) | met; outside CI since commit ca33e6b |
+| function_stop_r1 (1.5 MHz) | at least 40 dB | 51.23 dB | slow | extracted, whole macro (transient) | met; outside CI since commit ca33e6b |
 
 The trim at rng = 1 runs at f0 = 0.500 MHz (probes at 0.51, 0.49 and
 0.500 MHz; design review R17). Probes without a frequency are at 0.500 MHz:
@@ -706,7 +712,13 @@ long on the same circuits (trim 67.6 against 49.8), so this machine ran
 slower than that run's. Commit 21e14c4 then solves the cmloop bench's
 operating point once, where each of its ten AC analyses had solved it
 again: one run at tt takes 34 core-seconds of `signoff sim` where it took
-108 (and 74 with a voltage injection alone), with the same margins.
+108 (and 74 with a voltage injection alone), with the same margins. That
+leaves about 198 core-minutes on this machine, so commit ca33e6b moves
+start-up, the transient function and IM3 at code 16 at rng = 1 (startup_r1,
+func_r1 and im3_r1, 31.7 core-minutes in that run) to `make outside-ci` and
+lists their rows in signoff/pending with their last figures, as plan
+section 12 orders for what does not fit. The CI run of the commit that
+carries this paragraph is not quoted here.
 
 **CI of commit c7a6539.** In a clean clone of commit c7a6539 (modechange
 moved to `make outside-ci`) with ../shared beside it and an empty HOME, CI
@@ -905,7 +917,7 @@ it in 12 min 16 s and 71.9 core-minutes (user 71 min 16 s, sys 40 s).
 | `make fault-model` | the model bench at tt with and without tests/faults/ota_r1_half.patch |
 | `make crossings` | each leaf's bench and the macro's at the five crossings (signoff/crossings/crossings.toml), outside CI |
 | `make mismatch` | startup, cmloop and im3 over the 20 mismatch seeds at tt, outside CI |
-| `make outside-ci` | the rng = 1 held-code grid (edge_held_r1), IM3 at rng = 1 at codes 0, 16 and 31 and the mode change at tt, slow and fast, outside CI (design review R18) |
+| `make outside-ci` | the rng = 1 held-code grid (edge_held_r1), IM3 at rng = 1 at codes 0, 16 and 31, the mode change, and start-up and the transient function at rng = 1, at tt, slow and fast, outside CI (design review R18) |
 | `make plots`, `make layout-png` | the datasheet's curves from the last whole signoff run, and the layout pictures (the leaves' and the two macros') |
 | `make gmid`, `make blocks` | the gm/ID tables, and the ota and dac block benches at three corners |
 
@@ -922,11 +934,12 @@ tools/drift.py` fits the model over temperature for variants of the ota
 signoff/pending lists what is open, with its reason, and CI prints it: the
 three missed margin targets (last passband peak, supply sensitivity, code
 range) and the stretch row edge_drift_temp_stretch, each after three or more
-recorded attempts, and the three items that run in `make outside-ci` for
-CI's budget (the rng = 1 held-code grid, IM3 at rng = 1 at codes 0 and 31,
-and the mode change), with their last figures (the first two from that
-target on the tree of commit 9aece98, the mode change from the CI run of
-commit 9aece98).
+recorded attempts, and the rows that run in `make outside-ci` for CI's
+budget (the rng = 1 held-code grid, IM3 at rng = 1 at codes 0, 16 and 31,
+the mode change, start-up at rng = 1 and the transient function at
+rng = 1), with their last figures (the held grid and IM3 at codes 0 and 31
+from that target on the tree of commit 9aece98, the mode change from the
+CI run of commit 9aece98, the others from the CI run of commit 3514797).
 
 Outside that list, on this tree:
 

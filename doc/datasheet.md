@@ -144,7 +144,10 @@ slow and code 0 at fast lay 8.7 and 7.9 % beyond 0.500 MHz in the signoff
 run of commit db00670, more spare than at rng = 0. The last passband peak
 after trim runs from -0.130 to +0.235 dB over the corners and
 the supply and temperature grid (`make outside-ci`). IM3 at code 16
-(signoff run): tt -52.86, slow -52.85, fast -52.99 dBc. By code at codes 0,
+(signoff run): tt -52.86, slow -52.85, fast -52.99 dBc. Start-up, the
+transient gain and rejection and IM3 at code 16 at rng = 1 run in `make
+outside-ci` since commit ca33e6b, for CI's budget; their figures above are
+the signoff run's. By code at codes 0,
 16 and 31 (`make outside-ci`): tt -50.00, -52.86 and -54.97 dBc, slow -48.99,
 -52.85 and -55.42 dBc, fast -50.85, -52.99 and -54.73 dBc; it lies about
 7 dB above rng = 0's at the same fraction of the edge.
