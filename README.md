@@ -705,8 +705,9 @@ on that run's folder):
 | model | 3 | 2.2 | model_r1 | 3 | 2.0 |
 | supply | 1 | 1.1 | supply_r1 | 1 | 1.2 |
 | noise | 1 | 0.3 | noise_r1 | 1 | 0.3 |
+| iq (signoff/lectrimladder_iq.toml) | 23 | 14.3 | | | |
 
-All benches: 172.7 core-minutes. cmloop and cmloop_r1 took 7.6 more than
+All benches: 187.0 core-minutes. cmloop and cmloop_r1 took 7.6 more than
 in the CI run of commit 9aece98; every other bench took 1.2 to 1.6 times as
 long on the same circuits (trim 67.6 against 49.8), so this machine ran
 slower than that run's. Commit 21e14c4 then solves the cmloop bench's
@@ -717,8 +718,30 @@ leaves about 198 core-minutes on this machine, so commit ca33e6b moves
 start-up, the transient function and IM3 at code 16 at rng = 1 (startup_r1,
 func_r1 and im3_r1, 31.7 core-minutes in that run) to `make outside-ci` and
 lists their rows in signoff/pending with their last figures, as plan
-section 12 orders for what does not fit. The CI run of the commit that
-carries this paragraph is not quoted here.
+section 12 orders for what does not fit.
+
+In a clean clone of commit dd5e8d4 (the code and docs of this change, less
+this paragraph) with ../shared beside it and an empty HOME, on 8 cores with
+nothing else running, CI passed (exit 0) with every configuration at
+SIGNOFF PASS in 26 min 15 s and 158.8 core-minutes (user 156 min 50 s, sys
+1 min 58 s), against 30 minutes and 180 core-minutes. The spec check of
+signoff/lectrimladder.toml took 998 s and its two faults 194 s. cmloop and
+cmloop_r1 read the six margins given under Results. Its benches:
+
+| bench | runs | core-minutes | bench | runs | core-minutes |
+|---|---|---|---|---|---|
+| trim | 44 | 62.2 | trim_r1 | 6 | 7.5 |
+| func | 3 | 18.1 | | | |
+| im3 | 3 | 14.0 | | | |
+| startup | 3 | 12.9 | | | |
+| cmloop | 3 | 1.7 | cmloop_r1 | 3 | 1.7 |
+| model | 3 | 1.9 | model_r1 | 3 | 1.6 |
+| supply | 1 | 0.8 | supply_r1 | 1 | 1.2 |
+| noise | 1 | 0.3 | noise_r1 | 1 | 0.2 |
+| iq (signoff/lectrimladder_iq.toml) | 23 | 15.6 | | | |
+
+All benches: 139.6 core-minutes, and about 21 of the 180 are left on this
+machine.
 
 **CI of commit c7a6539.** In a clean clone of commit c7a6539 (modechange
 moved to `make outside-ci`) with ../shared beside it and an empty HOME, CI
