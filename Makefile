@@ -30,8 +30,8 @@ signoff: venv $(MODEL_OSDI)
 # The main job: every bench once at typical, 3.3 V and 27 C, side by side
 # with one run folder a worker, and its results table
 # (build/signoff/typical/spec/table.md); func_r1 and startup_r1 from the
-# outside configuration. The mismatch seeds and the
-# held supply and temperature grid are left to `make test`.
+# outside configuration. The mismatch seeds and the held supply and
+# temperature grid are left to `make test`.
 typical: venv layout $(MODEL_OSDI)
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --at vdd=3.3 --at temp=27 --out build/signoff/typical
 	signoff sim signoff/lectrimladder_iq.toml iq --corner tt --samples 0 --out build/signoff/typical_iq
@@ -40,7 +40,8 @@ typical: venv layout $(MODEL_OSDI)
 # The rows that CI leaves out for its 30 minutes and 180 core-minutes (design
 # review R18, plan section 12): the rng = 1 code held over the supply and
 # temperature grid, IM3 at rng = 1 at codes 0, 16 and 31, the mode change,
-# and start-up and the transient function at rng = 1, at the three corners. Tables in build/signoff/outside/spec/table.md.
+# and start-up and the transient function at rng = 1, at the three corners.
+# Tables in build/signoff/outside/spec/table.md.
 OUTSIDE := signoff/outside/lectrimladder_outside.toml
 outside-ci: venv layout $(MODEL_OSDI)
 	signoff sim $(OUTSIDE) trim_r1 im3_r1_ends modechange func_r1 startup_r1 --corner tt,slow,fast --samples 0 --out build/signoff/outside

@@ -230,7 +230,7 @@ def main():
         guess_path = os.path.join(workdir, "cmloop_op.nodeset")
         with open(guess_path, "w") as f:
             f.write(guess)
-        print(f"cmloop: {guess.count(chr(10))} node voltages as the AC pass's guess", flush=True)
+        print(f"cmloop: {len(guess.splitlines())} node voltages as the AC pass's guess", flush=True)
 
         # run the loop gain of each node
         print("cmloop: AC loop gain of each node", flush=True)
