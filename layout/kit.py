@@ -241,12 +241,49 @@ def port(cell, metal, net, x0, y0, x1, y1, texttype=TEXT):
     cell.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=metal[0], texttype=texttype))
 
 
+# each cut layer and the two metals it joins
+CUTS = {VIA1: (METAL1, METAL2), VIA2: (METAL2, METAL3), VIA3: (METAL3, METAL4), VIA4: (METAL4, METAL5),
+        TOPVIA1: (METAL5, TOPMETAL1), TOPVIA2: (TOPMETAL1, TOPMETAL2)}
+NAMES = {VIA1: "Via1", VIA2: "Via2", VIA3: "Via3", VIA4: "Via4", TOPVIA1: "TopVia1", TOPVIA2: "TopVia2",
+         METAL1: "Metal1", METAL2: "Metal2", METAL3: "Metal3", METAL4: "Metal4", METAL5: "Metal5",
+         TOPMETAL1: "TopMetal1", TOPMETAL2: "TopMetal2"}
+
+
+def cuts_outside(path, name):
+    """Cuts of cell name in path that do not lie whole inside both metals they join:
+    [(cut, metal, x, y)], each cut's centre in um. The kit's enclosure rules (V1.c to TV2.c)
+    measure a cut's edges inside its metal, and pass a cut that reaches past the metal."""
+    layout = kdb.Layout()
+    layout.read(path)
+    cell = layout.cell(name)
+
+    def region(spec):
+        index = layout.find_layer(*spec)
+        return kdb.Region(cell.begin_shapes_rec(index)) if index is not None else kdb.Region()
+
+    found = []
+    for cut, metals in CUTS.items():
+        cuts = region(cut)
+        for metal in metals:
+            for shape in cuts.not_inside(region(metal).merged()).each():
+                centre = shape.bbox().center()
+                found.append((cut, metal, centre.x * layout.dbu, centre.y * layout.dbu))
+    return found
+
+
 def write(kit, top, path):
-    """Write kit's library with top to path, and print its size."""
+    """Write kit's library with top to path, and print its size; fail, and remove the file,
+    if a cut reaches past a metal it joins."""
     if top.name not in {c.name for c in kit.library.cells}:
         kit.library.add(top)
     os.makedirs(os.path.dirname(path), exist_ok=True)
     kit.library.write_gds(path)
+    outside = cuts_outside(path, top.name)
+    if outside:
+        for cut, metal, x, y in outside[:20]:
+            print("%s at (%.3f, %.3f) reaches past %s" % (NAMES[cut], x, y, NAMES[metal]))
+        os.remove(path)
+        raise SystemExit("%s: %d cuts reach past a metal they join" % (top.name, len(outside)))
     (x0, y0), (x1, y1) = top.bounding_box()
     print("wrote %s: %.2f x %.2f um, %.0f um2" % (os.path.relpath(path, ROOT), x1 - x0, y1 - y0,
                                                   (x1 - x0) * (y1 - y0)))

@@ -230,7 +230,7 @@ def stack(drawing, net, x0, x1, y, strips, taps, leaf=None, role="load", parts=1
     n4 = int((x1 - x0) / VIA_PITCH + 1e-6) + 1
     for k in range(n4):
         drawing.via(VIA4, x0 + k * VIA_PITCH, y)
-    drawing.rect(METAL5, x0 - 0.2, y - 0.31, x1 + 0.2, y + 0.31, net)
+    drawing.rect(METAL5, x0 - 0.31, y - 0.31, x1 + 0.31, y + 0.31, net)   # 0.1 round each TopVia1 (TV1.c)
     n1 = int((x1 - x0) / 1.0 + 1e-6) + 1
     for k in range(n1):
         drawing.rect(TOPVIA1, x0 + k * 1.0 - 0.21, y - 0.21, x0 + k * 1.0 + 0.21, y + 0.21)

@@ -534,7 +534,11 @@ module; layout/kit.py holds the PCell copy, the layers and the rectangle,
 via, bar and tap primitives that the five share. `make layout` writes
 build/layout/CELL.gds. Every port is labelled on metal in the top cell.
 signoff checks DRC with the kit's KLayout deck, LVS with Magic and netgen,
-and extracts capacitance.
+and extracts capacitance. The deck's via enclosure rules (V1.c to TV2.c)
+measure a cut's edges that lie inside its metal and pass a cut that reaches
+past it, so layout/kit.py's write reads each cell back and fails the build
+if a cut (Via1 to TopVia2) does not lie whole inside both metals it joins
+(tests/test_layout_cuts.py; doc/notes/topvia1-enclosure.md).
 
 - ota: M1/M2 are common-centroid (ABBA). The translinear loop is one
   mirror-symmetric row with M5/M6 halves outside and M3/M4 alternating
