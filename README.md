@@ -640,7 +640,7 @@ side, 8.8 to 13.8 % of a node.
 signoff/lectrimladder_layout.toml checks both macros' DRC, LVS and LEF, and
 holds the row pn_wiring: the largest difference between a node's p and n
 capacitance beyond the cells, over their mean, at most 0.5 % (plan section
-10). It read 0.268 % (n1; n2 to n5 0.07 to 0.18 %) in the CI run of commit 9aece98; the
+10). It read 0.267 % (n1; n2 to n5 0.06 to 0.18 %) in the CI run of commit ad53b2f; the
 first drawn macro read 18.9 %, and doc/notes/macro-wiring-balance.md keeps
 the four attempts between.
 
@@ -689,7 +689,39 @@ build/venv-layout over the klayout module of /opt/eda/bin/python3) and runs
 `make test`. It passes with an empty HOME. OpenVAF (`openvaf`) and ngspice
 are the machine's.
 
-**CI of this change.** Commit f505944 reads each common-mode loop with
+**CI of this change.** Commit ad53b2f draws each supply stack's Metal5
+0.1 um round every TopVia1 (TV1.c) and makes the layout build fail on a cut
+that reaches past a metal it joins (doc/notes/topvia1-enclosure.md). In a
+clean clone of commit ad53b2f with ../shared beside it and an empty HOME, on
+8 cores with nothing else running, CI passed (exit 0) with every
+configuration at SIGNOFF PASS, but in 31 min 35 s and 194.3 core-minutes
+(user 192 min 7 s, sys 2 min 14 s): over 30 minutes and 180 core-minutes.
+The spec check of signoff/lectrimladder.toml took 1212 s and its two faults
+247 s; signoff/lectrimladder_layout.toml's DRC took 42 s. Its benches:
+
+| bench | runs | core-minutes | bench | runs | core-minutes |
+|---|---|---|---|---|---|
+| trim | 44 | 78.8 | trim_r1 | 6 | 9.5 |
+| func | 3 | 21.4 | | | |
+| im3 | 3 | 16.7 | | | |
+| startup | 3 | 14.9 | | | |
+| cmloop | 3 | 2.0 | cmloop_r1 | 3 | 2.1 |
+| model | 3 | 2.3 | model_r1 | 3 | 2.7 |
+| supply | 1 | 1.1 | supply_r1 | 1 | 1.7 |
+| noise | 1 | 0.4 | noise_r1 | 1 | 0.4 |
+| iq (signoff/lectrimladder_iq.toml) | 23 | 17.1 | | | |
+
+All benches: 171.1 core-minutes, where the same benches took 139.6 in the
+CI run of commit dd5e8d4 below: the five largest took 1.10 (iq) to 1.27
+(trim) times as long, and the small ones up to 1.7 times (model_r1). The
+stack change does not account for it: the trim bench at tt (`signoff sim
+... trim --corner tt`, eight runs) took 50.4 core-minutes on commit 27e0c22
+and 50.3 on commit ad53b2f, run side by side on this machine, and read the
+same figures. The rows read what the CI runs of commits dd5e8d4 and
+3514797 read (cm_loop_stability 63.36 deg, cm_loop_stability_r1 62.97 deg,
+ripple 0.7072 dB, noise 210.66 uVrms).
+
+**CI of the common-mode loop change.** Commit f505944 reads each common-mode loop with
 both a voltage and a current injection, one more AC analysis a loop
 (doc/notes/cmloop-injection.md). In a clean clone of commit 3514797 (that
 code with its docs) with ../shared beside it and an empty HOME, on 8 cores

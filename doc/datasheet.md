@@ -420,8 +420,9 @@ leaves: eleven otas in one column in the signal-flow graph's order, g_in at
 the top, each node's cmfb beside its otas on the left, the cap_cmim arrays
 on the right in node order, bias and dac at the head and the buffer at the
 foot. It is DRC-clean in the kit's KLayout deck and LVS-matched in netgen
-(signoff/lectrimladder_layout.toml, CI run of commit 9aece98), and the rows above are judged
-on its flat extraction.
+(signoff/lectrimladder_layout.toml, CI run of commit ad53b2f), every via
+lies whole inside both metals it joins (the layout build's own check), and
+the rows above are judged on its flat extraction.
 
 | macro | size | area | LEF |
 |---|---|---|---|
@@ -471,7 +472,7 @@ Each node's two sides are wired as mirror images, between vss shields, so
 that a common-mode signal does not become a differential one. The wiring
 beyond the cells, weighed as the differential signal sees it, differs
 between p and n by at most 0.27 % (n1; row pn_wiring, CI run of commit
-9aece98). The
+ad53b2f). The
 cap_cmim units are 20 um squares with one smaller square a side, sized for
 the drawn wiring, which adds 273 to 523 fF a node side beyond the cells
 (top/ladder.sp).
