@@ -721,6 +721,15 @@ same figures. The rows read what the CI runs of commits dd5e8d4 and
 3514797 read (cm_loop_stability 63.36 deg, cm_loop_stability_r1 62.97 deg,
 ripple 0.7072 dB, noise 210.66 uVrms).
 
+In a clean clone of commit 90e10f5 (the docs of this change on the code of
+ad53b2f) with nothing beside it and an empty HOME, on 8 cores with nothing
+else running, CI passed (exit 0) with every configuration at SIGNOFF PASS
+in 35 min 2 s and 218.3 core-minutes (user 216 min 5 s, sys 2 min 12 s).
+Its benches took 193.5 core-minutes (trim 83.9, func 25.0, iq 21.8, im3
+20.1, startup 18.2), 22.4 more than an hour before on the same code. Both
+runs are over 180 core-minutes, and signoff/pending lists that as
+ci_core_minutes; no bench was moved to `make outside-ci` for it.
+
 **CI of the common-mode loop change.** Commit f505944 reads each common-mode loop with
 both a voltage and a current injection, one more AC analysis a loop
 (doc/notes/cmloop-injection.md). In a clean clone of commit 3514797 (that
@@ -999,6 +1008,8 @@ the mode change, start-up at rng = 1 and the transient function at
 rng = 1), with their last figures (the held grid and IM3 at codes 0 and 31
 from that target on the tree of commit 9aece98, the mode change from the
 CI run of commit 9aece98, the others from the CI run of commit 3514797).
+It also lists ci_core_minutes: CI itself is over its 180 core-minutes on
+this machine.
 
 Outside that list, on this tree:
 
@@ -1019,7 +1030,10 @@ Outside that list, on this tree:
 - The range-1 rows have no mismatch seeds (the trim's ripple over seeds is a
   row at rng = 0 only).
 - modechange takes 2.5 times its former core-minutes on the flat macro,
-  which was not traced; CI has about 8 of its 180 core-minutes left.
+  which was not traced; it runs in `make outside-ci`.
+- CI is over its 180 core-minutes on this machine: 194.3 and 218.3 in the
+  two CI runs of this change, on the same code (signoff/pending:
+  ci_core_minutes).
 - layout/caps.py keeps its own wiring check beside layout/kit.py's Drawing:
   the two differ in their rule (corner distance against overlap) and in
   their spacing table, and were not merged.
