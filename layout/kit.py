@@ -244,6 +244,7 @@ def port(cell, metal, net, x0, y0, x1, y1, texttype=TEXT):
 # each cut layer and the two metals it joins
 CUTS = {VIA1: (METAL1, METAL2), VIA2: (METAL2, METAL3), VIA3: (METAL3, METAL4), VIA4: (METAL4, METAL5),
         TOPVIA1: (METAL5, TOPMETAL1), TOPVIA2: (TOPMETAL1, TOPMETAL2)}
+METALS = {metal for pair in CUTS.values() for metal in pair}
 NAMES = {VIA1: "Via1", VIA2: "Via2", VIA3: "Via3", VIA4: "Via4", TOPVIA1: "TopVia1", TOPVIA2: "TopVia2",
          METAL1: "Metal1", METAL2: "Metal2", METAL3: "Metal3", METAL4: "Metal4", METAL5: "Metal5",
          TOPMETAL1: "TopMetal1", TOPMETAL2: "TopMetal2"}
@@ -261,11 +262,12 @@ def cuts_outside(path, name):
         index = layout.find_layer(*spec)
         return kdb.Region(cell.begin_shapes_rec(index)) if index is not None else kdb.Region()
 
+    merged = {metal: region(metal).merged() for metal in METALS}
     found = []
     for cut, metals in CUTS.items():
         cuts = region(cut)
         for metal in metals:
-            for shape in cuts.not_inside(region(metal).merged()).each():
+            for shape in cuts.not_inside(merged[metal]).each():
                 centre = shape.bbox().center()
                 found.append((cut, metal, centre.x * layout.dbu, centre.y * layout.dbu))
     return found
