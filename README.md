@@ -640,7 +640,7 @@ side, 8.8 to 13.8 % of a node.
 signoff/lectrimladder_layout.toml checks both macros' DRC, LVS and LEF, and
 holds the row pn_wiring: the largest difference between a node's p and n
 capacitance beyond the cells, over their mean, at most 0.5 % (plan section
-10). It read 0.267 % (n1; n2 to n5 0.06 to 0.18 %) in the CI run of commit ad53b2f; the
+10). It read 0.267 % (n1; n2 to n5 0.06 to 0.18 %) in the CI run of commit ad53b2f (extracted, whole macro); the
 first drawn macro read 18.9 %, and doc/notes/macro-wiring-balance.md keeps
 the four attempts between.
 
@@ -719,7 +719,7 @@ stack change does not account for it: the trim bench at tt (`signoff sim
 and 50.3 on commit ad53b2f, run side by side on this machine, and read the
 same figures. The rows read what the CI runs of commits dd5e8d4 and
 3514797 read (cm_loop_stability 63.36 deg, cm_loop_stability_r1 62.97 deg,
-ripple 0.7072 dB, noise 210.66 uVrms).
+ripple 0.7072 dB, noise 210.66 uVrms; extracted, whole macro).
 
 In a clean clone of commit 90e10f5 (the docs of this change on the code of
 ad53b2f) with nothing beside it and an empty HOME, on 8 cores with nothing

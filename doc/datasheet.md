@@ -472,7 +472,7 @@ Each node's two sides are wired as mirror images, between vss shields, so
 that a common-mode signal does not become a differential one. The wiring
 beyond the cells, weighed as the differential signal sees it, differs
 between p and n by at most 0.27 % (n1; row pn_wiring, CI run of commit
-ad53b2f). The
+ad53b2f, extracted). The
 cap_cmim units are 20 um squares with one smaller square a side, sized for
 the drawn wiring, which adds 273 to 523 fF a node side beyond the cells
 (top/ladder.sp).

@@ -23,4 +23,5 @@ tests/test_layout_cuts.py runs that check on small drawn stacks. With the
 fix, every TopVia1 of both macros lies inside Metal5 by at least 0.1 um and
 inside TopMetal1 by at least 0.42 um (TV1.d), read from the built GDS with
 the klayout module, and signoff/lectrimladder_layout.toml ends SIGNOFF
-PASS, with pn_wiring 0.2674 %.
+PASS, with pn_wiring 0.2674 % (extracted; its run on the work tree of
+commit ad53b2f and the CI run of that commit).
